@@ -1,0 +1,111 @@
+"""mdac_ota circuit description"""
+
+from skimdacsizer.circuits.base import Capacitor, Circuit, Group, Transistor
+
+PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcmi", "ibias", "vocm", "phi1", "phi2")
+
+# Internal nets that the benches reach by name
+LABELLED = ("cmfb1", "cmfb2")
+
+
+def _switches(prefix, size, phase_one, phase_two, side, sense, ref_top, ref_bottom, control):
+    # Refresh capacitor switches of one side of a switched-capacitor CMFB
+    top, bottom = f"{prefix}{side}t", f"{prefix}{side}b"
+    return [
+        Transistor(f"S{prefix.upper()}{side.upper()}1", "nfet", top, phase_one, ref_top, "vss", size),
+        Transistor(f"S{prefix.upper()}{side.upper()}2", "nfet", bottom, phase_one, ref_bottom, "vss", size),
+        Transistor(f"S{prefix.upper()}{side.upper()}3", "nfet", top, phase_two, sense, "vss", size),
+        Transistor(f"S{prefix.upper()}{side.upper()}4", "nfet", bottom, phase_two, control, "vss", size),
+    ]
+
+
+def _cmfb(prefix, switch_size, sense_size, refresh_size, sense_p, sense_n, ref_top, ref_bottom, control):
+    # Sense capacitors hold the control node, refresh capacitors move charge each phase
+    devices = []
+    devices += _switches(prefix, switch_size, "phi1", "phi2", "p", sense_p, ref_top, ref_bottom, control)
+    devices += _switches(prefix, switch_size, "phi1", "phi2", "n", sense_n, ref_top, ref_bottom, control)
+    capacitors = [
+        Capacitor(f"C{prefix.upper()}SP", control, sense_p, sense_size),
+        Capacitor(f"C{prefix.upper()}SN", control, sense_n, sense_size),
+        Capacitor(f"C{prefix.upper()}RP", f"{prefix}pt", f"{prefix}pb", refresh_size),
+        Capacitor(f"C{prefix.upper()}RN", f"{prefix}nt", f"{prefix}nb", refresh_size),
+    ]
+    return devices, capacitors
+
+
+def build():
+    """Return the mdac_ota circuit with size keys into the parameter file"""
+    t = Transistor
+
+    # First stage
+    first = [
+        t("MT", "pfet", "tail", "cmfb1", "vdd", "vdd", "tail"),
+        t("M1P", "pfet", "spp", "inp", "tail", "tail", "pair"),
+        t("M1N", "pfet", "spn", "inn", "tail", "tail", "pair"),
+        t("M2P", "pfet", "g2p", "vcasp", "spp", "vdd", "cascode_p"),
+        t("M2N", "pfet", "g2n", "vcasp", "spn", "vdd", "cascode_p"),
+        t("M3P", "nfet", "g2p", "vcasn", "cp", "vss", "cascode_n"),
+        t("M3N", "nfet", "g2n", "vcasn", "cn", "vss", "cascode_n"),
+        t("M4P", "nfet", "cp", "ibias", "vss", "vss", "load1"),
+        t("M4N", "nfet", "cn", "ibias", "vss", "vss", "load1"),
+    ]
+
+    # Second stage
+    second = [
+        t("M5P", "pfet", "outp", "g2p", "vdd", "vdd", "driver"),
+        t("M5N", "pfet", "outn", "g2n", "vdd", "vdd", "driver"),
+        t("M6P", "nfet", "outp", "cmfb2", "vss", "vss", "load2"),
+        t("M6N", "nfet", "outn", "cmfb2", "vss", "vss", "load2"),
+    ]
+
+    # Current-buffer Miller compensation into the nfet cascode sources
+    compensation = [
+        Capacitor("CCP", "cp", "outp", "cc"),
+        Capacitor("CCN", "cn", "outn", "cc"),
+    ]
+
+    # First-stage CMFB senses g2p and g2n against the driver replica and steers the tail
+    cmfb1_switches, cmfb1_caps = _cmfb("r1", "switch1", "sense1", "refresh1", "g2p", "g2n", "vrep", "vbp", "cmfb1")
+
+    # Second-stage CMFB senses the outputs against vocm and steers the nfet loads
+    cmfb2_switches, cmfb2_caps = _cmfb("r2", "switch2", "sense2", "refresh2", "outp", "outn", "vocm", "ibias", "cmfb2")
+
+    # Bias from the 10 uA reference into ibias
+    bias_n = [
+        t("MB0", "nfet", "ibias", "ibias", "vss", "vss", "bias_diode"),
+        t("MB1", "nfet", "vbp", "ibias", "vss", "vss", "bias_mirror"),
+        t("MB3", "nfet", "vrep", "ibias", "vss", "vss", "bias_mirror"),
+        t("MB7", "nfet", "vcmi", "ibias", "vss", "vss", "bias_mirror"),
+        t("MB11", "nfet", "vcasp", "ibias", "vss", "vss", "bias_mirror"),
+        t("MB13", "nfet", "vcasn", "vcasn", "vss", "vss", "casn_diode"),
+    ]
+    bias_p = [
+        t("MB2", "pfet", "vbp", "vbp", "vdd", "vdd", "tail_diode"),
+        t("MB4", "pfet", "vrep", "vrep", "vdd", "vdd", "driver_replica"),
+        t("MB5", "pfet", "sr", "vss", "vdd", "vdd", "level_resistor"),
+        t("MB10", "pfet", "vcasp", "vcasp", "dr", "vdd", "cascode_replica"),
+        t("MB12", "pfet", "vcasn", "vbp", "vdd", "vdd", "casn_source"),
+    ]
+
+    # Input common-mode replica in its own well, tied like the pair
+    bias_well = [
+        t("MB6", "pfet", "vcmi", "vcmi", "sr", "sr", "pair_replica"),
+        t("MB9", "pfet", "dr", "vcmi", "sr", "sr", "cascode_setter"),
+    ]
+
+    groups = [
+        Group("cmfb1", "nfet", "vss", ["SR1P1", "SR1P2", "SR1P3", "SR1P4", "SR1N4", "SR1N3", "SR1N2", "SR1N1"]),
+        Group("stage1_n", "nfet", "vss", ["M4P", "M3P", "M3N", "M4N"]),
+        Group("stage1_p", "pfet", "vdd", ["M2P", "MT", "M2N"]),
+        Group("pair", "pfet", "tail", ["M1P", "M1N"], pattern="common_centroid"),
+        Group("bias_n", "nfet", "vss", ["MB13", "MB11", "MB7", "MB0", "MB1", "MB3"]),
+        Group("bias_p", "pfet", "vdd", ["MB12", "MB10", "MB5", "MB2", "MB4"]),
+        Group("bias_well", "pfet", "sr", ["MB6", "MB9"]),
+        Group("stage2_p", "pfet", "vdd", ["M5P", "M5N"]),
+        Group("stage2_n", "nfet", "vss", ["M6P", "M6N"]),
+        Group("cmfb2", "nfet", "vss", ["SR2P1", "SR2P2", "SR2P3", "SR2P4", "SR2N4", "SR2N3", "SR2N2", "SR2N1"]),
+    ]
+
+    transistors = first + second + cmfb1_switches + cmfb2_switches + bias_n + bias_p + bias_well
+    capacitors = compensation + cmfb1_caps + cmfb2_caps
+    return Circuit("mdac_ota", PORTS, LABELLED, transistors, capacitors, groups)

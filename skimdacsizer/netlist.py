@@ -1,0 +1,84 @@
+"""Hdl21 netlist of a circuit description"""
+
+import argparse
+import io
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import hdl21 as h
+import sky130_hdl21 as sky130
+from hdl21.prefix import MICRO
+
+from skimdacsizer.circuits import load
+
+PRIMITIVES = {
+    "nfet": sky130.primitives.NMOS_1p8V_STD,
+    "pfet": sky130.primitives.PMOS_1p8V_STD,
+}
+
+
+def microns(value):
+    # Keep sizes exact on their grid, not as binary floats
+    return h.Prefixed(number=Decimal(str(value)), prefix=MICRO)
+
+
+def module(circuit):
+    """Build the Hdl21 module of a sized circuit"""
+    top = h.Module(name=circuit.name)
+    signals = {}
+
+    # Ports in the order of the port table
+    for net in circuit.ports:
+        signals[net] = top.add(h.Port(name=net))
+
+    # Internal nets
+    for net in circuit.nets():
+        if net not in signals:
+            signals[net] = top.add(h.Signal(name=net))
+
+    # Transistors, width given as the total of all fingers
+    for item in circuit.transistors:
+        size = circuit.sizes[item.size]
+        params = sky130.Sky130MosParams(
+            w=microns(Decimal(str(size["w"])) * int(size["nf"])),
+            l=microns(size["l"]),
+            nf=int(size["nf"]),
+            mult=1,
+        )
+        device = PRIMITIVES[item.kind](params)
+        top.add(device(d=signals[item.d], g=signals[item.g], s=signals[item.s], b=signals[item.b]), name=item.name)
+
+    # MIM capacitors, top plate first
+    for item in circuit.capacitors:
+        size = circuit.sizes[item.size]
+        params = sky130.Sky130MimParams(w=microns(size["w"]), l=microns(size["l"]))
+        top.add(sky130.primitives.MIM_M3(params)(p=signals[item.top], n=signals[item.bottom]), name=item.name)
+    return top
+
+
+def write(circuit, path):
+    """Write the SPICE netlist of a circuit"""
+    top = module(circuit)
+    sky130.compile(top)
+    text = io.StringIO()
+    h.netlist(top, text, fmt="spice")
+    lines = [f"* {circuit.name}, written by skimdacsizer.netlist from the circuit description", text.getvalue()]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the SPICE netlist of a circuit")
+    parser.add_argument("--circuit", default="mdac_ota")
+    parser.add_argument("--params", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    circuit = load(args.circuit, args.params)
+    write(circuit, args.out)
+    print(f"netlist: {len(circuit.transistors)} transistors, {len(circuit.capacitors)} capacitors -> {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
