@@ -1,0 +1,13 @@
+# stage.cf just under 10 fF
+
+stage:
+  cs: 0.5e-12
+  cf: 9.9e-15
+  cload: 1.0e-12
+  fs: 25e6
+  bits: 11
+
+supply:
+  vdd: [1.62, 1.98]
+
+temperature: [-40, 125]

@@ -1,0 +1,10 @@
+# supply section left out
+
+stage:
+  cs: 0.5e-12
+  cf: 0.5e-12
+  cload: 1.0e-12
+  fs: 25e6
+  bits: 11
+
+temperature: [-40, 125]

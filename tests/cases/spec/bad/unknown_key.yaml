@@ -1,0 +1,14 @@
+# stage.gain is no key of the spec
+
+stage:
+  cs: 0.5e-12
+  cf: 0.5e-12
+  cload: 1.0e-12
+  fs: 25e6
+  bits: 11
+  gain: 73.5
+
+supply:
+  vdd: [1.62, 1.98]
+
+temperature: [-40, 125]

@@ -1,0 +1,13 @@
+# stage.cs at 10 fF
+
+stage:
+  cs: 10e-15
+  cf: 0.5e-12
+  cload: 1.0e-12
+  fs: 25e6
+  bits: 11
+
+supply:
+  vdd: [1.62, 1.98]
+
+temperature: [-40, 125]
