@@ -2,6 +2,7 @@
 
 import argparse
 import io
+import re
 import sys
 from decimal import Decimal
 from pathlib import Path
@@ -63,7 +64,9 @@ def write(circuit, path):
     sky130.compile(top)
     text = io.StringIO()
     h.netlist(top, text, fmt="spice")
-    lines = [f"* {circuit.name}, written by skimdacsizer.netlist from the circuit description", text.getvalue()]
+    # Give sizes in plain microns, the unit of the kit's models
+    body = re.sub(r"\b(w|l)='([0-9.]+)u'", r"\1=\2", text.getvalue())
+    lines = [f"* {circuit.name}, written by skimdacsizer.netlist from the circuit description", body]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
 

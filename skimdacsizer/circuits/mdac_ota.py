@@ -37,13 +37,13 @@ def build():
     """Return the mdac_ota circuit with size keys into the parameter file"""
     t = Transistor
 
-    # First stage
+    # First stage, with the pfet cascodes in the tail's well to drop their body effect
     first = [
         t("MT", "pfet", "tail", "cmfb1", "vdd", "vdd", "tail"),
         t("M1P", "pfet", "spp", "inp", "tail", "tail", "pair"),
         t("M1N", "pfet", "spn", "inn", "tail", "tail", "pair"),
-        t("M2P", "pfet", "g2p", "vcasp", "spp", "vdd", "cascode_p"),
-        t("M2N", "pfet", "g2n", "vcasp", "spn", "vdd", "cascode_p"),
+        t("M2P", "pfet", "g2p", "vcasp", "spp", "tail", "cascode_p"),
+        t("M2N", "pfet", "g2n", "vcasp", "spn", "tail", "cascode_p"),
         t("M3P", "nfet", "g2p", "vcasn", "cp", "vss", "cascode_n"),
         t("M3N", "nfet", "g2n", "vcasn", "cn", "vss", "cascode_n"),
         t("M4P", "nfet", "cp", "ibias", "vss", "vss", "load1"),
@@ -83,24 +83,25 @@ def build():
         t("MB2", "pfet", "vbp", "vbp", "vdd", "vdd", "tail_diode"),
         t("MB4", "pfet", "vrep", "vrep", "vdd", "vdd", "driver_replica"),
         t("MB5", "pfet", "sr", "vss", "vdd", "vdd", "level_resistor"),
-        t("MB10", "pfet", "vcasp", "vcasp", "dr", "vdd", "cascode_replica"),
         t("MB12", "pfet", "vcasn", "vbp", "vdd", "vdd", "casn_source"),
     ]
 
-    # Input common-mode replica in its own well, tied like the pair
+    # Input common-mode and cascode replicas in their own well, tied like the pair
     bias_well = [
         t("MB6", "pfet", "vcmi", "vcmi", "sr", "sr", "pair_replica"),
         t("MB9", "pfet", "dr", "vcmi", "sr", "sr", "cascode_setter"),
+        t("MB10", "pfet", "vcasp", "vcasp", "dr", "sr", "cascode_replica"),
     ]
 
     groups = [
         Group("cmfb1", "nfet", "vss", ["SR1P1", "SR1P2", "SR1P3", "SR1P4", "SR1N4", "SR1N3", "SR1N2", "SR1N1"]),
         Group("stage1_n", "nfet", "vss", ["M4P", "M3P", "M3N", "M4N"]),
-        Group("stage1_p", "pfet", "vdd", ["M2P", "MT", "M2N"]),
+        Group("tail", "pfet", "vdd", ["MT"]),
+        Group("cascode_p", "pfet", "tail", ["M2P", "M2N"]),
         Group("pair", "pfet", "tail", ["M1P", "M1N"], pattern="common_centroid"),
         Group("bias_n", "nfet", "vss", ["MB13", "MB11", "MB7", "MB0", "MB1", "MB3"]),
-        Group("bias_p", "pfet", "vdd", ["MB12", "MB10", "MB5", "MB2", "MB4"]),
-        Group("bias_well", "pfet", "sr", ["MB6", "MB9"]),
+        Group("bias_p", "pfet", "vdd", ["MB12", "MB5", "MB2", "MB4"]),
+        Group("bias_well", "pfet", "sr", ["MB6", "MB9", "MB10"]),
         Group("stage2_p", "pfet", "vdd", ["M5P", "M5N"]),
         Group("stage2_n", "nfet", "vss", ["M6P", "M6N"]),
         Group("cmfb2", "nfet", "vss", ["SR2P1", "SR2P2", "SR2P3", "SR2P4", "SR2N4", "SR2N3", "SR2N2", "SR2N1"]),
