@@ -1,0 +1,217 @@
+"""Floorplan and routing of a sized circuit"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from skimdacsizer.layout.canvas import Canvas, um
+from skimdacsizer.layout.devices import Mim
+from skimdacsizer.layout.groups import GroupLayout
+from skimdacsizer.layout.rules import (
+    BUS, CAP_GAP, PLATE_MARGIN, ROW_PITCH, STUB, STUB_PITCH, TAB_LENGTH, VIA2, VIA2_END, VIA3,
+)
+
+# Spacing between groups in a row, by kind; pfet wells stay 1.27 um apart
+GROUP_GAP = {"nfet": 1000, "pfet": 1400}
+CHANNEL_MARGIN = 600
+TRACK_GAP = 300
+CAP_ROW_GAP = 2500
+STUB_END = VIA2 // 2 + 65
+
+
+@dataclass
+class Stub:
+    """Vertical met3 (or, from a capacitor, met4) column from a landing to its net's track"""
+
+    net: str
+    low: int
+    high: int
+    hard_low: int
+    hard_high: int
+    x: int = None
+    owner: object = None
+    bus: object = None
+    y: int = 0
+    metal: str = "met3"
+
+
+def allocate(stubs, preferred=True):
+    """Give each stub its own column of a global grid, earliest deadline first.
+
+    Columns inside a bus's own span come first. Where that leaves a stub without a column,
+    the whole set is placed again by its hard ranges alone, which is optimal on a grid.
+    """
+    taken = set()
+    for stub in sorted(stubs, key=lambda stub: (stub.hard_high, stub.high, stub.low)):
+        first, last = -(-stub.hard_low // STUB_PITCH), stub.hard_high // STUB_PITCH
+        slots = range(first, last + 1)
+        if preferred:
+            inside = [slot for slot in slots if stub.low <= slot * STUB_PITCH <= stub.high]
+            slots = inside + [slot for slot in slots if slot not in inside]
+        slot = next((slot for slot in slots if slot not in taken), None)
+        if slot is None:
+            if preferred:
+                return allocate(stubs, preferred=False)
+            raise ValueError(f"no free column for a stub of {stub.net} between {stub.hard_low} and {stub.hard_high} nm")
+        taken.add(slot)
+        stub.x = slot * STUB_PITCH
+
+
+def arranged(groups):
+    """Keep the listed order but put the widest group in the middle of its row"""
+    widest = max(groups, key=lambda group: group.outer_width)
+    rest = [group for group in groups if group is not widest]
+    middle = len(rest) // 2
+    return rest[:middle] + [widest] + rest[middle:]
+
+
+def place_row(groups, kind):
+    """Set each group's x offset, with the middle group centred on x = 0"""
+    row = arranged(groups)
+    centre = row[len(row) // 2]
+    gap = GROUP_GAP[kind]
+    x = -(centre.outer_width // 2 // 5 * 5)
+    for group in row[len(row) // 2:]:
+        group.dx = x + group.margin - group.inner_x[0]
+        x += group.outer_width + gap
+    x = -(centre.outer_width // 2 // 5 * 5) - gap
+    for group in reversed(row[:len(row) // 2]):
+        x -= group.outer_width
+        group.dx = x + group.margin - group.inner_x[0]
+        x -= gap
+    return row
+
+
+def place_caps(capacitors, sizes):
+    """Pairs of capacitors mirrored about x = 0, the first of each pair on the left"""
+    caps = [Mim(item.name, item.top, item.bottom, um(sizes[item.size]["w"]), um(sizes[item.size]["l"])) for item in capacitors]
+    left, right = caps[0::2], caps[1::2]
+    x = -CAP_GAP // 2
+    for cap in left:
+        cap.x = x - cap.width
+        x = cap.x - CAP_GAP
+    x = CAP_GAP // 2
+    for cap in right:
+        cap.x = x
+        x += cap.width + CAP_GAP
+    return caps
+
+
+def pack_tracks(stubs):
+    """Give each net a met2 track in the channel, sharing tracks left edge first"""
+    spans = {}
+    for stub in stubs:
+        low, high = spans.get(stub.net, (stub.x, stub.x))
+        spans[stub.net] = (min(low, stub.x), max(high, stub.x))
+    tracks, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        start, stop = low - STUB, high + STUB
+        for index, end in enumerate(ends):
+            if end + TRACK_GAP <= start:
+                ends[index] = stop
+                tracks[net] = (index, start, stop)
+                break
+        else:
+            tracks[net] = (len(ends), start, stop)
+            ends.append(stop)
+    return tracks, len(ends)
+
+
+class Floorplan:
+    def __init__(self, circuit):
+        self.circuit = circuit
+        self.groups = [GroupLayout(circuit, group) for group in circuit.groups]
+        self.lower = place_row([group for group in self.groups if group.kind == "nfet"], "nfet")
+        self.upper = place_row([group for group in self.groups if group.kind == "pfet"], "pfet")
+        self.caps = place_caps(circuit.capacitors, circuit.sizes)
+        self.route()
+
+    def route(self):
+        stubs = []
+
+        # Stub ranges: the bus's own span first, then anywhere inside the ring
+        for group in self.groups:
+            hard_low, hard_high = (group.dx + x for x in group.stub_range())
+            for bus in group.buses.values():
+                low, high = min(bus.vias) + group.dx, max(bus.vias) + group.dx
+                low, high = max(low, hard_low), min(high, hard_high)
+                stubs.append(Stub(bus.net, low, max(low, high), hard_low, hard_high, owner=group, bus=bus))
+            stubs.append(Stub(group.group.well, hard_low, hard_high, hard_low, hard_high, owner=group))
+        for cap in self.caps:
+            low, high = cap.x + 400, cap.x + cap.width - 400
+            for net in (cap.top, cap.bottom):
+                stubs.append(Stub(net, low, high, low, high, owner=cap, metal="met4"))
+
+        # Columns, most constrained first
+        allocate(stubs)
+        for stub in stubs:
+            if isinstance(stub.owner, GroupLayout):
+                if stub.bus is None:
+                    stub.owner.ring_stub = stub.x - stub.owner.dx
+                else:
+                    stub.bus.stub = stub.x - stub.owner.dx
+        for group in self.groups:
+            group.pack()
+
+        # Channel above the nfet row, whose ring tops sit at y = 0
+        self.tracks, count = pack_tracks(stubs)
+        self.channel = (0, 2 * CHANNEL_MARGIN + count * ROW_PITCH)
+        for group in self.lower:
+            group.dy = -group.top
+        for group in self.upper:
+            group.dy = self.channel[1] + group.top
+        cap_y = max(group.dy - group.bottom for group in self.upper) + CAP_ROW_GAP
+        for cap in self.caps:
+            cap.y = cap_y
+        self.stubs = stubs
+
+    def track_y(self, net):
+        return self.channel[0] + CHANNEL_MARGIN + ROW_PITCH // 2 + self.tracks[net][0] * ROW_PITCH
+
+    def transform(self, group):
+        return db.Trans(0, group.kind == "pfet", group.dx, group.dy)
+
+    def draw(self):
+        canvas = Canvas()
+        for group in self.groups:
+            canvas.add(group.draw(), self.transform(group))
+
+        # Capacitors with their bottom-plate tabs
+        for cap in self.caps:
+            cap.draw(canvas)
+
+        # Stubs down or up to the tracks
+        half = STUB // 2
+        for stub in self.stubs:
+            track = self.track_y(stub.net)
+            if isinstance(stub.owner, GroupLayout):
+                group = stub.owner
+                local = group.bus_y(stub.bus) if stub.bus else group.ring_y
+                y = (self.transform(group) * db.Point(0, local)).y
+                canvas.box("met3", stub.x - half, min(y, track) - STUB_END, stub.x + half, max(y, track) + STUB_END)
+            else:
+                cap = stub.owner
+                if stub.net == cap.top and stub is self.top_stub(cap):
+                    start = cap.y + 400
+                else:
+                    tab_bottom = cap.y - PLATE_MARGIN - TAB_LENGTH
+                    canvas.box("met3", stub.x - 200, tab_bottom, stub.x + 200, cap.y - PLATE_MARGIN + 5)
+                    start = tab_bottom + 200
+                    canvas.square("via3", stub.x, start, VIA3)
+                    start += VIA3 // 2 + 65
+                canvas.box("met4", stub.x - half, track - half, stub.x + half, start)
+                canvas.square("via3", stub.x, track, VIA3)
+                canvas.box("met3", stub.x - 190, track - 400, stub.x + 190, track + 400)
+            canvas.square("via2", stub.x, track, VIA2)
+
+        # Tracks and labels
+        labelled = set(self.circuit.ports) | set(self.circuit.labelled)
+        for net, (index, start, stop) in self.tracks.items():
+            y = self.track_y(net)
+            canvas.box("met2", start, y - BUS // 2, stop, y + BUS // 2)
+            if net in labelled:
+                canvas.label("met2", net, start + STUB, y)
+        return canvas
+
+    def top_stub(self, cap):
+        return next(stub for stub in self.stubs if stub.owner is cap and stub.net == cap.top)
