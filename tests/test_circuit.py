@@ -7,15 +7,11 @@ from pathlib import Path
 import pytest
 
 from skimdacsizer.circuits import mdac_ota
-from skimdacsizer.circuits.base import CircuitError, load_params
+from skimdacsizer.circuits.base import CAP_STEP, LENGTHS, WIDTH_STEP, Capacitor, CircuitError, load_params
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "design" / "mdac_ota.params.json"
 CASES = ROOT / "tests" / "cases" / "circuit"
-
-
-def _group(circuit, name):
-    return next(group for group in circuit.groups if group.name == name)
 
 
 def _replace_group(circuit, name, **changes):
@@ -28,6 +24,10 @@ def _replace_transistor(circuit, name, **changes):
         dataclasses.replace(item, **changes) if item.name == name else item for item in circuit.transistors
     ]
     return dataclasses.replace(circuit, transistors=transistors)
+
+
+def _first_of_kind(circuit, kind):
+    return next(group for group in circuit.groups if group.kind == kind)
 
 
 @pytest.fixture
@@ -47,36 +47,45 @@ def test_description_passes_check(circuit):
 
 
 def test_device_in_no_group(circuit):
-    members = [name for name in _group(circuit, "pair").members if name != "M1P"]
-    broken = _replace_group(circuit, "pair", members=members)
-    with pytest.raises(CircuitError, match=r"M1P is in 0 groups"):
+    group = circuit.groups[0]
+    name = group.members[0]
+    broken = _replace_group(circuit, group.name, members=group.members[1:])
+    with pytest.raises(CircuitError, match=rf"{name} is in 0 groups"):
         broken.check()
 
 
 def test_device_in_two_groups(circuit):
-    members = _group(circuit, "bias_n").members + ["M4P"]
-    broken = _replace_group(circuit, "bias_n", members=members)
-    with pytest.raises(CircuitError, match=r"M4P is in 2 groups"):
+    name = circuit.groups[0].members[0]
+    other = circuit.groups[1]
+    broken = _replace_group(circuit, other.name, members=other.members + [name])
+    with pytest.raises(CircuitError, match=rf"{name} is in 2 groups"):
         broken.check()
 
 
 def test_pfet_in_nfet_group(circuit):
-    bias_p = [name for name in _group(circuit, "bias_p").members if name != "MB2"]
-    bias_n = _group(circuit, "bias_n").members + ["MB2"]
-    broken = _replace_group(_replace_group(circuit, "bias_p", members=bias_p), "bias_n", members=bias_n)
-    with pytest.raises(CircuitError, match=r"MB2 is a pfet in nfet group bias_n"):
+    pfets = _first_of_kind(circuit, "pfet")
+    nfets = _first_of_kind(circuit, "nfet")
+    name = pfets.members[0]
+    broken = _replace_group(circuit, pfets.name, members=pfets.members[1:])
+    broken = _replace_group(broken, nfets.name, members=nfets.members + [name])
+    with pytest.raises(CircuitError, match=rf"{name} is a pfet in nfet group {nfets.name}"):
         broken.check()
 
 
 def test_bulk_differs_from_well(circuit):
-    broken = _replace_transistor(circuit, "M2P", b="tail")
-    with pytest.raises(CircuitError, match=r"M2P has bulk tail, group stage1_p ties vdd"):
+    group = _first_of_kind(circuit, "pfet")
+    name = group.members[0]
+    bulk = "vss" if group.well != "vss" else "vdd"
+    broken = _replace_transistor(circuit, name, b=bulk)
+    with pytest.raises(CircuitError, match=rf"{name} has bulk {bulk}, group {group.name} ties {group.well}"):
         broken.check()
 
 
 def test_net_with_one_connection(circuit):
-    broken = _replace_transistor(circuit, "M4P", d="cp_open")
-    with pytest.raises(CircuitError, match=r"net cp_open has only one connection"):
+    # Add a capacitor to a new net, so no other net loses a connection
+    extra = Capacitor("COPEN", "vss", "open_plate", circuit.capacitors[0].size)
+    broken = dataclasses.replace(circuit, capacitors=circuit.capacitors + [extra])
+    with pytest.raises(CircuitError, match=r"net open_plate has only one connection"):
         broken.check()
 
 
@@ -88,49 +97,65 @@ def test_unconnected_port(circuit):
 
 # Sizes
 
+def _transistor_size(circuit):
+    return circuit.transistors[0].size
+
+
+def _capacitor_size(circuit):
+    return circuit.capacitors[0].size
+
+
 def test_committed_sizes_pass(circuit, sizes):
     assert circuit.with_sizes(sizes).sizes == sizes
 
 
 def test_missing_size_entry(circuit, sizes):
-    del sizes["pair"]
-    with pytest.raises(CircuitError, match=r"no size 'pair'"):
+    key = _transistor_size(circuit)
+    del sizes[key]
+    with pytest.raises(CircuitError, match=rf"no size '{key}'"):
         circuit.with_sizes(sizes)
 
 
 def test_missing_size_key(circuit, sizes):
-    del sizes["pair"]["nf"]
-    with pytest.raises(CircuitError, match=r"size 'pair' has no nf"):
+    key = _transistor_size(circuit)
+    del sizes[key]["nf"]
+    with pytest.raises(CircuitError, match=rf"size '{key}' has no nf"):
         circuit.with_sizes(sizes)
 
 
 def test_width_off_grid(circuit, sizes):
-    sizes["pair"]["w"] = 5.002
-    with pytest.raises(CircuitError, match=r"width 5.002 is off the 0.005 um grid"):
+    key = _transistor_size(circuit)
+    sizes[key]["w"] = round(sizes[key]["w"] + 0.002, 3)
+    with pytest.raises(CircuitError, match=rf"size '{key}' width .* is off the {WIDTH_STEP} um grid"):
         circuit.with_sizes(sizes)
 
 
 def test_length_outside_set(circuit, sizes):
-    sizes["driver"]["l"] = 0.2
-    with pytest.raises(CircuitError, match=r"length 0.2 is not in"):
+    key = _transistor_size(circuit)
+    assert 0.2 not in LENGTHS
+    sizes[key]["l"] = 0.2
+    with pytest.raises(CircuitError, match=rf"size '{key}' length 0.2 is not in"):
         circuit.with_sizes(sizes)
 
 
 def test_width_under_minimum(circuit, sizes):
-    sizes["switch1"]["w"] = 0.4
-    with pytest.raises(CircuitError, match=r"width 0.4 is under 0.42 um"):
+    key = _transistor_size(circuit)
+    sizes[key]["w"] = 0.4
+    with pytest.raises(CircuitError, match=rf"size '{key}' width 0.4 is under 0.42 um"):
         circuit.with_sizes(sizes)
 
 
 def test_fractional_fingers(circuit, sizes):
-    sizes["tail"]["nf"] = 2.5
-    with pytest.raises(CircuitError, match=r"size 'tail' needs a whole number of fingers"):
+    key = _transistor_size(circuit)
+    sizes[key]["nf"] = 2.5
+    with pytest.raises(CircuitError, match=rf"size '{key}' needs a whole number of fingers"):
         circuit.with_sizes(sizes)
 
 
 def test_capacitor_side_off_grid(circuit, sizes):
-    sizes["cc"]["l"] = 12.25
-    with pytest.raises(CircuitError, match=r"size 'cc' l 12.25 is off the 0.1 um grid"):
+    key = _capacitor_size(circuit)
+    sizes[key]["l"] = round(sizes[key]["l"] + 0.05, 3)
+    with pytest.raises(CircuitError, match=rf"size '{key}' l .* is off the {CAP_STEP} um grid"):
         circuit.with_sizes(sizes)
 
 
