@@ -135,7 +135,9 @@ def _sections():
 def _check_keys(data, prefix=""):
     """Stop on a key that no rule knows and on a section that is no mapping"""
     if not isinstance(data, dict):
-        raise SpecError(prefix.rstrip(".") or None, "must be a mapping of keys")
+        if not prefix:
+            raise SpecError(None, "the spec must be a mapping of keys")
+        raise SpecError(prefix.rstrip("."), "must be a mapping of keys")
     for name, value in data.items():
         key = f"{prefix}{name}"
         if key in RULES:
