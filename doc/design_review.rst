@@ -1,0 +1,157 @@
+Design review findings
+======================
+
+The design review examined the architecture plan of mdac_ota once, before design work started, and
+raised fourteen findings. Each finding has a row below with the test or run that covers it in this
+project. Where that test comes with a later part, the row names the part and its row in signoff/pending.
+
+The four runs of this change are started with ``make review-offset``, ``make review-switches``,
+``make review-headroom`` and ``make review-idd``, and each writes its report under doc/review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - CMFB inversion fault planted in the schematic only
+     - The fault cmfb_sense_inverted patched the Hdl21 generator alone, so the GDS and the extracted netlist that every spec row
+       simulates kept the correct sense and spec:cm_error never failed.
+     - high
+     - The devices and nets are described once, and the fault changes the loop's sign in that description.
+     - The circuit is described in skimdacsizer/circuits/mdac_ota.py and read by both skimdacsizer/netlist.py and
+       skimdacsizer/layout. The fault itself is not written yet (unbuilt:fault:cmfb_sense_inverted). Its test,
+       ``signoff run --only faults`` reporting the catch by spec:cm_error, comes with the fault patches and the cmfb bench.
+   * - 2
+     - Sizer overwrites the committed parameters
+     - The sizer wrote the committed parameter file that the netlist read, so [[rebuilt]] compared the file with itself and a fault
+       build that reran the sizer restored the patched sizes.
+     - high
+     - The sizer writes its own file, the netlist and layout read the committed one, [[rebuilt]] holds the two equal, and every
+       value is on a grid.
+     - The netlist and GDS are built from the committed design/mdac_ota.params.json, which is a first cut.
+       skimdacsizer/circuits/base.py checks every size on its grid, and tests/test_circuit.py covers that check. The sizer output
+       build/sizing/mdac_ota.params.json and the [[rebuilt]] entry come with the optimiser (unbuilt:optimiser:sizing).
+   * - 3
+     - Open-loop differential DC point in the servo benches
+     - Both inputs were held at vcmi without differential feedback. At 73.5 dB an input offset of 148 uV puts the output at 0.7 V
+       differential, which is the 6 dB point.
+     - medium
+     - A differential servo nulls the output at DC, the input common mode is held at vcmi, and the bench gives no figure when either
+       is more than 10 mV off.
+     - benches/ac.sp with benches/hold_servo.inc has a differential servo through a 1 GH inductor, prints op_vod_mv and op_vicm_mv,
+       and gives no figure when either exceeds 10 mV. ``make review-offset`` runs the ac bench at tt, 27 C, 1.8 V with 0 and 100 uV
+       in series with inp (parameter offset_uv) and writes doc/review/offset.md. It passes when gain_db moves by less than 0.1 dB.
+       This run is in this change.
+   * - 4
+     - Verilog-A model has no source for its parameters
+     - The report holds only the worst figure of each row, with no unity-gain frequency, slew rate or tt point. A model built from
+       the worst gain misses the tt gain by several dB against a 1 dB limit.
+     - medium
+     - The model takes its parameters from the ac and slew benches on the extracted netlist at tt, 27 C, 1.8 V and is committed
+       under [[rebuilt]].
+     - The comparison bench must pass at tt, 27 C, 1.8 V and fail with the worst-case gain put in. It comes with the model view
+       (unbuilt:view:veriloga), the slew bench and the comparison bench.
+   * - 5
+     - DC feedback puts the pfet pair at the output common mode
+     - Unity DC feedback in the offset bench, or a resistive gain-of-two loop in the swing bench, sets the inputs near 0.7 V. The
+       tail then keeps 55 mV and its current falls by 56 % at tt and 1.8 V.
+     - medium
+     - Feedback is differential only, and a bench gives no figure when the input common mode is more than 10 mV from vcmi.
+     - No bench in this change feeds the outputs back to the inputs, and the servo harness drives the inputs about vcmi. The swing
+       and offset benches, which print v(xdut.inp) and the tail drain voltage, come later (mdac_ota:spec:swing*,
+       unbuilt:bench:offset).
+   * - 6
+     - CMFB switches cannot pass their levels at fs, -40 C, 1.62 V
+     - A 1/0.15 nfet switch has 2.6 MOhm um at 0.85 V and 115 MOhm um at 0.95 V at that point. With nfet drivers the second-stage
+       CMFB capacitors were never refreshed, and the common mode drifted by 250 mV against the 25 mV limit.
+     - high
+     - The second stage uses pfet drivers, which put the first-stage output at vdd less a pfet VSG, and every switch RC must stay
+       below a tenth of a clock phase at all 30 points (the architecture plan, section Switches set the levels).
+     - ``make review-switches`` runs benches/switches.sp on the schematic at all 30 points (5 corners, -40/27/125 C, 1.62/1.98 V).
+       It prints the level of every switched node and the on-resistance of a switch with its gate at vdd, and writes
+       doc/review/switches.md with the worst RC of each switch against 2 ns. A switch over 2 ns is listed as a miss. One miss is
+       known. The second-stage CMFB switch that connects the refresh capacitor to an output at vocm + 0.35 V cannot conduct at fs,
+       -40 C, 1.62 V (tens of MOhm um). It is also case 1 of the second review. The cmfb bench comes later
+       (mdac_ota:spec:cm_error*).
+   * - 7
+     - Hold phase starts from the open-loop state
+     - With no feedback during sampling, any offset above 0.22 mV railed the output. Without offset the 1 V step ended 0.15 V beyond
+       the swing, where the second-stage gm/gds falls from 54 to 10.
+     - high
+     - The bench precharges the outputs to -0.5 V differential, steps to +0.5 V in hold, and gives no figure outside vocm plus or
+       minus 0.35 V.
+     - The mdac bench at fs, -40 C, 1.62 V and ff, 125 C, 1.98 V, with and without the offset source. It comes with the mdac bench
+       (mdac_ota:spec:settling*).
+   * - 8
+     - First-stage stack closes at ff, 125 C
+     - The pfet pair runs in weak inversion at 125 C, and with its gate at 0.2 V its gm/gds falls from 92 at 0.5 V of drain to 1.5
+       at 1.0 V. The strong-inversion limit vcmi + 0.81 V was 0.2 V too generous.
+     - medium
+     - Headroom is judged by gm/gds above half its flat value on a dense drain grid, and vcmi and the pfet cascode gate track the
+       supply and the pfet threshold.
+     - vcmi is generated inside the OTA by a replica of the tail and pair, vcasp is derived from vcmi through a replica in the same
+       well, and the pfet cascodes sit in the n-well of the tail to drop their body effect. ``make review-headroom`` runs
+       benches/headroom.sp on the schematic at ff, 125 C, 1.62 and 1.98 V and writes doc/review/headroom.md with the drain voltage,
+       VSD, VDSsat and gm/gds of the pair. The check against the flat value and its unit test come with the gm/ID tables and the
+       budget layer (unbuilt:tables:gmid, unbuilt:equations:appendix).
+   * - 9
+     - MDAC bench reference switches open at the cold corners
+     - A plain nfet switch to refp at 0.875 V has 6.5 MOhm um at fs, -40 C, 1.62 V, so charging 0.5 pF needs over 10,000 um of width
+       and settling fails for a reason in the bench.
+     - medium
+     - Every switch that carries the signal or a reference is driven with VGS held at vdd, and refp and refn are stated in the
+       bench.
+     - The mdac bench at fs, -40 C, 1.62 V. It comes with the mdac bench (mdac_ota:spec:settling*).
+   * - 10
+     - CI time budget does not close
+     - A clocked MDAC transient on an extracted netlist took 70 s for 2 us, and a cm_error fault reruns its 30 runs one after
+       another. The total came to about 85 minutes against 60.
+     - high
+     - Transient benches start from an exact state and run at most 400 ns and 15 s, and the budget counts faults as serial runs (the
+       architecture plan, section CI budget).
+     - A timed CI run on two cores that prints the run time of each bench. The closing note of this change gives one. The clocked
+       transient of the ac bench is 80 ns.
+   * - 11
+     - Single-pole settling is optimistic at 60 degrees
+     - A two-pole loop at 60 degrees needs 8.35 time constants to settle to 0.1 %, not 6.91. The first cut (fu 245 MHz, 4.6 ns of
+       slewing) then settles in 17.1 ns against 15 ns.
+     - high
+     - Linear settling comes from the small-signal step response at each point, and the optimiser aims at 70 to 75 degrees while the
+       limit stays 60.
+     - A unit test of a 60 degree two-pole loop expects 8.35 time constants within 2 %. It comes with the budget layer
+       (unbuilt:equations:appendix).
+   * - 12
+     - Supply current measured with servos, not clocked
+     - Charge injected by the first-stage CMFB switches shifts the second-stage current. With 10 um switches the clocked current at
+       ff, 27 C, 1.8 V was 1.53 mA while the servoed figure stayed at 0.91 mA.
+     - high
+     - idd_ma is averaged over one period of a short clocked transient, and the first-stage CMFB replica carries an identical switch
+       network.
+     - benches/ac.sp averages idd_ma over the second 40 ns period of an 80 ns clocked transient that starts from the servoed
+       operating point, and also prints idd_servo_ma. ``make review-idd`` compares the two at ff, 27 C, 1.8 V and writes
+       doc/review/idd.md. They must agree within 10 %. The first-stage CMFB switches are cut to 0.75 um on a 3 x 3 um refresh
+       capacitor because wider switches injected enough charge to drop the clocked current well below the servoed one. The replica
+       switch network is not built yet.
+   * - 13
+     - MIM corner missing from the sizing points
+     - A drawn 0.5 pF Cc is 567 fF at ss (cap_high) and 442 fF at ff (cap_low). At ff a Cc cut from 0.27 to 0.25 pF took the phase
+       margin from 60.4 to 56.1 degrees.
+     - medium
+     - The budget and the optimiser scale every MIM capacitor per corner at all 30 points, in the refinement loop too.
+     - The Cc of the optimiser at ss and ff against a one-capacitor ngspice run. It comes with the budget layer and the optimiser
+       (unbuilt:equations:appendix, unbuilt:optimiser:sizing). The ss and ff corners of signoff already carry cap high and cap low.
+   * - 14
+     - gm/ID tables too large for their cap
+     - 960 sweeps at a 10 mV VGS step make 13 to 15 MB of CSV against the 5 MB cap. The pfet at L = 0.15 um is a different model bin
+       from 0.3 um, so interpolating between them is wrong.
+     - medium
+     - The tables are indexed by gm/ID at about 45 points, never interpolate across model bins, and have their grid and size stated
+       in the README.
+     - One regenerated slice against its committed copy, and an interpolated point at gm/ID 14 against a direct operating point
+       within 2 %. Both come with the tables (unbuilt:tables:gmid).
