@@ -5,7 +5,7 @@ PARAMS ?= design/mdac_ota.params.json
 PYTHON ?= .venv/bin/python
 HDL_PYTHON ?= .venv-hdl21/bin/python
 
-.PHONY: all venv netlist gds check-layout test unit clean
+.PHONY: all venv netlist gds test unit clean
 
 all: netlist gds
 
@@ -39,3 +39,11 @@ test: unit
 
 clean:
 	rm -rf build spec
+
+# Design-review runs on the schematic, each writing its report under doc/review
+.PHONY: review review-offset review-switches review-headroom review-idd
+
+review: review-offset review-switches review-headroom review-idd
+
+review-offset review-switches review-headroom review-idd: review-%: netlist
+	$(PYTHON) -m skimdacsizer.review $* --params $(PARAMS) --out doc/review/$*.md

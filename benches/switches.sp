@@ -32,6 +32,11 @@ xlevel7 n7 vdd vss level_switch
 xlevel8 n8 vdd vss level_switch
 xlevel9 n9 vdd vss level_switch
 
+* Second measure of one on-resistance, from 10 mV across a switch at vocm
+xcheck n5 vdd ncheck vss sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} nf=1
+vcheck ncheck n5check 0
+echeck n5check 0 vol='v(vocm)+0.01'
+
 .control
 op
 let ron1 = 1/@m.xlevel1.xswitch.msky130_fd_pr__nfet_01v8[gds]
@@ -70,6 +75,8 @@ let ron9 = 1/@m.xlevel9.xswitch.msky130_fd_pr__nfet_01v8[gds]
 let level9 = v(n9)
 echo "level9 = $&level9"
 echo "ron9 = $&ron9"
+let ron_iv = 0.01/abs(i(vcheck))
+echo "ron_iv5 = $&ron_iv"
 .endc
 
 .end
