@@ -195,13 +195,13 @@ class Floorplan:
                     start = cap.y + 400
                 else:
                     tab_bottom = cap.y - PLATE_MARGIN - TAB_LENGTH
-                    canvas.box("met3", stub.x - 200, tab_bottom, stub.x + 200, cap.y - PLATE_MARGIN + 5)
+                    canvas.box("met3", stub.x - half, tab_bottom, stub.x + half, cap.y - PLATE_MARGIN + 5)
                     start = tab_bottom + 200
                     canvas.square("via3", stub.x, start, VIA3)
                     start += VIA3 // 2 + 65
                 canvas.box("met4", stub.x - half, track - half, stub.x + half, start)
                 canvas.square("via3", stub.x, track, VIA3)
-                canvas.box("met3", stub.x - 190, track - 400, stub.x + 190, track + 400)
+                canvas.box("met3", stub.x - half, track - 400, stub.x + half, track + 400)
             canvas.square("via2", stub.x, track, VIA2)
 
         # Tracks and labels
