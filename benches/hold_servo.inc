@@ -19,8 +19,9 @@ ibias vdd ibias {ibias_ua*1u}
 vocm vocm 0 {vocm_level}
 
 * Clocks start in phase 2, so the refresh capacitors sit across the sense capacitors at the operating point
-vphi1 phi1 0 pulse(0 {vdd} {tclk/2+tgap} {tedge} {tedge} {tclk/2-2*tgap-tedge} {tclk})
-vphi2 phi2 0 pulse({vdd} 0 {tgap} {tedge} {tedge} {tclk/2-tgap-tedge} {tclk} )
+* Phase 2 falls at 18.5 ns and rises at 39.5 ns, phase 1 is high from 20 ns to 38.5 ns, each gap is 1 ns
+vphi2 phi2 0 pulse({vdd} 0 {tclk/2-tgap-tedge} {tedge} {tedge} {tclk/2+tgap-tedge} {tclk})
+vphi1 phi1 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-2*tgap-tedge} {tclk})
 
 * Inputs about vcmi, with the differential servo and an optional offset in series with inp
 einp inpx 0 vol='v(vcmi) + 0.5*v(servo)'

@@ -6,6 +6,6 @@ Run: `signoff sim signoff/mdac_ota.toml ac --schematic --out build/review/ac --c
 
 | idd_ma (clocked, second 40 ns period) | idd_servo_ma (operating point) | difference |
 |---|---|---|
-| 0.8741 | 0.9654 | 9.4 % |
+| 0.9152 | 0.9654 | 5.2 % |
 
 Limit 10 %: pass.
