@@ -155,3 +155,33 @@ The four runs of this change are started with ``make review-offset``, ``make rev
        in the README.
      - One regenerated slice against its committed copy, and an interpolated point at gm/ID 14 against a direct operating point
        within 2 %. Both come with the tables (unbuilt:tables:gmid).
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised two cases. Each was run on the schematic before it was entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 40 34
+
+   * - No.
+     - Case
+     - What the run showed
+     - Status
+   * - 1
+     - The second-stage CMFB cannot pass the high output inside the specified swing.
+     - ``make review-switches`` holds a test switch at vocm + 0.35 V (0.95 V). At fs, -40 C, 1.62 V its on-resistance is about
+       49 MOhm um, so the 4 um switch on its 5 x 5 um refresh capacitor gives an RC of several hundred ns against the 2 ns rule.
+       The case held. The levels vocm, ibias and cmfb2 pass at all 30 points, with at most 1.4 ns.
+     - Still open. It is a listed miss of doc/review/switches.md, and the row mdac_ota:spec:cm_error in signoff/pending states
+       that the cmfb bench must hold a 0.7 V residue at all 30 points. Bootstrapped output-side switches are one fix.
+   * - 2
+     - cm_error is read before the switched-capacitor CMFB reaches its steady error.
+     - A 4 us clocked run of the ac bench harness at ff, 27 C, 1.8 V from the servoed operating point, with no vocm step, put
+       the output common mode 5.0 mV from vocm after 10 cycles and 3.7 mV after 100 cycles. The first-stage output common mode
+       stayed within 0.2 mV of its value at 10 cycles. With this design the drift after 10 cycles is small at that point, but the
+       case was not run with a vocm step or a charge kick, which needs the cmfb bench.
+     - Not built yet. The row mdac_ota:spec:cm_error in signoff/pending states that the bench must start from the clocked
+       periodic steady state, give no figure unless the common mode repeats from cycle to cycle, and take cm_error there apart
+       from the step and kick response.
