@@ -10,6 +10,10 @@ from skimdacsizer.layout.rules import (
 )
 
 
+def centre(low, high):
+    return snap((low + high) // 2)
+
+
 def spread(start, stop, pitch, side):
     """Centres of as many cuts of a side as fit between start and stop, centred"""
     room = stop - start
@@ -57,7 +61,7 @@ class Island:
         edges, cursor = [], x
         self.columns = []
         for index, net in enumerate(self.regions):
-            self.columns.append((net, cursor + widths[index] // 2))
+            self.columns.append((net, centre(cursor, cursor + widths[index])))
             cursor += widths[index]
             if index < len(self.gates):
                 edges.append(cursor)
@@ -155,6 +159,7 @@ class Mim:
     length: int
     x: int = 0
     y: int = 0
+    space: int = 0
 
     def draw(self, canvas):
         x0, y0 = self.x, self.y

@@ -31,8 +31,15 @@ class Stub:
     x: int = None
     owner: object = None
     bus: object = None
-    y: int = 0
-    metal: str = "met3"
+    role: str = ""
+
+
+class Crowded(Exception):
+    """A stub found no free column in its range"""
+
+    def __init__(self, stub):
+        super().__init__(f"no free column for a stub of {stub.net} between {stub.hard_low} and {stub.hard_high} nm")
+        self.stub = stub
 
 
 def allocate(stubs, preferred=True):
@@ -52,7 +59,7 @@ def allocate(stubs, preferred=True):
         if slot is None:
             if preferred:
                 return allocate(stubs, preferred=False)
-            raise ValueError(f"no free column for a stub of {stub.net} between {stub.hard_low} and {stub.hard_high} nm")
+            raise Crowded(stub)
         taken.add(slot)
         stub.x = slot * STUB_PITCH
 
@@ -82,19 +89,21 @@ def place_row(groups, kind):
     return row
 
 
-def place_caps(capacitors, sizes):
+def make_caps(capacitors, sizes):
+    return [Mim(item.name, item.top, item.bottom, um(sizes[item.size]["w"]), um(sizes[item.size]["l"])) for item in capacitors]
+
+
+def place_caps(caps):
     """Pairs of capacitors mirrored about x = 0, the first of each pair on the left"""
-    caps = [Mim(item.name, item.top, item.bottom, um(sizes[item.size]["w"]), um(sizes[item.size]["l"])) for item in capacitors]
     left, right = caps[0::2], caps[1::2]
-    x = -CAP_GAP // 2
+    x = 0
     for cap in left:
-        cap.x = x - cap.width
-        x = cap.x - CAP_GAP
-    x = CAP_GAP // 2
+        cap.x = x - CAP_GAP // 2 - cap.space - cap.width
+        x = cap.x - CAP_GAP // 2 - cap.space
+    x = 0
     for cap in right:
-        cap.x = x
-        x += cap.width + CAP_GAP
-    return caps
+        cap.x = x + CAP_GAP // 2 + cap.space
+        x = cap.x + cap.width + CAP_GAP // 2 + cap.space
 
 
 def pack_tracks(stubs):
@@ -121,10 +130,24 @@ class Floorplan:
     def __init__(self, circuit):
         self.circuit = circuit
         self.groups = [GroupLayout(circuit, group) for group in circuit.groups]
-        self.lower = place_row([group for group in self.groups if group.kind == "nfet"], "nfet")
-        self.upper = place_row([group for group in self.groups if group.kind == "pfet"], "pfet")
-        self.caps = place_caps(circuit.capacitors, circuit.sizes)
-        self.route()
+        self.caps = make_caps(circuit.capacitors, circuit.sizes)
+
+        # Widen whatever ran out of stub columns and place everything again
+        for attempt in range(100):
+            self.lower = place_row([group for group in self.groups if group.kind == "nfet"], "nfet")
+            self.upper = place_row([group for group in self.groups if group.kind == "pfet"], "pfet")
+            place_caps(self.caps)
+            try:
+                self.route()
+                break
+            except Crowded as error:
+                owner = error.stub.owner
+                if isinstance(owner, GroupLayout):
+                    owner.widen(STUB_PITCH)
+                else:
+                    owner.space += STUB_PITCH
+        else:
+            raise RuntimeError("the stubs found no columns after widening the rows 100 times")
 
     def route(self):
         stubs = []
@@ -137,10 +160,12 @@ class Floorplan:
                 low, high = max(low, hard_low), min(high, hard_high)
                 stubs.append(Stub(bus.net, low, max(low, high), hard_low, hard_high, owner=group, bus=bus))
             stubs.append(Stub(group.group.well, hard_low, hard_high, hard_low, hard_high, owner=group))
+        # A bottom-plate tab stays under its plate; a top strap may jog into the gaps beside it
         for cap in self.caps:
-            low, high = cap.x + 400, cap.x + cap.width - 400
-            for net in (cap.top, cap.bottom):
-                stubs.append(Stub(net, low, high, low, high, owner=cap, metal="met4"))
+            low, high = cap.x - PLATE_MARGIN + STUB // 2, cap.x + cap.width + PLATE_MARGIN - STUB // 2
+            stubs.append(Stub(cap.bottom, low, high, low, high, owner=cap, role="bottom"))
+            low, high = cap.x - CAP_GAP // 2 + 400, cap.x + cap.width + CAP_GAP // 2 - 400
+            stubs.append(Stub(cap.top, cap.x, cap.x + cap.width, low, high, owner=cap, role="top"))
 
         # Columns, most constrained first
         allocate(stubs)
@@ -191,8 +216,10 @@ class Floorplan:
                 canvas.box("met3", stub.x - half, min(y, track) - STUB_END, stub.x + half, max(y, track) + STUB_END)
             else:
                 cap = stub.owner
-                if stub.net == cap.top and stub is self.top_stub(cap):
-                    start = cap.y + 400
+                if stub.role == "top":
+                    jog = cap.y + 100
+                    canvas.box("met4", min(stub.x - half, cap.x + 100), jog, max(stub.x + half, cap.x + cap.width - 100), jog + STUB)
+                    start = jog + STUB
                 else:
                     tab_bottom = cap.y - PLATE_MARGIN - TAB_LENGTH
                     canvas.box("met3", stub.x - half, tab_bottom, stub.x + half, cap.y - PLATE_MARGIN + 5)
@@ -212,6 +239,3 @@ class Floorplan:
             if net in labelled:
                 canvas.label("met2", net, start + STUB, y)
         return canvas
-
-    def top_stub(self, cap):
-        return next(stub for stub in self.stubs if stub.owner is cap and stub.net == cap.top)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from skimdacsizer.layout.canvas import Canvas, um
-from skimdacsizer.layout.devices import Island, gate_bar_y, ring, strip_top, via1
+from skimdacsizer.layout.devices import Island, centre, gate_bar_y, ring, strip_top, via1
 from skimdacsizer.layout.rules import (
     BUS, ISLAND_GAP, NWELL_MARGIN, PAD, RING, RING_SIDE, ROW_PITCH, STUB_PITCH, VIA1, VIA1_END, VIA2, VIA2_END,
 )
@@ -108,7 +108,7 @@ class GroupLayout:
             for net, x in island.columns:
                 self.bus(net, "drain").vias.append(x)
             for net, x0, x1 in island.runs:
-                self.bus(net, "gate").vias.append((x0 + x1) // 2)
+                self.bus(net, "gate").vias.append(centre(x0, x1))
         self.ring_stub = None
         self.dx = 0
 
@@ -116,8 +116,10 @@ class GroupLayout:
         needed = (len(self.buses) + 2) * STUB_PITCH + 2 * STUB_MARGIN
         short = needed - (self.inner_x[1] - self.inner_x[0])
         if short > 0:
-            side = -(-short // 10) * 5
-            self.inner_x = (self.inner_x[0] - side, self.inner_x[1] + side)
+            self.widen(-(-short // 10) * 5)
+
+    def widen(self, side):
+        self.inner_x = (self.inner_x[0] - side, self.inner_x[1] + side)
 
     def bus(self, net, side):
         key = (net, side)
@@ -177,7 +179,7 @@ class GroupLayout:
             # Gate runs: a via on the bar, or a met1 drop to a lower row
             for net, x0, x1 in island.runs:
                 bus = self.buses[(net, "gate")]
-                x, y = (x0 + x1) // 2, self.bus_y(bus)
+                x, y = centre(x0, x1), self.bus_y(bus)
                 if bus.row:
                     canvas.box("met1", x - 130, y - VIA1 // 2 - VIA1_END, x + 130, gate_bar_y())
                 via1(canvas, x, y)
