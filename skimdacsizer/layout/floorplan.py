@@ -69,20 +69,20 @@ def arranged(groups):
     widest = max(groups, key=lambda group: group.outer_width)
     rest = [group for group in groups if group is not widest]
     middle = len(rest) // 2
-    return rest[:middle] + [widest] + rest[middle:]
+    return rest[:middle] + [widest] + rest[middle:], middle
 
 
 def place_row(groups, kind):
-    """Set each group's x offset, with the middle group centred on x = 0"""
-    row = arranged(groups)
-    centre = row[len(row) // 2]
+    """Set each group's x offset, with the widest group centred on x = 0"""
+    row, middle = arranged(groups)
     gap = GROUP_GAP[kind]
-    x = -(centre.outer_width // 2 // 5 * 5)
-    for group in row[len(row) // 2:]:
+    start = -(row[middle].outer_width // 2 // 5 * 5)
+    x = start
+    for group in row[middle:]:
         group.dx = x + group.margin - group.inner_x[0]
         x += group.outer_width + gap
-    x = -(centre.outer_width // 2 // 5 * 5) - gap
-    for group in reversed(row[:len(row) // 2]):
+    x = start - gap
+    for group in reversed(row[:middle]):
         x -= group.outer_width
         group.dx = x + group.margin - group.inner_x[0]
         x -= gap
@@ -156,7 +156,7 @@ class Floorplan:
         for group in self.groups:
             hard_low, hard_high = (group.dx + x for x in group.stub_range())
             for bus in group.buses.values():
-                low, high = min(bus.vias) + group.dx, max(bus.vias) + group.dx
+                low, high = (x + group.dx for x in group.preferred(bus))
                 low, high = max(low, hard_low), min(high, hard_high)
                 stubs.append(Stub(bus.net, low, max(low, high), hard_low, hard_high, owner=group, bus=bus))
             stubs.append(Stub(group.group.well, hard_low, hard_high, hard_low, hard_high, owner=group))

@@ -95,6 +95,9 @@ class GroupLayout:
         self.kind = group.kind
         self.islands = pair_islands(circuit, group) if group.pattern == "common_centroid" else row_islands(circuit, group)
 
+        # Drains of a common-centroid pair take the first rows, one each, with strips of one length
+        self.matched = [circuit.device(name).d for name in group.members] if group.pattern == "common_centroid" else []
+
         # Islands side by side
         cursor = 0
         for island in self.islands:
@@ -136,6 +139,14 @@ class GroupLayout:
         """Ring and well beyond the inner edge"""
         return RING + (NWELL_MARGIN if self.kind == "pfet" else 0)
 
+    def preferred(self, bus):
+        """Where a bus would like its stub: over its own vias, or mirrored about the pair's centre"""
+        if bus.side == "drain" and bus.net in self.matched:
+            middle = centre(self.islands[0].x, self.islands[-1].right)
+            offset = STUB_PITCH * (2 * self.matched.index(bus.net) - 1)
+            return middle + offset - STUB_PITCH // 2, middle + offset + STUB_PITCH // 2
+        return min(bus.vias), max(bus.vias)
+
     def stub_range(self):
         return self.inner_x[0] + STUB_MARGIN, self.inner_x[1] - STUB_MARGIN
 
@@ -143,11 +154,15 @@ class GroupLayout:
         """Share rows between buses whose spans leave room, left edge first"""
         self.rows = {}
         for side in ("drain", "gate"):
-            ends = []
-            for bus in sorted((bus for bus in self.buses.values() if bus.side == side), key=lambda bus: bus.span()):
+            reserved = self.matched if side == "drain" else []
+            for row, net in enumerate(reserved):
+                self.buses[(net, side)].row = row
+            ends = [None] * len(reserved)
+            others = [bus for bus in self.buses.values() if bus.side == side and bus.net not in reserved]
+            for bus in sorted(others, key=lambda bus: bus.span()):
                 start, stop = bus.span()
                 for row, end in enumerate(ends):
-                    if end + BUS_GAP <= start:
+                    if end is not None and end + BUS_GAP <= start:
                         bus.row, ends[row] = row, stop
                         break
                 else:
@@ -173,7 +188,9 @@ class GroupLayout:
     def draw(self):
         canvas = Canvas()
         for island in self.islands:
-            tops = [strip_top(self.bus_y(self.buses[(net, "drain")])) for net, _ in island.columns]
+            matched_top = strip_top(self.row_y("drain", len(self.matched) - 1))
+            tops = [matched_top if net in self.matched else strip_top(self.bus_y(self.buses[(net, "drain")]))
+                    for net, _ in island.columns]
             island.draw(canvas, tops)
 
             # Gate runs: a via on the bar, or a met1 drop to a lower row
