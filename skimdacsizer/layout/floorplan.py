@@ -17,6 +17,7 @@ CHANNEL_MARGIN = 600
 TRACK_GAP = 300
 CAP_ROW_GAP = 2500
 STUB_END = VIA2 // 2 + 65
+MIRROR_SLACK = 20
 
 
 @dataclass
@@ -42,22 +43,45 @@ class Crowded(Exception):
         self.stub = stub
 
 
+def mirrors(stubs):
+    """Pairs of stubs of one owner whose ranges are mirror images about x = 0"""
+    found = {}
+    for stub in stubs:
+        for other in stubs:
+            ends = (other.low + stub.high, other.high + stub.low, other.hard_low + stub.hard_high, other.hard_high + stub.hard_low)
+            if other is not stub and other.owner is stub.owner and max(map(abs, ends)) <= MIRROR_SLACK:
+                found.setdefault(id(stub), other)
+    return found
+
+
 def allocate(stubs, preferred=True):
     """Give each stub its own column of a global grid, earliest deadline first.
 
-    Columns inside a bus's own span come first. Where that leaves a stub without a column,
-    the whole set is placed again by its hard ranges alone, which is optimal on a grid.
+    Columns inside a bus's own span come first, and mirrored buses take mirrored columns.
+    Where that leaves a stub without a column, the whole set is placed again by its hard
+    ranges alone, which is optimal on a grid.
     """
-    taken = set()
+    taken, partners = set(), mirrors(stubs) if preferred else {}
     for stub in sorted(stubs, key=lambda stub: (stub.hard_high, stub.high, stub.low)):
+        if stub.x is not None and preferred:
+            continue
         first, last = -(-stub.hard_low // STUB_PITCH), stub.hard_high // STUB_PITCH
         slots = range(first, last + 1)
         if preferred:
-            inside = [slot for slot in slots if stub.low <= slot * STUB_PITCH <= stub.high]
-            slots = inside + [slot for slot in slots if slot not in inside]
+            slots = sorted(slots, key=lambda slot: max(stub.low - slot * STUB_PITCH, slot * STUB_PITCH - stub.high, 0))
+        partner = partners.get(id(stub))
+        if partner is not None and partner.x is None:
+            pair = next((slot for slot in slots if slot and slot not in taken and -slot not in taken
+                         and partner.hard_low <= -slot * STUB_PITCH <= partner.hard_high), None)
+            if pair is not None:
+                taken.update((pair, -pair))
+                stub.x, partner.x = pair * STUB_PITCH, -pair * STUB_PITCH
+                continue
         slot = next((slot for slot in slots if slot not in taken), None)
         if slot is None:
             if preferred:
+                for each in stubs:
+                    each.x = None
                 return allocate(stubs, preferred=False)
             raise Crowded(stub)
         taken.add(slot)
