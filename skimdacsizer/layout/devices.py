@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from skimdacsizer.layout.canvas import Canvas, snap
+from skimdacsizer.layout.canvas import snap
 from skimdacsizer.layout.rules import (
     BAR_CONTACT_TOP, BAR_GAP, BAR_HEIGHT, BAR_WIDTH, CONTACT, CONTACT_PITCH, DIFF_CONTACT_END, GATE_END,
     IMPLANT_MARGIN, LI_END, NPC_MARGIN, PLATE_MARGIN, POLY_SPACE, RING, SOURCE_DRAIN, STRIP, VIA1, VIA1_END,

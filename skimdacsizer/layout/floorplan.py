@@ -8,7 +8,7 @@ from skimdacsizer.layout.canvas import Canvas, um
 from skimdacsizer.layout.devices import Mim
 from skimdacsizer.layout.groups import GroupLayout
 from skimdacsizer.layout.rules import (
-    BUS, CAP_GAP, PLATE_MARGIN, ROW_PITCH, STUB, STUB_PITCH, TAB_LENGTH, VIA2, VIA2_END, VIA3,
+    BUS, CAP_GAP, PLATE_MARGIN, ROW_PITCH, STUB, STUB_PITCH, TAB_LENGTH, VIA2, VIA3,
 )
 
 # Spacing between groups in a row, by kind; pfet wells stay 1.27 um apart
@@ -18,6 +18,8 @@ TRACK_GAP = 300
 CAP_ROW_GAP = 2500
 STUB_END = VIA2 // 2 + 65
 MIRROR_SLACK = 20
+STRAP_REACH = 600      # how far a top strap may jog past its capm
+TRACK_PAD = 800        # met3 under a capacitor stub's via3 and via2, tall enough for met3 area
 
 
 @dataclass
@@ -151,13 +153,15 @@ def pack_tracks(stubs):
 
 
 class Floorplan:
+    """nfet row, channel, pfet row and capacitor row, bottom to top"""
+
     def __init__(self, circuit):
         self.circuit = circuit
         self.groups = [GroupLayout(circuit, group) for group in circuit.groups]
         self.caps = make_caps(circuit.capacitors, circuit.sizes)
 
         # Widen whatever ran out of stub columns and place everything again
-        for attempt in range(100):
+        for _ in range(100):
             self.lower = place_row([group for group in self.groups if group.kind == "nfet"], "nfet")
             self.upper = place_row([group for group in self.groups if group.kind == "pfet"], "pfet")
             place_caps(self.caps)
@@ -184,11 +188,12 @@ class Floorplan:
                 low, high = max(low, hard_low), min(high, hard_high)
                 stubs.append(Stub(bus.net, low, max(low, high), hard_low, hard_high, owner=group, bus=bus))
             stubs.append(Stub(group.group.well, hard_low, hard_high, hard_low, hard_high, owner=group))
+
         # A bottom-plate tab stays under its plate; a top strap may jog into the gaps beside it
         for cap in self.caps:
             low, high = cap.x - PLATE_MARGIN + STUB // 2, cap.x + cap.width + PLATE_MARGIN - STUB // 2
             stubs.append(Stub(cap.bottom, low, high, low, high, owner=cap, role="bottom"))
-            low, high = cap.x - CAP_GAP // 2 + 400, cap.x + cap.width + CAP_GAP // 2 - 400
+            low, high = cap.x - STRAP_REACH - cap.space, cap.x + cap.width + STRAP_REACH + cap.space
             stubs.append(Stub(cap.top, cap.x, cap.x + cap.width, low, high, owner=cap, role="top"))
 
         # Columns, most constrained first
@@ -252,7 +257,7 @@ class Floorplan:
                     start += VIA3 // 2 + 65
                 canvas.box("met4", stub.x - half, track - half, stub.x + half, start)
                 canvas.square("via3", stub.x, track, VIA3)
-                canvas.box("met3", stub.x - half, track - 400, stub.x + half, track + 400)
+                canvas.box("met3", stub.x - half, track - TRACK_PAD // 2, stub.x + half, track + TRACK_PAD // 2)
             canvas.square("via2", stub.x, track, VIA2)
 
         # Tracks and labels
