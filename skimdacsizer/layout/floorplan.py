@@ -246,9 +246,10 @@ class Floorplan:
             else:
                 cap = stub.owner
                 if stub.role == "top":
-                    jog = cap.y + 100
-                    canvas.box("met4", min(stub.x - half, cap.x + 100), jog, max(stub.x + half, cap.x + cap.width - 100), jog + STUB)
-                    start = jog + STUB
+                    # Widen the whole top plate over a strap beside it, since a short jog leaves a notch that met4.5ab flags
+                    plate = (min(stub.x - half, cap.x + 100), cap.y + 100, max(stub.x + half, cap.x + cap.width - 100), cap.y + cap.length - 100)
+                    canvas.box("met4", *plate)
+                    start = plate[1] + STUB
                 else:
                     tab_bottom = cap.y - PLATE_MARGIN - TAB_LENGTH
                     canvas.box("met3", stub.x - half, tab_bottom, stub.x + half, cap.y - PLATE_MARGIN + 5)
