@@ -132,13 +132,21 @@ def place_caps(caps):
         x = cap.x + cap.width + CAP_GAP // 2 + cap.space
 
 
-def pack_tracks(stubs):
-    """Give each net a met2 track in the channel, sharing tracks left edge first"""
+def pack_tracks(stubs, first=()):
+    """Give each net a met2 track in the channel, the nets of first alone at the bottom, the rest sharing left edge first"""
     spans = {}
     for stub in stubs:
         low, high = spans.get(stub.net, (stub.x, stub.x))
         spans[stub.net] = (min(low, stub.x), max(high, stub.x))
     tracks, ends = {}, []
+
+    # Reserve whole tracks for the listed nets, bottom up
+    for net in first:
+        if net in spans:
+            low, high = spans.pop(net)
+            tracks[net] = (len(ends), low - STUB, high + STUB)
+            ends.append(float("inf"))
+
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         start, stop = low - STUB, high + STUB
         for index, end in enumerate(ends):
@@ -150,6 +158,9 @@ def pack_tracks(stubs):
             tracks[net] = (len(ends), start, stop)
             ends.append(stop)
     return tracks, len(ends)
+
+
+CLOCKS = ("phi1", "phi2")
 
 
 class Floorplan:
@@ -208,7 +219,8 @@ class Floorplan:
             group.pack()
 
         # Channel above the nfet row, whose ring tops sit at y = 0
-        self.tracks, count = pack_tracks(stubs)
+        # The clocks take the tracks next to the switch row, and vss runs between them and every other net as a shield.
+        self.tracks, count = pack_tracks(stubs, first=CLOCKS + ("vss",))
         self.channel = (0, 2 * CHANNEL_MARGIN + count * ROW_PITCH)
         for group in self.lower:
             group.dy = -group.top
