@@ -23,15 +23,15 @@ venv: .venv/.done .venv-hdl21/.done
 
 netlist: build/netlist/mdac_ota.spice
 
-build/netlist/mdac_ota.spice: $(PARAMS) $(wildcard skimdacsizer/circuits/*.py) skimdacsizer/netlist.py
+build/netlist/mdac_ota.spice: .venv-hdl21/.done $(PARAMS) $(wildcard skimdacsizer/circuits/*.py) skimdacsizer/netlist.py
 	$(HDL_PYTHON) -m skimdacsizer.netlist --params $(PARAMS) --out $@
 
 gds: build/gds/mdac_ota.gds
 
-build/gds/mdac_ota.gds: $(PARAMS) $(wildcard skimdacsizer/circuits/*.py) $(wildcard skimdacsizer/layout/*.py)
+build/gds/mdac_ota.gds: .venv/.done $(PARAMS) $(wildcard skimdacsizer/circuits/*.py) $(wildcard skimdacsizer/layout/*.py)
 	$(PYTHON) -m skimdacsizer.layout --params $(PARAMS) --out $@
 
-unit:
+unit: .venv/.done
 	$(PYTHON) -m pytest -q tests
 
 test: unit

@@ -1,6 +1,8 @@
 # skimdacsizer
 
-skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage into a sized, laid-out, fully differential OTA (cell mdac_ota) on the SKY130 1.8 V devices. You describe the stage in a YAML spec, and the tool derives the OTA's gain, bandwidth and slew requirements, sizes its devices and writes a SPICE netlist and a GDS. The OTA has a telescopic-cascode first stage, a common-source second stage, current-buffer Miller compensation and a switched-capacitor CMFB on each stage.
+skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage into a sized, laid-out, fully differential OTA (cell mdac_ota) on the SKY130 1.8 V devices. You describe the stage in a YAML spec, and the tool writes a SPICE netlist and a GDS of the OTA, which `signoff` then checks after extraction over the five process corners, -40 to 125 C and 1.62 to 1.98 V. The OTA has a pfet-input telescopic-cascode first stage, a pfet common-source second stage, current-buffer Miller compensation and a switched-capacitor CMFB on each stage.
+
+The sizes in design/mdac_ota.params.json are a first cut, worked out by hand from the budget with short ngspice runs. The budget layer, the gm/ID tables and the sizer that will derive them from the spec are not built yet (see signoff/pending).
 
 ## Requirements
 
@@ -65,4 +67,14 @@ CI runs .ci/run from a fresh clone. It checks the tools, creates both Python env
 
 ## Results
 
-Results are collected in doc/.
+The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the committed sizes, with signoff 1.6c at the commit that last changed this table.
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| dc_gain | at least 70 dB | 77.0 dB (30 points, up to 94.8 dB) | sf, -40 C, 1.62 V |
+| supply_current | at most 2 mA | 0.836 mA (5 corners, from 0.808 mA) | fs, 27 C, 1.8 V |
+| area (stretch) | at most 20000 um2 | 7562 um2 (160.7 x 47.1 um) | bounding box |
+
+DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The rows phase_margin, settling, swing and cm_error have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN.
+
+The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs all four on the schematic), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there. The main one is the second-stage CMFB switch that must pass an output at vocm + 0.35 V, which cannot conduct at fs, -40 C, 1.62 V.
