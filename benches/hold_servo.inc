@@ -39,7 +39,7 @@ cservo servo 0 1
 * capacitive nodes. Switch leakage through 10 MOhm moves a node by 10 mV per nA, and over the 80 ns transient the servo holds nothing.
 ecmfb1 cmfb1drive 0 vol='v(xdut.vbp) + 0.5*(v(xdut.g2p)+v(xdut.g2n)) - v(xdut.vrep)'
 rcmfb1 cmfb1drive xdut.cmfb1 10Meg
-ecmfb2 cmfb2drive 0 vol='v(ibias) + 0.5*(v(outp)+v(outn)) - v(vocm)'
+ecmfb2 cmfb2drive 0 vol='v(xdut.vlr) + 0.5*(v(outp)+v(outn)) - v(vocm)'
 rcmfb2 cmfb2drive xdut.cmfb2 10Meg
 
 * DUT

@@ -19,24 +19,43 @@ MIM_DENSITY = {"tt": 2.00e-15, "sf": 2.00e-15, "fs": 2.00e-15, "ss": 2.23e-15, "
 # Limits of the review runs
 OFFSET_GAIN_SHIFT_DB = 0.1
 SWITCH_RC_NS = 2.0
+TRACK_ERROR_MV = 1.0
 CURRENT_AGREEMENT = 0.10
 SECOND_MEASURE_AGREEMENT = 0.15
+PAIR_AGREEMENT = 0.01
+
+# Cores that one signoff sim may use
+CORES = 4
 
 # Test switch width of benches/switches.sp, in um
 TEST_SWITCH_W = 2.0
 
-# Switched nodes of benches/switches.sp: index, node, switch size key, refresh capacitor size key
+# Plain nfet switches of benches/switches.sp: index, node, nets they pass, switch size key, refresh capacitor size key
 SWITCHED_NODES = (
-    (1, "vrep (first-stage reference)", "switch1", "refresh1"),
-    (2, "vbp (tail bias reference)", "switch1", "refresh1"),
-    (3, "g2p and g2n common mode", "switch1", "refresh1"),
-    (4, "cmfb1", "switch1", "refresh1"),
-    (5, "vocm", "switch2", "refresh2"),
-    (6, "ibias (load bias reference)", "switch2", "refresh2"),
-    (7, "output high, vocm + 0.35 V", "switch2", "refresh2"),
-    (8, "output low, vocm - 0.35 V", "switch2", "refresh2"),
-    (9, "cmfb2", "switch2", "refresh2"),
+    (1, "vrep (first-stage reference)", ("vrep",), "switch1", "refresh1"),
+    (2, "vbp (tail bias reference)", ("vbp",), "switch1", "refresh1"),
+    (3, "g2p and g2n common mode", ("g2p", "g2n"), "switch1", "refresh1"),
+    (4, "cmfb1", ("cmfb1",), "switch1", "refresh1"),
+    (5, "vocm", ("vocm",), "switch2", "refresh2"),
+    (6, "vlr (load replica reference)", ("vlr",), "switch2", "refresh2"),
+    (9, "cmfb2", ("cmfb2",), "switch2", "refresh2"),
 )
+
+# Complementary output switch: nets, nfet and pfet size keys, refresh capacitor size key
+OUTPUT_NETS = ("outp", "outn")
+OUTPUT_SWITCH_KEYS = ("switch2", "switch2_p")
+OUTPUT_CAPACITOR = "refresh2"
+
+# Levels of the complementary switch in benches/switches.sp: figure tag, level
+OUTPUT_LEVELS = (
+    ("7", "output high, vocm + 0.35 V"),
+    ("8", "output low, vocm - 0.35 V"),
+    ("_sweep", "worst level of the swing"),
+)
+
+# Cases of benches/switch_track.sp: figure, output level
+TRACK_CASES = (("track_high_mv", "vocm + 0.35 V"), ("track_low_mv", "vocm - 0.35 V"))
+TRACK_POINTS = (("ss", "-40.0", "1.62"), ("fs", "-40.0", "1.62"))
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<settings>(?: \w+=[-+0-9.eE]+)*): (?P<rest>.*)$")
 PAIR = re.compile(r"^(\w+)=([-+0-9.eE]+)$")
@@ -74,7 +93,7 @@ def parse(text, bench):
 def simulate(bench, corners, temperatures, supplies, extra=()):
     """Run one bench on the schematic through signoff sim and parse every run"""
     out = f"build/review/{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--out", out, "--corner", ",".join(corners),
+    command = ["signoff", "sim", CONFIG, bench, "--schematic", "-j", str(CORES), "--out", out, "--corner", ",".join(corners),
                "--at", "temp=" + ",".join(str(value) for value in temperatures),
                "--at", "vdd=" + ",".join(str(value) for value in supplies), *extra]
     print("review: " + " ".join(command), flush=True)
@@ -99,6 +118,15 @@ def describe(run):
     return f"{point['corner']}, {point['temp']} C, {point['vdd']} V"
 
 
+def find_run(runs, corner, temperature, supply):
+    """Return the run at one corner, temperature and supply, as signoff prints them"""
+    for run in runs:
+        point = run["point"]
+        if (point["corner"], point["temp"], point["vdd"]) == (corner, temperature, supply):
+            return run
+    raise ReviewError(f"no run at {corner}, {temperature} C, {supply} V")
+
+
 def worst(runs, key):
     """Return the run with the greatest value of key(run)"""
     if not runs:
@@ -121,13 +149,92 @@ def current_agreement(run):
     return difference, difference <= CURRENT_AGREEMENT
 
 
+def mim_capacitance(corner, area):
+    """Return the capacitance of a MIM plate area in um2 at a corner, in F"""
+    if corner not in MIM_DENSITY:
+        raise ReviewError(f"no MIM density for corner {corner}")
+    return area * MIM_DENSITY[corner]
+
+
 def switch_rc_ns(run, index, switch_width, capacitor_area):
     """Return the on-resistance times the refresh capacitance of one switch, in ns"""
     ohm_um = figure(run, f"ron{index}") * TEST_SWITCH_W
     if ohm_um <= 0:
         raise ReviewError(f"on-resistance at node {index} is not positive")
-    capacitance = capacitor_area * MIM_DENSITY[run["point"]["corner"]]
-    return ohm_um / switch_width * capacitance * 1e9
+    return ohm_um / switch_width * mim_capacitance(run["point"]["corner"], capacitor_area) * 1e9
+
+
+def parallel_ohms(first, second):
+    """Return the resistance of two on-resistances in parallel"""
+    if first <= 0 or second <= 0:
+        raise ReviewError(f"on-resistances {first} and {second} Ohm are not both positive")
+    return 1 / (1 / first + 1 / second)
+
+
+def output_switch_ohms(run, tag):
+    """Return the complementary switch's on-resistance from its two devices, checked against the bench's own figure"""
+    ohms = parallel_ohms(figure(run, f"ron_nfet{tag}"), figure(run, f"ron_pfet{tag}"))
+    printed = figure(run, f"ron_pair{tag}")
+    if abs(printed - ohms) > PAIR_AGREEMENT * ohms:
+        raise ReviewError(f"run at {describe(run)} printed ron_pair{tag} = {printed}, its devices in parallel give {ohms:.5g}")
+    return ohms
+
+
+def output_switch_rc_ns(run, tag, capacitor_area):
+    """Return the complementary switch's on-resistance times the refresh capacitance, in ns"""
+    return output_switch_ohms(run, tag) * mim_capacitance(run["point"]["corner"], capacitor_area) * 1e9
+
+
+def track_error(run, name):
+    """Return the distance of the plate from its output at the end of phase 2 in mV and whether it is inside the limit"""
+    error = abs(figure(run, name))
+    return error, error <= TRACK_ERROR_MV
+
+
+def switch_devices(circuit, key, nets):
+    """Return the names of the devices of one size key that connect to any of the nets"""
+    names = sorted(item.name for item in circuit.transistors if item.size == key and ({item.d, item.s} & set(nets)))
+    if not names:
+        raise ReviewError(f"no {key} device of {circuit.name} connects to {', '.join(nets)}")
+    return names
+
+
+def output_pairs(circuit):
+    """Return each complementary output switch as its nfet and pfet, matched by the plate and output they join"""
+    nfet_key, pfet_key = OUTPUT_SWITCH_KEYS
+    nfets = [circuit.device(name) for name in switch_devices(circuit, nfet_key, OUTPUT_NETS)]
+    pairs = []
+    for name in switch_devices(circuit, pfet_key, OUTPUT_NETS):
+        pfet = circuit.device(name)
+        matches = [nfet for nfet in nfets if {nfet.d, nfet.s} == {pfet.d, pfet.s}]
+        if len(matches) != 1:
+            raise ReviewError(f"{name} has {len(matches)} nfets in parallel, not one")
+        pairs.append((matches[0], pfet))
+    if len(pairs) != len(nfets):
+        raise ReviewError(f"{len(nfets)} output nfets but {len(pairs)} complementary pairs")
+    return pairs
+
+
+def uncovered_switches(circuit):
+    """Return the switch devices of the circuit that no row of the review names"""
+    covered = set()
+    for _, _, nets, key, _ in SWITCHED_NODES:
+        covered.update(switch_devices(circuit, key, nets))
+    for key in OUTPUT_SWITCH_KEYS:
+        covered.update(switch_devices(circuit, key, OUTPUT_NETS))
+    return sorted(item.name for item in circuit.transistors if item.size.startswith("switch") and item.name not in covered)
+
+
+def output_switch_settings(sizes):
+    """Return the --at settings that give a bench the sizes of the complementary output switch"""
+    settings = []
+    for key in OUTPUT_SWITCH_KEYS:
+        size = sizes.get(key)
+        if not size or any(not isinstance(size.get(name), (int, float)) for name in ("w", "l", "nf")):
+            raise ReviewError(f"size {key} needs a numeric w, l and nf")
+        settings += ["--at", f"{key}_w={size['w'] * size['nf']:g}", "--at", f"{key}_l={size['l']:g}",
+                     "--at", f"{key}_nf={size['nf']:g}"]
+    return settings
 
 
 def second_measure(run):
@@ -156,15 +263,24 @@ def review_offset(out):
     return passed
 
 
-def review_switches(out, sizes):
-    runs, command = simulate("switches", CORNERS, TEMPERATURES, SUPPLIES)
-    lines = header("CMFB switch levels and on-resistance at 30 points", command) + [
-        f"Each switch's on-resistance comes from a {TEST_SWITCH_W} um test switch with its gate at vdd and both ends at the node's level, "
-        "scaled to the switch's width. The capacitance is the refresh capacitor's plate area at the corner's MIM density.", "",
-        "| node | switch | level at worst point (V) | worst point | on-resistance (kOhm) | RC (ns) | within 2 ns |",
-        "|---|---|---|---|---|---|---|"]
+def review_switches(out, circuit):
+    sizes = circuit.sizes
+    uncovered = uncovered_switches(circuit)
+    if uncovered:
+        raise ReviewError(f"no review row for the switches {', '.join(uncovered)}")
+    settings = output_switch_settings(sizes)
+    runs, command = simulate("switches", CORNERS, TEMPERATURES, SUPPLIES, settings)
+    lines = header("CMFB switch levels, on-resistance and tracking at 30 points", command) + [
+        "A switch passes when its on-resistance times the refresh capacitance that it charges stays within "
+        f"{SWITCH_RC_NS:g} ns, a tenth of a clock phase, at every point. The capacitance is the refresh capacitor's plate area "
+        "at the corner's MIM density.", "",
+        "## Plain nfet switches", "",
+        f"The on-resistance of each comes from a {TEST_SWITCH_W:g} um test switch with its gate at vdd and both ends at the "
+        "node's level, scaled to the switch's width.", "",
+        "| node | devices | switch | level at worst point (V) | worst point | on-resistance (kOhm) | RC (ns) | within 2 ns |",
+        "|---|---|---|---|---|---|---|---|"]
     misses = []
-    for index, node, switch_key, capacitor_key in SWITCHED_NODES:
+    for index, node, nets, switch_key, capacitor_key in SWITCHED_NODES:
         width = sizes[switch_key]["w"] * sizes[switch_key]["nf"]
         area = sizes[capacitor_key]["w"] * sizes[capacitor_key]["l"]
         run = worst(runs, lambda item: switch_rc_ns(item, index, width, area))
@@ -173,8 +289,34 @@ def review_switches(out, sizes):
         passed = rc <= SWITCH_RC_NS
         if not passed:
             misses.append(node)
-        lines.append(f"| {node} | {switch_key}, {width:g} um | {figure(run, f'level{index}'):.3f} | {describe(run)} | "
-                     f"{ohms / 1e3:.4g} | {rc:.3g} | {'yes' if passed else 'MISS'} |")
+        lines.append(f"| {node} | {', '.join(switch_devices(circuit, switch_key, nets))} | {switch_key}, {width:g} um | "
+                     f"{figure(run, f'level{index}'):.3f} | {describe(run)} | {ohms / 1e3:.4g} | {rc:.3g} | "
+                     f"{'yes' if passed else 'MISS'} |")
+
+    # Complementary output switch at both ends of the swing and at its worst level
+    nfet_key, pfet_key = OUTPUT_SWITCH_KEYS
+    nfet_width = sizes[nfet_key]["w"] * sizes[nfet_key]["nf"]
+    pfet_width = sizes[pfet_key]["w"] * sizes[pfet_key]["nf"]
+    area = sizes[OUTPUT_CAPACITOR]["w"] * sizes[OUTPUT_CAPACITOR]["l"]
+    pairs = "; ".join(f"{nfet.name} ({nfet.g}) with {pfet.name} ({pfet.g})" for nfet, pfet in output_pairs(circuit))
+    lines += ["", "## Complementary output switches", "",
+              f"Each output switch is a {nfet_key} nfet ({nfet_width:g}/{sizes[nfet_key]['l']:g} um) in parallel with a "
+              f"{pfet_key} pfet ({pfet_width:g}/{sizes[pfet_key]['l']:g} um) whose body is the output: {pairs}. "
+              "The bench holds both devices at these sizes with both ends at one output level, the nfet's gate at vdd and "
+              "the pfet's at 0, and reads 1/(gds_n + gds_p). The last row is the highest on-resistance over vocm plus or "
+              "minus 0.35 V, found with 25 mV steps and then 2.5 mV steps about the highest.", "",
+              "| output level | level at worst point (V) | worst point | nfet alone (kOhm) | pfet alone (kOhm) | "
+              "in parallel (kOhm) | RC (ns) | within 2 ns |", "|---|---|---|---|---|---|---|---|"]
+    for tag, level in OUTPUT_LEVELS:
+        run = worst(runs, lambda item: output_switch_rc_ns(item, tag, area))
+        rc = output_switch_rc_ns(run, tag, area)
+        passed = rc <= SWITCH_RC_NS
+        if not passed:
+            misses.append(f"complementary switch, {level}")
+        level_name = "level_sweep" if tag == "_sweep" else f"level{tag}"
+        lines.append(f"| {level} | {figure(run, level_name):.3f} | {describe(run)} | "
+                     f"{figure(run, f'ron_nfet{tag}') / 1e3:.4g} | {figure(run, f'ron_pfet{tag}') / 1e3:.4g} | "
+                     f"{output_switch_ohms(run, tag) / 1e3:.4g} | {rc:.3g} | {'yes' if passed else 'MISS'} |")
 
     # Compare the small-signal on-resistance with the secant over 10 mV at one point
     typical = [run for run in runs if run["point"]["corner"] == "tt" and run["point"]["temp"].startswith("27")][0]
@@ -182,7 +324,42 @@ def review_switches(out, sizes):
     lines += ["", f"At {describe(typical)} the on-resistance at vocm is {figure(typical, 'ron5'):.4g} Ohm from gds and "
               f"{figure(typical, 'ron_iv5'):.4g} Ohm from 10 mV across the switch, {difference * 100:.1f} % apart "
               f"(limit {SECOND_MEASURE_AGREEMENT * 100:.0f} %): {'pass' if agreed else 'MISS'}.", ""]
-    lines += ["Listed misses: " + ("; ".join(misses) if misses else "none") + ".", ""]
+
+    # Track a refresh plate through the complementary switch to a late output at every corner
+    lines += ["## Refresh plate tracking", "",
+              "benches/switch_track.sp resets a refresh plate to vocm in phase 1 through an nfet of the "
+              f"{nfet_key} size, then joins it in phase 2 through the complementary switch to an output that ramps "
+              "linearly from vocm to its level over the first 10 ns of the 17.5 ns phase. The plate starts at the "
+              "opposite level, and it is a bench capacitor of the refresh capacitor's value at the corner's MIM density. "
+              "The pair that joins its outputs in phase 1 sees the same run with the phases swapped. "
+              f"A plate that ends more than {TRACK_ERROR_MV:g} mV from its output at the end of phase 2 is a miss. The error is the "
+              "plate's voltage less the output's, so a negative error at vocm + 0.35 V means that the plate is still short of it.", ""]
+    try:
+        track_runs, track_commands = [], []
+        for corner in CORNERS:
+            refresh = f"refresh_c={mim_capacitance(corner, area):.6g}"
+            corner_runs, corner_command = simulate("switch_track", (corner,), TEMPERATURES, SUPPLIES,
+                                                   settings + ["--at", refresh])
+            track_runs += corner_runs
+            track_commands.append(corner_command)
+    except ReviewError as error:
+        lines += [f"The tracking run could not be made, so this review fails: {error}", ""]
+        write(out, lines)
+        raise
+    lines += [f"Runs: `{track_commands[0]}`, and the same for each corner with its own refresh_c.", "",
+              "| output level | worst point | plate error (mV) | within 1 mV |", "|---|---|---|---|"]
+    for name, level in TRACK_CASES:
+        run = worst(track_runs, lambda item: track_error(item, name)[0])
+        error, passed = track_error(run, name)
+        if not passed:
+            misses.append(f"tracking to {level} at {describe(run)}")
+        lines.append(f"| {level} | {describe(run)} | {figure(run, name):.4f} | {'yes' if passed else 'MISS'} |")
+    lines += ["", "| point | plate error at vocm + 0.35 V (mV) | plate error at vocm - 0.35 V (mV) |", "|---|---|---|"]
+    for corner, temperature, supply in TRACK_POINTS:
+        run = find_run(track_runs, corner, temperature, supply)
+        lines.append(f"| {describe(run)} | {figure(run, 'track_high_mv'):.4f} | {figure(run, 'track_low_mv'):.4f} |")
+
+    lines += ["", "Listed misses: " + ("; ".join(misses) if misses else "none") + ".", ""]
     write(out, lines)
     return not misses and agreed
 
@@ -228,7 +405,7 @@ def main(argv=None):
         if args.run == "offset":
             passed = review_offset(args.out)
         elif args.run == "switches":
-            passed = review_switches(args.out, load("mdac_ota", args.params).sizes)
+            passed = review_switches(args.out, load("mdac_ota", args.params))
         elif args.run == "headroom":
             passed = review_headroom(args.out)
         else:

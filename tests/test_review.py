@@ -1,12 +1,16 @@
 """Design-review run parsing and limits"""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from skimdacsizer import review
+from skimdacsizer.circuits import load
+from skimdacsizer.circuits.base import Transistor
 
 CASES = Path(__file__).parent / "cases" / "review"
+PARAMS = Path(__file__).resolve().parents[1] / "design" / "mdac_ota.params.json"
 
 
 def run(corner="tt", **figures):
@@ -81,3 +85,96 @@ def test_second_measure_limit():
     assert review.second_measure(run(ron5=1000.0, ron_iv5=1149.0))[1]
     assert not review.second_measure(run(ron5=1000.0, ron_iv5=1151.0))[1]
     assert not review.second_measure(run(ron5=1000.0, ron_iv5=849.0))[1]
+
+
+def test_mim_capacitance_at_each_corner_and_an_unknown_one():
+    assert review.mim_capacitance("ss", 25.0) == pytest.approx(55.75e-15)
+    with pytest.raises(review.ReviewError):
+        review.mim_capacitance("xx", 25.0)
+
+
+def test_parallel_resistance_against_a_hand_calculation():
+    # 3 kOhm and 6 kOhm conduct 1/3 + 1/6 = 1/2 mS together, which is 2 kOhm
+    assert review.parallel_ohms(3000.0, 6000.0) == pytest.approx(2000.0)
+    assert review.parallel_ohms(6000.0, 3000.0) == pytest.approx(2000.0)
+    with pytest.raises(review.ReviewError):
+        review.parallel_ohms(3000.0, 0.0)
+    with pytest.raises(review.ReviewError):
+        review.parallel_ohms(-3000.0, 6000.0)
+
+
+def test_output_switch_must_agree_with_its_printed_pair():
+    # The devices give 2 kOhm, so the printed figure may lie within 20 Ohm of it
+    assert review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=2019.0), "7") == pytest.approx(2000.0)
+    with pytest.raises(review.ReviewError):
+        review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=2021.0), "7")
+    with pytest.raises(review.ReviewError):
+        review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=1979.0), "7")
+    with pytest.raises(review.ReviewError):
+        review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pair7=2000.0), "7")
+
+
+def test_output_switch_rc_against_a_hand_calculation_and_its_limit():
+    # 80 kOhm in parallel with 80 kOhm is 40 kOhm, and 25 um2 at 2 fF/um2 is 50 fF, so RC is exactly 2 ns
+    exact = run(ron_nfet_sweep=80000.0, ron_pfet_sweep=80000.0, ron_pair_sweep=40000.0)
+    assert review.output_switch_rc_ns(exact, "_sweep", 25.0) == pytest.approx(2.0)
+    past = run(ron_nfet_sweep=80002.0, ron_pfet_sweep=80002.0, ron_pair_sweep=40001.0)
+    assert review.output_switch_rc_ns(past, "_sweep", 25.0) > review.SWITCH_RC_NS
+
+
+def test_track_error_just_inside_and_just_past_the_limit():
+    assert review.track_error(run(track_high_mv=-0.9999), "track_high_mv")[1]
+    assert not review.track_error(run(track_high_mv=-1.0001), "track_high_mv")[1]
+    assert not review.track_error(run(track_low_mv=1.0001), "track_low_mv")[1]
+    assert review.track_error(run(track_low_mv=1.0001), "track_low_mv")[0] == pytest.approx(1.0001)
+    with pytest.raises(review.ReviewError):
+        review.track_error(run(track_high_mv=0.5), "track_low_mv")
+
+
+def test_worst_output_switch_and_tracking_in_either_order():
+    low = run(ron_nfet8=1000.0, ron_pfet8=1000.0, ron_pair8=500.0, track_low_mv=-0.2)
+    high = run("ss", ron_nfet8=3000.0, ron_pfet8=6000.0, ron_pair8=2000.0, track_low_mv=0.1)
+    rc = lambda item: review.output_switch_rc_ns(item, "8", 25.0)
+    error = lambda item: review.track_error(item, "track_low_mv")[0]
+    assert review.worst([low, high], rc) is high
+    assert review.worst([high, low], rc) is high
+    assert review.worst([low, high], error) is low
+    assert review.worst([high, low], error) is low
+
+
+def test_output_switch_settings_give_total_widths():
+    sizes = {"switch2": {"w": 4.0, "l": 0.15, "nf": 1}, "switch2_p": {"w": 4.0, "l": 0.15, "nf": 2}}
+    settings = review.output_switch_settings(sizes)
+    assert settings[1::2] == ["switch2_w=4", "switch2_l=0.15", "switch2_nf=1",
+                              "switch2_p_w=8", "switch2_p_l=0.15", "switch2_p_nf=2"]
+    with pytest.raises(review.ReviewError):
+        review.output_switch_settings({"switch2": sizes["switch2"]})
+    with pytest.raises(review.ReviewError):
+        review.output_switch_settings({"switch2": sizes["switch2"], "switch2_p": {"w": "8", "l": 0.15, "nf": 1}})
+
+
+def test_every_switch_of_the_circuit_has_a_row():
+    circuit = load("mdac_ota", PARAMS)
+    assert review.uncovered_switches(circuit) == []
+    assert all(nfet.kind == "nfet" and pfet.kind == "pfet" for nfet, pfet in review.output_pairs(circuit))
+
+    # A switch on a net that no row names is reported
+    extra = Transistor("SX1", "nfet", "r2pt", "phi1", "vcmi", "vss", "switch2")
+    assert review.uncovered_switches(dataclasses.replace(circuit, transistors=circuit.transistors + [extra])) == ["SX1"]
+
+
+def test_output_pairs_fail_on_a_lone_pfet_and_rows_on_a_missing_switch():
+    circuit = load("mdac_ota", PARAMS)
+    lone = Transistor("SX5", "pfet", "r9pt", "phi2b", "outp", "outp", "switch2_p")
+    with pytest.raises(review.ReviewError):
+        review.output_pairs(dataclasses.replace(circuit, transistors=circuit.transistors + [lone]))
+    without = [item for item in circuit.transistors if item.size != "switch1"]
+    with pytest.raises(review.ReviewError):
+        review.uncovered_switches(dataclasses.replace(circuit, transistors=without))
+
+
+def test_find_run_by_point():
+    runs = [run("ss"), run("fs")]
+    assert review.find_run(runs, "fs", "27.0", "1.8") is runs[1]
+    with pytest.raises(review.ReviewError):
+        review.find_run(runs, "fs", "-40.0", "1.62")

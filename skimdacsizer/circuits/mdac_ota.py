@@ -5,7 +5,7 @@ from skimdacsizer.circuits.base import Capacitor, Circuit, Group, Transistor
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcmi", "ibias", "vocm", "phi1", "phi2")
 
 # Internal nets that the benches reach by name
-LABELLED = ("cmfb1", "cmfb2")
+LABELLED = ("cmfb1", "cmfb2", "g2p", "g2n", "vrep", "vbp", "vlr", "tail")
 
 
 def _switches(prefix, size, phase_one, phase_two, side, sense, ref_top, ref_bottom, control):
@@ -67,8 +67,37 @@ def build():
     # First-stage CMFB senses g2p and g2n against the driver replica and steers the tail
     cmfb1_switches, cmfb1_caps = _cmfb("r1", "switch1", "sense1", "refresh1", "g2p", "g2n", "vrep", "vbp", "cmfb1")
 
-    # Second-stage CMFB senses the outputs against vocm and steers the nfet loads
-    cmfb2_switches, cmfb2_caps = _cmfb("r2", "switch2", "sense2", "refresh2", "outp", "outn", "vocm", "ibias", "cmfb2")
+    # Second-stage CMFB senses the outputs against vocm and the load replica, and steers the nfet loads
+    # Two refresh pairs take turns, so the sense capacitors are refreshed in the sampling phase too.
+    cmfb2_switches, cmfb2_caps = _cmfb("r2", "switch2", "sense2", "refresh2", "outp", "outn", "vocm", "vlr", "cmfb2")
+    cmfb3_switches = []
+    cmfb3_switches += _switches("r3", "switch2", "phi2", "phi1", "p", "outp", "vocm", "vlr", "cmfb2")
+    cmfb3_switches += _switches("r3", "switch2", "phi2", "phi1", "n", "outn", "vocm", "vlr", "cmfb2")
+    cmfb3_caps = [
+        Capacitor("CR3RP", "r3pt", "r3pb", "refresh2"),
+        Capacitor("CR3RN", "r3nt", "r3nb", "refresh2"),
+    ]
+
+    # Output-side switches made complementary, each pfet in its own well tied to its output
+    # A pfet in a well at vdd stays off near 0.9 V at ss, -40 C, 1.62 V through its body effect.
+    output_switches = [
+        t("SR2P5", "pfet", "r2pt", "phi2b", "outp", "outp", "switch2_p"),
+        t("SR2N5", "pfet", "r2nt", "phi2b", "outn", "outn", "switch2_p"),
+        t("SR3P5", "pfet", "r3pt", "phi1b", "outp", "outp", "switch2_p"),
+        t("SR3N5", "pfet", "r3nt", "phi1b", "outn", "outn", "switch2_p"),
+        t("MI1P", "pfet", "phi1b", "phi1", "vdd", "vdd", "clock_inverter_p"),
+        t("MI1N", "nfet", "phi1b", "phi1", "vss", "vss", "clock_inverter_n"),
+        t("MI2P", "pfet", "phi2b", "phi2", "vdd", "vdd", "clock_inverter_p"),
+        t("MI2N", "nfet", "phi2b", "phi2", "vss", "vss", "clock_inverter_n"),
+    ]
+
+    # Half of the second stage as the refresh reference, driven by both first-stage outputs
+    # Its load gate vlr is what the loads need to sink the drivers' present current.
+    load_replica = [
+        t("M5RP", "pfet", "vlr", "g2p", "vdd", "vdd", "driver_unit"),
+        t("M5RN", "pfet", "vlr", "g2n", "vdd", "vdd", "driver_unit"),
+        t("M6R", "nfet", "vlr", "vlr", "vss", "vss", "load2_replica"),
+    ]
 
     # Bias from the 10 uA reference into ibias
     bias_n = [
@@ -100,13 +129,16 @@ def build():
         Group("cascode_p", "pfet", "tail", ["M2P", "M2N"]),
         Group("pair", "pfet", "tail", ["M1P", "M1N"], pattern="common_centroid"),
         Group("bias_n", "nfet", "vss", ["MB13", "MB11", "MB7", "MB0", "MB1", "MB3"]),
-        Group("bias_p", "pfet", "vdd", ["MB12", "MB5", "MB2", "MB4"]),
+        Group("bias_p", "pfet", "vdd", ["MI1P", "MB12", "MB5", "MB2", "MB4", "MI2P"]),
         Group("bias_well", "pfet", "sr", ["MB6", "MB9", "MB10"]),
-        Group("stage2_p", "pfet", "vdd", ["M5P", "M5N"]),
-        Group("stage2_n", "nfet", "vss", ["M6P", "M6N"]),
-        Group("cmfb2", "nfet", "vss", ["SR2P1", "SR2P2", "SR2P3", "SR2P4", "SR2N4", "SR2N3", "SR2N2", "SR2N1"]),
+        Group("stage2_p", "pfet", "vdd", ["M5P", "M5RP", "M5RN", "M5N"]),
+        Group("stage2_n", "nfet", "vss", ["M6P", "M6R", "M6N"]),
+        Group("cmfb2", "nfet", "vss", ["SR2P1", "SR2P2", "SR2P3", "SR2P4", "MI2N", "SR2N4", "SR2N3", "SR2N2", "SR2N1"]),
+        Group("cmfb3", "nfet", "vss", ["SR3P1", "SR3P2", "SR3P3", "SR3P4", "MI1N", "SR3N4", "SR3N3", "SR3N2", "SR3N1"]),
+        Group("cmfb2_outp", "pfet", "outp", ["SR2P5", "SR3P5"]),
+        Group("cmfb2_outn", "pfet", "outn", ["SR3N5", "SR2N5"]),
     ]
 
-    transistors = first + second + cmfb1_switches + cmfb2_switches + bias_n + bias_p + bias_well
-    capacitors = compensation + cmfb1_caps + cmfb2_caps
+    transistors = first + second + cmfb1_switches + cmfb2_switches + cmfb3_switches + output_switches + load_replica + bias_n + bias_p + bias_well
+    capacitors = compensation + cmfb1_caps + cmfb2_caps + cmfb3_caps
     return Circuit("mdac_ota", PORTS, LABELLED, transistors, capacitors, groups)

@@ -1,0 +1,301 @@
+* mdac_ota output common-mode error in the clocked flip-around MDAC
+
+* Options
+.option method=gear reltol=1e-4
+
+* Parameters
+.param vocm_level=0.6
+.param ibias_ua=10
+.param fclk=25e6
+.param tclk={1/fclk}
+.param tedge=0.5n
+.param tgap=1n
+.param tlead=2n
+.param cs=0.5p
+.param cf=0.5p
+.param cl=1p
+.param residue=0.7
+.param code=1
+.param vin_level=0.6
+.param vref_level=0.6
+.param switch_w=10
+.param reset_w=4
+.param long=0
+.param vocm_step=0
+
+* Control-script copies of the parameters
+.csparam tclk={tclk}
+.csparam tedge={tedge}
+.csparam tgap={tgap}
+.csparam tlead={tlead}
+.csparam residue={residue}
+.csparam long={long}
+
+* Sources
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibias vdd ibias {ibias_ua*1u}
+vocm vocm 0 pwl(0 {vocm_level} {10*tclk} {vocm_level} {10*tclk+tedge} {vocm_level+vocm_step})
+vin vin 0 {vin_level}
+vrefa refa 0 {vref_level + code*residue/2}
+vrefb refb 0 {vref_level - code*residue/2}
+
+* Clocks: phase 1 samples and phase 2 holds, each gap 1 ns
+* The run starts 2 ns before the top-plate reset opens, which is 0.5 ns ahead of phase 1, so every phase that the
+* figures read is entered from the other one. Each phase is high for 18 ns.
+vphi1e phi1e 0 pulse({vdd} 0 {tlead} {tedge} {tedge} {tclk/2+tgap+tedge} {tclk})
+vphi1 phi1 0 pulse({vdd} 0 {tlead+tedge} {tedge} {tedge} {tclk/2+tgap} {tclk})
+vphi2 phi2 0 pulse(0 {vdd} {tlead+2*tedge+tgap} {tedge} {tedge} {tclk/2-tgap-2*tedge} {tclk})
+
+* Switches that carry the signal or a reference hold VGS at vdd, standing for bootstrapped switches
+.subckt boot_switch a b on vdd vss
+egate gate 0 vol='v(on)/v(vdd)*(min(v(a), v(b)) + v(vdd))'
+xswitch a gate b vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 nf=1
+.ends
+
+* Flip-around MDAC, each summing node fed back from the opposite output
+* Sampling: both capacitors take vin and the summing nodes reset to vcmi
+csp inp bsp {cs}
+cfp inp bfp {cf}
+csn inn bsn {cs}
+cfn inn bfn {cf}
+xsamplesp bsp vin phi1 vdd vss boot_switch
+xsamplefp bfp vin phi1 vdd vss boot_switch
+xsamplesn bsn vin phi1 vdd vss boot_switch
+xsamplefn bfn vin phi1 vdd vss boot_switch
+xresetp inp phi1e vcmi vss sky130_fd_pr__nfet_01v8 w={reset_w} l=0.15 nf=1
+xresetn inn phi1e vcmi vss sky130_fd_pr__nfet_01v8 w={reset_w} l=0.15 nf=1
+
+* Hold: the feedback capacitors flip to the outputs and the reference code sets the residue
+xholdfp bfp outn phi2 vdd vss boot_switch
+xholdfn bfn outp phi2 vdd vss boot_switch
+xholdsp bsp refa phi2 vdd vss boot_switch
+xholdsn bsn refb phi2 vdd vss boot_switch
+
+* Loads
+cloadp outp 0 {cl}
+cloadn outn 0 {cl}
+
+* Exact start, released after 10 ps
+* The servos hold the residue on the outputs, and each CMFB control node where its sense capacitors carry the
+* refresh voltage, which is the DC charge balance of both loops late in the sampling phase.
+vrelease release 0 pwl(0 1 10p 1 11p 0)
+.model release_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+eservo servo 0 vol='1000*(code*residue - v(outp) + v(outn))'
+einp inpdrive 0 vol='v(vcmi) + 0.5*v(servo)'
+einn inndrive 0 vol='v(vcmi) - 0.5*v(servo)'
+sinp inpdrive inp release 0 release_switch
+sinn inndrive inn release 0 release_switch
+ecmfb1 cmfb1drive 0 vol='v(xdut.vbp) + 0.5*(v(xdut.g2p)+v(xdut.g2n)) - v(xdut.vrep)'
+scmfb1 cmfb1drive xdut.cmfb1 release 0 release_switch
+ecmfb2 cmfb2drive 0 vol='v(xdut.vlr) + 0.5*(v(outp)+v(outn)) - v(vocm)'
+scmfb2 cmfb2drive xdut.cmfb2 release 0 release_switch
+
+* DUT
+xdut vdd vss inp inn outp outn vcmi ibias vocm phi1 phi2 mdac_ota
+
+.control
+set num_threads=1
+
+* Phase ends, from the start of the run
+let period = tclk
+let hold_start = tlead + 3*tedge + tgap
+let hold_end = tlead + tedge + tclk/2
+let sample_start = hold_end + tedge + tgap
+let sample_end = tlead + tedge + tclk
+let window = 2n
+let settled = 0.1m
+let worst_mv = 0
+let worst_ratio = 0
+let kick_mv = 0
+let step_ratio = 1e3
+let long_check_mv = 1e3
+let bad = 0
+
+* Runs: the short form holds +0.7 V and -0.7 V, the long form adds zero residue
+let codes = vector(3)
+let codes[0] = 1
+let codes[1] = -1
+let codes[2] = 0
+let runs = 2
+if long > 0.5
+  let runs = 3
+end
+let periods = 3
+let tstop = periods*period + tlead + tedge
+echo "bench: $&runs runs of $&periods periods"
+
+let run = 0
+while run < runs
+  let code_now = codes[run]
+  alterparam code = $&code_now
+  reset
+
+  * Values that stand when a measure fails, so that the run gives no figure
+  let vod_end = 1e3
+  let e1 = 1e3
+  let e2 = 1e3
+  let e3 = 1e3
+  let high = 1e3
+  let low = 1e3
+  let kick_high = 1e3
+  let kick_low = 1e3
+  let kick_base = 1e3
+
+  tran 0.05n $&tstop 0 0.2n
+  strcmp failed "$curplot" const
+  if $failed = 0
+    echo "bench: the transient failed"
+    let bad = 1
+  end
+  let cm = 0.5*(v(outp)+v(outn)) - v(vocm)
+  let vod = v(outp) - v(outn)
+
+  * Residue at the end of the last hold
+  let at = hold_end + (periods - 1)*period
+  meas tran vod_end find vod at=$&at
+  let target = code_now*residue
+  if abs(vod_end - target) > 0.05
+    echo "bench: residue $&vod_end V at the end of the hold, not $&target V"
+    let bad = 1
+  end
+
+  * End-of-phase common mode of three periods, extrapolated geometrically
+  let phase = 1
+  while phase < 3
+    let phase_end = sample_end
+    let phase_start = sample_start
+    if phase > 1.5
+      let phase_end = hold_end
+      let phase_start = hold_start
+    end
+    let t1 = phase_end
+    let t2 = phase_end + period
+    let t3 = phase_end + 2*period
+    let w0 = t3 - window
+    meas tran e1 find cm at=$&t1
+    meas tran e2 find cm at=$&t2
+    meas tran e3 find cm at=$&t3
+    meas tran high max cm from=$&w0 to=$&t3
+    meas tran low min cm from=$&w0 to=$&t3
+    let d2 = e2 - e1
+    let d3 = e3 - e2
+    let ratio = 0
+    let shift = 0
+    if abs(d2) > settled
+      let ratio = d3/d2
+      let shift = d3*ratio/(1 - ratio)
+    else
+      if abs(d3) > settled
+        let ratio = 1e3
+      end
+    end
+    if abs(ratio) >= 0.9
+      let bad = 1
+    end
+    if abs(e3) > 0.5
+      let bad = 1
+    end
+    let high_mv = 1000*abs(high + shift)
+    let low_mv = 1000*abs(low + shift)
+    let end_mv = 1000*(e3 + shift)
+    echo "bench: code $&code_now, phase $&phase: end $&end_mv mV, ratio $&ratio, last 2 ns from $&low_mv to $&high_mv mV"
+    if code_now <> 0
+      if high_mv > worst_mv
+        let worst_mv = high_mv
+      end
+      if low_mv > worst_mv
+        let worst_mv = low_mv
+      end
+      if abs(ratio) > worst_ratio
+        let worst_ratio = abs(ratio)
+      end
+    end
+
+    * Kick: the largest step of the common mode over the first 4 ns of the last phase
+    let k0 = phase_start + 2*period - tgap - tedge
+    let k1 = k0 + 4n + tgap + tedge
+    meas tran kick_base find cm at=$&k0
+    meas tran kick_high max cm from=$&k0 to=$&k1
+    meas tran kick_low min cm from=$&k0 to=$&k1
+    let kick_now = 1000*max(abs(kick_high - kick_base), abs(kick_low - kick_base))
+    echo "bench: code $&code_now, phase $&phase: kick $&kick_now mV"
+    if kick_now > kick_mv
+      let kick_mv = kick_now
+    end
+    let phase = phase + 1
+  end
+  destroy all
+  let run = run + 1
+end
+
+* Long form: vocm step and a long run at the first code
+if long > 0.5
+  let steps = 8
+  let tlong = steps*period + tlead + tedge
+  alterparam code = 1
+  alterparam vocm_step = 0.1
+  reset
+  tran 0.05n $&tlong 0 0.2n
+  strcmp failed "$curplot" const
+  if $failed = 0
+    let bad = 1
+  end
+  let cm = 0.5*(v(outp)+v(outn)) - v(vocm)
+  let t1 = hold_end + 3*period
+  let t2 = t1 + period
+  let t3 = t2 + period
+  let e1 = 1e3
+  let e2 = 1e3
+  let e3 = 1e3
+  meas tran e1 find cm at=$&t1
+  meas tran e2 find cm at=$&t2
+  meas tran e3 find cm at=$&t3
+  let step_ratio = (e3 - e2)/(e2 - e1)
+  echo "bench: after the 100 mV vocm step: $&e1, $&e2, $&e3 V, ratio $&step_ratio"
+  destroy all
+
+  let periods_long = 100
+  let tlong = periods_long*period + tlead + tedge
+  alterparam vocm_step = 0
+  reset
+  tran 0.05n $&tlong 0 0.2n
+  strcmp failed "$curplot" const
+  if $failed = 0
+    let bad = 1
+  end
+  let cm = 0.5*(v(outp)+v(outn)) - v(vocm)
+  let e1 = 1e3
+  let e2 = 1e3
+  let e3 = 1e3
+  let e_last = 1e3
+  let t1 = hold_end
+  let t2 = t1 + period
+  let t3 = t2 + period
+  let t_last = hold_end + (periods_long - 1)*period
+  meas tran e1 find cm at=$&t1
+  meas tran e2 find cm at=$&t2
+  meas tran e3 find cm at=$&t3
+  meas tran e_last find cm at=$&t_last
+  let ratio = (e3 - e2)/(e2 - e1)
+  let predicted = e3 + (e3 - e2)*ratio/(1 - ratio)
+  let long_check_mv = 1000*abs(e_last - predicted)
+  echo "bench: end of hold after $&periods_long periods $&e_last V, extrapolated from three $&predicted V"
+  destroy all
+end
+
+* Figures only from settled runs with the right residue
+if bad > 0.5
+  echo "bench: the common mode did not settle or the residue is wrong, no figure"
+else
+  echo "cm_error_mv = $&worst_mv"
+  echo "cm_ratio = $&worst_ratio"
+  echo "cm_kick_mv = $&kick_mv"
+  if long > 0.5
+    echo "cm_step_ratio = $&step_ratio"
+    echo "cm_long_check_mv = $&long_check_mv"
+  end
+end
+.endc
+
+.end
