@@ -41,9 +41,13 @@ clean:
 	rm -rf build spec
 
 # Design-review runs on the schematic, each writing its report under doc/review
-.PHONY: review review-offset review-switches review-headroom review-idd
+.PHONY: review review-offset review-switches review-headroom review-idd review-hold cmfb-long
 
-review: review-offset review-switches review-headroom review-idd
+review: review-offset review-switches review-headroom review-idd review-hold
 
-review-offset review-switches review-headroom review-idd: review-%: netlist
+review-offset review-switches review-headroom review-idd review-hold: review-%: netlist
 	$(PYTHON) -m skimdacsizer.review $* --params $(PARAMS) --out doc/review/$*.md
+
+# Long form of the cmfb bench on the extracted netlist at tt, 27 C, 1.8 V, not run in CI
+cmfb-long: netlist gds
+	$(PYTHON) -m skimdacsizer.review cmfb-long --params $(PARAMS) --out doc/review/cmfb_long.md

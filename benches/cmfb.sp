@@ -1,7 +1,7 @@
 * mdac_ota output common-mode error in the clocked flip-around MDAC
 
 * Options
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * Parameters
 .param vocm_level=0.6
@@ -21,6 +21,7 @@
 .param switch_w=10
 .param reset_w=4
 .param long=0
+.param trace=0
 .param vocm_step=0
 
 * Control-script copies of the parameters
@@ -30,12 +31,15 @@
 .csparam tlead={tlead}
 .csparam residue={residue}
 .csparam long={long}
+.csparam trace={trace}
+.csparam vocm_now={vocm_level}
 
 * Sources
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ibias vdd ibias {ibias_ua*1u}
-vocm vocm 0 pwl(0 {vocm_level} {10*tclk} {vocm_level} {10*tclk+tedge} {vocm_level+vocm_step})
+* vocm steps by vocm_step at the end of the first period, which only the long form sets
+vocm vocm 0 pwl(0 {vocm_level} {tclk} {vocm_level} {tclk+tedge} {vocm_level+vocm_step})
 vin vin 0 {vin_level}
 vrefa refa 0 {vref_level + code*residue/2}
 vrefb refb 0 {vref_level - code*residue/2}
@@ -104,12 +108,14 @@ let hold_end = tlead + tedge + tclk/2
 let sample_start = hold_end + tedge + tgap
 let sample_end = tlead + tedge + tclk
 let window = 2n
-let settled = 0.1m
+let settled = 1m
 let worst_mv = 0
 let worst_ratio = 0
 let kick_mv = 0
+let excursion = 0
 let step_ratio = 1e3
 let long_check_mv = 1e3
+let long_end_mv = 0
 let bad = 0
 
 * Runs: the short form holds +0.7 V and -0.7 V, the long form adds zero residue
@@ -124,6 +130,39 @@ end
 let periods = 3
 let tstop = periods*period + tlead + tedge
 echo "bench: $&runs runs of $&periods periods"
+
+* Stop a run as soon as an output leaves the swing by 0.3 V, which it only does when the loop has failed
+let upper = vocm_now + residue/2 + 0.3
+let lower = vocm_now - residue/2 - 0.3
+stop when v(outp) > $&upper
+stop when v(outn) > $&upper
+stop when v(outp) < $&lower
+stop when v(outn) < $&lower
+
+* Starting state of the first residue: a start off its residue or far from vocm gives no figure, and no transient
+* is run, so that a broken loop costs one operating point
+op
+let start_vod = v(outp) - v(outn)
+let start_cm = 0.5*(v(outp) + v(outn)) - v(vocm)
+if abs(start_vod - residue) > 0.05
+  echo "bench: the start holds $&start_vod V, not the residue"
+  let bad = 1
+  let runs = 0
+end
+if abs(start_cm) > 0.1
+  echo "bench: the start's common mode is $&start_cm V from vocm"
+  let bad = 1
+  let runs = 0
+end
+
+* Trace form: the tail at the start, where the inputs sit at vcmi
+if trace > 0.5
+  let tail_vsd = v(vdd) - v(xdut.tail)
+  let tail_vdsat = abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "tail_vsd_v = $&tail_vsd"
+  echo "tail_vdsat_v = $&tail_vdsat"
+end
+destroy all
 
 let run = 0
 while run < runs
@@ -142,10 +181,15 @@ while run < runs
   let kick_low = 1e3
   let kick_base = 1e3
 
-  tran 0.05n $&tstop 0 0.2n
+  tran 0.05n $&tstop 0 0.5n
   strcmp failed "$curplot" const
   if $failed = 0
     echo "bench: the transient failed"
+    let bad = 1
+  end
+  let reached = time[length(time) - 1]
+  if reached < tstop - 1p
+    echo "bench: an output left the swing at $&reached s"
     let bad = 1
   end
   let cm = 0.5*(v(outp)+v(outn)) - v(vocm)
@@ -182,22 +226,22 @@ while run < runs
     let d3 = e3 - e2
     let ratio = 0
     let shift = 0
+    let bound = 0
     if abs(d2) > settled
       let ratio = d3/d2
       let shift = d3*ratio/(1 - ratio)
-    else
-      if abs(d3) > settled
-        let ratio = 1e3
+      if abs(ratio) >= 0.9
+        let bad = 1
       end
-    end
-    if abs(ratio) >= 0.9
-      let bad = 1
+    else
+      * Steps under 1 mV give no ratio, so the figure takes the drift that the slowest ratio allowed, 0.9, would add
+      let bound = 9*d3
     end
     if abs(e3) > 0.5
       let bad = 1
     end
-    let high_mv = 1000*abs(high + shift)
-    let low_mv = 1000*abs(low + shift)
+    let high_mv = 1000*max(abs(high + shift), abs(high + shift + bound))
+    let low_mv = 1000*max(abs(low + shift), abs(low + shift + bound))
     let end_mv = 1000*(e3 + shift)
     echo "bench: code $&code_now, phase $&phase: end $&end_mv mV, ratio $&ratio, last 2 ns from $&low_mv to $&high_mv mV"
     if code_now <> 0
@@ -225,8 +269,53 @@ while run < runs
     end
     let phase = phase + 1
   end
+
+  * Largest common-mode excursion over the last period
+  let x0 = tstop - period
+  let x_high = 1e3
+  let x_low = 1e3
+  meas tran x_high max cm from=$&x0 to=$&tstop
+  meas tran x_low min cm from=$&x0 to=$&tstop
+  let excursion_now = max(abs(x_high), abs(x_low))
+  if excursion_now > excursion
+    let excursion = excursion_now
+  end
+
+  * Trace form: the last hold of the first residue at ten instants
+  if trace > 0.5
+    if run < 0.5
+      let cmfb2_vlr = v(xdut.cmfb2) - v(xdut.vlr)
+      let cmfb2_ibias = v(xdut.cmfb2) - v(ibias)
+      let tail_vsd_now = v(vdd) - v(xdut.tail)
+      let icm = 0.5*(v(inp) + v(inn)) - v(vcmi)
+      let step = 0
+      while step < 10
+        let at = hold_start + 2*period + step*2n
+        let in_hold = step*2
+        meas tran trace_cm find cm at=$&at
+        meas tran trace_vlr find cmfb2_vlr at=$&at
+        meas tran trace_ibias find cmfb2_ibias at=$&at
+        meas tran trace_tail find tail_vsd_now at=$&at
+        meas tran trace_icm find icm at=$&at
+        let cm_mv = 1000*trace_cm
+        let vlr_mv = 1000*trace_vlr
+        let ibias_mv = 1000*trace_ibias
+        let icm_mv = 1000*trace_icm
+        echo "hold_ns_0$&step = $&in_hold"
+        echo "hold_cm_mv_0$&step = $&cm_mv"
+        echo "hold_cmfb2_vlr_mv_0$&step = $&vlr_mv"
+        echo "hold_cmfb2_ibias_mv_0$&step = $&ibias_mv"
+        echo "hold_tail_vsd_v_0$&step = $&trace_tail"
+        echo "hold_icm_mv_0$&step = $&icm_mv"
+        let step = step + 1
+      end
+    end
+  end
   destroy all
   let run = run + 1
+  if bad > 0.5
+    let run = runs
+  end
 end
 
 * Long form: vocm step and a long run at the first code
@@ -236,7 +325,7 @@ if long > 0.5
   alterparam code = 1
   alterparam vocm_step = 0.1
   reset
-  tran 0.05n $&tlong 0 0.2n
+  tran 0.05n $&tlong 0 0.5n
   strcmp failed "$curplot" const
   if $failed = 0
     let bad = 1
@@ -259,29 +348,51 @@ if long > 0.5
   let tlong = periods_long*period + tlead + tedge
   alterparam vocm_step = 0
   reset
-  tran 0.05n $&tlong 0 0.2n
+  tran 0.05n $&tlong 0 0.5n
   strcmp failed "$curplot" const
   if $failed = 0
     let bad = 1
   end
   let cm = 0.5*(v(outp)+v(outn)) - v(vocm)
-  let e1 = 1e3
-  let e2 = 1e3
-  let e3 = 1e3
-  let e_last = 1e3
-  let t1 = hold_end
-  let t2 = t1 + period
-  let t3 = t2 + period
-  let t_last = hold_end + (periods_long - 1)*period
-  meas tran e1 find cm at=$&t1
-  meas tran e2 find cm at=$&t2
-  meas tran e3 find cm at=$&t3
-  meas tran e_last find cm at=$&t_last
-  let ratio = (e3 - e2)/(e2 - e1)
-  let predicted = e3 + (e3 - e2)*ratio/(1 - ratio)
-  let long_check_mv = 1000*abs(e_last - predicted)
-  echo "bench: end of hold after $&periods_long periods $&e_last V, extrapolated from three $&predicted V"
+  let long_check_mv = 0
+  let phase = 1
+  while phase < 3
+    let phase_end = sample_end
+    if phase > 1.5
+      let phase_end = hold_end
+    end
+    let e1 = 1e3
+    let e2 = 1e3
+    let e3 = 1e3
+    let e_last = 1e3
+    let t1 = phase_end
+    let t2 = t1 + period
+    let t3 = t2 + period
+    let t_last = phase_end + (periods_long - 1)*period
+    meas tran e1 find cm at=$&t1
+    meas tran e2 find cm at=$&t2
+    meas tran e3 find cm at=$&t3
+    meas tran e_last find cm at=$&t_last
+    let ratio = (e3 - e2)/(e2 - e1)
+    let predicted = e3 + (e3 - e2)*ratio/(1 - ratio)
+    let check_now = 1000*abs(e_last - predicted)
+    let last_mv = 1000*e_last
+    let predicted_mv = 1000*predicted
+    echo "bench: phase $&phase after $&periods_long periods $&last_mv mV, extrapolated from three $&predicted_mv mV"
+    if check_now > long_check_mv
+      let long_check_mv = check_now
+    end
+    if abs(last_mv) > abs(long_end_mv)
+      let long_end_mv = last_mv
+    end
+    let phase = phase + 1
+  end
   destroy all
+end
+
+* Trace form: the largest excursion, which the tail check reads whether or not the run settled
+if trace > 0.5
+  echo "cm_excursion_v = $&excursion"
 end
 
 * Figures only from settled runs with the right residue
@@ -291,10 +402,13 @@ else
   echo "cm_error_mv = $&worst_mv"
   echo "cm_ratio = $&worst_ratio"
   echo "cm_kick_mv = $&kick_mv"
-  if long > 0.5
-    echo "cm_step_ratio = $&step_ratio"
-    echo "cm_long_check_mv = $&long_check_mv"
-  end
+end
+
+* Long form: its own figures, printed whether or not the short form settled
+if long > 0.5
+  echo "cm_step_ratio = $&step_ratio"
+  echo "cm_long_check_mv = $&long_check_mv"
+  echo "cm_long_end_mv = $&long_end_mv"
 end
 .endc
 

@@ -5,8 +5,9 @@ The design review examined the architecture plan of mdac_ota once, before design
 raised fourteen findings. Each finding has a row below with the test or run that covers it in this
 project. Where that test comes with a later part, the row names the part and its row in signoff/pending.
 
-The four runs of this change are started with ``make review-offset``, ``make review-switches``,
-``make review-headroom`` and ``make review-idd``, and each writes its report under doc/review.
+The review runs are started with ``make review-offset``, ``make review-switches``, ``make review-headroom``,
+``make review-idd`` and ``make review-hold`` (all five by ``make review``, on the schematic), and with ``make cmfb-long``
+on the extracted netlist. Each writes its report under doc/review.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,10 @@ The four runs of this change are started with ``make review-offset``, ``make rev
      - high
      - The devices and nets are described once, and the fault changes the loop's sign in that description.
      - The circuit is described in skimdacsizer/circuits/mdac_ota.py and read by both skimdacsizer/netlist.py and
-       skimdacsizer/layout. The fault itself is not written yet (unbuilt:fault:cmfb_sense_inverted). Its test,
-       ``signoff run --only faults`` reporting the catch by spec:cm_error, comes with the fault patches and the cmfb bench.
+       skimdacsizer/layout. The fault tests/faults/cmfb_sense_inverted.patch moves the second-stage control cmfb2 from
+       the output loads to the load replica, so a rise of the outputs lowers the load current. It is listed in
+       signoff/mdac_ota.toml with build ``make netlist gds`` and must fail spec:cm_error, so ``signoff run`` reports
+       whether it is caught.
    * - 2
      - Sizer overwrites the committed parameters
      - The sizer wrote the committed parameter file that the netlist read, so [[rebuilt]] compared the file with itself and a fault
@@ -75,10 +78,9 @@ The four runs of this change are started with ``make review-offset``, ``make rev
        below a tenth of a clock phase at all 30 points (the architecture plan, section Switches set the levels).
      - ``make review-switches`` runs benches/switches.sp on the schematic at all 30 points (5 corners, -40/27/125 C, 1.62/1.98 V).
        It prints the level of every switched node and the on-resistance of a switch with its gate at vdd, and writes
-       doc/review/switches.md with the worst RC of each switch against 2 ns. A switch over 2 ns is listed as a miss. One miss is
-       known. The second-stage CMFB switch that connects the refresh capacitor to an output at vocm + 0.35 V cannot conduct at fs,
-       -40 C, 1.62 V (tens of MOhm um). It is also case 1 of the second review. The cmfb bench comes later
-       (mdac_ota:spec:cm_error*).
+       doc/review/switches.md with the worst RC of each switch against 2 ns. A switch over 2 ns is listed as a miss. The
+       switches that join a second-stage refresh plate to an output are now complementary, and the run reads them at
+       vocm + 0.35 V, at vocm - 0.35 V and at their worst level over the whole swing (findings 15 and R1 below).
    * - 7
      - Hold phase starts from the open-loop state
      - With no feedback during sampling, any offset above 0.22 mV railed the output. Without offset the 1 V step ended 0.15 V beyond
@@ -137,7 +139,7 @@ The four runs of this change are started with ``make review-offset``, ``make rev
        operating point, and also prints idd_servo_ma. ``make review-idd`` compares the two at ff, 27 C, 1.8 V and writes
        doc/review/idd.md. They must agree within 10 %. The first-stage CMFB switches are cut to 0.75 um on a 3 x 3 um refresh
        capacitor because wider switches injected enough charge to drop the clocked current well below the servoed one. The replica
-       switch network is not built yet.
+       switch network is not built yet. The clocked transient now runs only at 1.8 V, where supply_current is judged.
    * - 13
      - MIM corner missing from the sizing points
      - A drawn 0.5 pF Cc is 567 fF at ss (cap_high) and 442 fF at ff (cap_low). At ff a Cc cut from 0.27 to 0.25 pF took the phase
@@ -159,7 +161,8 @@ The four runs of this change are started with ``make review-offset``, ``make rev
 Cases from the second review
 ----------------------------
 
-A second reading of the plan raised two cases. Each was run on the schematic before it was entered here.
+A second reading of the plan raised two cases. Each was run on the schematic before it was entered here, and the status
+column gives where each stands after the rebuilt CMFB.
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +177,125 @@ A second reading of the plan raised two cases. Each was run on the schematic bef
      - ``make review-switches`` holds a test switch at vocm + 0.35 V (0.95 V). At fs, -40 C, 1.62 V its on-resistance is about
        49 MOhm um, so the 4 um switch on its 5 x 5 um refresh capacitor gives an RC of several hundred ns against the 2 ns rule.
        The case held. The levels vocm, ibias and cmfb2 pass at all 30 points, with at most 1.4 ns.
-     - Still open. It is a listed miss of doc/review/switches.md, and the row mdac_ota:spec:cm_error in signoff/pending states
-       that the cmfb bench must hold a 0.7 V residue at all 30 points. Bootstrapped output-side switches are one fix.
+     - Fixed in the schematic and the layout by complementary output-side switches (finding 15 below). doc/review/switches.md
+       lists no miss.
    * - 2
      - cm_error is read before the switched-capacitor CMFB reaches its steady error.
      - A 4 us clocked run of the ac bench harness at ff, 27 C, 1.8 V from the servoed operating point, with no vocm step, put
        the output common mode 5.0 mV from vocm after 10 cycles and 3.7 mV after 100 cycles. The first-stage output common mode
        stayed within 0.2 mV of its value at 10 cycles. With this design the drift after 10 cycles is small at that point, but the
        case was not run with a vocm step or a charge kick, which needs the cmfb bench.
-     - Not built yet. The row mdac_ota:spec:cm_error in signoff/pending states that the bench must start from the clocked
-       periodic steady state, give no figure unless the common mode repeats from cycle to cycle, and take cm_error there apart
-       from the step and kick response.
+     - Built as benches/cmfb.sp with geometric extrapolation and its long-form check (finding 17 below).
+
+Second round: the second-stage CMFB and the cmfb bench
+------------------------------------------------------
+
+The plan was changed after the first block was measured, and one reviewer read the change. Findings 15 to 17 belong to the
+rebuilt CMFB and its bench, and each has its run in this project. Finding 18 (the CI budget on two cores) belongs to the change
+of the supply network and the bench economy, and is not entered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - A complementary switch with its well at vdd does not pass 0.95 V at ss, -40 C, 1.62 V
+     - A 50 fF plate joined to an output at 0.95 V for 17.5 ns reached 0.880 V through a 4 um nfet and an 8 um pfet in a well at
+       vdd. Body effect holds that pfet off near 0.9 V.
+     - high
+     - Each output-side switch is an nfet in parallel with a pfet in its own n-well tied to its output, with phi1b and phi2b from
+       clock inverters inside the cell.
+     - ``make review-switches`` reads the complementary switch at vocm + 0.35 V, vocm - 0.35 V and its worst level over the swing
+       at all 30 points, and tracks a refresh plate to an output that arrives late (benches/switch_track.sp, the output ramping
+       from vocm over the first 10 ns of the phase) at every point. The run of this change (doc/review/switches.md) gives the
+       complementary switch 0.537 ns at vocm + 0.35 V (sf, -40 C, 1.62 V) and 1.90 ns at its worst level, 0.820 V at ss, -40 C,
+       1.62 V. The plate ends within 0.01 mV of its output at every point.
+   * - 16
+     - The switch change cannot fix the common-mode error at ff, 125 C, 1.98 V
+     - The plain switch is 590 Ohm at 0.95 V there, so the 240 to 290 mV measured in the MDAC is not the switch. In the settled
+       loop the output common mode sits at vocm plus V(cmfb2) - V(ibias) plus the injected charge over the refresh capacitance.
+     - high
+     - The phase-1 reference of the second-stage refresh capacitors is vlr, the gate of a replica load fed by two replica drivers
+       on g2p and g2n, so it is the gate voltage that the loads need at the present first-stage output. Both CMFBs have two
+       refresh pairs that take turns, so the first-stage output common mode is held alike in both phases.
+     - ``make review-hold`` runs the cmfb bench on the schematic at 30 points with ``trace=1`` and writes doc/review/hold.md. It
+       prints V(cmfb2) - V(vlr), V(cmfb2) - V(ibias), the tail's VSD and the input common mode at ten instants of the last hold
+       at ff and fs, 125 C, 1.98 V, and checks at every point that the tail stays in saturation with the input common mode at
+       vcmi plus half the largest output excursion. In the run of this change (doc/review/hold.md) V(cmfb2) - V(ibias) stays
+       between -46 and -51 mV through the hold at both points, which is how far the first cut's reference was from the gate
+       that the loads need, while V(cmfb2) - V(vlr) ends within 0.1 mV (ff) and 1.8 mV (fs). The least tail margin is 33.9 mV
+       at fs, 125 C, 1.98 V, and no point leaves saturation.
+   * - 17
+     - Three clocked periods cannot show a settled CMFB from an inexact start
+     - Each period removes only part of the common-mode error, so after a 100 mV vocm step 66, 44 and 29 mV remain after one, two
+       and three periods, and a 1 mV repeat rule gives no figure.
+     - high
+     - The cmfb bench starts from the DC charge balance of both loops, runs three periods and extrapolates the end-of-phase common
+       mode geometrically, with no figure unless the per-period ratio is below 0.9. A long form checks the extrapolation.
+     - benches/cmfb.sp, run by sign-off on the extracted netlist at 30 points (row cm_error). ``make cmfb-long`` runs its long
+       form on the extracted netlist at tt, 27 C, 1.8 V and writes doc/review/cmfb_long.md. The 4 us run must end within 1 mV of
+       the extrapolated figure. On the extracted netlist the bench settles at no point yet, and the long form shows why:
+       its 4 us run ends 132 mV from vocm (mdac_ota:spec:cm_error* in signoff/pending).
+
+Review of the rebuilt CMFB
+--------------------------
+
+One reviewer who had no part in the change got the specification and the changed design only (circuit description, sizes and
+netlist) and worked cases with ngspice on the schematic: start-up from discharged capacitors, every switched level at its worst
+point, the kicks, and injection into both stages. The review was made on an earlier set of sizes (refresh2 10 x 10 um, switch2
+4 um, switch2_p 8 um, sense2 14 x 14 um), and the sizes were changed after it. The rows give what the review found and where
+each stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 20 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Status and run
+   * - R1
+     - The output-side complementary switch is too slow at vocm + 0.35 V
+     - On the reviewed sizes (a 200 fF refresh plate on a 4 um nfet and an 8 um pfet) the switch gave 5.5 ns at sf, -40 C,
+       1.62 V and 3.3 ns at ss, -40 C, 1.62 V.
+     - high
+     - A smaller refresh plate and a wider pfet.
+     - Fixed by the sizes of this change (refresh2 4 x 4 um, switch2_p 14 um). ``make review-switches`` gives 0.537 ns at
+       vocm + 0.35 V and 1.90 ns at the worst level of the swing, both within 2 ns at all 30 points.
+   * - R2
+     - First-stage CMFB switches are slow hot at the low supply
+     - With the live levels of a clocked run, the 0.75 um switch that passes vrep gave 1.95 ns at fs, 125 C, 1.62 V, and 2.6 ns
+       in series with the vbp switch.
+     - medium
+     - Widen the switches to 2 um.
+     - Open. ``make review-switches``, which holds each node at its operating-point level, gives at most 1.07 ns for these
+       switches. The clocked levels are not read there, and a wider switch injects more charge into g2p and g2n (finding 12).
+   * - R3
+     - Kicks of the output common mode at the clock edges, with slow recovery when cold
+     - Peak excursions of 25 mV at sf, -40 C, 1.98 V and ss, -40 C, 1.62 V, and vlr swinging 170 mV peak to peak at ss, 125 C,
+       1.98 V.
+     - medium
+     - Dummy switches on the refresh bottom plates, or a buffer for vlr, and a faster common-mode loop.
+     - Open. The cmfb bench prints cm_kick_mv at every point, and cm_error reads the last 2 ns of each phase, so a kick that
+       has not decayed by then counts against the limit.
+   * - R4
+     - A differential step on the output as the hold ends
+     - vod changed by -0.98 mV across the falling edge of phi2 at sf, -40 C, 1.98 V, about 1.4 LSB at 11 bits.
+     - medium
+     - Open the CMFB switches on a delayed phase, or let the next stage sample on an advanced one.
+     - Open. No bench reads it yet. It needs the clock timing of the MDAC subsystem (unbuilt:cell:mdac_subsystem).
+   * - R5
+     - vcmi spans a wide range
+     - vcmi went from 0.188 V (sf, -40 C, 1.62 V) to 0.990 V (ff, 125 C, 1.98 V).
+     - low
+     - A supply-independent level, or a stated range for the MDAC designer.
+     - Stated. The range is the plan's (the architecture plan, section Topology), chosen for the tail's saturation, and
+       doc/review/hold.md shows that margin at every point.

@@ -23,6 +23,7 @@ TRACK_ERROR_MV = 1.0
 CURRENT_AGREEMENT = 0.10
 SECOND_MEASURE_AGREEMENT = 0.15
 PAIR_AGREEMENT = 0.01
+LONG_CHECK_MV = 1.0
 
 # Cores that one signoff sim may use
 CORES = 4
@@ -57,8 +58,17 @@ OUTPUT_LEVELS = (
 TRACK_CASES = (("track_high_mv", "vocm + 0.35 V"), ("track_low_mv", "vocm - 0.35 V"))
 TRACK_POINTS = (("ss", "-40.0", "1.62"), ("fs", "-40.0", "1.62"))
 
+# Instants of the hold trace printed by benches/cmfb.sp
+HOLD_STEPS = 10
+HOLD_FIGURES = ("ns", "cm_mv", "cmfb2_vlr_mv", "cmfb2_ibias_mv", "tail_vsd_v", "icm_mv")
+
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<settings>(?: \w+=[-+0-9.eE]+)*): (?P<rest>.*)$")
-PAIR = re.compile(r"^(\w+)=([-+0-9.eE]+)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PAIR = re.compile(rf"^(\w+)=({NUMBER})(\.\.{NUMBER})?$")
+
+
+MORE = re.compile(r" and \d+ more$")
+LOG_FIGURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 
 
 class ReviewError(RuntimeError):
@@ -75,41 +85,78 @@ def parse(text, bench):
         if not match:
             raise ReviewError(f"unparsed line: {line}")
         figures = {}
-        for item in match["rest"].split(", "):
+        rest = MORE.sub("", match["rest"])
+        for item in rest.split(", "):
             pair = PAIR.match(item.strip())
             if not pair:
                 raise ReviewError(f"run at {match['corner']} gave no figures: {match['rest']}")
-            figures[pair[1]] = float(pair[2])
+            # A figure printed more than once shows as a range, and reading it fails
+            figures[pair[1]] = None if pair[3] else float(pair[2])
         point = dict(setting.split("=") for setting in match["settings"].split())
         point["corner"] = match["corner"]
         if "temp" not in point or "vdd" not in point:
             raise ReviewError(f"run without its temperature and supply: {line}")
-        runs.append({"point": point, "figures": figures})
+        runs.append({"point": point, "figures": figures, "truncated": rest != match["rest"]})
     if not runs:
         raise ReviewError(f"no run of bench {bench} in the output")
     return runs
 
 
-def simulate(bench, corners, temperatures, supplies, extra=()):
-    """Run one bench on the schematic through signoff sim and parse every run"""
-    out = f"build/review/{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "-j", str(CORES), "--out", out, "--corner", ",".join(corners),
+def simulate(bench, corners, temperatures, supplies, extra=(), out=None, schematic=True, rows_must_pass=True):
+    """Run one bench through signoff sim, on the schematic unless told otherwise, and parse every run
+
+    signoff sim exits non-zero when a spec row of the bench has no value at some point. A review that reads other
+    figures of the bench passes rows_must_pass=False, and each figure that it reads must then be present.
+    """
+    out = out or f"build/review/{bench}"
+    netlist = ["--schematic"] if schematic else []
+    command = ["signoff", "sim", CONFIG, bench, *netlist, "-j", str(CORES), "--out", out, "--corner", ",".join(corners),
                "--at", "temp=" + ",".join(str(value) for value in temperatures),
                "--at", "vdd=" + ",".join(str(value) for value in supplies), *extra]
     print("review: " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    unmeasured = result.returncode == 1 and "not measured" in result.stdout
+    if result.returncode != 0 and (rows_must_pass or not unmeasured):
         raise ReviewError(f"signoff sim failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
-    runs = parse(result.stdout, bench)
+    runs = complete(parse(result.stdout, bench), out, bench)
     expected = len(corners) * len(temperatures) * len(supplies)
     if len(runs) != expected:
         raise ReviewError(f"{len(runs)} runs of {bench}, expected {expected}")
     return runs, " ".join(command)
 
 
+def log_figures(text):
+    """Return the figures that a run's log prints as "name = number", a name printed twice as None"""
+    figures = {}
+    for line in text.splitlines():
+        found = LOG_FIGURE.match(line)
+        if found:
+            figures[found[1]] = None if found[1] in figures else float(found[2])
+    return figures
+
+
+def run_folder(out, bench, point):
+    """Return the folder of one run of signoff sim, named by the corner and the sorted settings"""
+    settings = sorted((key, value) for key, value in point.items() if key != "corner")
+    return Path(out) / "spec" / bench / "_".join([point["corner"]] + [f"{key}_{value}" for key, value in settings])
+
+
+def complete(runs, out, bench):
+    """Read every figure of each run whose printed line was cut short from that run's log"""
+    for run in runs:
+        if run.pop("truncated", False):
+            log = run_folder(out, bench, run["point"]) / "run.log"
+            if not log.is_file():
+                raise ReviewError(f"no log {log} for the run at {describe(run)}")
+            run["figures"] = log_figures(log.read_text())
+    return runs
+
+
 def figure(run, name):
     if name not in run["figures"]:
         raise ReviewError(f"run at {describe(run)} printed no {name}")
+    if run["figures"][name] is None:
+        raise ReviewError(f"run at {describe(run)} printed {name} more than once")
     return run["figures"][name]
 
 
@@ -176,7 +223,8 @@ def output_switch_ohms(run, tag):
     ohms = parallel_ohms(figure(run, f"ron_nfet{tag}"), figure(run, f"ron_pfet{tag}"))
     printed = figure(run, f"ron_pair{tag}")
     if abs(printed - ohms) > PAIR_AGREEMENT * ohms:
-        raise ReviewError(f"run at {describe(run)} printed ron_pair{tag} = {printed}, its devices in parallel give {ohms:.5g}")
+        raise ReviewError(f"run at {describe(run)} printed ron_pair{tag} = {printed}, "
+                          f"its devices in parallel give {ohms:.5g}")
     return ohms
 
 
@@ -244,9 +292,24 @@ def second_measure(run):
     return difference, difference <= SECOND_MEASURE_AGREEMENT
 
 
-def header(title, command):
+def tail_headroom(run):
+    """Return the tail's VSD less its VDSsat, with the input common mode raised by half the largest output excursion,
+    in mV, and whether the tail stays in saturation there"""
+    margin = figure(run, "tail_vsd_v") - 0.5 * figure(run, "cm_excursion_v") - figure(run, "tail_vdsat_v")
+    return 1000 * margin, margin > 0
+
+
+def long_check(run):
+    """Return how far the 4 us run ended from the three-period extrapolation in mV and whether it is inside the limit"""
+    distance = figure(run, "cm_long_check_mv")
+    if distance < 0:
+        raise ReviewError(f"run at {describe(run)} printed a negative distance {distance}")
+    return distance, distance <= LONG_CHECK_MV
+
+
+def header(title, command, netlist="the schematic netlist"):
     return [f"# {title}", "", "Generated by `python -m skimdacsizer.review` from the run below. Do not edit.", "",
-            f"Run: `{command}` on the schematic netlist of design/mdac_ota.params.json.", ""]
+            f"Run: `{command}` on {netlist} of design/mdac_ota.params.json.", ""]
 
 
 def review_offset(out):
@@ -331,22 +394,26 @@ def review_switches(out, circuit):
               f"{nfet_key} size, then joins it in phase 2 through the complementary switch to an output that ramps "
               "linearly from vocm to its level over the first 10 ns of the 17.5 ns phase. The plate starts at the "
               "opposite level, and it is a bench capacitor of the refresh capacitor's value at the corner's MIM density. "
-              "The pair that joins its outputs in phase 1 sees the same run with the phases swapped. "
-              f"A plate that ends more than {TRACK_ERROR_MV:g} mV from its output at the end of phase 2 is a miss. The error is the "
-              "plate's voltage less the output's, so a negative error at vocm + 0.35 V means that the plate is still short of it.", ""]
+              "The bench includes the cell in its hold-phase harness, and the reset level and both outputs follow the "
+              "cell's vocm port. "
+              "The pair that joins its outputs in phase 1 sees the same run with the phases swapped. Bench clocks drive "
+              "both gates, so the delay of the cell's clock inverters is not included. "
+              f"A plate that ends more than {TRACK_ERROR_MV:g} mV from its output at the end of phase 2 is a miss. The error "
+              "is the plate's voltage less the output's, so a negative error at vocm + 0.35 V means that the plate is still "
+              "short of it.", ""]
     try:
         track_runs, track_commands = [], []
         for corner in CORNERS:
             refresh = f"refresh_c={mim_capacitance(corner, area):.6g}"
             corner_runs, corner_command = simulate("switch_track", (corner,), TEMPERATURES, SUPPLIES,
-                                                   settings + ["--at", refresh])
+                                                   settings + ["--at", refresh], f"build/review/switch_track/{corner}")
             track_runs += corner_runs
             track_commands.append(corner_command)
     except ReviewError as error:
         lines += [f"The tracking run could not be made, so this review fails: {error}", ""]
         write(out, lines)
         raise
-    lines += [f"Runs: `{track_commands[0]}`, and the same for each corner with its own refresh_c.", "",
+    lines += [f"Runs: `{track_commands[0]}`, and the same for each corner with its own refresh_c and folder.", "",
               "| output level | worst point | plate error (mV) | within 1 mV |", "|---|---|---|---|"]
     for name, level in TRACK_CASES:
         run = worst(track_runs, lambda item: track_error(item, name)[0])
@@ -389,6 +456,72 @@ def review_idd(out):
     return passed
 
 
+def review_hold(out):
+    runs, command = simulate("cmfb", CORNERS, TEMPERATURES, SUPPLIES, ("--at", "trace=1"), rows_must_pass=False)
+    lines = header("Common mode through the hold and tail headroom", command) + [
+        "The cmfb bench holds a +0.7 V residue in the clocked flip-around MDAC. In the hold the summing nodes float, so the "
+        "input common mode follows half of any output common-mode change through Cf. The table traces the last hold at "
+        "the two hot points at 1.98 V. V(cmfb2) - V(vlr) is the error of the second-stage control against the load "
+        "replica, and V(cmfb2) - V(ibias) is its distance from the bias reference that the first cut used.", ""]
+    for corner, temperature, supply in (("ff", "125.0", "1.98"), ("fs", "125.0", "1.98")):
+        run = find_run(runs, corner, temperature, supply)
+        lines += [f"### {describe(run)}", "",
+                  "| time in the hold (ns) | output common mode - vocm (mV) | V(cmfb2) - V(vlr) (mV) | "
+                  "V(cmfb2) - V(ibias) (mV) | tail VSD (V) | input common mode - vcmi (mV) |", "|---|---|---|---|---|---|"]
+        for index in range(HOLD_STEPS):
+            values = [figure(run, f"hold_{name}_{index:02d}") for name in HOLD_FIGURES]
+            lines.append("| {:.1f} | {:.2f} | {:.2f} | {:.1f} | {:.4f} | {:.2f} |".format(*values))
+        lines.append("")
+
+    # Tail headroom at every point with the input common mode raised by half the largest output excursion
+    lines += ["## Tail saturation at 30 points", "",
+              "The tail must stay in saturation with the input common mode at vcmi plus half the largest output "
+              "common-mode excursion of the last period. The margin is the tail's VSD at the start of the run, less that "
+              "half excursion, less the tail's VDSsat.", "",
+              "| point | tail VSD (V) | tail VDSsat (V) | largest excursion (mV) | margin (mV) | in saturation |",
+              "|---|---|---|---|---|---|"]
+    misses = []
+    for run in runs:
+        margin, passed = tail_headroom(run)
+        if not passed:
+            misses.append(describe(run))
+        lines.append(f"| {describe(run)} | {figure(run, 'tail_vsd_v'):.4f} | {figure(run, 'tail_vdsat_v'):.4f} | "
+                     f"{1000 * figure(run, 'cm_excursion_v'):.1f} | {margin:.1f} | {'yes' if passed else 'MISS'} |")
+    least = worst(runs, lambda item: -tail_headroom(item)[0])
+    lines += ["", f"The least margin is {tail_headroom(least)[0]:.1f} mV at {describe(least)}.", "",
+              "Listed misses: " + ("; ".join(misses) if misses else "none") + ".", ""]
+    write(out, lines)
+    return not misses
+
+
+def optional(run, name, form):
+    """Return a figure formatted, or 'no figure' where the bench printed none"""
+    value = run["figures"].get(name)
+    return "no figure" if value is None else form.format(value)
+
+
+def review_cmfb_long(out):
+    point = (("tt",), (27,), (1.8,))
+    runs, command = simulate("cmfb", *point, ("--at", "long=1"), schematic=False, rows_must_pass=False)
+    run = runs[0]
+    distance, passed = long_check(run)
+    lines = header("Long form of the cmfb bench at tt, 27 C, 1.8 V", command, "the extracted netlist") + [
+        "The long form adds zero residue, the size of the clock-edge kicks, a 100 mV step on vocm and a run of 100 "
+        "periods (4 us). The run must end within 1 mV of what the three-period extrapolation of the short form predicts. "
+        "The short-form figures stand only where the bench settled.",
+        "", "| figure | value |", "|---|---|",
+        f"| cm_error_mv (largest of +0.7 V, -0.7 V and zero residue) | {optional(run, 'cm_error_mv', '{:.2f}')} |",
+        f"| cm_ratio (largest per-period ratio) | {optional(run, 'cm_ratio', '{:.3f}')} |",
+        f"| cm_kick_mv (largest step over the first 4 ns of a phase) | {optional(run, 'cm_kick_mv', '{:.1f}')} |",
+        f"| cm_step_ratio (per-period ratio after a 100 mV vocm step) | {figure(run, 'cm_step_ratio'):.3f} |",
+        f"| cm_long_end_mv (common mode less vocm at the end of the 4 us run, larger phase) | "
+        f"{figure(run, 'cm_long_end_mv'):.1f} |",
+        f"| cm_long_check_mv (end of the 4 us run against the extrapolation) | {distance:.3f} |", "",
+        f"Limit {LONG_CHECK_MV:g} mV: {'pass' if passed else 'MISS'}.", ""]
+    write(out, lines)
+    return passed
+
+
 def write(path, lines):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
@@ -397,7 +530,7 @@ def write(path, lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a design-review check on the schematic and write its report")
-    parser.add_argument("run", choices=("offset", "switches", "headroom", "idd"))
+    parser.add_argument("run", choices=("offset", "switches", "headroom", "idd", "hold", "cmfb-long"))
     parser.add_argument("--params", default="design/mdac_ota.params.json")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
@@ -408,6 +541,10 @@ def main(argv=None):
             passed = review_switches(args.out, load("mdac_ota", args.params))
         elif args.run == "headroom":
             passed = review_headroom(args.out)
+        elif args.run == "hold":
+            passed = review_hold(args.out)
+        elif args.run == "cmfb-long":
+            passed = review_cmfb_long(args.out)
         else:
             passed = review_idd(args.out)
     except ReviewError as error:

@@ -1,6 +1,8 @@
 """Design-review run parsing and limits"""
 
 import dataclasses
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -178,3 +180,86 @@ def test_find_run_by_point():
     assert review.find_run(runs, "fs", "27.0", "1.8") is runs[1]
     with pytest.raises(review.ReviewError):
         review.find_run(runs, "fs", "-40.0", "1.62")
+
+
+def test_every_bench_of_the_configuration_instantiates_the_cell():
+    root = PARAMS.parents[1]
+    benches = tomllib.loads((root / review.CONFIG).read_text())["bench"]
+    names = [bench["name"] for bench in benches]
+    assert names.index("switch_track") == names.index("switches") + 1
+
+    # Take the cell either from the hold-phase harness or from a line of the deck itself
+    harness = re.compile(r"^\.include\s+benches/hold_servo\.inc\s*$", re.IGNORECASE | re.MULTILINE)
+    instance = re.compile(r"^x\S*\s.*\smdac_ota\s*$", re.IGNORECASE | re.MULTILINE)
+    assert instance.search((root / "benches" / "hold_servo.inc").read_text())
+    for bench in benches:
+        deck = (root / bench["deck"]).read_text()
+        assert harness.search(deck) or instance.search(deck), bench["name"]
+
+
+# Common mode through the hold and the long form of the cmfb bench
+
+def test_parse_marks_a_figure_printed_twice():
+    text = "cmfb tt temp=27.0 vdd=1.8: e1=-0.001..0.002, cm_error_mv=8.4\n"
+    runs = review.parse(text, "cmfb")
+    assert review.figure(runs[0], "cm_error_mv") == pytest.approx(8.4)
+    with pytest.raises(review.ReviewError, match="more than once"):
+        review.figure(runs[0], "e1")
+
+
+def test_tail_headroom_just_inside_and_just_past_saturation():
+    # 0.2 V of VSD less half of a 20 mV excursion leaves 190 mV against a VDSsat of 189.9 or 190.1 mV
+    inside = run(tail_vsd_v=0.2, cm_excursion_v=0.02, tail_vdsat_v=0.1899)
+    past = run(tail_vsd_v=0.2, cm_excursion_v=0.02, tail_vdsat_v=0.1901)
+    assert review.tail_headroom(inside)[0] == pytest.approx(0.1)
+    assert review.tail_headroom(inside)[1]
+    assert not review.tail_headroom(past)[1]
+    with pytest.raises(review.ReviewError):
+        review.tail_headroom(run(tail_vsd_v=0.2, tail_vdsat_v=0.1))
+
+
+def test_least_tail_margin_in_either_order():
+    narrow = run("ff", tail_vsd_v=0.2, cm_excursion_v=0.0, tail_vdsat_v=0.19)
+    wide = run("ss", tail_vsd_v=0.3, cm_excursion_v=0.0, tail_vdsat_v=0.1)
+    key = lambda item: -review.tail_headroom(item)[0]
+    assert review.worst([narrow, wide], key) is narrow
+    assert review.worst([wide, narrow], key) is narrow
+
+
+def test_long_check_limit_and_bad_input():
+    assert review.long_check(run(cm_long_check_mv=0.999))[1]
+    assert not review.long_check(run(cm_long_check_mv=1.001))[1]
+    with pytest.raises(review.ReviewError):
+        review.long_check(run(cm_long_check_mv=-0.5))
+    with pytest.raises(review.ReviewError):
+        review.long_check(run(cm_error_mv=8.0))
+
+
+def test_log_figures_reads_each_name_once():
+    text = "bench: 2 runs\ncm_error_mv = 8.4\ne1 = 1e-3\ne1 = 2e-3\nnot a figure = x\n"
+    figures = review.log_figures(text)
+    assert figures["cm_error_mv"] == pytest.approx(8.4)
+    assert figures["e1"] is None
+    assert "not" not in figures
+
+
+def test_cut_line_is_read_from_its_log(tmp_path):
+    text = "cmfb ff temp=125.0 trace=1.0 vdd=1.98: tail_vsd_v=0.2125, x=1 and 52 more\n"
+    runs = review.parse(text, "cmfb")
+    folder = review.run_folder(tmp_path, "cmfb", runs[0]["point"])
+    assert folder.name == "ff_temp_125.0_trace_1.0_vdd_1.98"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("tail_vsd_v = 0.2125\nhold_cm_mv_00 = -21.09\n")
+    run = review.complete(runs, tmp_path, "cmfb")[0]
+    assert review.figure(run, "hold_cm_mv_00") == pytest.approx(-21.09)
+
+
+def test_cut_line_without_its_log_fails(tmp_path):
+    runs = review.parse("cmfb tt temp=27.0 vdd=1.8: e1=1 and 3 more\n", "cmfb")
+    with pytest.raises(review.ReviewError, match="no log"):
+        review.complete(runs, tmp_path, "cmfb")
+
+
+def test_optional_figure_reads_a_missing_one_plainly():
+    assert review.optional(run(cm_error_mv=8.4), "cm_error_mv", "{:.1f}") == "8.4"
+    assert review.optional(run(cm_ratio=0.5), "cm_error_mv", "{:.1f}") == "no figure"

@@ -65,7 +65,14 @@ def build():
     ]
 
     # First-stage CMFB senses g2p and g2n against the driver replica and steers the tail
+    # It has two refresh pairs too, so the first-stage common mode is held alike at the end of either phase.
     cmfb1_switches, cmfb1_caps = _cmfb("r1", "switch1", "sense1", "refresh1", "g2p", "g2n", "vrep", "vbp", "cmfb1")
+    cmfb1_switches += _switches("r4", "switch1", "phi2", "phi1", "p", "g2p", "vrep", "vbp", "cmfb1")
+    cmfb1_switches += _switches("r4", "switch1", "phi2", "phi1", "n", "g2n", "vrep", "vbp", "cmfb1")
+    cmfb1_caps += [
+        Capacitor("CR4RP", "r4pt", "r4pb", "refresh1"),
+        Capacitor("CR4RN", "r4nt", "r4nb", "refresh1"),
+    ]
 
     # Second-stage CMFB senses the outputs against vocm and the load replica, and steers the nfet loads
     # Two refresh pairs take turns, so the sense capacitors are refreshed in the sampling phase too.
@@ -124,19 +131,24 @@ def build():
 
     groups = [
         Group("cmfb1", "nfet", "vss", ["SR1P1", "SR1P2", "SR1P3", "SR1P4", "SR1N4", "SR1N3", "SR1N2", "SR1N1"]),
+        Group("cmfb4", "nfet", "vss", ["SR4P1", "SR4P2", "SR4P3", "SR4P4", "SR4N4", "SR4N3", "SR4N2", "SR4N1"]),
         Group("stage1_n", "nfet", "vss", ["M4P", "M3P", "M3N", "M4N"]),
         Group("tail", "pfet", "vdd", ["MT"]),
         Group("cascode_p", "pfet", "tail", ["M2P", "M2N"]),
         Group("pair", "pfet", "tail", ["M1P", "M1N"], pattern="common_centroid"),
         Group("bias_n", "nfet", "vss", ["MB13", "MB11", "MB7", "MB0", "MB1", "MB3"]),
-        Group("bias_p", "pfet", "vdd", ["MI1P", "MB12", "MB5", "MB2", "MB4", "MI2P"]),
+        Group("bias_p", "pfet", "vdd", ["MB12", "MB5", "MB2", "MB4"]),
+        Group("clock_p", "pfet", "vdd", ["MI1P", "MI2P"]),
         Group("bias_well", "pfet", "sr", ["MB6", "MB9", "MB10"]),
         Group("stage2_p", "pfet", "vdd", ["M5P", "M5RP", "M5RN", "M5N"]),
         Group("stage2_n", "nfet", "vss", ["M6P", "M6R", "M6N"]),
-        Group("cmfb2", "nfet", "vss", ["SR2P1", "SR2P2", "SR2P3", "SR2P4", "MI2N", "SR2N4", "SR2N3", "SR2N2", "SR2N1"]),
-        Group("cmfb3", "nfet", "vss", ["SR3P1", "SR3P2", "SR3P3", "SR3P4", "MI1N", "SR3N4", "SR3N3", "SR3N2", "SR3N1"]),
-        Group("cmfb2_outp", "pfet", "outp", ["SR2P5", "SR3P5"]),
-        Group("cmfb2_outn", "pfet", "outn", ["SR3N5", "SR2N5"]),
+        Group("cmfb2", "nfet", "vss", ["SR2P1", "SR2P2", "SR2P3", "SR2P4", "SR2N4", "SR2N3", "SR2N2", "SR2N1"]),
+        Group("cmfb3", "nfet", "vss", ["SR3P1", "SR3P2", "SR3P3", "SR3P4", "SR3N4", "SR3N3", "SR3N2", "SR3N1"]),
+        Group("clock_n", "nfet", "vss", ["MI1N", "MI2N"]),
+        Group("cmfb2_outp", "pfet", "outp", ["SR2P5"]),
+        Group("cmfb3_outp", "pfet", "outp", ["SR3P5"]),
+        Group("cmfb3_outn", "pfet", "outn", ["SR3N5"]),
+        Group("cmfb2_outn", "pfet", "outn", ["SR2N5"]),
     ]
 
     transistors = first + second + cmfb1_switches + cmfb2_switches + cmfb3_switches + output_switches + load_replica + bias_n + bias_p + bias_well

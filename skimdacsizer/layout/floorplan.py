@@ -160,7 +160,7 @@ def pack_tracks(stubs, first=()):
     return tracks, len(ends)
 
 
-CLOCKS = ("phi1", "phi2")
+CLOCKS = ("phi1", "phi2", "phi1b", "phi2b")
 
 
 class Floorplan:

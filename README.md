@@ -2,6 +2,8 @@
 
 skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage into a sized, laid-out, fully differential OTA (cell mdac_ota) on the SKY130 1.8 V devices. You describe the stage in a YAML spec, and the tool writes a SPICE netlist and a GDS of the OTA, which `signoff` then checks after extraction over the five process corners, -40 to 125 C and 1.62 to 1.98 V. The OTA has a pfet-input telescopic-cascode first stage, a pfet common-source second stage, current-buffer Miller compensation and a switched-capacitor CMFB on each stage.
 
+Each CMFB has two pairs of refresh capacitors that take turns, one pair across the sense capacitors in phi1 and the other in phi2, so that the common mode is held alike at the end of either phase. The second-stage CMFB refers its refresh capacitors to vocm and to vlr, the gate of a replica load that sinks the current of two replica drivers on g2p and g2n. vlr is therefore the gate voltage that the output loads need at the present first-stage output. The switches that join a refresh plate to outp or outn are complementary, an nfet in parallel with a pfet in its own n-well tied to that output, with phi1b and phi2b made by clock inverters inside the cell, so that they pass every output level of the specified swing.
+
 The sizes in design/mdac_ota.params.json are a first cut, worked out by hand from the budget with short ngspice runs. The budget layer, the gm/ID tables and the sizer that will derive them from the spec are not built yet (see signoff/pending).
 
 ## Requirements
@@ -44,6 +46,19 @@ A missing key, an unknown key, unreadable YAML, a wrong type or a value outside 
 ## Netlist and layout
 
 The devices, nets and guard-ring groups of the OTA are described once in skimdacsizer/circuits. The netlist is written by Hdl21 (in .venv-hdl21) from this description, and the layout generator reads the same description, so a change of connectivity reaches the schematic and the layout together. Both are built from the committed sizes in design/mdac_ota.params.json.
+
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and prints its figures as "name = number". Sign-off runs them on the extracted netlist.
+
+| bench | figures | method |
+|---|---|---|
+| ac | gain_db, ugf_mhz, idd_ma | open-loop differential AC sweep with bench servos, and idd_ma averaged over the second period of an 80 ns clocked transient at 1.8 V |
+| cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
+
+The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. The bench prints no figure when the per-period ratio of either phase is 0.9 or more, when the residue is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
+
+The decks benches/switches.sp, benches/switch_track.sp and benches/headroom.sp serve the design-review runs only.
 
 ## Open items
 
