@@ -28,8 +28,9 @@ on the extracted netlist. Each writes its report under doc/review.
      - The circuit is described in skimdacsizer/circuits/mdac_ota.py and read by both skimdacsizer/netlist.py and
        skimdacsizer/layout. The fault tests/faults/cmfb_sense_inverted.patch moves the second-stage control cmfb2 from
        the output loads to the load replica, so a rise of the outputs lowers the load current. It is listed in
-       signoff/mdac_ota.toml with build ``make netlist gds`` and must fail spec:cm_error, so ``signoff run`` reports
-       whether it is caught.
+       signoff/mdac_ota.toml with build ``make netlist gds`` and must fail spec:cm_error. It is planted only by
+       ``signoff run --release`` for now, because spec:cm_error already fails on the extracted clean design, and one run of the
+       broken loop on the extracted netlist took over 10 minutes of CPU in the first CI run of this change.
    * - 2
      - Sizer overwrites the committed parameters
      - The sizer wrote the committed parameter file that the netlist read, so [[rebuilt]] compared the file with itself and a fault
@@ -299,3 +300,14 @@ each stands now.
      - A supply-independent level, or a stated range for the MDAC designer.
      - Stated. The range is the plan's (the architecture plan, section Topology), chosen for the tail's saturation, and
        doc/review/hold.md shows that margin at every point.
+
+Random fault from the review of the first block
+-----------------------------------------------
+
+A fault drawn at random at the review of the first block, the second-stage sense capacitors cut to a quarter of their width,
+survived the gates of that time. It was planted again in a copy of this change (sense2 w from 10.0 to 2.5 um) and the cmfb
+bench was run on the schematic of that copy at all 30 points. It gave no figure at 10 points and more than 25 mV at 7 more
+(up to 59.9 mV at ff, 27 C, 1.98 V), where the clean schematic has a figure within 25 mV at 29 points. On the extracted
+netlist the clean design fails cm_error as well, so there the catch shows nothing yet. The project row
+random:sense2_quarter_width could not be entered in signoff/pending, because ``signoff lock`` refuses a row that is not on
+the locked list unless it is a 'tool:' row.

@@ -19,18 +19,24 @@ def _switches(prefix, size, phase_one, phase_two, side, sense, ref_top, ref_bott
     ]
 
 
-def _cmfb(prefix, switch_size, sense_size, refresh_size, sense_p, sense_n, ref_top, ref_bottom, control):
-    # Sense capacitors hold the control node, refresh capacitors move charge each phase
+def _refresh_pair(prefix, switch_size, refresh_size, phases, senses, refs, control):
+    # Refresh capacitors of one pair with their switches, on the references in phases[0] and across the sense in phases[1]
     devices = []
-    devices += _switches(prefix, switch_size, "phi1", "phi2", "p", sense_p, ref_top, ref_bottom, control)
-    devices += _switches(prefix, switch_size, "phi1", "phi2", "n", sense_n, ref_top, ref_bottom, control)
-    capacitors = [
-        Capacitor(f"C{prefix.upper()}SP", control, sense_p, sense_size),
-        Capacitor(f"C{prefix.upper()}SN", control, sense_n, sense_size),
-        Capacitor(f"C{prefix.upper()}RP", f"{prefix}pt", f"{prefix}pb", refresh_size),
-        Capacitor(f"C{prefix.upper()}RN", f"{prefix}nt", f"{prefix}nb", refresh_size),
-    ]
+    for side, sense in zip("pn", senses):
+        devices += _switches(prefix, switch_size, *phases, side, sense, *refs, control)
+    capacitors = [Capacitor(f"C{prefix.upper()}R{side.upper()}", f"{prefix}{side}t", f"{prefix}{side}b", refresh_size)
+                  for side in "pn"]
     return devices, capacitors
+
+
+def _cmfb(prefixes, switch_size, sense_size, refresh_size, senses, refs, control):
+    # Sense capacitors hold the control node, and two refresh pairs take turns across them
+    first, second = prefixes
+    capacitors = [Capacitor(f"C{first.upper()}S{side.upper()}", control, sense, sense_size) for side, sense in zip("PN", senses)]
+    devices, refresh = _refresh_pair(first, switch_size, refresh_size, ("phi1", "phi2"), senses, refs, control)
+    capacitors += refresh
+    more_devices, more_refresh = _refresh_pair(second, switch_size, refresh_size, ("phi2", "phi1"), senses, refs, control)
+    return devices + more_devices, capacitors + more_refresh
 
 
 def build():
@@ -65,25 +71,10 @@ def build():
     ]
 
     # First-stage CMFB senses g2p and g2n against the driver replica and steers the tail
-    # It has two refresh pairs too, so the first-stage common mode is held alike at the end of either phase.
-    cmfb1_switches, cmfb1_caps = _cmfb("r1", "switch1", "sense1", "refresh1", "g2p", "g2n", "vrep", "vbp", "cmfb1")
-    cmfb1_switches += _switches("r4", "switch1", "phi2", "phi1", "p", "g2p", "vrep", "vbp", "cmfb1")
-    cmfb1_switches += _switches("r4", "switch1", "phi2", "phi1", "n", "g2n", "vrep", "vbp", "cmfb1")
-    cmfb1_caps += [
-        Capacitor("CR4RP", "r4pt", "r4pb", "refresh1"),
-        Capacitor("CR4RN", "r4nt", "r4nb", "refresh1"),
-    ]
+    cmfb1_switches, cmfb1_caps = _cmfb(("r1", "r4"), "switch1", "sense1", "refresh1", ("g2p", "g2n"), ("vrep", "vbp"), "cmfb1")
 
     # Second-stage CMFB senses the outputs against vocm and the load replica, and steers the nfet loads
-    # Two refresh pairs take turns, so the sense capacitors are refreshed in the sampling phase too.
-    cmfb2_switches, cmfb2_caps = _cmfb("r2", "switch2", "sense2", "refresh2", "outp", "outn", "vocm", "vlr", "cmfb2")
-    cmfb3_switches = []
-    cmfb3_switches += _switches("r3", "switch2", "phi2", "phi1", "p", "outp", "vocm", "vlr", "cmfb2")
-    cmfb3_switches += _switches("r3", "switch2", "phi2", "phi1", "n", "outn", "vocm", "vlr", "cmfb2")
-    cmfb3_caps = [
-        Capacitor("CR3RP", "r3pt", "r3pb", "refresh2"),
-        Capacitor("CR3RN", "r3nt", "r3nb", "refresh2"),
-    ]
+    cmfb2_switches, cmfb2_caps = _cmfb(("r2", "r3"), "switch2", "sense2", "refresh2", ("outp", "outn"), ("vocm", "vlr"), "cmfb2")
 
     # Output-side switches made complementary, each pfet in its own well tied to its output
     # A pfet in a well at vdd stays off near 0.9 V at ss, -40 C, 1.62 V through its body effect.
@@ -151,6 +142,6 @@ def build():
         Group("cmfb2_outn", "pfet", "outn", ["SR2N5"]),
     ]
 
-    transistors = first + second + cmfb1_switches + cmfb2_switches + cmfb3_switches + output_switches + load_replica + bias_n + bias_p + bias_well
-    capacitors = compensation + cmfb1_caps + cmfb2_caps + cmfb3_caps
+    transistors = first + second + cmfb1_switches + cmfb2_switches + output_switches + load_replica + bias_n + bias_p + bias_well
+    capacitors = compensation + cmfb1_caps + cmfb2_caps
     return Circuit("mdac_ota", PORTS, LABELLED, transistors, capacitors, groups)

@@ -56,7 +56,7 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 | ac | gain_db, ugf_mhz, idd_ma | open-loop differential AC sweep with bench servos, and idd_ma averaged over the second period of an 80 ns clocked transient at 1.8 V |
 | cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
 
-The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. The bench prints no figure when the per-period ratio of either phase is 0.9 or more, when the residue is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
+The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. The bench prints no figure when its starting state is more than 50 mV off the residue or 100 mV off vocm (then it runs no transient), when the per-period ratio of either phase is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
 
 The decks benches/switches.sp, benches/switch_track.sp and benches/headroom.sp serve the design-review runs only.
 
@@ -86,10 +86,11 @@ The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| dc_gain | at least 70 dB | 77.0 dB (30 points, up to 94.8 dB) | sf, -40 C, 1.62 V |
-| supply_current | at most 2 mA | 0.836 mA (5 corners, from 0.808 mA) | fs, 27 C, 1.8 V |
-| area (stretch) | at most 20000 um2 | 7562 um2 (160.7 x 47.1 um) | bounding box |
+| dc_gain | at least 70 dB | 75.7 dB (30 points, up to 94.3 dB) | sf, -40 C, 1.62 V |
+| supply_current | at most 2 mA | 0.829 mA (5 corners, from 0.809 mA) | fs, 27 C, 1.8 V |
+| cm_error | at most 25 mV | no figure at any of the 30 points (open) | every point |
+| area (stretch) | at most 20000 um2 | 16851 um2 (298.0 x 56.6 um) | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The rows phase_margin, settling, swing and cm_error have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN.
+DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. On the extracted netlist the output common mode drifts by about 10 mV a period, so the cmfb bench gives no figure, and the long form at tt, 27 C, 1.8 V ends 132 mV from vocm after 4 us. On the schematic the same bench gives at most 20.6 mV (sf, -40 C, 1.98 V) at 29 points and no figure at ff, 125 C, 1.62 V. The fault cmfb_sense_inverted is built and listed, but it is planted only in a release run (`signoff run --release`), because it cannot be judged while cm_error fails without it. cm_error and the rows phase_margin, settling and swing, which have no bench yet, stay in signoff/pending, so the verdict is SIGNOFF OPEN.
 
-The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs all four on the schematic), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there. The main one is the second-stage CMFB switch that must pass an output at vocm + 0.35 V, which cannot conduct at fs, -40 C, 1.62 V.
+The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long` runs the long form of the cmfb bench on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
