@@ -250,8 +250,9 @@ Review of the rebuilt CMFB
 One reviewer who had no part in the change got the specification and the changed design only (circuit description, sizes and
 netlist) and worked cases with ngspice on the schematic: start-up from discharged capacitors, every switched level at its worst
 point, the kicks, and injection into both stages. The review was made on an earlier set of sizes (refresh2 10 x 10 um, switch2
-4 um, switch2_p 8 um, sense2 14 x 14 um), and the sizes were changed after it. The rows give what the review found and where
-each stands now.
+4 um, switch2_p 8 um, sense2 14 x 14 um), and the sizes were changed after it. Its clocked runs finished at 29 of the 30
+points (not at fs, 125 C, 1.98 V), and it ran no AC, settling, noise or layout case. The rows give what the review found and
+where each stands now.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +266,7 @@ each stands now.
      - Status and run
    * - R1
      - The output-side complementary switch is too slow at vocm + 0.35 V
-     - On the reviewed sizes (a 200 fF refresh plate on a 4 um nfet and an 8 um pfet) the switch gave 5.5 ns at sf, -40 C,
+     - On the sizes that the reviewer ran (a 200 fF refresh plate on a 4 um nfet and an 8 um pfet) the switch gave 5.5 ns at sf, -40 C,
        1.62 V and 3.3 ns at ss, -40 C, 1.62 V.
      - high
      - A smaller refresh plate and a wider pfet.
