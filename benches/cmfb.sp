@@ -83,9 +83,11 @@ cloadn outn 0 {cl}
 * Exact start, released after 10 ps
 * The servos hold the residue on the outputs, and each CMFB control node where its sense capacitors carry the
 * refresh voltage, which is the DC charge balance of both loops late in the sampling phase.
+* The residue servo works against the closed top-plate reset switches, and it is held within 0.3 V: unbounded, it
+* gave a second DC solution at fs, 125 C, 1.98 V on the extracted netlist, with inn at -1.05 V and vcmi at -0.47 V.
 vrelease release 0 pwl(0 1 10p 1 11p 0)
 .model release_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
-eservo servo 0 vol='1000*(code*residue - v(outp) + v(outn))'
+eservo servo 0 vol='max(-0.3, min(0.3, 1000*(code*residue - v(outp) + v(outn))))'
 einp inpdrive 0 vol='v(vcmi) + 0.5*v(servo)'
 einn inndrive 0 vol='v(vcmi) - 0.5*v(servo)'
 sinp inpdrive inp release 0 release_switch
@@ -100,6 +102,10 @@ xdut vdd vss inp inn outp outn vcmi ibias vocm phi1 phi2 mdac_ota
 
 .control
 set num_threads=1
+
+* Every start is a DC solution: the pseudo-transient fallback of the operating point is deselected (step 0), so that
+* a start that Newton, gmin and source stepping cannot reach gives no figure
+optran 1 1 1 0 1u 0
 
 * Phase ends, from the start of the run
 let period = tclk
@@ -139,36 +145,55 @@ stop when v(outn) > $&upper
 stop when v(outp) < $&lower
 stop when v(outn) < $&lower
 
-* Starting state of the first residue: a start off its residue or far from vocm gives no figure, and no transient
-* is run, so that a broken loop costs one operating point
-op
-let start_vod = v(outp) - v(outn)
-let start_cm = 0.5*(v(outp) + v(outn)) - v(vocm)
-if abs(start_vod - residue) > 0.05
-  echo "bench: the start holds $&start_vod V, not the residue"
-  let bad = 1
-  let runs = 0
-end
-if abs(start_cm) > 0.1
-  echo "bench: the start's common mode is $&start_cm V from vocm"
-  let bad = 1
-  let runs = 0
-end
-
-* Trace form: the tail at the start, where the inputs sit at vcmi
-if trace > 0.5
-  let tail_vsd = v(vdd) - v(xdut.tail)
-  let tail_vdsat = abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "tail_vsd_v = $&tail_vsd"
-  echo "tail_vdsat_v = $&tail_vdsat"
-end
-destroy all
-
 let run = 0
 while run < runs
   let code_now = codes[run]
   alterparam code = $&code_now
   reset
+
+  * Starting state of this residue: a start off the residue, far from vocm or with the inputs away from vcmi gives no
+  * figure and runs no transient, so that a broken loop costs operating points only. A failed operating point leaves
+  * the values set here.
+  let start_vod = 1e3
+  let start_cm = 1e3
+  let start_vid = 1e3
+  let start_icm = 1e3
+  op
+  let start_vod = v(outp) - v(outn)
+  let start_cm = 0.5*(v(outp) + v(outn)) - v(vocm)
+  let start_vid = v(inp) - v(inn)
+  let start_icm = 0.5*(v(inp) + v(inn)) - v(vcmi)
+  if abs(start_vid) > 0.01
+    echo "bench: the start's inputs are $&start_vid V apart"
+    let bad = 1
+  end
+  if abs(start_icm) > 0.01
+    echo "bench: the start's input common mode is $&start_icm V from vcmi"
+    let bad = 1
+  end
+  let target = code_now*residue
+  if abs(start_vod - target) > 0.05
+    echo "bench: the start holds $&start_vod V, not the residue $&target V"
+    let bad = 1
+  end
+  if abs(start_cm) > 0.1
+    echo "bench: the start's common mode is $&start_cm V from vocm"
+    let bad = 1
+  end
+
+  * Trace form: the tail at the start of the first residue, where the inputs sit at vcmi
+  if trace > 0.5
+    if run < 0.5
+      let tail_vsd = v(vdd) - v(xdut.tail)
+      let tail_vdsat = abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+      echo "tail_vsd_v = $&tail_vsd"
+      echo "tail_vdsat_v = $&tail_vdsat"
+    end
+  end
+  destroy all
+  if bad > 0.5
+    break
+  end
 
   * Values that stand when a measure fails, so that the run gives no figure
   let vod_end = 1e3

@@ -28,9 +28,10 @@ on the extracted netlist. Each writes its report under doc/review.
      - The circuit is described in skimdacsizer/circuits/mdac_ota.py and read by both skimdacsizer/netlist.py and
        skimdacsizer/layout. The fault tests/faults/cmfb_sense_inverted.patch moves the second-stage control cmfb2 from
        the output loads to the load replica, so a rise of the outputs lowers the load current. It is listed in
-       signoff/mdac_ota.toml with build ``make netlist gds`` and must fail spec:cm_error. It is planted only by
-       ``signoff run --release`` for now, because spec:cm_error already fails on the extracted clean design, and one run of the
-       broken loop on the extracted netlist took over 10 minutes of CPU in the first CI run of this change.
+       signoff/mdac_ota.toml with build ``make netlist gds`` and must fail spec:cm_error. Sign-off plants it in every run. With
+       the loop's sign wrong the cmfb bench finds the start's output common mode 0.66 to 0.84 V from vocm at its operating
+       point, or no operating point at all, so it gives no figure and runs no transient. In the sign-off run of this change
+       the planted copy (build, extraction and 30 runs) took 85 s on 8 cores and gave no figure at any of the 30 points.
    * - 2
      - Sizer overwrites the committed parameters
      - The sizer wrote the committed parameter file that the netlist read, so [[rebuilt]] compared the file with itself and a fault
@@ -241,8 +242,56 @@ of the supply network and the bench economy, and is not entered here yet.
        mode geometrically, with no figure unless the per-period ratio is below 0.9. A long form checks the extrapolation.
      - benches/cmfb.sp, run by sign-off on the extracted netlist at 30 points (row cm_error). ``make cmfb-long`` runs its long
        form on the extracted netlist at tt, 27 C, 1.8 V and writes doc/review/cmfb_long.md. The 4 us run must end within 1 mV of
-       the extrapolated figure. On the extracted netlist the bench settles at no point yet, and the long form shows why:
-       its 4 us run ends 132 mV from vocm (mdac_ota:spec:cm_error* in signoff/pending).
+       the extrapolated figure. On the extracted netlist the bench gives a figure at all 30 points, from 10.4 mV (ss, -40 C,
+       1.62 V) to 20.9 mV (fs, 125 C, 1.98 V), with per-period ratios of at most 0.80 (ff, -40 C, 1.98 V). The first
+       extracted layout gave no figure at any point; the section below gives the cause. The long form (doc/review/cmfb_long.md)
+       ends its 4 us run at -2.7 mV and +3.5 mV at the two phase ends, where the three-period extrapolation of the +0.7 V
+       residue gives -12.9 and -8.6 mV: a listed miss of 12.1 mV against the 1 mV check, with the short form pessimistic at
+       that point. After a 100 mV vocm step the common mode decays by 0.84 a period, so a slow mode of the second-stage
+       refresh is the likely reason that three periods miss it. The same long form, run once at fs, 125 C, 1.98 V (``signoff
+       sim signoff/mdac_ota.toml cmfb --corner fs --at temp=125 --at vdd=1.98 --at long=1``, no make target), ended at +0.3 and
+       +6.9 mV against -20.7 and -19.5 mV extrapolated, with a vocm-step ratio of 0.93. At both points the short form is
+       pessimistic, and at the other 28 points no long run was made. It stays open: more periods in every run or a faster
+       refresh (larger refresh capacitors with switches still within 2 ns) would close it.
+
+Common-mode error after extraction
+----------------------------------
+
+The first extraction of the rebuilt CMFB gave no figure at any of the 30 points: the output common mode drifted 10 to 15 mV
+a period, and a 4 us run at tt, 27 C, 1.8 V ended 132 mV from vocm. The cause was found with copies of the cmfb deck at
+tt, 27 C, 1.8 V, each on a copy of the extracted netlist with one group of parasitics taken out. These runs are not
+committed.
+
+- With every parasitic resistor shorted, or with every capacitor between a clock and another net taken out, the common
+  mode still moved 13 to 21 mV a period, and the extrapolation ended 100 to 200 mV from vocm.
+- With every coupling capacitor between two signal nets taken out (those to vdd and vss kept), it settled 4 mV from vocm.
+  With every capacitor that touches cmfb2, vlr or a second-stage refresh plate taken out, it settled 13 mV from vocm. The
+  same for the first-stage CMFB nets changed nothing.
+- The packed channel ran the second-stage refresh tracks side by side, over 170 to 190 um on the p side and 85 to 90 um
+  on the n side. It held 18 fF between r2pb and r3pt and 17 fF between r2pt and r3pb, against 32 fF refresh capacitors.
+
+Only charge on the refresh bottom plates reaches cmfb2. A bottom plate coupled to a node whose level differs between the
+plate's two phases, such as a top plate of the other pair or an output, takes a charge each period in proportion to the
+residue, and the refresh then holds the output common mode off by that charge over the refresh capacitance. A bottom plate
+coupled to its own top plate adds to its refresh capacitor, and unequal sides make the refresh set a weighted mean of the
+outputs to vocm. A first reordering put each top plate beside its own bottom plate. The p-side plates then carried about
+10 fF more than the n side, and the common mode settled near -30 mV at a +0.7 V residue and between 0 and +11 mV
+at -0.7 V.
+
+The channel order is now part of the circuit description (STACKED in skimdacsizer/circuits/mdac_ota.py, built into the
+layout by skimdacsizer/layout/floorplan.py). The bottom plates and cmfb2 lie beside each other only. vlr, which holds one
+level in both phases, separates them from the top plates, and vocm closes the stack. tests/test_layout.py checks that
+order in the floorplan. The area grew from 16851 to 18192 um2.
+
+Two faults of the bench's start showed on the new netlist and were mended in benches/cmfb.sp:
+
+- At sf, -40 C, 1.62 V the operating point of the second residue failed after the first run, though it converged when run
+  first. Each residue now starts from its own operating point, and ngspice's pseudo-transient fallback is deselected, so
+  every start is a DC solution or gives no figure.
+- At fs, 125 C, 1.98 V the residue servo, which works against the closed top-plate reset switches, found a second DC
+  solution with inn at -1.05 V and vcmi at -0.47 V. That start passed the bench's checks of the residue and the output common
+  mode, and the hold then missed the residue. The servo is now held within 0.3 V, and a start with the inputs more than
+  10 mV apart or 10 mV from vcmi gives no figure.
 
 Review of the rebuilt CMFB
 --------------------------
@@ -287,7 +336,8 @@ where each stands now.
      - medium
      - Dummy switches on the refresh bottom plates, or a buffer for vlr, and a faster common-mode loop.
      - Open. The cmfb bench prints cm_kick_mv at every point, and cm_error reads the last 2 ns of each phase, so a kick that
-       has not decayed by then counts against the limit.
+       has not decayed by then counts against the limit. On the extracted netlist the kicks are 19.1 mV (ss, 27 C, 1.62 V)
+       to 53.2 mV (ff, -40 C, 1.98 V), and cm_error is within 25 mV at all 30 points.
    * - R4
      - A differential step on the output as the hold ends
      - vod changed by -0.98 mV across the falling edge of phi2 at sf, -40 C, 1.98 V, about 1.4 LSB at 11 bits.
@@ -308,7 +358,11 @@ Random fault from the review of the first block
 A fault drawn at random at the review of the first block, the second-stage sense capacitors cut to a quarter of their width,
 survived the gates of that time. It was planted again in a copy of this change (sense2 w from 10.0 to 2.5 um) and the cmfb
 bench was run on the schematic of that copy at all 30 points. It gave no figure at 10 points and more than 25 mV at 7 more
-(up to 59.9 mV at ff, 27 C, 1.98 V), where the clean schematic has a figure within 25 mV at 29 points. On the extracted
-netlist the clean design fails cm_error as well, so there the catch shows nothing yet. The project row
-random:sense2_quarter_width could not be entered in signoff/pending, because ``signoff lock`` refuses a row that is not on
-the locked list unless it is a 'tool:' row.
+(up to 59.9 mV at ff, 27 C, 1.98 V), where the clean schematic has a figure within 25 mV at 29 points. The same copy,
+built with the channel order of this change, was run again on its extracted netlist at all 30 points (``signoff sim
+signoff/mdac_ota.toml cmfb`` in the copy). It gave no figure at 18 points, all fifteen at 1.98 V and three at 1.62 V
+and 125 C, each for a per-period ratio of 0.95 or more in size, and 6.7 to 24.5 mV at the other 12 (worst ff, -40 C,
+1.62 V). spec:cm_error therefore fails with the fault planted, where the clean extracted design has a figure within 25 mV
+at all 30 points. The project row
+random:sense2_quarter_width was not entered in signoff/pending, because ``signoff lock`` refuses a row that is not on the
+locked list unless it is a 'tool:' row, and with this result it would be removed again.

@@ -95,6 +95,18 @@ def test_unconnected_port(circuit):
         broken.check()
 
 
+def test_stacked_net_not_in_circuit(circuit):
+    broken = dataclasses.replace(circuit, stacked=circuit.stacked + ("spare",))
+    with pytest.raises(CircuitError, match=r"stacked net spare is not in the circuit"):
+        broken.check()
+
+
+def test_net_stacked_twice(circuit):
+    broken = dataclasses.replace(circuit, stacked=circuit.stacked + (circuit.stacked[0],))
+    with pytest.raises(CircuitError, match=r"a net is stacked twice"):
+        broken.check()
+
+
 # Sizes
 
 def _transistor_size(circuit):

@@ -59,6 +59,7 @@ class Circuit:
     transistors: list
     capacitors: list
     groups: list
+    stacked: tuple = ()
     sizes: dict = field(default_factory=dict)
 
     def device(self, name):
@@ -115,6 +116,13 @@ class Circuit:
         for net in self.ports:
             if net not in counts:
                 raise CircuitError(f"port {net} is not connected")
+
+        # The channel stack names nets of the circuit, each once
+        for net in self.stacked:
+            if net not in counts:
+                raise CircuitError(f"stacked net {net} is not in the circuit")
+        if len(set(self.stacked)) != len(self.stacked):
+            raise CircuitError("a net is stacked twice")
         return self
 
     def with_sizes(self, sizes):

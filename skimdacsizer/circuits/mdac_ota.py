@@ -7,6 +7,12 @@ PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcmi", "ibias", "vocm", "p
 # Internal nets that the benches reach by name
 LABELLED = ("cmfb1", "cmfb2", "g2p", "g2n", "vrep", "vbp", "vlr", "tail")
 
+# Channel tracks of the second-stage CMFB, bottom up above the clocks and their vss shield
+# A refresh bottom plate beside a top plate or an output takes a charge each period that follows the residue, and an
+# uneven charge on the two sides moves the output common mode (130 mV after extraction with a packed channel). The
+# bottom plates and cmfb2 therefore lie beside each other only, with vlr between them and the top plates.
+STACKED = ("r2pb", "r2nb", "cmfb2", "r3pb", "r3nb", "vlr", "r2pt", "r2nt", "r3pt", "r3nt", "vocm")
+
 
 def _switches(prefix, size, phase_one, phase_two, side, sense, ref_top, ref_bottom, control):
     # Refresh capacitor switches of one side of a switched-capacitor CMFB
@@ -144,4 +150,4 @@ def build():
 
     transistors = first + second + cmfb1_switches + cmfb2_switches + output_switches + load_replica + bias_n + bias_p + bias_well
     capacitors = compensation + cmfb1_caps + cmfb2_caps
-    return Circuit("mdac_ota", PORTS, LABELLED, transistors, capacitors, groups)
+    return Circuit("mdac_ota", PORTS, LABELLED, transistors, capacitors, groups, STACKED)

@@ -220,7 +220,8 @@ class Floorplan:
 
         # Channel above the nfet row, whose ring tops sit at y = 0
         # The clocks take the tracks next to the switch row, and vss runs between them and every other net as a shield.
-        self.tracks, count = pack_tracks(stubs, first=CLOCKS + ("vss",))
+        # The circuit's stacked nets follow in their own order, and the rest share tracks.
+        self.tracks, count = pack_tracks(stubs, first=CLOCKS + ("vss",) + tuple(self.circuit.stacked))
         self.channel = (0, 2 * CHANNEL_MARGIN + count * ROW_PITCH)
         for group in self.lower:
             group.dy = -group.top

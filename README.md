@@ -47,6 +47,8 @@ A missing key, an unknown key, unreadable YAML, a wrong type or a value outside 
 
 The devices, nets and guard-ring groups of the OTA are described once in skimdacsizer/circuits. The netlist is written by Hdl21 (in .venv-hdl21) from this description, and the layout generator reads the same description, so a change of connectivity reaches the schematic and the layout together. Both are built from the committed sizes in design/mdac_ota.params.json.
 
+The layout has an nfet row, a routing channel of met2 tracks, a pfet row and a row of MIM capacitors. The clocks take the tracks next to the nfet row with a vss track above them as a shield. The second-stage CMFB nets follow in an order that the circuit description gives (STACKED in skimdacsizer/circuits/mdac_ota.py): the refresh bottom plates and cmfb2 lie only beside each other and beside nets that hold one level in both phases, and the top plates lie together above them. A refresh bottom plate beside a top plate of the other pair, or beside an output, takes a charge each period in proportion to the residue, and the output common mode then moves with the residue. The other nets share the tracks above.
+
 ## Benches
 
 Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and prints its figures as "name = number". Sign-off runs them on the extracted netlist.
@@ -56,7 +58,7 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 | ac | gain_db, ugf_mhz, idd_ma | open-loop differential AC sweep with bench servos, and idd_ma averaged over the second period of an 80 ns clocked transient at 1.8 V |
 | cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
 
-The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. The bench prints no figure when its starting state is more than 50 mV off the residue or 100 mV off vocm (then it runs no transient), when the per-period ratio of either phase is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
+The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. Each residue starts from its own operating point, and the pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the per-period ratio of either phase is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
 
 The decks benches/switches.sp, benches/switch_track.sp and benches/headroom.sp serve the design-review runs only.
 
@@ -87,10 +89,10 @@ The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted
 | row | limit | worst figure | where |
 |---|---|---|---|
 | dc_gain | at least 70 dB | 75.7 dB (30 points, up to 94.3 dB) | sf, -40 C, 1.62 V |
-| supply_current | at most 2 mA | 0.829 mA (5 corners, from 0.809 mA) | fs, 27 C, 1.8 V |
-| cm_error | at most 25 mV | no figure at any of the 30 points (open) | every point |
-| area (stretch) | at most 20000 um2 | 16851 um2 (298.0 x 56.6 um) | bounding box |
+| supply_current | at most 2 mA | 0.831 mA (5 corners, from 0.811 mA) | fs, 27 C, 1.8 V |
+| cm_error | at most 25 mV | 20.9 mV (30 points, from 10.5 mV) | fs, 125 C, 1.98 V |
+| area (stretch) | at most 20000 um2 | 18192 um2 (298.0 x 61.1 um) | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. On the extracted netlist the output common mode drifts by about 10 mV a period, so the cmfb bench gives no figure, and the long form at tt, 27 C, 1.8 V ends 132 mV from vocm after 4 us. On the schematic the same bench gives at most 20.6 mV (sf, -40 C, 1.98 V) at 29 points and no figure at ff, 125 C, 1.62 V. The fault cmfb_sense_inverted is built and listed, but it is planted only in a release run (`signoff run --release`), because it cannot be judged while cm_error fails without it. cm_error and the rows phase_margin, settling and swing, which have no bench yet, stay in signoff/pending, so the verdict is SIGNOFF OPEN.
+DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The fault cmfb_sense_inverted is planted in every run and caught by cm_error, whose bench then gives no figure at any of the 30 points. The rows phase_margin, settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md) ends its 4 us run -2.7 mV (end of sampling) and +3.5 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives -12.9 and -8.6 mV. The 1 mV check of the long form is therefore a listed miss (12.1 mV), on the safe side at that point. After a 100 mV vocm step the common mode decays by only 0.84 a period, so the likely cause is a slow mode of the second-stage refresh that three periods do not show.
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long` runs the long form of the cmfb bench on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
