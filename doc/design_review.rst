@@ -242,17 +242,22 @@ of the supply network and the bench economy, and is not entered here yet.
        mode geometrically, with no figure unless the per-period ratio is below 0.9. A long form checks the extrapolation.
      - benches/cmfb.sp, run by sign-off on the extracted netlist at 30 points (row cm_error). ``make cmfb-long`` runs its long
        form on the extracted netlist at tt, 27 C, 1.8 V and writes doc/review/cmfb_long.md. The 4 us run must end within 1 mV of
-       the extrapolated figure. On the extracted netlist the bench gives a figure at all 30 points, from 10.4 mV (ss, -40 C,
+       the extrapolated figure. On the extracted netlist the bench gives a figure at all 30 points, from 10.5 mV (ss, -40 C,
        1.62 V) to 20.9 mV (fs, 125 C, 1.98 V), with per-period ratios of at most 0.80 (ff, -40 C, 1.98 V). The first
        extracted layout gave no figure at any point; the section below gives the cause. The long form (doc/review/cmfb_long.md)
        ends its 4 us run at -2.7 mV and +3.5 mV at the two phase ends, where the three-period extrapolation of the +0.7 V
        residue gives -12.9 and -8.6 mV: a listed miss of 12.1 mV against the 1 mV check, with the short form pessimistic at
-       that point. After a 100 mV vocm step the common mode decays by 0.84 a period, so a slow mode of the second-stage
-       refresh is the likely reason that three periods miss it. The same long form, run once at fs, 125 C, 1.98 V (``signoff
-       sim signoff/mdac_ota.toml cmfb --corner fs --at temp=125 --at vdd=1.98 --at long=1``, no make target), ended at +0.3 and
-       +6.9 mV against -20.7 and -19.5 mV extrapolated, with a vocm-step ratio of 0.93. At both points the short form is
-       pessimistic, and at the other 28 points no long run was made. It stays open: more periods in every run or a faster
-       refresh (larger refresh capacitors with switches still within 2 ns) would close it.
+       that point. After a 100 mV vocm step the common mode decays by 0.84 a period there. The same long form, run once at
+       fs, 125 C, 1.98 V (``signoff sim signoff/mdac_ota.toml cmfb --corner fs --at temp=125 --at vdd=1.98 --at long=1``, no
+       make target), ended at +0.3 and +6.9 mV against -20.7 and -19.5 mV extrapolated, with a vocm-step ratio of 0.93. At both points the short form is
+       pessimistic, and at the other 28 points no long run was made. Two scratch long runs at tt, 27 C, 1.8 V on copies of
+       the extracted netlist with changed device sizes (not a layout) did not close it: second-stage refresh capacitors and
+       their switches scaled by two took the vocm-step ratio to 0.70 and left the check at 9.8 mV, and sense capacitors
+       halved as well took the ratio to 0.60 and left it at 10.6 mV. A trace of the 4 us run at tt, 27 C, 1.8 V (every fifth
+       period, scratch copy of the deck) shows the common mode moving little over the first five periods and then settling
+       by about 0.82 a period, within 0.1 mV of its end after 30 periods. Three periods therefore see only the start of a slow
+       mode near the vocm-step ratio. First-stage refresh capacitors and switches scaled by two left that ratio near 0.82. It
+       stays open: closing it needs a per-period ratio well below 0.8 or about 30 periods in every run.
 
 Common-mode error after extraction
 ----------------------------------
