@@ -243,7 +243,8 @@ of the supply network and the bench economy, and is not entered here yet.
      - benches/cmfb.sp, run by sign-off on the extracted netlist at 30 points (row cm_error). ``make cmfb-long`` runs its long
        form on the extracted netlist at tt, 27 C, 1.8 V and writes doc/review/cmfb_long.md. The 4 us run must end within 1 mV of
        the extrapolated figure. On the extracted netlist the bench gives a figure at all 30 points, from 10.5 mV (ss, -40 C,
-       1.62 V) to 20.9 mV (fs, 125 C, 1.98 V), with per-period ratios of at most 0.80 (ff, -40 C, 1.98 V). The first
+       1.62 V) to 20.9 mV (fs, 125 C, 1.98 V), with per-period ratios of at most 0.81 (ff, -40 C, 1.98 V), in the sign-off
+       run of this change. The first
        extracted layout gave no figure at any point; the section below gives the cause. The long form (doc/review/cmfb_long.md)
        ends its 4 us run at -2.7 mV and +3.5 mV at the two phase ends, where the three-period extrapolation of the +0.7 V
        residue gives -12.9 and -8.6 mV: a listed miss of 12.1 mV against the 1 mV check, with the short form pessimistic at
@@ -341,8 +342,9 @@ where each stands now.
      - medium
      - Dummy switches on the refresh bottom plates, or a buffer for vlr, and a faster common-mode loop.
      - Open. The cmfb bench prints cm_kick_mv at every point, and cm_error reads the last 2 ns of each phase, so a kick that
-       has not decayed by then counts against the limit. On the extracted netlist the kicks are 19.1 mV (ss, 27 C, 1.62 V)
-       to 53.2 mV (ff, -40 C, 1.98 V), and cm_error is within 25 mV at all 30 points.
+       has not decayed by then counts against the limit. In the sign-off run of this change the kicks on the extracted
+       netlist are 19.1 mV (ss, 27 C, 1.62 V) to 53.2 mV (ff, -40 C, 1.98 V), and cm_error is within 25 mV at all 30
+       points.
    * - R4
      - A differential step on the output as the hold ends
      - vod changed by -0.98 mV across the falling edge of phi2 at sf, -40 C, 1.98 V, about 1.4 LSB at 11 bits.
