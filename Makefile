@@ -41,12 +41,22 @@ clean:
 	rm -rf build spec
 
 # Design-review runs on the schematic, each writing its report under doc/review
-.PHONY: review review-offset review-switches review-headroom review-idd review-hold cmfb-long
+.PHONY: review review-offset review-switches review-headroom review-idd review-hold cmfb-long review-cost review-parasitics
 
 review: review-offset review-switches review-headroom review-idd review-hold
 
 review-offset review-switches review-headroom review-idd review-hold: review-%: netlist
 	$(PYTHON) -m skimdacsizer.review $* --params $(PARAMS) --out doc/review/$*.md
+
+# Cost of each bench on the extracted netlist, two runs at once, and the sign-off projected on two cores
+review-cost: netlist gds
+	signoff run signoff/mdac_ota.toml --only pex
+	$(PYTHON) -m skimdacsizer.cost --out doc/review/cost.md
+
+# Extracted wiring capacitance of each OTA net beside the device capacitance of the schematic at tt, 27 C, 1.8 V
+review-parasitics: netlist gds
+	signoff run signoff/mdac_ota.toml --only pex
+	$(PYTHON) -m skimdacsizer.parasitics --out doc/review/parasitics.md
 
 # Long form of the cmfb bench on the extracted netlist at tt, 27 C, 1.8 V, not run in CI
 cmfb-long: netlist gds

@@ -18,11 +18,17 @@ echo "op_vocm_error_mv = $&vocm_error_mv"
 echo "idd_servo_ma = $&idd_servo"
 
 * Open-loop differential sweep
-ac dec 10 1 10G
+ac dec 10 10 10G
 let gdiff = db(v(outp)-v(outn))
 meas ac gain_low find gdiff at=10
 meas ac ugf when gdiff=0
 let ugf_mhz = ugf/1e6
+
+* Open-loop phase margin: 180 degrees plus the continuous phase at the unity-gain frequency
+let phase_deg = 180/pi*cph(v(outp)-v(outn))
+meas ac phase_low find phase_deg at=10
+meas ac phase_ugf find phase_deg at=$&ugf
+let pm_open = 180 + phase_ugf - phase_low
 
 * Clocked supply current over the second 40 ns clock period, only at 1.8 V where supply_current is judged
 let clocked = 0
@@ -43,6 +49,7 @@ else
   else
     echo "gain_db = $&ac1.gain_low"
     echo "ugf_mhz = $&ac1.ugf_mhz"
+    echo "pm_open_deg = $&ac1.pm_open"
     if ac1.clocked > 0.5
       echo "idd_ma = $&tran1.idd"
     end

@@ -6,8 +6,8 @@ raised fourteen findings. Each finding has a row below with the test or run that
 project. Where that test comes with a later part, the row names the part and its row in signoff/pending.
 
 The review runs are started with ``make review-offset``, ``make review-switches``, ``make review-headroom``,
-``make review-idd`` and ``make review-hold`` (all five by ``make review``, on the schematic), and with ``make cmfb-long``
-on the extracted netlist. Each writes its report under doc/review.
+``make review-idd`` and ``make review-hold`` (all five by ``make review``, on the schematic), and with ``make cmfb-long``,
+``make review-parasitics`` and ``make review-cost`` on the extracted netlist. Each writes its report under doc/review.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +287,7 @@ at -0.7 V.
 The channel order is now part of the circuit description (STACKED in skimdacsizer/circuits/mdac_ota.py, built into the
 layout by skimdacsizer/layout/floorplan.py). The bottom plates and cmfb2 lie beside each other only. vlr, which holds one
 level in both phases, separates them from the top plates, and vocm closes the stack. tests/test_layout.py checks that
-order in the floorplan. The area grew from 16851 to 18192 um2.
+order in the floorplan. The area grew from 16851 to 18192 um2. The floorplan of the supply change below keeps this order.
 
 Two faults of the bench's start showed on the new netlist and were mended in benches/cmfb.sp:
 
@@ -298,6 +298,73 @@ Two faults of the bench's start showed on the new netlist and were mended in ben
   solution with inn at -1.05 V and vcmi at -0.47 V. That start passed the bench's checks of the residue and the output common
   mode, and the hold then missed the residue. The servo is now held within 0.3 V, and a start with the inputs more than
   10 mV apart or 10 mV from vcmi gives no figure.
+
+Supply network and wiring capacitance
+-------------------------------------
+
+Before this change every supply bus of a group reached the channel through one met3 stub, and the supplies ran along
+0.3 um met2 tracks of the channel. The widest group, the two output loads in one 212 um row, took vss at its left end.
+In an operating point of the extracted netlist at tt, 27 C, 1.8 V the loads on the right sat 45.9 mV above vss and the
+drivers at the right of their group 29.8 mV below vdd. At tt, 27 C, 1.62 V the ac bench gave 86.46 dB, and 88.03 dB
+with every supply resistor of the extracted netlist set to 1 uOhm, so the supply network cost 1.6 dB of gain.
+
+The supplies now come from straps (README, section Netlist and layout): a met4 vss strap over the nfet row, a met5 vdd
+strap over the pfet row's edge of the channel, and a stub from every supply bus about every 10 um. The output loads are
+two groups on either side of the first stage's nfet group, which sits in the middle under the compensation capacitors,
+with the load replica beside the p-side load. tests/test_layout.py checks that every nfet-row vss stub and every pfet
+group on vdd reaches its strap, that no via of a supply bus lies more than 12.5 um from a stub, and the group order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Extracted netlist, tt, 27 C
+     - Before (193b1a1)
+     - This change
+   * - dc_gain at 1.62 V
+     - 86.46 dB
+     - 87.96 dB
+   * - Its rise with every supply resistor at 1 uOhm
+     - 1.57 dB
+     - 0.18 dB
+   * - Largest rise of a vss node at 1.8 V
+     - 45.9 mV
+     - 1.7 mV
+   * - Largest drop of a driver's vdd terminal at 1.8 V
+     - 29.8 mV
+     - 4.0 mV
+   * - idd_ma at 1.8 V (schematic 0.990 mA)
+     - 0.822 mA
+     - 0.982 mA
+   * - pm_open_deg at 1.8 V (schematic 34.81 degrees)
+     - 27.29 degrees
+     - 34.19 degrees
+   * - Resistors on vss and vdd, of all resistors
+     - 7827 of 11866 (66.0 %)
+     - 6460 of 10271 (62.9 %)
+
+The gain, idd_ma and pm_open_deg figures come from ``signoff sim`` of the ac bench on each extracted netlist, at
+193b1a1 with pm_open_deg added to its deck. The rise with the supply resistors at 1 uOhm and the node voltages come from
+one-off copies of those run folders, with the resistors scaled or an operating point printed, which are not committed.
+One vdd terminal sits 12.6 mV low in the new layout: the source of MB5 (level_resistor, 0.6 um wide), which Magic joins
+to vdd through 656 Ohm of its own terminal resistance, not through the strap.
+
+The supply nets still hold most of the extracted resistors, and a wider strap does not change that. With a 4 um strap the
+netlist held 6460 supply resistors of 10271, and with an 8 um strap 6459 of 10270. Of the 6460, 5002 are of 1 kOhm or
+more and only 212 are under 10 Ohm. Magic's resistance extraction (``extresist`` with a tolerance of 1e-6 and
+simplification off, as sign-off runs it) makes a node at every contact and device terminal of the tap, well and
+substrate regions of these nets and joins them in a mesh, so the count follows the number of contacts and terminals, not
+the metal width. Ring contacts every 2 um instead of every 0.36 um took the supply count of the earlier layout from 7827
+to 4890. The cost of the mesh is in the cost table (finding 18).
+
+``make review-parasitics`` (doc/review/parasitics.md) lists the extracted wiring capacitance of the signal nets beside
+the device capacitance on each. On the layout with straps but the old floorplan, removing the wiring capacitance of one
+net group at a time from a copy of the extracted netlist raised pm_open_deg at tt, 27 C, 1.8 V from 29.0 to 32.9 degrees
+for cp and cn and to 31.7 degrees for tail, spp and spn, and lowered it to 28.0 degrees for g2p and g2n. The 110 to
+117 um tracks of cp and cn were therefore the first cost. With the first stage under the compensation capacitors those
+tracks are 6.5 and 4.6 um long, and pm_open_deg on the extracted netlist is 0.62 degrees below the schematic's at tt, 27 C,
+1.8 V. Over the 30 points it runs from 27.0 degrees (ff, -40 C, 1.62 V) to 40.6 degrees (ss, 125 C, 1.62 V). It is the
+phase margin of the open loop with 1.25 pF on each output and is no row.
 
 Review of the rebuilt CMFB
 --------------------------
@@ -366,7 +433,7 @@ A fault drawn at random at the review of the first block, the second-stage sense
 survived the gates of that time. It was planted again in a copy of this change (sense2 w from 10.0 to 2.5 um) and the cmfb
 bench was run on the schematic of that copy at all 30 points. It gave no figure at 10 points and more than 25 mV at 7 more
 (up to 59.9 mV at ff, 27 C, 1.98 V), where the clean schematic has a figure within 25 mV at 29 points. The same copy,
-built with the channel order of this change, was run again on its extracted netlist at all 30 points (``signoff sim
+built with the channel order of the cm_error repair (before the supply change), was run again on its extracted netlist at all 30 points (``signoff sim
 signoff/mdac_ota.toml cmfb`` in the copy). It gave no figure at 18 points, all fifteen at 1.98 V and three at 1.62 V
 and 125 C, each for a per-period ratio of 0.95 or more in size, and 6.7 to 24.5 mV at the other 12 (worst ff, -40 C,
 1.62 V). spec:cm_error therefore fails with the fault planted, where the clean extracted design has a figure within 25 mV

@@ -49,6 +49,7 @@ class Group:
     well: str
     members: list
     pattern: str = "row"
+    centre: bool = False
 
 
 @dataclass

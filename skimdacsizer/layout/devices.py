@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from skimdacsizer.layout.canvas import snap
 from skimdacsizer.layout.rules import (
-    BAR_CONTACT_TOP, BAR_GAP, BAR_HEIGHT, BAR_WIDTH, CONTACT, CONTACT_PITCH, DIFF_CONTACT_END, GATE_END,
+    BAR_CONTACT_TOP, BAR_GAP, BAR_HEIGHT, BAR_WIDTH, CONTACT, CONTACT_PITCH, RING_CONTACT_PITCH, DIFF_CONTACT_END, GATE_END,
     IMPLANT_MARGIN, LI_END, NPC_MARGIN, PLATE_MARGIN, POLY_SPACE, RING, SOURCE_DRAIN, STRIP, VIA1, VIA1_END,
     VIA3, VIA3_INSET, VIA3_PITCH,
 )
@@ -137,11 +137,11 @@ def ring(canvas, x0, y0, x1, y1, kind):
         canvas.box(layer, cx1 - inner, cy0 - outer, cx1 + outer, cy1 + outer)
 
     # Contacts along each side, clear of the corners
-    for x in spread(cx0 + 300, cx1 - 300, CONTACT_PITCH, CONTACT):
+    for x in spread(cx0 + 300, cx1 - 300, RING_CONTACT_PITCH, CONTACT):
         for y in (cy0, cy1):
             canvas.square("licon", x, y, CONTACT)
             canvas.square("mcon", x, y, CONTACT)
-    for y in spread(cy0 + 300, cy1 - 300, CONTACT_PITCH, CONTACT):
+    for y in spread(cy0 + 300, cy1 - 300, RING_CONTACT_PITCH, CONTACT):
         for x in (cx0, cx1):
             canvas.square("licon", x, y, CONTACT)
             canvas.square("mcon", x, y, CONTACT)

@@ -8,7 +8,8 @@ from skimdacsizer.layout.canvas import Canvas, um
 from skimdacsizer.layout.devices import Mim
 from skimdacsizer.layout.groups import GroupLayout
 from skimdacsizer.layout.rules import (
-    BUS, CAP_GAP, PLATE_MARGIN, ROW_PITCH, STUB, STUB_PITCH, TAB_LENGTH, VIA2, VIA3,
+    BUS, CAP_GAP, MET4_SPACE, PLATE_MARGIN, ROW_PITCH, STRAP, STUB, STUB_PITCH, TAB_LENGTH, VIA2, VIA3, VIA3_ENCLOSURE,
+    VIA4, VIA4_ENCLOSURE, VIA4_PAD, VIA4_PITCH,
 )
 
 # Spacing between groups in a row, by kind; pfet wells stay 1.27 um apart
@@ -19,6 +20,7 @@ CAP_ROW_GAP = 2500
 STUB_END = VIA2 // 2 + 65
 MIRROR_SLACK = 20
 STRAP_REACH = 600      # how far a top strap may jog past its capm
+SUPPLY_STUB_SPACING = 10000  # spacing of the stubs along a long supply bus
 TRACK_PAD = 800        # met3 under a capacitor stub's via3 and via2, tall enough for met3 area
 
 
@@ -91,7 +93,12 @@ def allocate(stubs, preferred=True):
 
 
 def arranged(groups):
-    """Keep the listed order but put the widest group in the middle of its row"""
+    """Keep the listed order around the group marked centre, or else put the widest group in the middle of its row"""
+    marked = [index for index, group in enumerate(groups) if group.group.centre]
+    if len(marked) > 1:
+        raise ValueError("more than one group of a row is marked centre")
+    if marked:
+        return list(groups), marked[0]
     widest = max(groups, key=lambda group: group.outer_width)
     rest = [group for group in groups if group is not widest]
     middle = len(rest) // 2
@@ -99,7 +106,7 @@ def arranged(groups):
 
 
 def place_row(groups, kind):
-    """Set each group's x offset, with the widest group centred on x = 0"""
+    """Set each group's x offset, with the middle group centred on x = 0"""
     row, middle = arranged(groups)
     gap = GROUP_GAP[kind]
     start = -(row[middle].outer_width // 2 // 5 * 5)
@@ -162,6 +169,9 @@ def pack_tracks(stubs, first=()):
 
 CLOCKS = ("phi1", "phi2", "phi1b", "phi2b")
 
+# Supply straps: the net, the row whose stubs it joins and its metal
+SUPPLY_STRAPS = (("vss", "nfet", "met4"), ("vdd", "pfet", "met5"))
+
 
 class Floorplan:
     """nfet row, channel, pfet row and capacitor row, bottom to top"""
@@ -198,6 +208,16 @@ class Floorplan:
                 low, high = (x + group.dx for x in group.preferred(bus))
                 low, high = max(low, hard_low), min(high, hard_high)
                 stubs.append(Stub(bus.net, low, max(low, high), hard_low, hard_high, owner=group, bus=bus))
+
+                # Take a long supply bus up to its strap at more places along it
+                if (bus.net, group.kind) in {(net, kind) for net, kind, _ in SUPPLY_STRAPS}:
+                    first, last = (x + group.dx for x in (min(bus.vias), max(bus.vias)))
+                    count = (last - first) // SUPPLY_STUB_SPACING
+                    for n in range(1, count + 1):
+                        x = first + (last - first) * n // (count + 1)
+                        near = (x - SUPPLY_STUB_SPACING // 4, x + SUPPLY_STUB_SPACING // 4)
+                        stubs.append(Stub(bus.net, *near, max(hard_low, near[0]), min(hard_high, near[1]), owner=group,
+                                          bus=bus, role="more"))
             stubs.append(Stub(group.group.well, hard_low, hard_high, hard_low, hard_high, owner=group))
 
         # A bottom-plate tab stays under its plate; a top strap may jog into the gaps beside it
@@ -208,10 +228,15 @@ class Floorplan:
             stubs.append(Stub(cap.top, cap.x, cap.x + cap.width, low, high, owner=cap, role="top"))
 
         # Columns, most constrained first
+        for group in self.groups:
+            for bus in group.buses.values():
+                bus.more = []
         allocate(stubs)
         for stub in stubs:
             if isinstance(stub.owner, GroupLayout):
-                if stub.bus is None:
+                if stub.role == "more":
+                    stub.bus.more.append(stub.x - stub.owner.dx)
+                elif stub.bus is None:
                     stub.owner.ring_stub = stub.x - stub.owner.dx
                 else:
                     stub.bus.stub = stub.x - stub.owner.dx
@@ -238,6 +263,67 @@ class Floorplan:
     def transform(self, group):
         return db.Trans(0, group.kind == "pfet", group.dx, group.dy)
 
+    def landing_y(self, stub):
+        """Global y where a group's stub meets its bus or ring"""
+        group = stub.owner
+        local = group.bus_y(stub.bus) if stub.bus else group.ring_y
+        return (self.transform(group) * db.Point(0, local)).y
+
+    def strap_band(self, kind):
+        """Low and high y of the supply strap of a row"""
+        if kind == "nfet":
+            # Keep the wide met4 strap 0.4 um below the cap stubs, which end on the tracks above the vss track
+            high = self.track_y("vss") - 100
+            return high - STRAP, high
+        return self.channel[1] - STRAP // 2, self.channel[1] + STRAP // 2
+
+    def supply_straps(self, canvas):
+        """Draw each supply strap with vias down to every stub of its net in its row; return the vias placed"""
+        placed = {}
+        blocked = [stub.x for stub in self.stubs if not isinstance(stub.owner, GroupLayout)]
+        for net, kind, metal in SUPPLY_STRAPS:
+            stubs = [stub for stub in self.stubs if stub.net == net and isinstance(stub.owner, GroupLayout)
+                     and stub.owner.kind == kind]
+            if not stubs:
+                raise RuntimeError(f"no {kind} stub of {net} for its strap")
+            low, high = self.strap_band(kind)
+            xs = [stub.x for stub in stubs]
+            left, right = min(xs) - STRAP // 2, max(xs) + STRAP // 2
+            canvas.box(metal, left, low, right, high)
+            canvas.label(metal, net, 0 if left < 0 < right else left + STRAP // 2, (low + high) // 2)
+            vias = []
+            for stub in sorted(stubs, key=lambda stub: stub.x):
+                landing, track = self.landing_y(stub), self.track_y(net)
+                stub_low, stub_high = min(landing, track), max(landing, track)
+                if metal == "met4":
+                    # Via3 from the stub straight into the met4 strap
+                    margin = VIA3 // 2 + VIA3_ENCLOSURE
+                    y = max(low + margin, stub_low + VIA3)
+                    if y > min(high - margin, stub_high):
+                        continue
+                    canvas.square("via3", stub.x, y, VIA3)
+                    vias.append((stub.x, y))
+                    continue
+
+                # Via3 and via4 stacked on a met4 pad, only where no cap stub's met4 comes within a met4 space
+                reach = VIA4_PAD // 2 + MET4_SPACE + STUB // 2
+                if any(abs(x - stub.x) < reach for x in blocked):
+                    continue
+                if any(abs(x - stub.x) < VIA4_PITCH for x, _ in vias):
+                    continue
+                margin = VIA4 // 2 + VIA4_ENCLOSURE
+                y = min(max(low + margin, stub_low + VIA3), min(high - margin, stub_high - VIA3))
+                if not (low + margin <= y <= high - margin and stub_low <= y <= stub_high):
+                    continue
+                canvas.square("via3", stub.x, y, VIA3)
+                canvas.square("met4", stub.x, y, VIA4_PAD)
+                canvas.square("via4", stub.x, y, VIA4)
+                vias.append((stub.x, y))
+            if not vias:
+                raise RuntimeError(f"the {net} strap found no stub to join")
+            placed[net] = vias
+        return placed
+
     def draw(self):
         canvas = Canvas()
         for group in self.groups:
@@ -252,9 +338,7 @@ class Floorplan:
         for stub in self.stubs:
             track = self.track_y(stub.net)
             if isinstance(stub.owner, GroupLayout):
-                group = stub.owner
-                local = group.bus_y(stub.bus) if stub.bus else group.ring_y
-                y = (self.transform(group) * db.Point(0, local)).y
+                y = self.landing_y(stub)
                 canvas.box("met3", stub.x - half, min(y, track) - STUB_END, stub.x + half, max(y, track) + STUB_END)
             else:
                 cap = stub.owner
@@ -274,8 +358,11 @@ class Floorplan:
                 canvas.box("met3", stub.x - half, track - TRACK_PAD // 2, stub.x + half, track + TRACK_PAD // 2)
             canvas.square("via2", stub.x, track, VIA2)
 
+        # Supply straps, which carry the supply labels
+        self.strap_vias = self.supply_straps(canvas)
+
         # Tracks and labels
-        labelled = set(self.circuit.ports) | set(self.circuit.labelled)
+        labelled = (set(self.circuit.ports) | set(self.circuit.labelled)) - {net for net, _, _ in SUPPLY_STRAPS}
         for net, (index, start, stop) in self.tracks.items():
             y = self.track_y(net)
             canvas.box("met2", start, y - BUS // 2, stop, y + BUS // 2)

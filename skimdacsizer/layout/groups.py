@@ -23,11 +23,12 @@ class Bus:
     vias: list = field(default_factory=list)
     stub: int = None
     row: int = 0
+    more: list = field(default_factory=list)
 
     def span(self):
         ends = [x - VIA1 // 2 - VIA1_END for x in self.vias] + [x + VIA1 // 2 + VIA1_END for x in self.vias]
-        if self.stub is not None:
-            ends += [self.stub - VIA2 // 2 - VIA2_END, self.stub + VIA2 // 2 + VIA2_END]
+        for stub in ([self.stub] if self.stub is not None else []) + self.more:
+            ends += [stub - VIA2 // 2 - VIA2_END, stub + VIA2 // 2 + VIA2_END]
         return min(ends), max(ends)
 
 
@@ -210,7 +211,8 @@ class GroupLayout:
             x0, x1 = bus.span()
             y = self.bus_y(bus)
             canvas.box("met2", x0, y - BUS // 2, x1, y + BUS // 2)
-            canvas.square("via2", bus.stub, y, VIA2)
+            for x in [bus.stub] + bus.more:
+                canvas.square("via2", x, y, VIA2)
 
         # Ring, its stub landing and the well
         box = ring(canvas, self.inner_x[0], self.inner_y[0], self.inner_x[1], self.inner_y[1], self.kind)

@@ -19,12 +19,14 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "boundary": (235, 4),
 }
 
 # Text layers that Magic and KLayout read as net labels
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # Manufacturing grid in nm
 GRID = 5
@@ -32,9 +34,11 @@ GRID = 5
 # Contacts, in nm
 CONTACT = 170          # licon and mcon side
 CONTACT_PITCH = 360    # keeps mcon spacing 0.19 in stacked columns
+RING_CONTACT_PITCH = 2000  # tap ring cuts, sparse because each cut is a node of the extracted supply net
 VIA1 = 150
 VIA2 = 200
 VIA3 = 200
+VIA4 = 800
 
 # Transistor geometry, in nm
 SOURCE_DRAIN = 280     # licon plus 0.055 to the gate on each side
@@ -71,3 +75,11 @@ CAP_GAP = 2000         # capm to capm
 VIA3_PITCH = 800
 VIA3_INSET = 220       # capm edge to via3
 TAB_LENGTH = 1200
+
+# Supply straps, in nm
+STRAP = 4000           # met4 vss strap over the nfet row and met5 vdd strap over the pfet row
+VIA3_ENCLOSURE = 65    # met3 and met4 past via3
+VIA4_PAD = 1180        # met4 under a via4, 0.19 past it
+VIA4_ENCLOSURE = 310   # met5 past via4
+VIA4_PITCH = 1600
+MET4_SPACE = 300

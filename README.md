@@ -47,7 +47,9 @@ A missing key, an unknown key, unreadable YAML, a wrong type or a value outside 
 
 The devices, nets and guard-ring groups of the OTA are described once in skimdacsizer/circuits. The netlist is written by Hdl21 (in .venv-hdl21) from this description, and the layout generator reads the same description, so a change of connectivity reaches the schematic and the layout together. Both are built from the committed sizes in design/mdac_ota.params.json.
 
-The layout has an nfet row, a routing channel of met2 tracks, a pfet row and a row of MIM capacitors. The clocks take the tracks next to the nfet row with a vss track above them as a shield. The second-stage CMFB nets follow in an order that the circuit description gives (STACKED in skimdacsizer/circuits/mdac_ota.py): the refresh bottom plates and cmfb2 lie only beside each other and beside nets that hold one level in both phases, and the top plates lie together above them. A refresh bottom plate beside a top plate of the other pair, or beside an output, takes a charge each period in proportion to the residue, and the output common mode then moves with the residue. The other nets share the tracks above.
+The layout has an nfet row, a routing channel of met2 tracks, a pfet row and a row of MIM capacitors. The first stage's nfet group (the current-buffer cascodes and their current sources) sits in the middle of the nfet row, under the compensation capacitors, with one output load on each side and the load replica beside the p-side load, so the compensation nodes cp and cn need only short tracks. The clocks take the tracks next to the nfet row with a vss track above them as a shield. The second-stage CMFB nets follow in an order that the circuit description gives (STACKED in skimdacsizer/circuits/mdac_ota.py): the refresh bottom plates and cmfb2 lie only beside each other and beside nets that hold one level in both phases, and the top plates lie together above them. A refresh bottom plate beside a top plate of the other pair, or beside an output, takes a charge each period in proportion to the residue, and the output common mode then moves with the residue. The other nets share the tracks above.
+
+The supplies reach the devices through two straps that carry the vss and vdd labels: a 4 um met4 strap over the top of the nfet row and a 4 um met5 strap across the pfet row's edge of the channel. Every supply bus of a group has a stub up to its strap about every 10 um along its length. A met5 via lands only where no capacitor stub's met4 passes within a met4 space, and every pfet group on vdd keeps at least one such via. The guard rings are closed loops of tap, li1 and met1 with a contact every 2 um, because each contact is a node of the extracted supply net.
 
 ## Benches
 
@@ -55,10 +57,12 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 
 | bench | figures | method |
 |---|---|---|
-| ac | gain_db, ugf_mhz, idd_ma | open-loop differential AC sweep with bench servos, and idd_ma averaged over the second period of an 80 ns clocked transient at 1.8 V |
+| ac | gain_db, ugf_mhz, pm_open_deg, idd_ma | open-loop differential AC sweep from 10 Hz to 10 GHz with bench servos and 1.25 pF on each output, and idd_ma averaged over the second period of an 80 ns clocked transient, run only at 1.8 V where supply_current is judged; pm_open_deg is 180 degrees plus the phase at the unity-gain frequency |
 | cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
 
 The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. Each residue starts from its own operating point, and the pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the per-period ratio of either phase is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
+
+The cmfb bench uses ngspice's KLU solver and the ac bench the default one, each the faster that gives the figure. On the extracted netlist at tt, 27 C, 1.62 V the cmfb bench took 49.7 CPU s with KLU and 170.5 s without, both giving 14.5601 mV. With KLU the ac bench's operating point at that point fell back to ngspice's pseudo-transient start and had not ended after 3 minutes, and its clocked transient at tt, 27 C, 1.8 V stopped after 0.77 ns with no supply current (one-off runs of the two decks with the solver option changed, not committed).
 
 The decks benches/switches.sp, benches/switch_track.sp and benches/headroom.sp serve the design-review runs only.
 
