@@ -8,11 +8,11 @@ The long form adds zero residue, the size of the clock-edge kicks, a 100 mV step
 
 | figure | value |
 |---|---|
-| cm_error_mv (largest of +0.7 V, -0.7 V and zero residue) | 15.45 |
-| cm_ratio (largest per-period ratio) | 0.259 |
-| cm_kick_mv (largest step over the first 4 ns of a phase) | 42.0 |
-| cm_step_ratio (per-period ratio after a 100 mV vocm step) | 0.843 |
-| cm_long_end_mv (common mode less vocm at the end of the 4 us run, larger phase) | 3.5 |
-| cm_long_check_mv (end of the 4 us run against the extrapolation) | 12.124 |
+| cm_error_mv (largest of +0.7 V, -0.7 V and zero residue) | 9.79 |
+| cm_ratio (largest per-period ratio) | 0.062 |
+| cm_kick_mv (largest step over the first 4 ns of a phase) | 53.6 |
+| cm_step_ratio (per-period ratio after a 100 mV vocm step) | 0.787 |
+| cm_long_end_mv (common mode less vocm at the end of the 4 us run, larger phase) | -5.0 |
+| cm_long_check_mv (end of the 4 us run against the extrapolation) | 7.324 |
 
 Limit 1 mV: MISS.
