@@ -242,23 +242,26 @@ of the supply network and the bench economy, and is not entered here yet.
        mode geometrically, with no figure unless the per-period ratio is below 0.9. A long form checks the extrapolation.
      - benches/cmfb.sp, run by sign-off on the extracted netlist at 30 points (row cm_error). ``make cmfb-long`` runs its long
        form on the extracted netlist at tt, 27 C, 1.8 V and writes doc/review/cmfb_long.md. The 4 us run must end within 1 mV of
-       the extrapolated figure. On the extracted netlist the bench gives a figure at all 30 points, from 10.5 mV (ss, -40 C,
-       1.62 V) to 20.9 mV (fs, 125 C, 1.98 V), with per-period ratios of at most 0.81 (ff, -40 C, 1.98 V), in the sign-off
-       run of this change. The first
-       extracted layout gave no figure at any point; the section below gives the cause. The long form (doc/review/cmfb_long.md)
-       ends its 4 us run at -2.7 mV and +3.5 mV at the two phase ends, where the three-period extrapolation of the +0.7 V
-       residue gives -12.9 and -8.6 mV: a listed miss of 12.1 mV against the 1 mV check, with the short form pessimistic at
-       that point. After a 100 mV vocm step the common mode decays by 0.84 a period there. The same long form, run once at
-       fs, 125 C, 1.98 V (``signoff sim signoff/mdac_ota.toml cmfb --corner fs --at temp=125 --at vdd=1.98 --at long=1``, no
-       make target), ended at +0.3 and +6.9 mV against -20.7 and -19.5 mV extrapolated, with a vocm-step ratio of 0.93. At both points the short form is
-       pessimistic, and at the other 28 points no long run was made. Two scratch long runs at tt, 27 C, 1.8 V on copies of
-       the extracted netlist with changed device sizes (not a layout) did not close it: second-stage refresh capacitors and
-       their switches scaled by two took the vocm-step ratio to 0.70 and left the check at 9.8 mV, and sense capacitors
-       halved as well took the ratio to 0.60 and left it at 10.6 mV. A trace of the 4 us run at tt, 27 C, 1.8 V (every fifth
-       period, scratch copy of the deck) shows the common mode moving little over the first five periods and then settling
-       by about 0.82 a period, within 0.1 mV of its end after 30 periods. Three periods therefore see only the start of a slow
-       mode near the vocm-step ratio. First-stage refresh capacitors and switches scaled by two left that ratio near 0.82. It
-       stays open: closing it needs a per-period ratio well below 0.8 or about 30 periods in every run.
+       the extrapolated figure. On the extracted netlist of the supply change the bench gives a figure at all 30 points, from
+       6.6 mV (fs, 125 C, 1.98 V) to 16.2 mV (ff, 27 C, 1.98 V), with per-period ratios of at most 0.82 (sf, -40 C,
+       1.98 V), in the sign-off run of that change. The first extracted layout of the rebuilt CMFB gave no figure at any
+       point; the section below gives the cause. The long form (doc/review/cmfb_long.md) ends its 4 us run at -5.0 mV and
+       +2.6 mV at the two phase ends, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV: a
+       listed miss of 7.3 mV against the 1 mV check. The short-form figure at that point (9.8 mV) is larger than either
+       end of the long run. After a 100 mV vocm step the common mode decays by 0.79 a period there. On the layout before
+       the supply change the same check missed by 12.1 mV. A long run at fs, 125 C, 1.98 V on that earlier layout
+       (``signoff sim signoff/mdac_ota.toml cmfb --corner fs --at temp=125 --at vdd=1.98 --at long=1``, no make target)
+       ended at +0.3 and +6.9 mV against -20.7 and -19.5 mV extrapolated, with a vocm-step ratio of 0.93. At the other
+       points no long run was made. Two scratch long runs at tt, 27 C, 1.8 V on copies of that earlier extracted netlist
+       with changed device sizes (not a layout) did not close it: second-stage refresh capacitors and their switches
+       scaled by two took the vocm-step ratio to 0.70 and left the check at 9.8 mV, and sense capacitors halved as well
+       took the ratio to 0.60 and left it at 10.6 mV. First-stage refresh capacitors and switches scaled by two left the
+       ratio near 0.82. A scratch 40-period run of that earlier layout at tt, 27 C, 1.8 V, with the end-of-phase common
+       mode printed every period, turned over the first four periods and then settled by 0.79 to 0.88 a period.
+       Extrapolated from three consecutive periods, it came within 1 mV of its end at both phase ends only when the three
+       began at the eleventh period or later (within 0.6 mV there); windows that began at the eighth and tenth periods
+       were still 7.1 and 5.5 mV off at the end of the hold. It stays open: closing it needs a per-period ratio well
+       below 0.8 or about 13 periods in every run.
 
 Common-mode error after extraction
 ----------------------------------
@@ -409,9 +412,9 @@ where each stands now.
      - medium
      - Dummy switches on the refresh bottom plates, or a buffer for vlr, and a faster common-mode loop.
      - Open. The cmfb bench prints cm_kick_mv at every point, and cm_error reads the last 2 ns of each phase, so a kick that
-       has not decayed by then counts against the limit. In the sign-off run of this change the kicks on the extracted
-       netlist are 19.1 mV (ss, 27 C, 1.62 V) to 53.2 mV (ff, -40 C, 1.98 V), and cm_error is within 25 mV at all 30
-       points.
+       has not decayed by then counts against the limit. In the sign-off run of the supply change the kicks on the
+       extracted netlist are 20.1 mV (ss, -40 C, 1.62 V) to 65.2 mV (ff, -40 C, 1.98 V), against 19.1 to 53.2 mV on the
+       layout before it, and cm_error is within 25 mV at all 30 points.
    * - R4
      - A differential step on the output as the hold ends
      - vod changed by -0.98 mV across the falling edge of phi2 at sf, -40 C, 1.98 V, about 1.4 LSB at 11 bits.
