@@ -243,8 +243,11 @@ of the supply network and the bench economy, and is not entered here yet.
      - benches/cmfb.sp, run by sign-off on the extracted netlist at 30 points (row cm_error). ``make cmfb-long`` runs its long
        form on the extracted netlist at tt, 27 C, 1.8 V and writes doc/review/cmfb_long.md. The 4 us run must end within 1 mV of
        the extrapolated figure. On the extracted netlist of the supply change the bench gives a figure at all 30 points, from
-       6.6 mV (fs, 125 C, 1.98 V) to 16.2 mV (ff, 27 C, 1.98 V), with per-period ratios of at most 0.82 (sf, -40 C,
-       1.98 V), in the sign-off run of that change. The first extracted layout of the rebuilt CMFB gave no figure at any
+       7.4 mV (fs, 125 C, 1.98 V) to 16.2 mV (ff, 27 C, 1.98 V), with per-period ratios of at most 0.74 (tt, -40 C,
+       1.62 V), in the sign-off run of that change. A ``signoff sim`` of the cmfb bench on the same layout, made just
+       before, gave figures up to 1.1 mV apart from these at a point (11.3 against 12.4 mV at sf, -40 C, 1.98 V) and a
+       largest ratio of 0.82. Its extraction numbered the nodes differently, so the same figure repeats only to about
+       1 mV from one extraction to the next. The first extracted layout of the rebuilt CMFB gave no figure at any
        point; the section below gives the cause. The long form (doc/review/cmfb_long.md) ends its 4 us run at -5.0 mV and
        +2.6 mV at the two phase ends, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV: a
        listed miss of 7.3 mV against the 1 mV check. The short-form figure at that point (9.8 mV) is larger than either

@@ -94,7 +94,7 @@ The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted
 |---|---|---|---|
 | dc_gain | at least 70 dB | 80.4 dB (30 points, up to 95.0 dB) | sf, -40 C, 1.62 V |
 | supply_current | at most 2 mA | 0.996 mA (5 corners, from 0.968 mA) | fs, 27 C, 1.8 V |
-| cm_error | at most 25 mV | 16.2 mV (30 points, from 6.6 mV) | ff, 27 C, 1.98 V |
+| cm_error | at most 25 mV | 16.2 mV (30 points, from 7.4 mV) | ff, 27 C, 1.98 V |
 | area (stretch) | at most 20000 um2 | 18113 um2 (301.6 x 60.1 um) | bounding box |
 
 DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The fault cmfb_sense_inverted is planted in every run and caught by cm_error, whose bench then gives no figure at any of the 30 points. The rows phase_margin, settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. The open-loop phase margin pm_open_deg (no row) is 34.19 degrees at tt, 27 C, 1.8 V against 34.81 degrees on the schematic, and 27.0 to 40.6 degrees over the 30 points. The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
