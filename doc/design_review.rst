@@ -194,7 +194,7 @@ Second round: the second-stage CMFB and the cmfb bench
 
 The plan was changed after the first block was measured, and one reviewer read the change. Findings 15 to 17 belong to the
 rebuilt CMFB and its bench, and each has its run in this project. Finding 18 (the CI budget on two cores) belongs to the change
-of the supply network and the bench economy, and is not entered here yet.
+of the supply network and the bench economy.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +265,27 @@ of the supply network and the bench economy, and is not entered here yet.
        began at the eleventh period or later (within 0.6 mV there); windows that began at the eighth and tenth periods
        were still 7.1 and 5.5 mV off at the end of the hold. It stays open: closing it needs a per-period ratio well
        below 0.8 or about 13 periods in every run.
+   * - 18
+     - The CI budget does not close on two cores
+     - The ac bench cost 117.8 CPU s per point in CI against about 55 s alone, because eight runs at once slow each other, and
+       scaling every bench by the gain of a supply network out of the extracted netlist still gave about 130 CPU minutes
+       for the binding benches, the fault reruns and the mismatch samples, against 120.
+     - high
+     - Supply straps (section Supply network and wiring capacitance), the ac sweep from 10 Hz with its transient only at the
+       five points where supply_current is judged, each bench on the solver that is faster for it with the same figure
+       (README, section Benches), and a cost table measured with two runs at once.
+     - ``make review-cost`` writes doc/review/cost.md, with one call of each bench at tt and ss, 27 C, two runs at once, on
+       the extracted netlist of this change and of 193b1a1, and the projection of a whole sign-off on two cores. In the
+       run of this change one run costs 38.4 CPU s (ac at 1.62 V), 95.9 s (ac with its transient at 1.8 V), 41.2 s
+       (cmfb) and 4.2 s (cmfb with cmfb_sense_inverted planted, which stops at its operating point), against 42.6, 120.2
+       and 43.2 s at 193b1a1. Measured at other times on the shared machine, the same ac run cost 31 to 50 s, so these
+       ratios are within that spread. A clean clone pinned to two cores (``taskset -c 0,1``) ran CI in 2109 s with 61.3
+       CPU minutes at 846c9e5 (spec 1937 s, faults 112 s), against 3078 s at cb006e6 (spec 2803 s, faults 197 s). With
+       the plan's fixed steps (venvs 3, unit tests 3, sizer 6 minutes) and the faults still to come, the projection leaves
+       the benches still to come 8 CPU s a run (loopgain and mdac), 9 s (swing) and 1 s (offset) to stay within 50
+       minutes, against 38 to 96 s a run for the benches built so far. It does not close for benches of today's cost:
+       ac (9.6 minutes, and 4.0 for its five clocked runs) and cmfb (10.3 minutes) hold it back, and each new 30-point
+       bench at about 40 s a run adds about 10 minutes on two cores.
 
 Common-mode error after extraction
 ----------------------------------

@@ -99,4 +99,6 @@ The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted
 
 DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The fault cmfb_sense_inverted is planted in every run and caught by cm_error, whose bench then gives no figure at any of the 30 points. The rows phase_margin, settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. The open-loop phase margin pm_open_deg (no row) is 34.19 degrees at tt, 27 C, 1.8 V against 34.81 degrees on the schematic, and 27.0 to 40.6 degrees over the 30 points. The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
+CI on a clean clone pinned to two cores took 35.2 minutes at commit 846c9e5. The cost table (`make review-cost`, doc/review/cost.md) projects the whole sign-off with the benches, sizer and faults still to come at 49.0 minutes on two cores, but only by leaving those benches 1 to 9 CPU s a run, where today's benches take 38 to 96 s (doc/design_review.rst, finding 18).
+
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
