@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from skimdacsizer.review import CONFIG, MIM_DENSITY, ReviewError, parse, run_folder
+from skimdacsizer.review import CONFIG, MIM_DENSITY, ReviewError, parse, run_folder, write
 
 CELL = "mdac_ota"
 EXTRACTED = "build/signoff/mdac_ota/netlists/mdac_ota.spice"
@@ -547,12 +547,6 @@ def review(extracted, work, out):
               f"{MIM_AGREEMENT * 100:.0f} %.", "",
               "The unit tests hold the wiring sums to a hand count of a small netlist.", ""]
     return lines
-
-
-def write(path, lines):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines))
-    print(f"review: wrote {path}", flush=True)
 
 
 def main(argv=None):

@@ -171,6 +171,7 @@ CLOCKS = ("phi1", "phi2", "phi1b", "phi2b")
 
 # Supply straps: the net, the row whose stubs it joins and its metal
 SUPPLY_STRAPS = (("vss", "nfet", "met4"), ("vdd", "pfet", "met5"))
+STRAPPED = {(net, kind) for net, kind, _ in SUPPLY_STRAPS}
 
 
 class Floorplan:
@@ -210,7 +211,7 @@ class Floorplan:
                 stubs.append(Stub(bus.net, low, max(low, high), hard_low, hard_high, owner=group, bus=bus))
 
                 # Take a long supply bus up to its strap at more places along it
-                if (bus.net, group.kind) in {(net, kind) for net, kind, _ in SUPPLY_STRAPS}:
+                if (bus.net, group.kind) in STRAPPED:
                     first, last = (x + group.dx for x in (min(bus.vias), max(bus.vias)))
                     count = (last - first) // SUPPLY_STUB_SPACING
                     for n in range(1, count + 1):
