@@ -24,6 +24,9 @@
 .param trace=0
 .param vocm_step=0
 
+* Start from the schematic's operating point
+.include benches/start.inc
+
 * Control-script copies of the parameters
 .csparam tclk={tclk}
 .csparam tedge={tedge}
@@ -33,6 +36,7 @@
 .csparam long={long}
 .csparam trace={trace}
 .csparam vocm_now={vocm_level}
+.csparam vocm_step_now={vocm_step}
 
 * Sources
 vsupply vdd 0 {vdd}
@@ -159,6 +163,29 @@ while run < runs
   let start_vid = 1e3
   let start_icm = 1e3
   op
+  echo "bench: counts after op of code $&code_now"
+  rusage totiter traniter
+  strcmp failed "$curplot" const
+
+  * Start form: this operating point alone, for the start of the extracted run
+  if start_form_now > 0.5
+    echo "start: state code=$&code_now vocm_step=$&vocm_step_now" >> start_ops.txt
+    if $failed = 0
+      echo "start: failed" >> start_ops.txt
+    else
+      print all >> start_ops.txt
+    end
+    destroy all
+    let run = run + 1
+    continue
+  end
+  if start_given_now > 0.5
+    if start_state_now < 0.5
+      echo "bench: the start holds no state for code $&code_now, no figure"
+      let bad = 1
+    end
+  end
+
   let start_vod = v(outp) - v(outn)
   let start_cm = 0.5*(v(outp) + v(outn)) - v(vocm)
   let start_vid = v(inp) - v(inn)
@@ -207,6 +234,8 @@ while run < runs
   let kick_base = 1e3
 
   tran 0.05n $&tstop 0 0.5n
+  echo "bench: counts after tran of code $&code_now"
+  rusage totiter traniter
   strcmp failed "$curplot" const
   if $failed = 0
     echo "bench: the transient failed"
@@ -343,6 +372,13 @@ while run < runs
   end
 end
 
+* Start form: the short form has no more states
+if start_form_now > 0.5
+  if long < 0.5
+    quit
+  end
+end
+
 * Long form: vocm step and a long run at the first code
 if long > 0.5
   let steps = 8
@@ -350,7 +386,26 @@ if long > 0.5
   alterparam code = 1
   alterparam vocm_step = 0.1
   reset
+  if start_form_now > 0.5
+    op
+    echo "start: state code=1 vocm_step=$&vocm_step_now" >> start_ops.txt
+    strcmp failed "$curplot" const
+    if $failed = 0
+      echo "start: failed" >> start_ops.txt
+    else
+      print all >> start_ops.txt
+    end
+    quit
+  end
+  if start_given_now > 0.5
+    if start_state_now < 0.5
+      echo "bench: the start holds no state for the vocm step, no figure"
+      let bad = 1
+    end
+  end
   tran 0.05n $&tlong 0 0.5n
+  echo "bench: counts after tran of the vocm step"
+  rusage totiter traniter
   strcmp failed "$curplot" const
   if $failed = 0
     let bad = 1
@@ -374,6 +429,8 @@ if long > 0.5
   alterparam vocm_step = 0
   reset
   tran 0.05n $&tlong 0 0.5n
+  echo "bench: counts after tran of the long run"
+  rusage totiter traniter
   strcmp failed "$curplot" const
   if $failed = 0
     let bad = 1
