@@ -361,9 +361,21 @@ def check_start(start, point, nets, states):
 
 # Runs
 
-def compose(title, header, cells, body, tail):
+def rooted(line, root):
+    """An .include of a project file with its path made whole, since the deck runs in another folder"""
+    match = re.match(r"""(\.inc\w*\s+)['"]?([^'"\s]+)['"]?\s*$""", line, re.I)
+    if not match or Path(match[2]).is_absolute():
+        return line
+    path = Path(root) / match[2]
+    if not path.is_file():
+        raise StartError(f"the included file {match[2]} does not exist")
+    return f'{match[1]}"{path}"'
+
+
+def compose(title, header, cells, body, tail, root):
     """A deck from the bench's lines, the models and parameters of the point, the cells and the start lines"""
     header_params = [line for line in Path(header).read_text().split("\n") if line.lower().startswith(".param")]
+    body = [rooted(line, root) for line in body]
     return "\n".join([title, f'.include "{header}"', f'.include "{cells}"', *body, *header_params, *tail, ".end", ""])
 
 
@@ -403,9 +415,11 @@ def iteration_counts(text):
             label = match[1]
             found = {}
             for following in lines[index + 1:index + 6]:
-                if match := TOTAL_ITERATIONS.match(following):
+                if COUNT_MARK.match(following.strip()):
+                    break
+                if (match := TOTAL_ITERATIONS.match(following)) and "total" not in found:
                     found["total"] = int(match[1])
-                elif match := TRANSIENT_ITERATIONS.match(following):
+                elif (match := TRANSIENT_ITERATIONS.match(following)) and "transient" not in found:
                     found["transient"] = int(match[1])
             if set(found) != {"total", "transient"}:
                 raise StartError(f"the counts after {label} are not printed in full")
@@ -445,7 +459,7 @@ def run_bench(bench, environment, root, cell, use_start=True):
         # Operating points of the schematic at this point, one for each DC state
         ops = folder / OPS_FILE
         ops.unlink(missing_ok=True)
-        solved = run_ngspice(compose(title, header, schematic, body, [".param start_form=1"]), folder,
+        solved = run_ngspice(compose(title, header, schematic, body, [".param start_form=1"], root), folder,
                              "start_schematic", spent)
         printed += [solved, report_counts(solved, "schematic")]
         if not ops.is_file():
@@ -465,12 +479,23 @@ def run_bench(bench, environment, root, cell, use_start=True):
         printed.append(f"start: {len(nets)} nets at {len(start.states)} states, written to {START_FILE}\n")
         tail = [f'.include "{start_path}"']
 
-    output = run_ngspice(compose(title, header, cells, body, tail), folder, "run", spent)
+    output = run_ngspice(compose(title, header, cells, body, tail, root), folder, "run", spent)
     printed += [output, report_counts(output, "run")]
     own = resource.getrusage(resource.RUSAGE_SELF)
     printed.append(f"cpu_start_s = {spent['start_schematic']:.3f}\ncpu_run_s = {spent['run']:.3f}\n"
                    f"cpu_script_s = {own.ru_utime + own.ru_stime:.3f}\n")
     return "".join(printed)
+
+
+def report_counts(text, prefix):
+    """One line for each operating point, and the count and the largest as figures of the run"""
+    counts = iteration_counts(text)
+    lines = [f"start: {prefix} operating point {number} (after {label}): {iterations} iterations"
+             for number, (label, iterations) in enumerate(counts, 1)]
+    if prefix == "run" and counts:
+        lines.append(f"op_count = {len(counts)}")
+        lines.append(f"op_iterations_max = {max(iterations for _, iterations in counts)}")
+    return "\n".join(lines) + "\n"
 
 
 def start_wanted(environment):
