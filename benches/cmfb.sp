@@ -388,6 +388,8 @@ if long > 0.5
   reset
   if start_form_now > 0.5
     op
+    echo "bench: counts after op of the vocm step"
+    rusage totiter traniter
     echo "start: state code=1 vocm_step=$&vocm_step_now" >> start_ops.txt
     strcmp failed "$curplot" const
     if $failed = 0

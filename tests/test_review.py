@@ -193,7 +193,10 @@ def test_every_bench_of_the_configuration_instantiates_the_cell():
     instance = re.compile(r"^x\S*\s.*\smdac_ota\s*$", re.IGNORECASE | re.MULTILINE)
     assert instance.search((root / "benches" / "hold_servo.inc").read_text())
     for bench in benches:
-        deck = (root / bench["deck"]).read_text()
+        if "command" in bench:
+            assert bench["command"] == f"python3 -m skimdacsizer.start {bench['name']}"
+            assert bench["cell"] == "mdac_ota"
+        deck = (root / bench.get("deck", f"benches/{bench['name']}.sp")).read_text()
         assert harness.search(deck) or instance.search(deck), bench["name"]
 
 
