@@ -41,7 +41,7 @@ clean:
 	rm -rf build spec
 
 # Design-review runs on the schematic, each writing its report under doc/review
-.PHONY: review review-offset review-switches review-headroom review-idd review-hold cmfb-long review-cost review-parasitics
+.PHONY: review review-offset review-switches review-headroom review-idd review-hold cmfb-long review-cost review-parasitics review-start
 
 review: review-offset review-switches review-headroom review-idd review-hold
 
@@ -52,6 +52,11 @@ review-offset review-switches review-headroom review-idd review-hold: review-%: 
 review-cost: netlist gds
 	signoff run signoff/mdac_ota.toml --only pex
 	$(PYTHON) -m skimdacsizer.cost --out doc/review/cost.md
+
+# ac and cmfb benches with and without the schematic's start on the extracted netlist at five points, and two planted
+# faults of the start, each in a copy of the project
+review-start: netlist gds
+	$(PYTHON) -m skimdacsizer.start_review --out doc/review/start.md
 
 # Extracted wiring capacitance of each OTA net beside the device capacitance of the schematic at tt, 27 C, 1.8 V
 review-parasitics: netlist gds

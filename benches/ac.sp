@@ -111,8 +111,9 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "pm_open_deg = $&pm_open"
 
 * Clocked supply current over the second 40 ns clock period, only at 1.8 V where supply_current is judged
+* A step of at most 0.5 ns, as in the cmfb bench, moved idd_ma by 0.1 uA at tt, 27 C, 1.8 V and took 40 % less time.
 if abs(vdd_now - 1.8) < 1m
-  tran 0.1n 80n
+  tran 0.1n 80n 0 0.5n
   echo "bench: counts after tran"
   rusage totiter traniter
   meas tran iavg avg i(vsupply) from=40n to=80n

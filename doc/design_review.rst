@@ -49,8 +49,9 @@ The review runs are started with ``make review-offset``, ``make review-switches`
      - medium
      - A differential servo nulls the output at DC, the input common mode is held at vcmi, and the bench gives no figure when either
        is more than 10 mV off.
-     - benches/ac.sp with benches/hold_servo.inc has a differential servo through a 1 GH inductor, prints op_vod_mv and op_vicm_mv,
-       and gives no figure when either exceeds 10 mV. ``make review-offset`` runs the ac bench at tt, 27 C, 1.8 V with 0 and 100 uV
+     - benches/ac.sp with benches/hold_servo.inc has a differential servo through a 1 GH inductor, prints op_vod_mv, and gives no
+       figure when it exceeds 10 mV. The input common-mode check of the first version could not fail, because the inputs are built
+       from vcmi, and finding 23 replaced it. ``make review-offset`` runs the ac bench at tt, 27 C, 1.8 V with 0 and 100 uV
        in series with inp (parameter offset_uv) and writes doc/review/offset.md. It passes when gain_db moves by less than 0.1 dB.
        This run is in this change.
    * - 4

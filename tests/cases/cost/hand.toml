@@ -1,20 +1,22 @@
 # Projection case with its hand calculation
 #
 # CPU s per run: ac (66 - 6) / 2 = 30, ac_clocked (126 - 6) / 2 = 60, cmfb (86 - 6) / 2 = 40, switches 5 (no runs)
+# Benches still to come as their stand-ins: loopgain, swing and offset as ac (30 s), mdac as cmfb (40 s)
 # Fixed steps 3 + 3 + 6 = 12 min; build 6 s = 0.1 min; DRC, LVS and extraction 6 s of wall = 0.1 min
 # Benches on two cores: ac 30 x 30 s = 15 CPU min -> 7.5; ac_clocked 5 x 60 s = 5 -> 2.5; cmfb 30 x 40 s = 20 -> 10;
-#   loopgain, mdac, swing 30 x 20 s = 10 -> 5 each; offset 40 x 3 s = 2 -> 1; together 36 min
-# Faults on one core each: cmfb_sense_inverted 6 + 6 + 30 x 40 = 1212 s; input_pair_quarter_width and
-#   miller_cap_tenth 6 + 6 + 30 x 20 = 612 s; compensation_node_short 3 + 6 = 9 s; guard_ring_deleted 3 + 20 = 23 s
-#   In order on the first free core: 1212 | 612, 1224 | 1221 | 1244, so they end at 1244 s = 20.7333 min,
-#   against 2468 / 2 = 1234 s evenly: 10 s more
-# Total 12 + 0.1 + 0.1 + 36 + 20.7333 = 68.9333 min
+#   loopgain 30 x 30 s -> 7.5; mdac 30 x 40 s -> 10; swing 30 x 30 s -> 7.5; offset 40 x 30 s -> 10; together 55 min
+# Faults, five copies on one core each, in order on the first free core:
+#   input_pair_quarter_width 6 + 6 + 30 x 40 = 1212 s (core 1), cmfb_sense_inverted 6 + 6 + 30 x 40 = 1212 s (core 2),
+#   miller_cap_tenth 6 + 6 + 30 x 30 = 912 s (core 1, to 2124), compensation_node_short 3 + 6 = 9 s (core 2, to 1221),
+#   guard_ring_deleted 3 + 20 = 23 s (core 2, to 1244); the fault phase ends with core 1 at 2124 s = 35.4 min
+# Total 12 + 0.1 + 0.1 + 55 + 35.4 = 102.6 min
 
-total_min = 68.9333333
-faults_min = 20.7333333
-uneven_min = 0.1666667
+total_min = 102.6
+faults_min = 35.4
+benches_min = 55.0
 ac_min = 7.5
-cmfb_fault_cpu_s = 1212.0
+fault_cores = [1, 2, 1, 2, 2]
+fault_ends_s = [1212.0, 1212.0, 2124.0, 1221.0, 1244.0]
 
 [figures]
 "extraction.cpu_s" = 6.0
@@ -50,9 +52,3 @@ offset = 40
 cm_error = ["cmfb", 30]
 settling = ["mdac", 30]
 phase_margin = ["loopgain", 30]
-
-[budgets]
-loopgain = 20
-mdac = 20
-swing = 20
-offset = 3

@@ -57,12 +57,26 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 
 | bench | figures | method |
 |---|---|---|
-| ac | gain_db, ugf_mhz, pm_open_deg, idd_ma | open-loop differential AC sweep from 10 Hz to 10 GHz with bench servos and 1.25 pF on each output, and idd_ma averaged over the second period of an 80 ns clocked transient, run only at 1.8 V where supply_current is judged; pm_open_deg is 180 degrees plus the phase at the unity-gain frequency |
+| ac | gain_db, ugf_mhz, pm_open_deg, idd_ma | open-loop differential AC sweep from 10 Hz to 1 GHz at five points a decade, with bench servos and 1.25 pF on each output, and idd_ma averaged over the second period of an 80 ns clocked transient, run only at 1.8 V where supply_current is judged; pm_open_deg is 180 degrees plus the phase at the unity-gain frequency |
 | cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
 
 The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. Each residue starts from its own operating point, and the pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the per-period ratio of either phase is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
 
-The cmfb bench uses ngspice's KLU solver and the ac bench the default one, each the faster that gives the figure. On the extracted netlist at tt, 27 C, 1.62 V the cmfb bench took 49.7 CPU s with KLU and 170.5 s without, both giving 14.5601 mV. With KLU the ac bench's operating point at that point fell back to ngspice's pseudo-transient start and had not ended after 3 minutes, and its clocked transient at tt, 27 C, 1.8 V stopped after 0.77 ns with no supply current (one-off runs of the two decks with the solver option changed, not committed).
+The ac bench gives no figure when, at its operating point, the outputs are more than 10 mV apart, the output common mode is more than 10 mV from vocm, vcmi lies outside 0.1 V to vdd - 0.8 V, or the tail's VSD lies outside 0.15 to 0.45 V. Over the 30 points the schematic puts vcmi between 0.19 and 1.02 V and the tail's VSD between 0.19 and 0.29 V.
+
+### Start from the schematic's operating point
+
+Solved from nothing, an operating point of the extracted netlist takes several hundred iterations of gmin stepping, and each costs a factorisation of about 3750 equations. Every operating point of the ac and cmfb benches on the extracted netlist therefore starts from the schematic's operating point at the same corner, temperature, supply and sample. skimdacsizer/start.py runs each of these benches for sign-off (the `command` form of signoff/mdac_ota.toml) in three steps:
+
+1. The deck runs on the schematic netlist with `start_form=1`, which solves only its operating points, one for each DC state that the deck visits (each residue code, and the vocm step of the long form), and writes each to start_ops.txt.
+2. start.spice is written from them: a `.nodeset` line for each net of the bench and for each net of mdac_ota that the extracted netlist names, with its value chosen by the parameters of the DC state. ngspice evaluates these lines again after `alterparam` and `reset`, so each residue starts from its own solution. The file is keyed by bench, corner, temperature, supply and sample, and it is read back and checked against the run before use.
+3. The deck runs on the extracted netlist with start.spice included.
+
+The command form was chosen because signoff tells a command the point that it runs (corner, temperature, supply and sample), and a deck alone cannot tell which process corner its models are. Nets that only sources or inductors touch are left out of the start, because KLU refuses a `.nodeset` on a net without a conductance and then runs nothing. That refusal, a missing or garbled start, or a start keyed for another point is an error of the run. When the schematic itself has no operating point, or a DC state of the run is missing from the start, the bench prints no figure and says why. Every operating point prints its iteration count, and each run prints op_count, op_iterations_max and its CPU time split into cpu_start_s (the schematic run), cpu_run_s (the extracted run) and cpu_script_s (the script itself). `--at start=0` runs a bench from no start, which `make review-start` uses for its comparison.
+
+The decks stay plain ngspice decks. Run by hand, a deck needs the models, the cell netlist and, for a start, a start.spice after it. Without a start file it solves its operating points from nothing.
+
+The cmfb bench uses ngspice's KLU solver and the ac bench the default one. With the start, KLU failed dynamic gmin, true gmin and source stepping at the ac bench's operating point at tt, 27 C, 1.62 V (one run of a copy of the deck with the solver option changed, not committed). The cost of both solvers in the cmfb bench is in doc/review/cost.md.
 
 The decks benches/switches.sp, benches/switch_track.sp and benches/headroom.sp serve the design-review runs only.
 
@@ -81,7 +95,7 @@ signoff/pending lists what is not met or not built yet, one row per item. Sign-o
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | inputs that the project writes for the unit tests |
 | tests/fixtures | fixed data that the unit tests read |
-| tests/faults | fault patches that sign-off plants to show that its checks fail |
+| tests/faults | fault patches that sign-off and the review runs plant in copies to show that their checks fail |
 | doc | design review, datasheet and results |
 
 CI runs .ci/run from a fresh clone. It checks the tools, creates both Python environments and runs `make` and `make test`.
