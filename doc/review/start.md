@@ -30,16 +30,16 @@ No figure moved past its limit.
 | tt, 27 C, 1.8 V | ugf_mhz | 249.16 | 249.16 | +0 | 0.1 MHz | within |
 | tt, 27 C, 1.8 V | pm_open_deg | 34.162 | 34.162 | +0 | 0.1 degree | within |
 | tt, 27 C, 1.8 V | op_vod_mv | 3.2557e-05 | 3.2558e-05 | +1e-09 | 0.1 mV | within |
-| tt, 27 C, 1.8 V | op_vocm_error_mv | 0.8279 | 0.82786 | -4e-05 | 0.1 mV | within |
+| tt, 27 C, 1.8 V | op_vocm_error_mv | 0.82803 | 0.82788 | -0.00015 | 0.1 mV | within |
 | tt, 27 C, 1.8 V | op_vcmi_v | 0.55482 | 0.55482 | +0 | 0.0001 V | within |
 | tt, 27 C, 1.8 V | op_tail_vsd_v | 0.25613 | 0.25613 | +0 | 0.0001 V | within |
 | tt, 27 C, 1.8 V | idd_servo_ma | 0.9804 | 0.9804 | +0 | 0.0001 mA | within |
-| tt, 27 C, 1.8 V | idd_ma | 0.98244 | 0.98244 | +0 | 0.0001 mA | within |
+| tt, 27 C, 1.8 V | idd_ma | 0.9823 | 0.98222 | -8e-05 | 0.0001 mA | within |
 | tt, 27 C, 1.8 V | gain_low | 91.133 | 91.133 | +0 | not judged | not judged |
-| tt, 27 C, 1.8 V | ugf | 2.4916e+08 | 2.4916e+08 | +0 | not judged | not judged |
+| tt, 27 C, 1.8 V | ugf | 2.4915e+08 | 2.4915e+08 | +0 | not judged | not judged |
 | tt, 27 C, 1.8 V | phase_low | -0.087228 | -0.087228 | +0 | not judged | not judged |
 | tt, 27 C, 1.8 V | phase_ugf | -145.93 | -145.93 | +0 | not judged | not judged |
-| tt, 27 C, 1.8 V | iavg | -0.00098244 | -0.00098244 | +0 | not judged | not judged |
+| tt, 27 C, 1.8 V | iavg | -0.0009823 | -0.00098222 | +8e-08 | not judged | not judged |
 | sf, -40 C, 1.62 V | gain_db | 80.407 | 80.407 | +0 | 0.01 dB | within |
 | sf, -40 C, 1.62 V | ugf_mhz | 250 | 250 | +0 | 0.1 MHz | within |
 | sf, -40 C, 1.62 V | pm_open_deg | 34.688 | 34.688 | +0 | 0.1 degree | within |
@@ -93,35 +93,35 @@ Newton iterations of each operating point of the extracted run, from the run's c
 
 | point | start | op_count | op_iterations_max | iterations of each operating point | cpu_start_s | cpu_run_s |
 |---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0 | 3 | 456 | 456 (op), 456 (ac), 456 (tran) | 0.0 | 217.6 |
-| tt, 27 C, 1.8 V | 1 | 3 | 10 | 10 (op), 10 (ac), 10 (tran) | 1.2 | 138.9 |
-| sf, -40 C, 1.62 V | 0 | 2 | 683 | 683 (op), 683 (ac) | 0.0 | 83.5 |
-| sf, -40 C, 1.62 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 1.5 | 9.4 |
-| ss, -40 C, 1.62 V | 0 | 2 | 759 | 759 (op), 759 (ac) | 0.0 | 96.3 |
-| ss, -40 C, 1.62 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 1.3 | 10.6 |
-| fs, -40 C, 1.62 V | 0 | 2 | 516 | 516 (op), 516 (ac) | 0.0 | 64.0 |
-| fs, -40 C, 1.62 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 0.9 | 10.4 |
-| ff, 125 C, 1.98 V | 0 | 2 | 454 | 454 (op), 454 (ac) | 0.0 | 63.8 |
-| ff, 125 C, 1.98 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 1.2 | 10.8 |
+| tt, 27 C, 1.8 V | 0 | 3 | 501 | 501 (op), 501 (ac), 501 (tran) | 0.0 | 149.6 |
+| tt, 27 C, 1.8 V | 1 | 3 | 10 | 10 (op), 10 (ac), 10 (tran) | 1.1 | 71.3 |
+| sf, -40 C, 1.62 V | 0 | 2 | 683 | 683 (op), 683 (ac) | 0.0 | 82.2 |
+| sf, -40 C, 1.62 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 1.3 | 10.8 |
+| ss, -40 C, 1.62 V | 0 | 2 | 759 | 759 (op), 759 (ac) | 0.0 | 90.0 |
+| ss, -40 C, 1.62 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 1.2 | 10.2 |
+| fs, -40 C, 1.62 V | 0 | 2 | 516 | 516 (op), 516 (ac) | 0.0 | 68.5 |
+| fs, -40 C, 1.62 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 1.2 | 10.4 |
+| ff, 125 C, 1.98 V | 0 | 2 | 454 | 454 (op), 454 (ac) | 0.0 | 52.5 |
+| ff, 125 C, 1.98 V | 1 | 2 | 10 | 10 (op), 10 (ac) | 1.2 | 9.4 |
 
 ## cmfb bench
 
 | point | figure | without the start | with the start | change | limit | verdict |
 |---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | cm_error_mv | 9.802 | 9.8216 | +0.0196 | 0.1 mV | within |
-| tt, 27 C, 1.8 V | cm_ratio | 0.098437 | 0.078103 | -0.02033 | not judged | not judged |
-| tt, 27 C, 1.8 V | cm_kick_mv | 48.455 | 48.423 | -0.032 | 0.1 mV | within |
+| tt, 27 C, 1.8 V | cm_error_mv | 9.7936 | 9.7936 | +0 | 0.1 mV | within |
+| tt, 27 C, 1.8 V | cm_ratio | 0.061794 | 0.061793 | -1e-06 | not judged | not judged |
+| tt, 27 C, 1.8 V | cm_kick_mv | 48.479 | 48.479 | +0 | 0.1 mV | within |
 | tt, 27 C, 1.8 V | vod_end | -0.7001 to 0.70018 | -0.7001 to 0.70018 | +0 | not judged | not judged |
-| tt, 27 C, 1.8 V | e1 | -0.00063937 to 0.0078874 | -0.00063937 to 0.0078874 | +0 | not judged | not judged |
-| tt, 27 C, 1.8 V | e2 | -0.00057331 to 0.0097409 | -0.00057331 to 0.0097387 | -2.2e-06 | not judged | not judged |
-| tt, 27 C, 1.8 V | e3 | -0.0013985 to 0.0099277 | -0.0013998 to 0.0098868 | -4.09e-05 | not judged | not judged |
-| tt, 27 C, 1.8 V | high | -0.0012402 to 0.0097816 | -0.0012402 to 0.009809 | +2.74e-05 | not judged | not judged |
-| tt, 27 C, 1.8 V | low | -0.0014858 to 0.0088073 | -0.0014695 to 0.0088404 | +3.31e-05 | not judged | not judged |
-| tt, 27 C, 1.8 V | kick_base | -0.00016117 to 0.0099277 | -0.00016117 to 0.0098868 | -4.09e-05 | not judged | not judged |
-| tt, 27 C, 1.8 V | kick_high | 0.0026843 to 0.011404 | 0.0026841 to 0.011354 | -5e-05 | not judged | not judged |
-| tt, 27 C, 1.8 V | kick_low | -0.039577 to -0.038454 | -0.039594 to -0.038454 | -1.7e-05 | not judged | not judged |
-| tt, 27 C, 1.8 V | x_high | 0.0095304 to 0.011404 | 0.0095335 to 0.011354 | -5e-05 | not judged | not judged |
-| tt, 27 C, 1.8 V | x_low | -0.039577 to -0.03906 | -0.039594 to -0.039349 | -0.000289 | not judged | not judged |
+| tt, 27 C, 1.8 V | e1 | -0.00063945 to 0.0078872 | -0.00063945 to 0.0078872 | +0 | not judged | not judged |
+| tt, 27 C, 1.8 V | e2 | -0.00057381 to 0.0097947 | -0.00057381 to 0.0097947 | +0 | not judged | not judged |
+| tt, 27 C, 1.8 V | e3 | -0.0013971 to 0.0099152 | -0.001397 to 0.0099153 | +1e-07 | not judged | not judged |
+| tt, 27 C, 1.8 V | high | -0.0012384 to 0.0097857 | -0.0012384 to 0.0097857 | +0 | not judged | not judged |
+| tt, 27 C, 1.8 V | low | -0.0015347 to 0.0088146 | -0.001535 to 0.0088146 | -3e-07 | not judged | not judged |
+| tt, 27 C, 1.8 V | kick_base | -0.00016142 to 0.0099152 | -0.00016142 to 0.0099153 | +1e-07 | not judged | not judged |
+| tt, 27 C, 1.8 V | kick_high | 0.002666 to 0.011362 | 0.002666 to 0.011362 | +0 | not judged | not judged |
+| tt, 27 C, 1.8 V | kick_low | -0.039631 to -0.038427 | -0.039631 to -0.038427 | +0 | not judged | not judged |
+| tt, 27 C, 1.8 V | x_high | 0.0095409 to 0.011362 | 0.009544 to 0.011362 | +3.1e-06 | not judged | not judged |
+| tt, 27 C, 1.8 V | x_low | -0.039631 to -0.039015 | -0.039631 to -0.039015 | +0 | not judged | not judged |
 | sf, -40 C, 1.62 V | cm_error_mv | 10.27 | 10.27 | +0 | 0.1 mV | within |
 | sf, -40 C, 1.62 V | cm_ratio | 0.035298 | 0.035297 | -1e-06 | not judged | not judged |
 | sf, -40 C, 1.62 V | cm_kick_mv | 24.716 | 24.716 | +0 | 0.1 mV | within |
@@ -183,16 +183,16 @@ Newton iterations of each operating point of the extracted run, from the run's c
 
 | point | start | op_count | op_iterations_max | iterations of each operating point | cpu_start_s | cpu_run_s |
 |---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 0 | 4 | 1378 | 1378 (op of code 1), 1378 (tran of code 1), 941 (op of code -1), 941 (tran of code -1) | 0.0 | 83.9 |
-| tt, 27 C, 1.8 V | 1 | 4 | 9 | 9 (op of code 1), 9 (tran of code 1), 9 (op of code -1), 9 (tran of code -1) | 3.0 | 55.9 |
-| sf, -40 C, 1.62 V | 0 | 4 | 1079 | 1079 (op of code 1), 1079 (tran of code 1), 1076 (op of code -1), 1076 (tran of code -1) | 0.0 | 78.6 |
-| sf, -40 C, 1.62 V | 1 | 4 | 10 | 10 (op of code 1), 10 (tran of code 1), 10 (op of code -1), 10 (tran of code -1) | 2.8 | 52.3 |
-| ss, -40 C, 1.62 V | 0 | 4 | 1185 | 1185 (op of code 1), 1185 (tran of code 1), 969 (op of code -1), 969 (tran of code -1) | 0.0 | 83.5 |
-| ss, -40 C, 1.62 V | 1 | 4 | 8 | 8 (op of code 1), 8 (tran of code 1), 8 (op of code -1), 8 (tran of code -1) | 2.6 | 53.8 |
-| fs, -40 C, 1.62 V | 0 | 4 | 1164 | 1164 (op of code 1), 1164 (tran of code 1), 947 (op of code -1), 947 (tran of code -1) | 0.0 | 87.9 |
-| fs, -40 C, 1.62 V | 1 | 4 | 8 | 8 (op of code 1), 8 (tran of code 1), 8 (op of code -1), 8 (tran of code -1) | 3.9 | 63.5 |
-| ff, 125 C, 1.98 V | 0 | 4 | 832 | 832 (op of code 1), 832 (tran of code 1), 722 (op of code -1), 722 (tran of code -1) | 0.0 | 76.1 |
-| ff, 125 C, 1.98 V | 1 | 4 | 9 | 9 (op of code 1), 9 (tran of code 1), 9 (op of code -1), 9 (tran of code -1) | 2.5 | 60.9 |
+| tt, 27 C, 1.8 V | 0 | 4 | 1378 | 1378 (op of code 1), 1378 (tran of code 1), 941 (op of code -1), 941 (tran of code -1) | 0.0 | 87.3 |
+| tt, 27 C, 1.8 V | 1 | 4 | 9 | 9 (op of code 1), 9 (tran of code 1), 9 (op of code -1), 9 (tran of code -1) | 2.9 | 56.2 |
+| sf, -40 C, 1.62 V | 0 | 4 | 1079 | 1079 (op of code 1), 1079 (tran of code 1), 1076 (op of code -1), 1076 (tran of code -1) | 0.0 | 90.3 |
+| sf, -40 C, 1.62 V | 1 | 4 | 10 | 10 (op of code 1), 10 (tran of code 1), 10 (op of code -1), 10 (tran of code -1) | 3.0 | 58.0 |
+| ss, -40 C, 1.62 V | 0 | 4 | 1185 | 1185 (op of code 1), 1185 (tran of code 1), 969 (op of code -1), 969 (tran of code -1) | 0.0 | 86.7 |
+| ss, -40 C, 1.62 V | 1 | 4 | 8 | 8 (op of code 1), 8 (tran of code 1), 8 (op of code -1), 8 (tran of code -1) | 3.3 | 55.0 |
+| fs, -40 C, 1.62 V | 0 | 4 | 1164 | 1164 (op of code 1), 1164 (tran of code 1), 947 (op of code -1), 947 (tran of code -1) | 0.0 | 93.5 |
+| fs, -40 C, 1.62 V | 1 | 4 | 8 | 8 (op of code 1), 8 (tran of code 1), 8 (op of code -1), 8 (tran of code -1) | 2.9 | 60.0 |
+| ff, 125 C, 1.98 V | 0 | 4 | 832 | 832 (op of code 1), 832 (tran of code 1), 722 (op of code -1), 722 (tran of code -1) | 0.0 | 73.4 |
+| ff, 125 C, 1.98 V | 1 | 4 | 9 | 9 (op of code 1), 9 (tran of code 1), 9 (op of code -1), 9 (tran of code -1) | 2.0 | 42.6 |
 
 ## Largest change of each figure
 
@@ -206,26 +206,26 @@ Newton iterations of each operating point of the extracted run, from the run's c
 | ac | op_vcmi_v | 0.0001 V | +0 | every point | within |
 | ac | op_tail_vsd_v | 0.0001 V | +0 | every point | within |
 | ac | idd_servo_ma | 0.0001 mA | +1e-05 | sf, -40 C, 1.62 V | within |
-| ac | idd_ma | 0.0001 mA | +0 | every point | within |
+| ac | idd_ma | 0.0001 mA | -8e-05 | tt, 27 C, 1.8 V | within |
 | ac | gain_low | not judged | -0.001 | sf, -40 C, 1.62 V | not judged |
 | ac | ugf | not judged | +0 | every point | not judged |
 | ac | phase_low | not judged | +0 | every point | not judged |
 | ac | phase_ugf | not judged | +0 | every point | not judged |
-| ac | iavg | not judged | +0 | every point | not judged |
+| ac | iavg | not judged | +8e-08 | tt, 27 C, 1.8 V | not judged |
 | cmfb | cm_error_mv | 0.1 mV | -0.066 | ff, 125 C, 1.98 V | within |
-| cmfb | cm_ratio | not judged | -0.02033 | tt, 27 C, 1.8 V | not judged |
+| cmfb | cm_ratio | not judged | +0.00069 | fs, -40 C, 1.62 V | not judged |
 | cmfb | cm_kick_mv | 0.1 mV | +0.067 | ff, 125 C, 1.98 V | within |
 | cmfb | vod_end | not judged | +0 | every point | not judged |
 | cmfb | e1 | not judged | +2.1e-06 | ss, -40 C, 1.62 V | not judged |
-| cmfb | e2 | not judged | -2.2e-06 | tt, 27 C, 1.8 V | not judged |
-| cmfb | e3 | not judged | -4.09e-05 | tt, 27 C, 1.8 V | not judged |
-| cmfb | high | not judged | +2.74e-05 | tt, 27 C, 1.8 V | not judged |
-| cmfb | low | not judged | +3.31e-05 | tt, 27 C, 1.8 V | not judged |
-| cmfb | kick_base | not judged | -4.09e-05 | tt, 27 C, 1.8 V | not judged |
+| cmfb | e2 | not judged | +2e-06 | ss, -40 C, 1.62 V | not judged |
+| cmfb | e3 | not judged | -1.5e-05 | ff, 125 C, 1.98 V | not judged |
+| cmfb | high | not judged | +7.8e-06 | fs, -40 C, 1.62 V | not judged |
+| cmfb | low | not judged | +8.5e-06 | fs, -40 C, 1.62 V | not judged |
+| cmfb | kick_base | not judged | -1.5e-05 | ff, 125 C, 1.98 V | not judged |
 | cmfb | kick_high | not judged | -6e-05 | ff, 125 C, 1.98 V | not judged |
 | cmfb | kick_low | not judged | -8.3e-05 | ff, 125 C, 1.98 V | not judged |
 | cmfb | x_high | not judged | -8.5e-05 | fs, -40 C, 1.62 V | not judged |
-| cmfb | x_low | not judged | -0.000289 | tt, 27 C, 1.8 V | not judged |
+| cmfb | x_low | not judged | -7.9e-05 | ff, 125 C, 1.98 V | not judged |
 
 ## Planted cases
 
@@ -240,14 +240,14 @@ The first case is caught when op_iterations_max is above 50, and the second when
 
 ## Runs
 
-- `signoff sim signoff/mdac_ota.toml ac cmfb --corner tt --at temp=27 --at vdd=1.8 --at start=0,1 -j 4 --out build/review/start/points_0`, 4 runs, 228 s of wall time
-- `signoff sim signoff/mdac_ota.toml ac cmfb --corner sf,ss,fs --at temp=-40 --at vdd=1.62 --at start=0,1 -j 4 --out build/review/start/points_1`, 12 runs, 210 s of wall time
-- `signoff sim signoff/mdac_ota.toml ac cmfb --corner ff --at temp=125 --at vdd=1.98 --at start=0,1 -j 4 --out build/review/start/points_2`, 4 runs, 88 s of wall time
+- `signoff sim signoff/mdac_ota.toml ac cmfb --corner tt --at temp=27 --at vdd=1.8 --at start=0,1 -j 4 --out build/review/start/points_0`, 4 runs, 159 s of wall time
+- `signoff sim signoff/mdac_ota.toml ac cmfb --corner sf,ss,fs --at temp=-40 --at vdd=1.62 --at start=0,1 -j 4 --out build/review/start/points_1`, 12 runs, 222 s of wall time
+- `signoff sim signoff/mdac_ota.toml ac cmfb --corner ff --at temp=125 --at vdd=1.98 --at start=0,1 -j 4 --out build/review/start/points_2`, 4 runs, 84 s of wall time
 - `patch -p1 --forward --batch -i ../../../../tests/faults/start_of_other_code.patch` in build/review/start/start_of_other_code, 0 s of wall time
-- `signoff sim signoff/mdac_ota.toml cmfb --corner tt --at temp=27 --at vdd=1.62 --at start=1 -j 1 --out build/review/start` in build/review/start/start_of_other_code, 1 run, 92 s of wall time
-- `signoff sim signoff/mdac_ota.toml cmfb --corner tt --at temp=27 --at vdd=1.62 --at start=1 -j 1 --out build/review/start/clean`, 1 run, 68 s of wall time
+- `signoff sim signoff/mdac_ota.toml cmfb --corner tt --at temp=27 --at vdd=1.62 --at start=1 -j 1 --out build/review/start` in build/review/start/start_of_other_code, 1 run, 74 s of wall time
+- `signoff sim signoff/mdac_ota.toml cmfb --corner tt --at temp=27 --at vdd=1.62 --at start=1 -j 1 --out build/review/start/clean`, 1 run, 70 s of wall time
 - `patch -p1 --forward --batch -i ../../../../tests/faults/cmfb_sense_inverted.patch` in build/review/start/cmfb_sense_inverted, 0 s of wall time
 - `make -o .venv/.done -o .venv-hdl21/.done netlist gds PYTHON=../../../../.venv/bin/python HDL_PYTHON=../../../../.venv-hdl21/bin/python` in build/review/start/cmfb_sense_inverted, 3 s of wall time
-- `signoff sim signoff/mdac_ota.toml ac --corner tt --at temp=27 --at vdd=1.62 -j 1 --out build/review/start` in build/review/start/cmfb_sense_inverted, 1 run, 87 s of wall time
+- `signoff sim signoff/mdac_ota.toml ac --corner tt --at temp=27 --at vdd=1.62 -j 1 --out build/review/start` in build/review/start/cmfb_sense_inverted, 1 run, 76 s of wall time
 
-The review took 12.9 minutes of wall time.
+The review took 11.5 minutes of wall time.
