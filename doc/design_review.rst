@@ -7,7 +7,8 @@ project. Where that test comes with a later part, the row names the part and its
 
 The review runs are started with ``make review-offset``, ``make review-switches``, ``make review-headroom``,
 ``make review-idd`` and ``make review-hold`` (all five by ``make review``, on the schematic), and with ``make cmfb-long``,
-``make review-parasitics`` and ``make review-cost`` on the extracted netlist. Each writes its report under doc/review.
+``make review-parasitics``, ``make review-start`` and ``make review-cost`` on the extracted netlist. Each writes its report
+under doc/review.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +288,79 @@ of the supply network and the bench economy.
        minutes, against 38 to 96 s a run for the benches built so far. It does not close for benches of today's cost:
        ac (9.6 minutes, and 4.0 for its five clocked runs) and cmfb (10.3 minutes) hold it back, and each new 30-point
        bench at about 40 s a run adds about 10 minutes on two cores.
+
+Third round: the start from the schematic's operating point
+------------------------------------------------------------
+
+Supply straps did not make the extracted runs cheaper, because the cost of an AC-type run was its gmin-stepped operating
+point, which the ac bench solved twice. The plan was changed so that every extracted operating point starts from the
+schematic's (README, section Start from the schematic's operating point), and one reviewer read the change. Findings 19,
+20, 22 and 23 belong to the start and the CI cost, and finding 21 to the sizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - A start keyed by point alone is wrong for a run that holds several DC states
+     - The cmfb bench solves one operating point for each residue code in one run. With the start of code +1 used at code -1,
+       the extracted operating point took 943 iterations, as many as with no start.
+     - high
+     - The start is keyed by bench, corner, temperature, supply and sample, and holds one state for each set of the
+       parameters that move the DC state (the residue code and the long form's vocm step in the cmfb bench, offset_uv in the
+       ac bench). Its .nodeset values are chosen by those parameters, so ngspice switches them after ``alterparam`` and
+       ``reset``. A start of another point is an error, and a run whose DC state the start does not hold gives no figure.
+     - tests/test_start.py reads back and checks the start, and fails a start of another corner, temperature or sample, a
+       start without a residue of the run, a missing net and a garbled value. It runs the ac deck with a start that lacks
+       its offset and finds no figure. ``make review-start`` (doc/review/start.md) runs the ac and cmfb benches on the
+       extracted netlist at five points with and without the start. In its run of this change every operating point from
+       the start took 8 to 10 iterations against 454 to 1378 without it, and no figure moved past its limit (the largest
+       changes were 0.066 mV of cm_error_mv and 0.005 degree of pm_open_deg). The planted start of code +1 at code -1
+       (tests/faults/start_of_other_code.patch, in a copy) took 945 iterations at code -1 against 8 on the project, and
+       was caught by the limit of 50.
+   * - 20
+     - KLU refuses a start only on nets that no device touches
+     - With a start on every named net, KLU refused the net servo of the cmfb bench, which only an E source drives, and
+       ngspice then ran nothing.
+     - high
+     - The start leaves out every net that only sources or inductors touch, KLU and the start run together in the cmfb
+       bench, and the refusal message is an error of the run.
+     - tests/test_start.py checks which nets of a bench the start leaves out. The ac bench's servo drive node, which only
+       an E source and the servo inductor touch, drew the same refusal with KLU in a run of a copy of the deck, so inductors
+       are left out too. ``make review-start`` runs the cmfb bench at five points with KLU and the start. ``make
+       review-cost`` (doc/review/cost.md) runs the cmfb bench with the start on KLU and again on Sparse.
+   * - 21
+     - The sizer and its refinement loop never see the wiring
+     - Extraction lowered the loop crossover at beta = 0.435 by 10 to 12 % and its phase margin by 6 to 8 degrees, while
+       the open-loop phase margin at unity feedback moved by about 1 degree.
+     - high
+     - The sizer adds each net's wiring capacitance from the last extraction, and its predictions are held to the extracted
+       loop within 2 degrees and 5 %.
+     - Open. It comes with the sizer (unbuilt:optimiser:sizing).
+   * - 22
+     - The fault phase runs each row in series on one core
+     - signoff gives each fault copy one core on a two-core machine, and a spec fault reruns its row's 30 runs one after
+       another, so the settling fault alone takes 30 mdac runs of wall time.
+     - high
+     - The fault phase is projected as the longer of the two cores' chains, with the settling fault first, and the benches
+       still to come are charged at the cost of today's benches of the same kind.
+     - ``make review-cost`` (doc/review/cost.md) projects the fault phase this way and reads the log of a CI run pinned to
+       two cores (doc/review/ci_two_cores.txt). Open, because the projection does not close (see the README, section Results).
+   * - 23
+     - The ac bench's operating-point checks cannot see a wrong DC state
+     - The inputs are built from vcmi, so the input common-mode check was always true. With cmfb_sense_inverted in a copy,
+       both outputs sat at vdd with no output difference, and both checks passed.
+     - medium
+     - The ac bench gives no figure when the output common mode is more than 10 mV from vocm, when vcmi lies outside 0.1 V
+       to vdd - 0.8 V, or when the tail's VSD lies outside 0.15 to 0.45 V.
+     - ``make review-start`` plants cmfb_sense_inverted in a copy and runs the ac bench there. In its run of this change the
+       bench gave no figure and printed "output common mode is over 10 mV from vocm".
 
 Common-mode error after extraction
 ----------------------------------

@@ -6,6 +6,6 @@ Run: `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/review/a
 
 | idd_ma (clocked, second 40 ns period) | idd_servo_ma (operating point) | difference |
 |---|---|---|
-| 0.9825 | 0.9870 | 0.5 % |
+| 0.9826 | 0.9870 | 0.4 % |
 
 Limit 10 %: pass.
