@@ -70,9 +70,6 @@ class Point:
         return {"bench": self.bench, "corner": self.corner, "process": self.process,
                 "temp": f"{self.temp:g}", "vdd": f"{self.vdd:g}", "seed": str(self.seed)}
 
-    def __str__(self):
-        return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V, sample {self.seed}"
-
 
 @dataclass
 class Start:
@@ -287,7 +284,8 @@ def state_condition(state):
 def write_start(start):
     lines = ["* Start from the schematic's operating point, written by skimdacsizer.start for one run",
              "* key: " + " ".join(f"{name}={value}" for name, value in start.key.items())]
-    lines += [f"* state {number}: {show_state(state)}" for number, state in enumerate(start.states, 1)]
+    lines += [f"* state {number}: " + " ".join(f"{name}={value!r}" for name, value in state.items())
+              for number, state in enumerate(start.states, 1)]
     choice = " : ".join(f"{state_condition(state)} ? {number}" for number, state in enumerate(start.states, 1))
     lines += [".param start_given=1", f".param start_state={{{choice} : 0}}"]
     for net in start.values[0] if start.values else []:

@@ -103,6 +103,14 @@ def test_start_without_a_net_of_the_run_fails():
         start.check_start(good_start(), point(), NETS + ["xdut.vlr"], [])
 
 
+def test_state_of_many_digits_reads_back_exactly():
+    blocks = start.read_ops((CASES / "ops_good.txt").read_text().replace("code=-1 ", "code=-123.4567891 "))
+    written = start.start_from_ops(point(), blocks, NETS)
+    read = start.read_start(start.write_start(written))
+    assert read.state_number({"code": -123.4567891, "vocm_step": 0.0}) == 2
+    assert read.state_number({"code": -123.457, "vocm_step": 0.0}) == 0
+
+
 def test_start_of_this_run_passes():
     start.check_start(good_start(), point(), NETS, [{"code": -1.0, "vocm_step": 0.0}, {"code": 1.0, "vocm_step": 0.0}])
 

@@ -6,48 +6,48 @@ The sign-off that CI runs must finish within 60 minutes on a machine with two co
 
 The ac and cmfb benches run through their control script, which first solves the operating point of each DC state on the schematic and then runs the deck on the extracted netlist from that start. A run of these benches therefore costs its control script (the schematic start and the Python script, as the script prints them) and the extracted ngspice run, and the rest of its CPU time is signoff's own work in the call.
 
-Before is the design at commit 193b1a1 (tests/cases/cost/before_193b1a1.csv) and commit 846c9e5 (tests/cases/cost/before_846c9e5.csv), and after is the working tree at commit ae9b89f with its uncommitted changes. The figures of 846c9e5 are copied from the measured figures of an earlier table and were not measured again.
+Before is the design at commit 193b1a1 (tests/cases/cost/before_193b1a1.csv) and commit 846c9e5 (tests/cases/cost/before_846c9e5.csv), and after is the working tree at commit b91362e. The figures of 846c9e5 are copied from the measured figures of an earlier table and were not measured again.
 
 ## Measured figures
 
 | figure | unit | before, 193b1a1 | before, 846c9e5 | after | after / before, 846c9e5 |
 |---|---|---|---|---|---|
-| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 42.6 | 38.4 | 15.4 | 0.40 |
-| ac, of which the control script (schematic start and Python) | s | - | - | 1.7 | - |
-| ac, of which the extracted ngspice run | s | - | - | 13.2 | - |
+| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 42.6 | 38.4 | 12.3 | 0.32 |
+| ac, of which the control script (schematic start and Python) | s | - | - | 1.4 | - |
+| ac, of which the extracted ngspice run | s | - | - | 10.0 | - |
 | ac, most iterations of one operating point of the extracted run |  | - | - | 10 | - |
-| ac, wall time of the call (extraction, then two runs at once) | s | 51.5 | 48.6 | 34.4 | 0.71 |
-| ac_clocked at 1.8 V, operating point, AC sweep and 80 ns clocked transient, CPU per run | s | 120.2 | 95.9 | 170.0 | 1.77 |
-| ac_clocked, of which the control script (schematic start and Python) | s | - | - | 1.7 | - |
-| ac_clocked, of which the extracted ngspice run | s | - | - | 167.6 | - |
+| ac, wall time of the call (extraction, then two runs at once) | s | 51.5 | 48.6 | 22.2 | 0.46 |
+| ac_clocked at 1.8 V, operating point, AC sweep and 80 ns clocked transient, CPU per run | s | 120.2 | 95.9 | 80.3 | 0.84 |
+| ac_clocked, of which the control script (schematic start and Python) | s | - | - | 1.5 | - |
+| ac_clocked, of which the extracted ngspice run | s | - | - | 77.4 | - |
 | ac_clocked, most iterations of one operating point of the extracted run |  | - | - | 10 | - |
-| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 132.7 | 106.1 | 188.5 | 1.78 |
-| cmfb at 1.62 V, CPU per run | s | 43.2 | 41.2 | 52.9 | 1.28 |
-| cmfb, of which the control script (schematic start and Python) | s | - | - | 2.5 | - |
-| cmfb, of which the extracted ngspice run | s | - | - | 50.1 | - |
+| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 132.7 | 106.1 | 91.4 | 0.86 |
+| cmfb at 1.62 V, CPU per run | s | 43.2 | 41.2 | 63.0 | 1.53 |
+| cmfb, of which the control script (schematic start and Python) | s | - | - | 2.3 | - |
+| cmfb, of which the extracted ngspice run | s | - | - | 60.2 | - |
 | cmfb, most iterations of one operating point of the extracted run |  | - | - | 8 | - |
-| cmfb, wall time of the call (extraction, then two runs at once) | s | 51.1 | 47.7 | 64.3 | 1.35 |
-| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | - | 4.2 | 8.6 | 2.04 |
-| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | - | 10.2 | 20.1 | 1.98 |
-| headroom at 1.62 V, on the schematic, CPU per run | s | 1.0 | 1.0 | 2.1 | 2.10 |
-| headroom, wall time of the call (two runs at once) | s | 1.0 | 1.5 | 2.3 | 1.56 |
-| switch_track at 1.62 V, CPU per run | s | over 292 (stopped) | over 294 (stopped) | over 287 (stopped) | - |
+| cmfb, wall time of the call (extraction, then two runs at once) | s | 51.1 | 47.7 | 72.8 | 1.53 |
+| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | - | 4.2 | 8.7 | 2.06 |
+| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | - | 10.2 | 17.7 | 1.74 |
+| headroom at 1.62 V, on the schematic, CPU per run | s | 1.0 | 1.0 | 2.2 | 2.23 |
+| headroom, wall time of the call (two runs at once) | s | 1.0 | 1.5 | 2.5 | 1.68 |
+| switch_track at 1.62 V, CPU per run | s | over 292 (stopped) | over 294 (stopped) | over 292 (stopped) | - |
 | switch_track, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) | over 300 (stopped) | over 300 (stopped) | - |
-| switches at 1.62 V, CPU per run | s | over 292 (stopped) | over 294 (stopped) | over 287 (stopped) | - |
+| switches at 1.62 V, CPU per run | s | over 292 (stopped) | over 294 (stopped) | over 292 (stopped) | - |
 | switches, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) | over 300 (stopped) | over 300 (stopped) | - |
-| extraction before each signoff sim, CPU | s | 8.7 | 6.2 | 11.6 | 1.87 |
-| extraction before each signoff sim, wall | s | 8.3 | 6.1 | 12.7 | 2.08 |
-| DRC as signoff reports it | s | 5.1 | 6.8 | 23.8 | 3.50 |
-| LVS as signoff reports it | s | 5.6 | 2.2 | 4.8 | 2.18 |
-| extraction as signoff reports it | s | 10.7 | 5.8 | 17.4 | 3.00 |
-| DRC, LVS and extraction in one signoff run, CPU | s | 16.8 | 12.9 | 30.7 | 2.38 |
-| DRC, LVS and extraction in one signoff run, wall | s | 11.5 | 7.5 | 25.6 | 3.41 |
-| netlist build, CPU | s | 1.6 | 1.1 | 2.8 | 2.51 |
-| GDS build, CPU | s | 0.4 | 0.5 | 0.9 | 1.88 |
+| extraction before each signoff sim, CPU | s | 8.7 | 6.2 | 8.9 | 1.44 |
+| extraction before each signoff sim, wall | s | 8.3 | 6.1 | 8.2 | 1.34 |
+| DRC as signoff reports it | s | 5.1 | 6.8 | 9.2 | 1.35 |
+| LVS as signoff reports it | s | 5.6 | 2.2 | 3.5 | 1.59 |
+| extraction as signoff reports it | s | 10.7 | 5.8 | 13.0 | 2.24 |
+| DRC, LVS and extraction in one signoff run, CPU | s | 16.8 | 12.9 | 24.9 | 1.93 |
+| DRC, LVS and extraction in one signoff run, wall | s | 11.5 | 7.5 | 14.5 | 1.93 |
+| netlist build, CPU | s | 1.6 | 1.1 | 3.3 | 2.96 |
+| GDS build, CPU | s | 0.4 | 0.5 | 0.9 | 1.81 |
 | resistors in the extracted netlist |  | 11866 | 10271 | 10271 | 1.00 |
 | capacitors in the extracted netlist |  | 2651 | 2469 | 2469 | 1.00 |
 | devices in the extracted netlist |  | 371 | 371 | 371 | 1.00 |
-| load average of the machine before each call, mean |  | - | 1.5 | 3.9 | 2.62 |
+| load average of the machine before each call, mean |  | - | 1.5 | 1.4 | 0.97 |
 
 ## The cmfb bench on KLU and on Sparse
 
@@ -55,10 +55,10 @@ The cmfb bench runs on ngspice's KLU solver. To compare, the composed deck of ea
 
 | corner | extracted run on KLU, CPU s | on Sparse, CPU s | Sparse / KLU | cm_error_mv on KLU | cm_error_mv on Sparse |
 |---|---|---|---|---|---|
-| tt | 50.4 | 259.3 | 5.14 | 11.1216 | 11.1216 |
-| ss | 49.7 | 246.9 | 4.97 | 12.0505 | 12.0755 |
+| tt | 58.6 | 231.7 | 3.95 | 11.1077 | 11.1077 |
+| ss | 61.7 | 231.9 | 3.76 | 12.0531 | 12.0784 |
 
-The two solvers give cm_error_mv within 0.0250 mV of each other. The two reruns took 259.8 s of wall time.
+The two solvers give cm_error_mv within 0.0253 mV of each other. The two reruns took 232.5 s of wall time.
 
 ## Projection
 
@@ -67,22 +67,22 @@ The two solvers give cm_error_mv within 0.0250 mV of each other. The two reruns 
 | venvs from the registry | - | - | - | 3.0 | 3.0 | 3.0 | 1.00 |
 | unit tests | - | - | - | 3.0 | 3.0 | 3.0 | 1.00 |
 | sizing with the refinement loop | - | - | - | 6.0 | 6.0 | 6.0 | 1.00 |
-| netlist and GDS build | 1 | 3.7 | 0.1 | 0.1 | 0.0 | 0.0 | 2.31 |
-| DRC, LVS and extraction | 1 | 30.7 | 0.5 | 0.4 | 0.2 | 0.1 | 3.41 |
-| ac | 30 | 15.4 | 7.7 | 3.8 | 10.7 | 9.6 | 0.40 |
-| ac_clocked | 5 | 170.0 | 14.2 | 7.1 | 5.0 | 4.0 | 1.77 |
+| netlist and GDS build | 1 | 4.2 | 0.1 | 0.1 | 0.0 | 0.0 | 2.60 |
+| DRC, LVS and extraction | 1 | 24.9 | 0.4 | 0.2 | 0.2 | 0.1 | 1.93 |
+| ac | 30 | 12.3 | 6.1 | 3.1 | 10.7 | 9.6 | 0.32 |
+| ac_clocked | 5 | 80.3 | 6.7 | 3.3 | 5.0 | 4.0 | 0.84 |
 | switches (no row, not run) | 0 | - | 0.0 | 0.0 | 0.0 | 0.0 | - |
 | switch_track (no row, not run) | 0 | - | 0.0 | 0.0 | 0.0 | 0.0 | - |
 | headroom (no row, not run) | 0 | - | 0.0 | 0.0 | 0.0 | 0.0 | - |
-| cmfb | 30 | 52.9 | 26.5 | 13.2 | 10.8 | 10.3 | 1.28 |
-| loopgain (as ac) | 30 | 15.4 | 7.7 | 3.8 | 10.7 | 9.6 | 0.40 |
-| mdac (as cmfb) | 30 | 52.9 | 26.5 | 13.2 | 10.8 | 10.3 | 1.28 |
-| swing (as ac) | 30 | 15.4 | 7.7 | 3.8 | 10.7 | 9.6 | 0.40 |
-| offset (as ac) | 40 | 15.4 | 10.2 | 5.1 | 14.2 | 12.8 | 0.40 |
-| faults (the later of the two cores) | - | - | - | 26.7 | 26.0 | 21.6 | 1.24 |
-| total | | | | 89.4 | 111.0 | 99.9 | 0.89 |
+| cmfb | 30 | 63.0 | 31.5 | 15.8 | 10.8 | 10.3 | 1.53 |
+| loopgain (as ac) | 30 | 12.3 | 6.1 | 3.1 | 10.7 | 9.6 | 0.32 |
+| mdac (as cmfb) | 30 | 63.0 | 31.5 | 15.8 | 10.8 | 10.3 | 1.53 |
+| swing (as ac) | 30 | 12.3 | 6.1 | 3.1 | 10.7 | 9.6 | 0.32 |
+| offset (as ac) | 40 | 12.3 | 8.2 | 4.1 | 14.2 | 12.8 | 0.32 |
+| faults (the later of the two cores) | - | - | - | 31.7 | 26.0 | 21.6 | 1.47 |
+| total | | | | 92.2 | 111.0 | 99.9 | 0.92 |
 
-The projected sign-off takes 89.4 minutes on two cores, which is past the CI limit of 60 minutes by 29.4 minutes and past the aim of 50 by 39.4. It does not fit. The costliest step is faults (the later of the two cores), at 26.7 minutes.
+The projected sign-off takes 92.2 minutes on two cores, which is past the CI limit of 60 minutes by 32.2 minutes and past the aim of 50 by 42.2. It does not fit. The costliest step is faults (the later of the two cores), at 31.7 minutes.
 
 The design at 193b1a1 has no measured run of fault_cmfb_sense_inverted, so its column charges the cost after.
 
@@ -103,17 +103,42 @@ Signoff plants the faults in the order listed, 2 copies at a time with 1 of the 
 
 | fault | runs | CPU s per run | minutes on its core | core | ends, minutes into the phase |
 |---|---|---|---|---|---|
-| fault input_pair_quarter_width (spec:settling) | 30 | 52.9 | 26.7 | 1 | 26.7 |
-| fault cmfb_sense_inverted (spec:cm_error) | 30 | 8.6 | 4.5 | 2 | 4.5 |
-| fault miller_cap_tenth (spec:phase_margin) | 30 | 15.4 | 7.9 | 2 | 12.5 |
-| fault compensation_node_short (lvs) | 0 | - | 0.2 | 2 | 12.7 |
-| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 13.0 |
+| fault input_pair_quarter_width (spec:settling) | 30 | 63.0 | 31.7 | 1 | 31.7 |
+| fault cmfb_sense_inverted (spec:cm_error) | 30 | 8.7 | 4.6 | 2 | 4.6 |
+| fault miller_cap_tenth (spec:phase_margin) | 30 | 12.3 | 6.4 | 2 | 10.9 |
+| fault compensation_node_short (lvs) | 0 | - | 0.2 | 2 | 11.1 |
+| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 11.4 |
 
-The cores end at 26.7 minutes (core 1) and 13.0 minutes (core 2), so the fault phase takes 26.7 minutes, the chain of core 1.
+The cores end at 31.7 minutes (core 1) and 11.4 minutes (core 2), so the fault phase takes 31.7 minutes, the chain of core 1.
 
 ## CI on two cores
 
-No two-core CI run was read: there is no log doc/review/ci_two_cores.txt. Such a log is the output of `taskset -c 0,1 bash .ci/run`, and this table reads it when it is there. The projection of today's configuration, which charges the same measured costs for only the benches, faults and fixed steps that the configuration and the pending list have today, gives 33.0 minutes in all, 24.2 minutes of benches and 2.4 minutes of faults.
+The log doc/review/ci_two_cores.txt holds the output of `taskset -c 0,1 bash .ci/run`, which ended SIGNOFF OPEN. The projection of today's configuration charges the same measured costs, but only for the benches, faults and fixed steps that the configuration and the pending list have today.
+
+| figure | projection, whole sign-off | projection, today's configuration | CI run on two cores |
+|---|---|---|---|
+| total wall time, minutes | 92.2 | 30.9 | 25.7 |
+| benches (spec check), minutes | 48.2 | 22.2 | 21.1 |
+| fault phase (faults check), minutes | 31.7 | 2.4 | 2.4 |
+
+Each step of the CI run and each check of its sign-off took the wall time below.
+
+| step or check | wall s |
+|---|---|
+| tools on PATH | 0 |
+| Debian packages | 1 |
+| virtual environments | 86 |
+| main flow (make) | 2 |
+| unit tests and sign-off (make test) | 1452 |
+| open items (signoff/pending) | 0 |
+| lock check (pass) | 0 |
+| lvs check (pass) | 4 |
+| drc check (pass) | 12 |
+| pex check (pass) | 14 |
+| spec check (open) | 1263 |
+| faults check (pass) | 144 |
+
+The checks lef, rebuilt and goals had nothing to judge.
 
 ## Cross-checks
 
@@ -121,21 +146,21 @@ One run takes one core, so its CPU time is at most the wall time of the call les
 
 | kind of run | CPU s per run | wall s less extraction | ratio |
 |---|---|---|---|
-| ac | 15.4 | 21.6 | 0.71 |
-| ac_clocked | 170.0 | 175.8 | 0.97 |
-| cmfb | 52.9 | 51.6 | 1.03 |
-| fault_cmfb_sense_inverted | 8.6 | 7.4 | 1.15 |
-| headroom | 2.1 | 2.3 | 0.89 |
+| ac | 12.3 | 14.1 | 0.87 |
+| ac_clocked | 80.3 | 83.3 | 0.96 |
+| cmfb | 63.0 | 64.7 | 0.97 |
+| fault_cmfb_sense_inverted | 8.7 | 9.6 | 0.91 |
+| headroom | 2.2 | 2.5 | 0.89 |
 
 The control script prints the CPU time of its schematic start, of its extracted run and of itself. Their sum is part of the run's share of the call, so a sum above 1.1 of that share fails the table. Every run of these benches printed a start of more than zero CPU seconds, so none ran without it.
 
 | kind of run | CPU s per run | control script | extracted run | rest | printed / per run |
 |---|---|---|---|---|---|
-| ac | 15.4 | 1.7 | 13.2 | 0.5 | 0.97 |
-| ac_clocked | 170.0 | 1.7 | 167.6 | 0.8 | 1.00 |
-| cmfb | 52.9 | 2.5 | 50.1 | 0.3 | 0.99 |
+| ac | 12.3 | 1.4 | 10.0 | 0.9 | 0.93 |
+| ac_clocked | 80.3 | 1.5 | 77.4 | 1.4 | 0.98 |
+| cmfb | 63.0 | 2.3 | 60.2 | 0.5 | 0.99 |
 
-The DRC, LVS and extraction that signoff reports add up to 46.0 s, against 30.7 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 3.7 CPU s in 5.6 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
+The DRC, LVS and extraction that signoff reports add up to 25.7 s, against 24.9 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 4.2 CPU s in 3.4 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
 
 ## Runs
 
