@@ -72,7 +72,7 @@ Solved from nothing, an operating point of the extracted netlist takes several h
 2. start.spice is written from them: a `.nodeset` line for each net of the bench and for each net of mdac_ota that the extracted netlist names, with its value chosen by the parameters of the DC state. ngspice evaluates these lines again after `alterparam` and `reset`, so each residue starts from its own solution. The file is keyed by bench, corner, temperature, supply and sample, and it is read back and checked against the run before use.
 3. The deck runs on the extracted netlist with start.spice included.
 
-The command form was chosen because signoff tells a command the point that it runs (corner, temperature, supply and sample), and a deck alone cannot tell which process corner its models are. Nets that only sources or inductors touch are left out of the start, because KLU refuses a `.nodeset` on a net without a conductance and then runs nothing. That refusal, a missing or garbled start, or a start keyed for another point is an error of the run. When the schematic itself has no operating point, or a DC state of the run is missing from the start, the bench prints no figure and says why. Every operating point prints its iteration count, and each run prints op_count, op_iterations_max and its CPU time split into cpu_start_s (the schematic run), cpu_run_s (the extracted run) and cpu_script_s (the script itself). `--at start=0` runs a bench from no start, which `make review-start` uses for its comparison.
+The command form was chosen because signoff tells a command the point that it runs (corner, temperature, supply and sample), and a deck alone cannot tell which process corner its models are. In this form signoff takes the printed figures as they are and checks the output for ngspice's errors, but it no longer reads the deck itself, so its checks of a deck's temperature and measure windows do not apply to these two benches (signoff notes this in every run). Nets that only sources or inductors touch are left out of the start, because KLU refuses a `.nodeset` on a net without a conductance and then runs nothing. That refusal, a missing or garbled start, or a start keyed for another point is an error of the run. When the schematic itself has no operating point, or a DC state of the run is missing from the start, the bench prints no figure and says why. Every operating point prints its iteration count, and each run prints op_count, op_iterations_max and its CPU time split into cpu_start_s (the schematic run), cpu_run_s (the extracted run) and cpu_script_s (the script itself). `--at start=0` runs a bench from no start, which `make review-start` uses for its comparison.
 
 The decks stay plain ngspice decks. Run by hand, a deck needs the models, the cell netlist and, for a start, a start.spice after it. Without a start file it solves its operating points from nothing.
 
