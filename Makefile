@@ -66,3 +66,13 @@ review-parasitics: netlist gds
 # Long form of the cmfb bench on the extracted netlist at tt, 27 C, 1.8 V, not run in CI
 cmfb-long: netlist gds
 	$(PYTHON) -m skimdacsizer.review cmfb-long --params $(PARAMS) --out doc/review/cmfb_long.md
+
+# gm/ID tables of both devices at every corner and table temperature, written into tests/cases/gmid
+.PHONY: tables
+tables: .venv/.done
+	$(PYTHON) -m skimdacsizer.tables.generate --out tests/cases/gmid
+
+# Interpolated table points against direct simulations of one device, off both grids
+.PHONY: review-tables
+review-tables: .venv/.done
+	$(PYTHON) -m skimdacsizer.tables.review --out doc/review/tables.md

@@ -104,8 +104,8 @@ under doc/review.
      - vcmi is generated inside the OTA by a replica of the tail and pair, vcasp is derived from vcmi through a replica in the same
        well, and the pfet cascodes sit in the n-well of the tail to drop their body effect. ``make review-headroom`` runs
        benches/headroom.sp on the schematic at ff, 125 C, 1.62 and 1.98 V and writes doc/review/headroom.md with the drain voltage,
-       VSD, VDSsat and gm/gds of the pair. The check against the flat value and its unit test come with the gm/ID tables and the
-       budget layer (unbuilt:tables:gmid, unbuilt:equations:appendix).
+       VSD, VDSsat and gm/gds of the pair. The gm/ID tables now carry gm/gds on a drain grid of 25 to 50 mV steps up to
+       0.3 V. The check against the flat value and its unit test come with the budget layer (unbuilt:equations:appendix).
    * - 9
      - MDAC bench reference switches open at the cold corners
      - A plain nfet switch to refp at 0.875 V has 6.5 MOhm um at fs, -40 C, 1.62 V, so charging 0.5 pF needs over 10,000 um of width
@@ -159,8 +159,14 @@ under doc/review.
      - medium
      - The tables are indexed by gm/ID at about 45 points, never interpolate across model bins, and have their grid and size stated
        in the README.
-     - One regenerated slice against its committed copy, and an interpolated point at gm/ID 14 against a direct operating point
-       within 2 %. Both come with the tables (unbuilt:tables:gmid).
+     - ``make tables`` writes 150 tables of 4.82 MB in tests/cases/gmid, and the README states their grid and size.
+       tests/test_tables.py regenerates the pfet at tt, 27 C and L = 0.3 um in every CI run and compares it with its committed
+       copy (test_one_slice_regenerated_matches_its_committed_copy), and compares the interpolated point at gm/ID 14 of the nfet
+       (tt, 27 C, 0.5 um, 0.7 V) and of the pfet (ss, -40 C, 0.3 um, 0.35 V) with a direct simulation of the device, every column
+       within 2 % (test_interpolated_point_at_gm_id_14_matches_a_direct_simulation). A length between the table lengths is
+       refused (test_a_length_between_the_table_lengths_fails), and test_table_set_is_complete_named_and_below_five_megabytes
+       holds the size under 5 MB. ``make review-tables`` compares 48 more points off both grids and writes
+       doc/review/tables.md.
 
 Cases from the second review
 ----------------------------

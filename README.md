@@ -4,7 +4,7 @@ skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage int
 
 Each CMFB has two pairs of refresh capacitors that take turns, one pair across the sense capacitors in phi1 and the other in phi2, so that the common mode is held alike at the end of either phase. The second-stage CMFB refers its refresh capacitors to vocm and to vlr, the gate of a replica load that sinks the current of two replica drivers on g2p and g2n. vlr is therefore the gate voltage that the output loads need at the present first-stage output. The switches that join a refresh plate to outp or outn are complementary, an nfet in parallel with a pfet in its own n-well tied to that output, with phi1b and phi2b made by clock inverters inside the cell, so that they pass every output level of the specified swing.
 
-The sizes in design/mdac_ota.params.json are a first cut, worked out by hand from the budget with short ngspice runs. The budget layer, the gm/ID tables and the sizer that will derive them from the spec are not built yet (see signoff/pending).
+The sizes in design/mdac_ota.params.json are a first cut, worked out by hand from the budget with short ngspice runs. The gm/ID tables that the sizer will read are built. The budget layer and the sizer that will derive the sizes from the spec are not built yet (see signoff/pending).
 
 ## Requirements
 
@@ -42,6 +42,53 @@ Every key of the spec is required, and every value is in SI units.
 | temperature | [-40, 125] | junction temperature window |
 
 A missing key, an unknown key, unreadable YAML, a wrong type or a value outside its range stops the tool with a message that names the key (for example stage.fs), and nothing is written. The allowed range of each key is defined in skimdacsizer/spec.py. You can check a spec on its own with `.venv/bin/python -m skimdacsizer.spec specs/mdac_stage.yaml`, which prints the validated values.
+
+## gm/ID tables
+
+The budget layer and the sizer read the devices through gm/ID tables. `make tables` writes them into tests/cases/gmid, one CSV file for each device, corner, temperature and length, from DC sweeps in ngspice on the kit's combined models, which are the models that sign-off loads. Each ngspice run covers one corner and temperature, with every device and length of the set in it, on one thread and in its own run folder, and the runs share the cores. Every file says in its header that it is generated and names its generator, so regenerate a table rather than edit it.
+
+| grid | values |
+|---|---|
+| devices | nfet_01v8 and pfet_01v8, each with its bulk on its source |
+| corners | tt, ss, ff, sf and fs |
+| temperatures | -40, 27 and 125 C |
+| lengths | 0.15, 0.3, 0.5, 1 and 2 um |
+| device | two fingers of 4 um, with the drain and source areas of the netlist |
+| gm/ID | 3 to 25 /V in steps of 0.5 (45 values) |
+| abs(VDS) | 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.4 and 1.8 V |
+| gate sweep | 0 to 1.8 V in 5 mV steps, mapped onto the gm/ID grid |
+
+The 150 tables hold 94,310 rows in 4.82 MB (4,819,875 bytes). `make tables` took 25.4 s on the eight cores of the development machine and 59 CPU s in all, in its last run before the commit that added the tables.
+
+| column | unit | meaning |
+|---|---|---|
+| gm_id, vds | 1/V, V | the row's place on the grid (magnitudes for the pfet) |
+| vgs | V | gate-source voltage |
+| id_w | uA/um | drain current per width |
+| gm_gds | V/V | intrinsic gain |
+| vdsat | V | the model's saturation voltage |
+| cgg_w | fF/um | gate capacitance with the overlaps, other terminals held |
+| cgd_w | fF/um | gate-drain capacitance with the overlap |
+| cdd_w | fF/um | drain capacitance with the overlap and the drain junction |
+
+A row is absent where the device cannot reach its gm/ID with the gate between 0 and 1.8 V. The pfet at 0.15 um and 125 C, for instance, reaches at most 11.5 to 19 /V, depending on the corner and the drain voltage. The pfet models also have a shelf in moderate inversion, where gm/ID rises again as the gate voltage grows, by up to 1.1 /V at 0.3 um and more and 2.2 /V at 0.15 um (the shelf line in each table's header). A grid value on the shelf takes the lowest gate voltage at which gm/ID falls to it. The nfet tables have no shelf.
+
+You read the tables through skimdacsizer.tables:
+
+```python
+from skimdacsizer.tables import Tables
+
+tables = Tables("tests/cases/gmid")
+pair = tables.table("pfet_01v8", "ss", -40, 0.3)
+pair.value("gm_gds", 14, 0.35)          # gm/ID 14 /V at abs(VDS) 0.35 V
+worst = tables.worst("gm_gds", "pfet_01v8", 0.3, [("ss", -40), ("ff", 125)], 14, 0.35, "least")
+```
+
+A value is interpolated linearly in gm/ID and abs(VDS), with id_w and gm_gds on a log scale. A query outside the table, a length, corner or temperature that is not in the set, a missing file, a garbled row or a missing column raises TableError with its reason. A length is never interpolated, because the kit's model bins change at 0.18, 0.25, 0.5, 1 and 2 um. The kit also bins by finger width. At the pair's bias (pfet, tt, 27 C, 0.3 um, gm/ID 14, 0.6 V), 5 um fingers carry 5.9 % less current per width than 4 um fingers and 8.8 % less gm/gds, so a group sized from the tables is drawn with 4 um fingers. `worst` returns the least or greatest value over a list of corners and temperatures, with the point that gave it.
+
+The tables hold no body effect. The cascodes and the switches, whose sources sit away from their bulk, therefore have larger threshold voltages than their tables show.
+
+`make review-tables` applies the table's gate voltage at 48 points off both grids to a single device and compares every column with the direct simulation (doc/review/tables.md). In that run, for lengths of 0.3 um and more, the largest errors were 3.0 % of gm/ID, 1.0 % of id_w, 3.2 % of gm_gds, 0.6 % of vdsat and 3.4 % of a capacitance, the larger ones at 0.175 V, in the middle of the knee. At 0.15 um they reached 5.4 % of gm/ID, 8.0 % of cgd_w and 15.5 % of vdsat, the last on the pfet's shelf at fs and 125 C. The unit tests regenerate the pfet table at tt, 27 C and 0.3 um and compare it with its committed copy, and hold the interpolated point at gm/ID 14 of two tables to the direct simulation within 2 %.
 
 ## Netlist and layout
 
@@ -88,12 +135,12 @@ signoff/pending lists what is not met or not built yet, one row per item. Sign-o
 
 | folder | contents |
 |---|---|
-| skimdacsizer | the Python package (spec loader, circuit description, netlister, layout generator) |
+| skimdacsizer | the Python package (spec loader, gm/ID tables, circuit description, netlister, layout generator) |
 | specs | stage specs in YAML |
 | design | the committed sizes of mdac_ota |
 | benches | ngspice testbenches that sign-off runs |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests/cases | inputs that the project writes for the unit tests |
+| tests/cases | inputs that the project writes for the unit tests, and the gm/ID tables in tests/cases/gmid |
 | tests/fixtures | fixed data that the unit tests read |
 | tests/faults | fault patches that sign-off and the review runs plant in copies to show that their checks fail |
 | doc | design review, datasheet and results |
