@@ -145,31 +145,18 @@ class Table:
             number = self.rows[key][column]
             return math.log(number) if column in LOGARITHMIC else number
 
-        def along(grid, place, first, second):
+        def along(grid, place, coordinate, first, second):
             if place[0] == place[1]:
                 return first
             low, high = grid[place[0]], grid[place[1]]
-            fraction = ((vds if grid is VDS_GRID else gm_id) - low) / (high - low)
-            return first + fraction * (second - first)
+            return first + (coordinate - low) / (high - low) * (second - first)
 
-        lows = [along(GM_ID_GRID, gm_place, level((v, gm_place[0])), level((v, gm_place[1]))) for v in vds_place]
-        result = along(VDS_GRID, vds_place, lows[0], lows[1])
+        lows = [along(GM_ID_GRID, gm_place, gm_id, level((v, gm_place[0])), level((v, gm_place[1]))) for v in vds_place]
+        result = along(VDS_GRID, vds_place, vds, lows[0], lows[1])
         return math.exp(result) if column in LOGARITHMIC else result
 
     def point(self, gm_id, vds):
         return {column: self.value(column, gm_id, vds) for column in COLUMNS[2:]}
-
-    def flat_gm_gds(self, gm_id):
-        """Return the greatest gm/gds over the drain grid at one gm/ID, the flat value that headroom is judged by"""
-        found = []
-        for vds in VDS_GRID:
-            try:
-                found.append(self.value("gm_gds", gm_id, vds))
-            except TableError:
-                continue
-        if not found:
-            raise TableError(f"gm/ID {gm_id:g} is outside {self} at every drain voltage")
-        return max(found)
 
 
 @dataclass(frozen=True)
