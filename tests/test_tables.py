@@ -145,6 +145,33 @@ def test_interpolation_keeps_the_axes_apart(tmp_path):
     assert table.value("cdd_w", 10.0, 0.5) == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("ys", [[0.3, 0.5, 1.1, 3.0, 9.0, 9.5, 9.6], [1.0, 2.0, 1.5, 1.5, 4.0, 3.0, 3.5],
+                                [5.0, 4.0, 2.0, 1.9, 0.5, 0.4, 0.0], [1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6]])
+def test_drain_axis_cubic_matches_scipy_pchip(ys):
+    from scipy.interpolate import PchipInterpolator
+
+    xs = [0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 1.0]
+    reference = PchipInterpolator(xs, ys)
+    slopes = tables.monotone_slopes(xs, ys)
+    for x in [0.05, 0.07, 0.12, 0.175, 0.2, 0.26, 0.41, 0.77, 1.0]:
+        assert tables.hermite(xs, ys, slopes, x) == pytest.approx(float(reference(x)), abs=1e-12)
+
+
+def test_drain_axis_cubic_is_linear_on_two_points_and_never_overshoots():
+    assert tables.hermite([0.4, 0.5], [1.0, 3.0], tables.monotone_slopes([0.4, 0.5], [1.0, 3.0]), 0.45) == pytest.approx(2.0)
+    xs, ys = [0.05, 0.1, 0.15, 0.2, 0.3], [0.0, 0.0, 1.0, 1.0, 1.0]
+    slopes = tables.monotone_slopes(xs, ys)
+    samples = [tables.hermite(xs, ys, slopes, 0.05 + 0.0025 * step) for step in range(101)]
+    assert min(samples) >= 0.0 and max(samples) <= 1.0
+
+
+def test_a_committed_table_returns_its_rows_on_the_grid():
+    table = Tables(GMID).table(*NFET)
+    for (vds_index, gm_index), row in list(table.rows.items())[::37]:
+        for column in tables.COLUMNS[2:]:
+            assert table.value(column, tables.GM_ID_GRID[gm_index], tables.VDS_GRID[vds_index]) == pytest.approx(row[column])
+
+
 # Queries outside a table
 
 @pytest.mark.parametrize("gm_id, vds", [(2.99, 0.5), (25.01, 0.5), (14, 0.0499), (14, 1.8001)])
@@ -288,6 +315,14 @@ def test_crossing_takes_the_first_fall_through_a_shelf():
     assert generate.crossing(values, 17.3) == pytest.approx(1 + 0.7 / 0.8)
     assert generate.crossing(values, 16.5) == pytest.approx(4 + 0.6 / 1.1)
     assert generate.crossing(values, 21.0) is None
+
+
+def test_terminal_gm_id_is_the_slope_of_the_log_current():
+    step = 0.005
+    exponential = [1e-9 * math.exp(20 * step * index) for index in range(10)]
+    assert generate.terminal_gm_id(exponential, step) == pytest.approx([20.0] * 10)
+    curved = [math.exp(3 * (step * index) ** 2) for index in range(10)]
+    assert generate.terminal_gm_id(curved, step)[4] == pytest.approx(6 * step * 4)
 
 
 def test_read_sweeps_fails_on_a_missing_file_or_a_short_row(tmp_path):

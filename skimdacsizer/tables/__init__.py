@@ -37,6 +37,45 @@ def table_name(device, corner, temperature, length):
     return f"{device}_{corner}_{temperature_word}_l{length:g}.csv"
 
 
+def end_slope(h0, h1, delta0, delta1):
+    slope = ((2 * h0 + h1) * delta0 - h0 * delta1) / (h0 + h1)
+    if slope * delta0 <= 0:
+        return 0.0
+    if delta0 * delta1 < 0 and abs(slope) > 3 * abs(delta0):
+        return 3 * delta0
+    return slope
+
+
+def monotone_slopes(xs, ys):
+    """Return the slopes of the shape-preserving cubic (PCHIP) through the points"""
+    if len(xs) < 2:
+        return [0.0] * len(xs)
+    h = [second - first for first, second in zip(xs, xs[1:])]
+    delta = [(ys[index + 1] - ys[index]) / h[index] for index in range(len(h))]
+    if len(xs) == 2:
+        return [delta[0], delta[0]]
+    slopes = [end_slope(h[0], h[1], delta[0], delta[1])]
+    for k in range(1, len(xs) - 1):
+        if delta[k - 1] * delta[k] <= 0:
+            slopes.append(0.0)
+        else:
+            first, second = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            slopes.append((first + second) / (first / delta[k - 1] + second / delta[k]))
+    slopes.append(end_slope(h[-1], h[-2], delta[-1], delta[-2]))
+    return slopes
+
+
+def hermite(xs, ys, slopes, x):
+    """Evaluate the cubic through the points with the given slopes at x, which must lie within them"""
+    k = next(index for index in range(len(xs) - 1) if x <= xs[index + 1]) if len(xs) > 1 else 0
+    if len(xs) == 1 or x == xs[k]:
+        return ys[k]
+    h = xs[k + 1] - xs[k]
+    t = (x - xs[k]) / h
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * ys[k] + (t ** 3 - 2 * t ** 2 + t) * h * slopes[k]
+            + (-2 * t ** 3 + 3 * t ** 2) * ys[k + 1] + (t ** 3 - t ** 2) * h * slopes[k + 1])
+
+
 def bracket(grid, value):
     """Return the two grid indices around a value, equal when it lies on the grid, or None outside"""
     for index, point in enumerate(grid):
@@ -97,6 +136,7 @@ class Table:
 
         # Rows, each on the grid
         self.rows = {}
+        self.curves = {}
         for number, line in enumerate(body[1:], 2):
             words = line.split(",")
             try:
@@ -141,19 +181,29 @@ class Table:
             reach = " and ".join(f"{low:g} to {high:g}" for low, high in filter(None, spans)) or "nothing"
             raise TableError(f"gm/ID {gm_id:g} at vds {vds:g} V is outside {self} (gm/ID {reach} there)")
 
-        def level(key):
-            number = self.rows[key][column]
-            return math.log(number) if column in LOGARITHMIC else number
-
-        def along(grid, place, coordinate, first, second):
-            if place[0] == place[1]:
-                return first
-            low, high = grid[place[0]], grid[place[1]]
-            return first + (coordinate - low) / (high - low) * (second - first)
-
-        lows = [along(GM_ID_GRID, gm_place, gm_id, level((v, gm_place[0])), level((v, gm_place[1]))) for v in vds_place]
-        result = along(VDS_GRID, vds_place, vds, lows[0], lows[1])
+        # Interpolate along the drain axis on the shape-preserving cubic of each gm/ID row, then linearly in gm/ID
+        levels = [self.along_drain(column, gm_index, vds_place, vds) for gm_index in gm_place]
+        if gm_place[0] == gm_place[1]:
+            result = levels[0]
+        else:
+            low, high = GM_ID_GRID[gm_place[0]], GM_ID_GRID[gm_place[1]]
+            result = levels[0] + (gm_id - low) / (high - low) * (levels[1] - levels[0])
         return math.exp(result) if column in LOGARITHMIC else result
+
+    def along_drain(self, column, gm_index, vds_place, vds):
+        """Evaluate one column of one gm/ID row at a drain voltage, over the unbroken run of rows around it"""
+        key = (column, gm_index, vds_place[0])
+        if key not in self.curves:
+            first = last = vds_place[0]
+            while (first - 1, gm_index) in self.rows:
+                first -= 1
+            while (last + 1, gm_index) in self.rows:
+                last += 1
+            xs = list(VDS_GRID[first:last + 1])
+            ys = [self.rows[(index, gm_index)][column] for index in range(first, last + 1)]
+            ys = [math.log(value) for value in ys] if column in LOGARITHMIC else ys
+            self.curves[key] = xs, ys, monotone_slopes(xs, ys)
+        return hermite(*self.curves[key], vds)
 
     def point(self, gm_id, vds):
         return {column: self.value(column, gm_id, vds) for column in COLUMNS[2:]}

@@ -162,6 +162,18 @@ def at(values, position, logarithmic=False):
     return first + fraction * (second - first)
 
 
+def terminal_gm_id(currents, step):
+    """Return gm/ID at the terminals from the gate sweep, as the slope of the log of the current
+
+    The model's own gm is taken at its internal source, behind the series resistance of the source, so at high current
+    it overstates the gm that the circuit sees. The ratio gm/gds is the same at the terminals and inside.
+    """
+    logs = [math.log(current) for current in currents]
+    slopes = [(logs[1] - logs[0]) / step]
+    slopes += [(logs[index + 1] - logs[index - 1]) / (2 * step) for index in range(1, len(logs) - 1)]
+    return slopes + [(logs[-1] - logs[-2]) / step]
+
+
 def table_rows(item, columns):
     """Turn one device's sweeps into rows of the table, indexed by gm/ID, and the largest rise of gm/ID past its peak"""
     prefix = f"@{item.model_instance}"
@@ -186,7 +198,7 @@ def table_rows(item, columns):
         cgg = [sum(values) for values in zip(*(data[name][number] for name in ("cgg", "cgso", "cgdo", "cgbo")))]
         cgd = [overlap - intrinsic for overlap, intrinsic in zip(data["cgdo"][number], data["cgd"][number])]
         cdd = [sum(values) for values in zip(*(data[name][number] for name in ("cdd", "cgdo", "capbd")))]
-        gm_id = [gm / current for gm, current in zip(sweep["gm"], sweep["id"])]
+        gm_id = terminal_gm_id(sweep["id"], VGS_STEP)
 
         # Take the first gate voltage at which gm/ID falls to each grid value, counting from its peak
         # The pfet models have a shelf in moderate inversion where gm/ID rises again, so a grid value there has up to

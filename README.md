@@ -58,11 +58,11 @@ The budget layer and the sizer read the devices through gm/ID tables. `make tabl
 | abs(VDS) | 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.4 and 1.8 V |
 | gate sweep | 0 to 1.8 V in 5 mV steps, mapped onto the gm/ID grid |
 
-The 150 tables hold 94,310 rows in 4.82 MB (4,819,875 bytes). `make tables` took 25.4 s on the eight cores of the development machine and 59 CPU s in all, in its last run before the commit that added the tables.
+The 150 tables hold 94,435 rows in 4.82 MB (4,819,032 bytes). `make tables` took 22.7 s on the eight cores of the development machine and 56 CPU s in all, in its last run before the commit that made the tables.
 
 | column | unit | meaning |
 |---|---|---|
-| gm_id, vds | 1/V, V | the row's place on the grid (magnitudes for the pfet) |
+| gm_id, vds | 1/V, V | the row's place on the grid, at the terminals (magnitudes for the pfet) |
 | vgs | V | gate-source voltage |
 | id_w | uA/um | drain current per width |
 | gm_gds | V/V | intrinsic gain |
@@ -71,7 +71,9 @@ The 150 tables hold 94,310 rows in 4.82 MB (4,819,875 bytes). `make tables` took
 | cgd_w | fF/um | gate-drain capacitance with the overlap |
 | cdd_w | fF/um | drain capacitance with the overlap and the drain junction |
 
-A row is absent where the device cannot reach its gm/ID with the gate between 0 and 1.8 V. The pfet at 0.15 um and 125 C, for instance, reaches at most 11.5 to 19 /V, depending on the corner and the drain voltage. The pfet models also have a shelf in moderate inversion, where gm/ID rises again as the gate voltage grows, by up to 1.1 /V at 0.3 um and more and 2.2 /V at 0.15 um (the shelf line in each table's header). A grid value on the shelf takes the lowest gate voltage at which gm/ID falls to it. The nfet tables have no shelf.
+gm/ID is the slope of the log of the drain current along the gate sweep, so it holds the series resistance of the source and drain as the netlist's devices have it. The model's own gm is taken behind that resistance, and in a one-off run it overstated gm/ID by 6.2 % (nfet, ss, -40 C, 0.15 um, gm/ID 8, 0.15 V). gm/gds is the model's ratio, which the series resistance leaves unchanged.
+
+A row is absent where the device cannot reach its gm/ID with the gate between 0 and 1.8 V. The pfet at 0.15 um and 125 C, for instance, reaches at most 11 to 19 /V, depending on the corner and the drain voltage. The pfet models also have a shelf in moderate inversion, where gm/ID rises again as the gate voltage grows, by up to 1.1 /V at 0.3 um and more and 2.1 /V at 0.15 um (the shelf line in each table's header). A grid value on the shelf takes the lowest gate voltage at which gm/ID falls to it. The nfet tables have no shelf.
 
 You read the tables through skimdacsizer.tables:
 
@@ -84,11 +86,11 @@ pair.value("gm_gds", 14, 0.35)          # gm/ID 14 /V at abs(VDS) 0.35 V
 worst = tables.worst("gm_gds", "pfet_01v8", 0.3, [("ss", -40), ("ff", 125)], 14, 0.35, "least")
 ```
 
-A value is interpolated linearly in gm/ID and abs(VDS), with id_w and gm_gds on a log scale. A query outside the table, a length, corner or temperature that is not in the set, a missing file, a garbled row or a missing column raises TableError with its reason. A length is never interpolated, because the kit's model bins change at 0.18, 0.25, 0.5, 1 and 2 um. The kit also bins by finger width. At the pair's bias (pfet, tt, 27 C, 0.3 um, gm/ID 14, 0.6 V), 5 um fingers carry 5.9 % less current per width than 4 um fingers and 8.8 % less gm/gds, so a group sized from the tables is drawn with 4 um fingers. `worst` returns the least or greatest value over a list of corners and temperatures, with the point that gave it.
+A value is interpolated linearly in gm/ID and on a shape-preserving cubic (PCHIP) along abs(VDS), with id_w and gm_gds on a log scale. A query outside the table, a length, corner or temperature that is not in the set, a missing file, a garbled row or a missing column raises TableError with its reason. A length is never interpolated, because the kit's model bins change at 0.18, 0.25, 0.5, 1 and 2 um. The kit also bins by finger width. At the pair's bias (pfet, tt, 27 C, 0.3 um, gm/ID 14, 0.6 V), 5 um fingers carry 6.0 % less current per width than 4 um fingers and 8.8 % less gm/gds, so a group sized from the tables is drawn with 4 um fingers. `worst` returns the least or greatest value over a list of corners and temperatures, with the point that gave it.
 
 The tables hold no body effect. The cascodes and the switches, whose sources sit away from their bulk, therefore have larger threshold voltages than their tables show.
 
-`make review-tables` applies the table's gate voltage at 48 points off both grids to a single device and compares every column with the direct simulation (doc/review/tables.md). In that run, for lengths of 0.3 um and more, the largest errors were 3.0 % of gm/ID, 1.0 % of id_w, 3.2 % of gm_gds, 0.6 % of vdsat and 3.4 % of a capacitance, the larger ones at 0.175 V, in the middle of the knee. At 0.15 um they reached 5.4 % of gm/ID, 8.0 % of cgd_w and 15.5 % of vdsat, the last on the pfet's shelf at fs and 125 C. The unit tests regenerate the pfet table at tt, 27 C and 0.3 um and compare it with its committed copy, and hold the interpolated point at gm/ID 14 of two tables to the direct simulation within 2 %.
+`make review-tables` applies the table's gate voltage at 48 points off both grids to a single device and compares every column with the direct simulation (doc/review/tables.md). In that run, for lengths of 0.3 um and more, every column came within 1.4 % of the direct simulation. At 0.15 um the errors reached 7.7 % of cgd_w (pfet, sf, -40 C, 1.2 V), and 3.5 % of gm/ID and 15 % of vdsat beside the pfet's shelf at fs and 125 C. The unit tests regenerate the pfet table at tt, 27 C and 0.3 um and compare it with its committed copy, and hold the interpolated point at gm/ID 14 of two tables to the direct simulation within 2 %.
 
 ## Netlist and layout
 
