@@ -349,3 +349,23 @@ def test_last_unit_reads_the_printed_digits():
         with pytest.raises(TableError):
             generate.last_unit(text)
     assert math.isclose(generate.last_unit("3"), 1)
+
+
+# Review report
+
+def test_review_report_names_the_largest_error_in_either_order():
+    from skimdacsizer.tables import review
+
+    def errors(value):
+        return {name: value for name in ["gm_id", *tables.COLUMNS[3:]]}
+
+    small = (Slice(*NFET), 14.0, 0.7, errors(0.5), "")
+    large = (Slice("pfet_01v8", "ss", -40, 0.3), 8.25, 0.175, errors(-1.5), "")
+    outside = (Slice("pfet_01v8", "ff", 125, 0.15), 18.75, 0.35, None, "gm/ID 18.75 at vds 0.35 V is outside (x)")
+    finger = (Slice("pfet_01v8", "tt", 27, 0.3), 14.0, 0.6, 5.0, errors(-6.0))
+    for rows in ([small, large, outside], [outside, large, small]):
+        text = review.report(rows, finger)
+        assert "| gm_id | -1.50 % | pfet_01v8 ss -40 C L 0.3 um, gm/ID 8.25, vds 0.175 V |" in text
+        assert "2 points were compared and 1 lie outside their table." in text
+    with pytest.raises(TableError, match="no point"):
+        review.report([outside], finger)
