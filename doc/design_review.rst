@@ -165,7 +165,7 @@ under doc/review.
        (tt, 27 C, 0.5 um, 0.7 V) and of the pfet (ss, -40 C, 0.3 um, 0.35 V) with a direct simulation of the device, every column
        within 2 % (test_interpolated_point_at_gm_id_14_matches_a_direct_simulation). A length between the table lengths is
        refused (test_a_length_between_the_table_lengths_fails), and test_table_set_is_complete_named_and_below_five_megabytes
-       holds the size under 5 MB. ``make review-tables`` compares 48 more points off both grids and writes
+       holds the size under 5 MB. ``make review-tables`` compares 48 more points off the gm/ID grid, the drain grid or both, and writes
        doc/review/tables.md.
 
 Cases from the second review

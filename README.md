@@ -90,7 +90,7 @@ A value is interpolated linearly in gm/ID and on a shape-preserving cubic (PCHIP
 
 The tables hold no body effect. The cascodes and the switches, whose sources sit away from their bulk, therefore have larger threshold voltages than their tables show.
 
-`make review-tables` applies the table's gate voltage at 48 points off both grids to a single device and compares every column with the direct simulation (doc/review/tables.md). In that run, for lengths of 0.3 um and more, every column came within 1.4 % of the direct simulation. At 0.15 um the errors reached 7.7 % of cgd_w (pfet, sf, -40 C, 1.2 V), and 3.5 % of gm/ID and 15 % of vdsat beside the pfet's shelf at fs and 125 C. The unit tests regenerate the pfet table at tt, 27 C and 0.3 um and compare it with its committed copy, and hold the interpolated point at gm/ID 14 of two tables to the direct simulation within 2 %.
+`make review-tables` applies the table's gate voltage to a single device at 50 points off the gm/ID grid, the drain grid or both, and compares every column with the direct simulation (doc/review/tables.md). 48 of them lie inside their tables. In that run, for lengths of 0.3 um and more, every column came within 1.4 % of the direct simulation. At 0.15 um the errors reached 7.7 % of cgd_w (pfet, sf, -40 C, 1.2 V), and 3.5 % of gm/ID and 15 % of vdsat beside the pfet's shelf at fs and 125 C. The unit tests regenerate the pfet table at tt, 27 C and 0.3 um and compare it with its committed copy, and hold the interpolated point at gm/ID 14 of two tables to the direct simulation within 2 %.
 
 ## Netlist and layout
 
