@@ -252,6 +252,9 @@ def test_a_table_with_a_missing_column_fails(tmp_path):
     (lambda text: text.replace("# bulk: source\n", ""), "bulk"),
     (lambda text: text.replace("# temperature: 27", "# temperature: 125"), "holds the table of"),
     (lambda text: text.replace("gm_id,vds,vgs", "vds,gm_id,vgs"), "out of order"),
+    (lambda text: text.replace("# finger_width: 4", "# finger_width: 5"), "not the set's"),
+    (lambda text: text.replace("# fingers: 2", "# fingers: 1"), "not the set's"),
+    (lambda text: text.replace("# bulk: source", "# bulk: vss"), "not the set's"),
     (lambda text: "\n".join(line for line in text.splitlines() if line.startswith("#")) + "\n", "no column line"),
 ])
 def test_a_garbled_header_fails(tmp_path, change, words):

@@ -120,6 +120,9 @@ class Table:
             self.fingers = int(header["fingers"])
         except ValueError:
             raise TableError(f"{self.path.name} has a header value that is not a number") from None
+        if (self.finger_width, self.fingers, header["bulk"]) != (FINGER_WIDTH, FINGERS, "source"):
+            raise TableError(f"{self.path.name} describes {self.fingers} fingers of {self.finger_width:g} um with the bulk "
+                             f"on {header['bulk']}, not the set's {FINGERS} of {FINGER_WIDTH:g} um on the source")
         expected = table_name(self.device, self.corner, self.temperature, self.length)
         if self.path.name != expected:
             raise TableError(f"{self.path.name} holds the table of {expected}")
