@@ -72,7 +72,17 @@ cmfb-long: netlist gds
 tables: .venv/.done
 	$(PYTHON) -m skimdacsizer.tables.generate --out tests/cases/gmid
 
+# Switch on-resistance tables of both devices at every corner, table temperature and supply, written into tests/cases/switch
+.PHONY: switch-tables
+switch-tables: .venv/.done
+	$(PYTHON) -m skimdacsizer.tables.switches --out tests/cases/switch
+
 # Interpolated table points against direct simulations of one device, off both grids
 .PHONY: review-tables
 review-tables: .venv/.done
 	$(PYTHON) -m skimdacsizer.tables.review --out doc/review/tables.md
+
+# Budget of the stage spec and the first cut judged against it at every point, written into doc/budget.md
+.PHONY: budget
+budget: netlist
+	$(PYTHON) -m skimdacsizer.budget --spec $(SPEC) --params $(PARAMS) --out doc/budget.md

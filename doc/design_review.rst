@@ -8,7 +8,8 @@ project. Where that test comes with a later part, the row names the part and its
 The review runs are started with ``make review-offset``, ``make review-switches``, ``make review-headroom``,
 ``make review-idd`` and ``make review-hold`` (all five by ``make review``, on the schematic), and with ``make cmfb-long``,
 ``make review-parasitics``, ``make review-start`` and ``make review-cost`` on the extracted netlist. Each writes its report
-under doc/review.
+under doc/review. ``make budget`` judges the first cut against the budget at all 30 points from the schematic's operating
+points and writes doc/budget.md.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +86,16 @@ under doc/review.
        doc/review/switches.md with the worst RC of each switch against 2 ns. A switch over 2 ns is listed as a miss. The
        switches that join a second-stage refresh plate to an output are now complementary, and the run reads them at
        vocm + 0.35 V, at vocm - 0.35 V and at their worst level over the whole swing (findings 15 and R1 below).
+       The budget checks every switch from the switch tables in tests/cases/switch, at its own finger width and its net's
+       level at all 30 points (``make budget``, doc/budget.md). tests/test_budget.py has
+       test_switch_check_passes_0_70_v_and_fails_0_95_v_at_fs_cold_low_supply (a 2 um switch on a 3 x 3 um refresh
+       capacitor at fs, -40 C, 1.62 V), test_switch_limit_is_a_tenth_of_the_phase,
+       test_every_clocked_switch_of_the_circuit_is_judged and
+       test_output_switch_is_judged_at_its_worst_level_of_the_swing. In the budget run of this change the 0.75 um
+       switches on vrep and on g2p and g2n reach 2.47 and 2.30 ns at fs, 125 C, 1.98 V, and the complementary output
+       switch 2.15 ns at 0.820 V at ss, -40 C, 1.62 V, each at that one point. The review run gives these switches 1.07,
+       1.01 and 1.90 ns, because it scales a 2 um test switch to 0.75 um, which the kit's narrow-width models do not
+       allow, and takes the refresh capacitor as its area times the density, without the model's edge term.
    * - 7
      - Hold phase starts from the open-loop state
      - With no feedback during sampling, any offset above 0.22 mV railed the output. Without offset the 1 V step ended 0.15 V beyond
@@ -104,8 +115,12 @@ under doc/review.
      - vcmi is generated inside the OTA by a replica of the tail and pair, vcasp is derived from vcmi through a replica in the same
        well, and the pfet cascodes sit in the n-well of the tail to drop their body effect. ``make review-headroom`` runs
        benches/headroom.sp on the schematic at ff, 125 C, 1.62 and 1.98 V and writes doc/review/headroom.md with the drain voltage,
-       VSD, VDSsat and gm/gds of the pair. The gm/ID tables now carry gm/gds on a drain grid of 25 to 50 mV steps up to
-       0.3 V. The check against the flat value and its unit test come with the budget layer (unbuilt:equations:appendix).
+       VSD, VDSsat and gm/gds of the pair. The gm/ID tables carry gm/gds on a drain grid of 25 to 50 mV steps up to
+       0.3 V. The budget judges every biased device against its flat value, gm/gds at the knee of its curve, at the
+       current and drain voltage of the schematic's operating point at all 30 points, and the output devices at both
+       ends of the swing (``make budget``, doc/budget.md). tests/test_budget.py has
+       test_headroom_rejects_a_device_just_past_saturation_and_accepts_one_well_inside (VSD = VDSsat + 20 mV and 0.6 V,
+       for the pfet at ff, 125 C, 0.3 um, gm/ID 15 and two more devices) and test_headroom_limit_is_half_the_flat_value.
    * - 9
      - MDAC bench reference switches open at the cold corners
      - A plain nfet switch to refp at 0.875 V has 6.5 MOhm um at fs, -40 C, 1.62 V, so charging 0.5 pF needs over 10,000 um of width
@@ -130,8 +145,12 @@ under doc/review.
      - high
      - Linear settling comes from the small-signal step response at each point, and the optimiser aims at 70 to 75 degrees while the
        limit stays 60.
-     - A unit test of a 60 degree two-pole loop expects 8.35 time constants within 2 %. It comes with the budget layer
-       (unbuilt:equations:appendix).
+     - test_two_pole_loop_settles_in_the_plans_time_constants in tests/test_budget.py expects 8.35, 7.39, 5.29 and 4.00
+       time constants at 60, 65, 70 and 75 degrees within 2 %, and test_single_pole_loop_settles_in_6_91_time_constants
+       6.91. The budget takes each point's linear settling from the step response of the half circuit's small-signal
+       model, which test_step_settling_matches_a_spice_transient_of_the_same_circuit and
+       test_loop_crossover_and_phase_margin_match_a_spice_run_of_the_same_circuit compare with ngspice. The mdac bench
+       run with Cc cut to 60 degrees comes with that bench (mdac_ota:spec:settling*).
    * - 12
      - Supply current measured with servos, not clocked
      - Charge injected by the first-stage CMFB switches shifts the second-stage current. With 10 um switches the clocked current at
@@ -150,8 +169,11 @@ under doc/review.
        margin from 60.4 to 56.1 degrees.
      - medium
      - The budget and the optimiser scale every MIM capacitor per corner at all 30 points, in the refinement loop too.
-     - The Cc of the optimiser at ss and ff against a one-capacitor ngspice run. It comes with the budget layer and the optimiser
-       (unbuilt:equations:appendix, unbuilt:optimiser:sizing). The ss and ff corners of signoff already carry cap high and cap low.
+     - The budget scales every MIM capacitor with the kit's model, C = Ca (w + dw) (l + dw), at the capacitor corner that
+       signoff/mdac_ota.limits.toml gives each process corner (cap high at ss, cap low at ff).
+       test_mim_scaling_matches_a_one_capacitor_ngspice_run in tests/test_budget.py compares a 12.2 x 12.2 um plate, the
+       first cut's Cc, with an ngspice run at ss, ff and tt (345.38, 267.33 and 305.05 fF). The optimiser's Cc comes with
+       the optimiser (unbuilt:optimiser:sizing).
    * - 14
      - gm/ID tables too large for their cap
      - 960 sweeps at a 10 mV VGS step make 13 to 15 MB of CSV against the 5 MB cap. The pfet at L = 0.15 um is a different model bin

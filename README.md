@@ -4,7 +4,7 @@ skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage int
 
 Each CMFB has two pairs of refresh capacitors that take turns, one pair across the sense capacitors in phi1 and the other in phi2, so that the common mode is held alike at the end of either phase. The second-stage CMFB refers its refresh capacitors to vocm and to vlr, the gate of a replica load that sinks the current of two replica drivers on g2p and g2n. vlr is therefore the gate voltage that the output loads need at the present first-stage output. The switches that join a refresh plate to outp or outn are complementary, an nfet in parallel with a pfet in its own n-well tied to that output, with phi1b and phi2b made by clock inverters inside the cell, so that they pass every output level of the specified swing.
 
-The sizes in design/mdac_ota.params.json are a first cut, worked out by hand from the budget with short ngspice runs. The gm/ID tables that the sizer will read are built. The budget layer and the sizer that will derive the sizes from the spec are not built yet (see signoff/pending).
+The sizes in design/mdac_ota.params.json are a first cut, worked out by hand from the budget with short ngspice runs. The gm/ID tables, the switch tables and the budget layer that the sizer will read are built. The sizer that will derive the sizes from the spec is not built yet (see signoff/pending).
 
 ## Requirements
 
@@ -92,6 +92,40 @@ The tables hold no body effect. The cascodes and the switches, whose sources sit
 
 `make review-tables` applies the table's gate voltage to a single device at 50 points off the gm/ID grid, the drain grid or both, and compares every column with the direct simulation (doc/review/tables.md). 48 of them lie inside their tables. In that run, for lengths of 0.3 um and more, every column came within 1.4 % of the direct simulation. At 0.15 um the errors reached 7.7 % of cgd_w (pfet, sf, -40 C, 1.2 V), and 3.5 % of gm/ID and 15 % of vdsat beside the pfet's shelf at fs and 125 C. The unit tests regenerate the pfet table at tt, 27 C and 0.3 um and compare it with its committed copy, and hold the interpolated point at gm/ID 14 of two tables to the direct simulation within 2 %.
 
+## Switch tables
+
+The budget checks every CMFB switch from tables of on-resistance. `make switch-tables` writes them into tests/cases/switch, one CSV file for each corner, temperature and supply of the specification (30 files, 326 kB), from 15 ngspice runs that take about 2 s on eight cores. Each row holds a level from 0 V to the supply in 20 mV steps and the on-resistance times the finger width (Ohm um) of an nfet_01v8 with its gate at vdd and its body at vss, and of a pfet_01v8 with its gate at 0 V and its body at the level, both with L = 0.15 um, both ends at the level and finger widths of 0.5, 0.75, 1, 2, 4, 7 and 14 um. The on-resistance is 1 mV over the change of drain current when the drain is raised 1 mV above the level, so the gmin of ngspice does not count as conduction.
+
+The kit bins the models by width, and narrow switches are much worse per width than wide ones (at fs, -40 C, 1.62 V and 0.70 V, 46 kOhm um at 0.75 um against 18 kOhm um at 2 um), so a width that is not in the table is refused. You read the tables through `SwitchTables("tests/cases/switch").resistance(device, corner, temperature, vdd, level, width, fingers)`, which interpolates the log of the resistance linearly in level, and `complementary(...)` for an nfet in parallel with a pfet.
+
+## Budget
+
+`make budget` turns specs/mdac_stage.yaml into what the OTA must reach at each of the 30 points, judges the first cut of design/mdac_ota.params.json against it, and writes doc/budget.md. It runs the levels bench (benches/levels.sp) on the schematic at the 30 points and at tt, 27 C, 1.8 V to get each biased device's current and drain voltage and each switched node's level, and the ac bench at tt, 27 C, 1.8 V for a comparison with the model. It takes about a minute.
+
+The relations are those of a flip-around stage in its hold phase:
+
+| figure | relation |
+|---|---|
+| feedback factor | beta = Cf / (Cs + Cf + Cin), Cin the pair's gate capacitance from the gm/ID tables |
+| load | Ceff = CL + Cf (Cs + Cin) / (Cs + Cf + Cin) + Cout, Cout the output devices, the second-stage CMFB capacitors and the extracted wiring of doc/review/parasitics.md |
+| DC gain | 1 / (A beta) < 2^-N, so A > 2^N / beta |
+| single-pole Gm (the paper's appendix) | Gm = Ceff / beta * ln(1 / eps) / t, with eps = 0.1 % and t = 15 ns |
+| settling of a two-pole loop | from its step response, 8.35, 7.39, 5.29 and 4.00 time constants of 1 / (beta 2 pi fu) at 60, 65, 70 and 75 deg |
+| slewing | Itail / 2Cc for the first stage and I2 / (Ceff + Cc) for the second, over half the 1 V differential step on each output |
+| MIM capacitors | the kit's cap_mim_m3_1 model, C = Ca (w + dw) (l + dw), with cap_high at ss and cap_low at ff as sign-off loads them |
+| headroom | gm/gds at the device's drain voltage at least half its flat value |
+| switches | on-resistance times the capacitance charged within a tenth of the 20 ns clock phase |
+
+The first cut is judged with a small-signal model of one half of the OTA. Its nodes are the summing node, the pair's drain, the first-stage output, the nfet cascode's source and the output. Each device takes its gm, gds and capacitances from the gm/ID tables at the current density and drain voltage of the operating point. The model gives the DC gain, the unity-gain frequency, the loop crossover and the phase and gain margins with the MDAC's capacitors, and the step response of the hold. The output slews until the linear response asks for no more than the slew rate and then follows it. In the model's unit tests an ngspice run of the same linear circuit gave the same crossover (135.63 MHz), phase margin (67.10 deg) and settling time (11.606 against 11.607 ns), and the DC gain equals its closed form.
+
+The tables carry no plateau of gm/gds: it keeps rising with the drain voltage through channel-length modulation and DIBL. The flat value is therefore taken at the knee, the lowest drain voltage at which gm/gds rises no faster than the drain voltage itself (d ln(gm/gds) / d ln(VDS) at most 1, on a 5 mV scan). The output devices are also judged with the output at vocm plus and minus 0.35 V. The level shifters MB5 and MB9 run in triode on purpose and are not judged, and a device below the tables' 50 mV drain grid fails as triode. Every switch is read at its own finger width and its net's level, and a complementary output switch at its worst level over the swing.
+
+In the budget run of this change (doc/budget.md), the budget at tt, 27 C, 1.8 V is beta = 0.469, Ceff = 1.94 pF and a DC gain of 72.8 dB, and the OTA needs a unity-gain frequency of 125 to 165 MHz for a phase margin of 75 to 70 deg. The plan's first cut assumed Cin = 0.15 pF and Ceff = 1.43 pF. The pair has 66 fF, while the output carries 0.68 pF of its own (CMFB capacitors, devices and 221 fF of wiring). The model puts the first cut's settling at 11.4 to 16.8 ns, over the 15 ns limit at ss, 125 C at both supplies, with a phase margin of at least 60.1 deg (ff, -40 C, 1.62 V) and a DC gain of at least 80.3 dB (sf, -40 C, 1.62 V). Six devices miss their headroom at one point or more, and the load M4P at all 30. The first-stage reference and sense switches miss at fs, 125 C, 1.98 V, and the complementary output switches at ss, -40 C, 1.62 V. The sign-off benches, not the budget, decide the specification's rows.
+
+Set up like the ac bench (open loop, 1.25 pF on each output, no wiring), the model gives 90.35 dB, 333.1 MHz and 37.8 deg of open-loop phase margin at tt, 27 C, 1.8 V, against the bench's 91.23 dB, 315.2 MHz and 36.8 deg on the schematic.
+
+The budget's modules are skimdacsizer.budget (relations, points, MIM, step response), skimdacsizer.budget.model (the half circuit), skimdacsizer.budget.checks (headroom and switches) and skimdacsizer.budget.design (the first cut at one point). A missing or garbled spec, limits file, table or levels run raises an error that names it, and nothing is written.
+
 ## Netlist and layout
 
 The devices, nets and guard-ring groups of the OTA are described once in skimdacsizer/circuits. The netlist is written by Hdl21 (in .venv-hdl21) from this description, and the layout generator reads the same description, so a change of connectivity reaches the schematic and the layout together. Both are built from the committed sizes in design/mdac_ota.params.json.
@@ -127,7 +161,7 @@ The decks stay plain ngspice decks. Run by hand, a deck needs the models, the ce
 
 The cmfb bench uses ngspice's KLU solver and the ac bench the default one. With the start, KLU failed dynamic gmin, true gmin and source stepping at the ac bench's operating point at tt, 27 C, 1.62 V (one run of a copy of the deck with the solver option changed, not committed). The cost of both solvers in the cmfb bench is in doc/review/cost.md.
 
-The decks benches/switches.sp, benches/switch_track.sp and benches/headroom.sp serve the design-review runs only.
+The decks benches/switches.sp, benches/switch_track.sp and benches/headroom.sp serve the design-review runs only, and benches/levels.sp serves the budget.
 
 ## Open items
 
@@ -137,15 +171,15 @@ signoff/pending lists what is not met or not built yet, one row per item. Sign-o
 
 | folder | contents |
 |---|---|
-| skimdacsizer | the Python package (spec loader, gm/ID tables, circuit description, netlister, layout generator) |
+| skimdacsizer | the Python package (spec loader, gm/ID and switch tables, budget, circuit description, netlister, layout generator) |
 | specs | stage specs in YAML |
 | design | the committed sizes of mdac_ota |
 | benches | ngspice testbenches that sign-off runs |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests/cases | inputs that the project writes for the unit tests, and the gm/ID tables in tests/cases/gmid |
+| tests/cases | inputs that the project writes for the unit tests, the gm/ID tables in tests/cases/gmid and the switch tables in tests/cases/switch |
 | tests/fixtures | fixed data that the unit tests read |
 | tests/faults | fault patches that sign-off and the review runs plant in copies to show that their checks fail |
-| doc | design review, datasheet and results |
+| doc | design review, budget, datasheet and results |
 
 CI runs .ci/run from a fresh clone. It checks the tools, creates both Python environments and runs `make` and `make test`.
 
