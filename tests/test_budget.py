@@ -307,6 +307,20 @@ def test_output_switch_is_judged_at_its_worst_level_of_the_swing(switch_tables):
     assert 0.25 < worst.level < 0.95
 
 
+def test_first_cut_misses_just_past_each_limit():
+    limits = budget.limits(LIMITS)
+
+    class Figures:
+        def __init__(self, gain, margin, gain_margin, settling):
+            self.loop = model.Loop(gain, 1e8, 1e8, margin, gain_margin, None)
+            self.settling_s = settling
+
+    inside = report.misses(Figures(70.0, 60.0, 10.0, 15e-9), limits)
+    assert not any(inside.values())
+    past = report.misses(Figures(69.99, 59.99, 9.99, 15.01e-9), limits)
+    assert all(past.values())
+
+
 # Wiring of the last extraction
 
 def test_wiring_is_read_from_the_parasitics_review():

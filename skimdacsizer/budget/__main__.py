@@ -97,6 +97,15 @@ def ac_comparison(circuit, tables, typical, figures, cap_corner):
     return predicted, simulated, command
 
 
+def misses(evaluation, limits):
+    """Tell which of the first cut's figures at one point miss the specification's limit or the gain margin's aim"""
+    loop = evaluation.loop
+    return {"gain": loop.gain_db < limits.gain_db,
+            "phase_margin": loop.phase_margin_deg < limits.phase_margin_deg,
+            "gain_margin": loop.gain_margin_db < budget.GAIN_MARGIN_AIM_DB,
+            "settling": evaluation.settling_s > limits.settling_ns * 1e-9}
+
+
 def number(value, digits=1):
     return "none" if value is None or math.isinf(value) else f"{value:.{digits}f}"
 
@@ -207,7 +216,6 @@ def report(spec, limits, evaluations, requirements, typical, comparison, command
                      f"{item.gm * 1e3:.3f} |")
     lines.append("")
 
-    time_limit = limits.settling_ns * 1e-9
     lines += ["## First cut at each point", "",
               "The settling time is the slewing and the linear tail of the half circuit's step response. A figure that "
               "misses its limit or its aim is marked with an asterisk.", "",
@@ -215,14 +223,12 @@ def report(spec, limits, evaluations, requirements, typical, comparison, command
               "slew rates (V/us) | slewing (ns) | settling (ns) |", "|---|---|---|---|---|---|---|---|---|"]
     for item in [*evaluations, typical_evaluation]:
         loop = item.loop
-        gain_mark = "*" if loop.gain_db < limits.gain_db else ""
-        margin_mark = "*" if loop.phase_margin_deg < limits.phase_margin_deg else ""
-        gain_margin_mark = "*" if loop.gain_margin_db < budget.GAIN_MARGIN_AIM_DB else ""
-        settling_mark = "*" if item.settling_s > time_limit else ""
-        lines.append(f"| {item.point} | {loop.gain_db:.1f}{gain_mark} | {loop.unity_gain_hz / 1e6:.0f} | "
-                     f"{loop.crossover_hz / 1e6:.0f} | {loop.phase_margin_deg:.1f}{margin_mark} | "
-                     f"{number(loop.gain_margin_db)}{gain_margin_mark} | {item.slew_first / 1e6:.0f}, "
-                     f"{item.slew_second / 1e6:.0f} | {item.slewing_s * 1e9:.2f} | {item.settling_s * 1e9:.2f}{settling_mark} |")
+        mark = {name: "*" if missed else "" for name, missed in misses(item, limits).items()}
+        lines.append(f"| {item.point} | {loop.gain_db:.1f}{mark['gain']} | {loop.unity_gain_hz / 1e6:.0f} | "
+                     f"{loop.crossover_hz / 1e6:.0f} | {loop.phase_margin_deg:.1f}{mark['phase_margin']} | "
+                     f"{number(loop.gain_margin_db)}{mark['gain_margin']} | {item.slew_first / 1e6:.0f}, "
+                     f"{item.slew_second / 1e6:.0f} | {item.slewing_s * 1e9:.2f} | "
+                     f"{item.settling_s * 1e9:.2f}{mark['settling']} |")
     slowest = worst_of(evaluations, lambda item: item.settling_s, "greatest")
     least_margin = worst_of(evaluations, lambda item: item.loop.phase_margin_deg)
     least_gain = worst_of(evaluations, lambda item: item.loop.gain_db)

@@ -86,6 +86,27 @@ def bracket(grid, value):
     return None
 
 
+def read_header(path, generator_line, keys, kit):
+    """Return the header of a generated table as a dictionary and its other lines, refusing a missing key or another kit"""
+    lines = path.read_text().splitlines()
+    if not lines or not any(line.startswith(generator_line) for line in lines):
+        raise TableError(f"{path.name} does not name its generator")
+    header = {}
+    body = []
+    for line in lines:
+        if line.startswith("# ") and ": " in line and not body:
+            key, value = line[2:].split(": ", 1)
+            header[key] = value
+        elif not line.startswith("#"):
+            body.append(line)
+    missing = [key for key in keys if key not in header]
+    if missing:
+        raise TableError(f"{path.name} has no header line for {', '.join(missing)}")
+    if header["kit"] != kit:
+        raise TableError(f"{path.name} describes kit {header['kit']}, not {kit}")
+    return header, body
+
+
 class Table:
     """One device at one corner, temperature and length, read from its CSV file"""
 
@@ -93,24 +114,7 @@ class Table:
         self.path = Path(path)
         if not self.path.is_file():
             raise TableError(f"no table {self.path}")
-        lines = self.path.read_text().splitlines()
-        if not lines or not any(line.startswith(GENERATOR_LINE) for line in lines):
-            raise TableError(f"{self.path.name} does not name its generator")
-
-        # Header
-        header = {}
-        body = []
-        for line in lines:
-            if line.startswith("# ") and ": " in line and not body:
-                key, value = line[2:].split(": ", 1)
-                header[key] = value
-            elif not line.startswith("#"):
-                body.append(line)
-        missing = [key for key in HEADER_KEYS if key not in header]
-        if missing:
-            raise TableError(f"{self.path.name} has no header line for {', '.join(missing)}")
-        if header["kit"] != kit:
-            raise TableError(f"{self.path.name} describes kit {header['kit']}, not {kit}")
+        header, body = read_header(self.path, GENERATOR_LINE, HEADER_KEYS, kit)
         try:
             self.device = header["device"]
             self.corner = header["corner"]

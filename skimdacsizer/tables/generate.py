@@ -345,8 +345,11 @@ def last_unit(text):
     return 10.0 ** exponent
 
 
-def compare(committed, regenerated):
-    """List the differences between a committed table and its regenerated copy, allowing one count in the last digit"""
+def compare(committed, regenerated, keys=("gm/ID", "vds")):
+    """List the differences between a committed table and its regenerated copy, allowing one count in the last digit
+
+    The first columns, named by keys, place each row and must match exactly.
+    """
     differences = []
     old_lines, new_lines = committed.splitlines(), regenerated.splitlines()
     old_header = [line for line in old_lines if line.startswith("#")]
@@ -363,26 +366,28 @@ def compare(committed, regenerated):
         differences.append("the column lines differ or are missing")
         return differences
     names = old_rows[0]
-    old_keys = [tuple(row[:2]) for row in old_rows[1:]]
-    new_keys = [tuple(row[:2]) for row in new_rows[1:]]
+    width = len(keys)
+    old_keys = [tuple(row[:width]) for row in old_rows[1:]]
+    new_keys = [tuple(row[:width]) for row in new_rows[1:]]
     if old_keys != new_keys:
         gone = sorted(set(old_keys) - set(new_keys))
         added = sorted(set(new_keys) - set(old_keys))
         differences.append(f"rows differ: {len(gone)} gone (first {gone[:1]}), {len(added)} new (first {added[:1]})")
         return differences
     for old, new in zip(old_rows[1:], new_rows[1:]):
+        place = ", ".join(f"{key} {value}" for key, value in zip(keys, old))
         if len(old) != len(names) or len(new) != len(names):
-            differences.append(f"row at gm/ID {old[0]}, vds {old[1]} has not {len(names)} values")
+            differences.append(f"row at {place} has not {len(names)} values")
             continue
-        for name, old_text, new_text in zip(names[2:], old[2:], new[2:]):
+        for name, old_text, new_text in zip(names[width:], old[width:], new[width:]):
             try:
                 step = float(new_text) - float(old_text)
                 unit = max(last_unit(old_text), last_unit(new_text))
             except (ValueError, TableError):
-                differences.append(f"{name} at gm/ID {old[0]}, vds {old[1]}: {old_text!r} or {new_text!r} is not a number")
+                differences.append(f"{name} at {place}: {old_text!r} or {new_text!r} is not a number")
                 continue
             if abs(step) > 1.01 * unit:
-                differences.append(f"{name} at gm/ID {old[0]}, vds {old[1]}: {old_text} is now {new_text}")
+                differences.append(f"{name} at {place}: {old_text} is now {new_text}")
     return differences
 
 
