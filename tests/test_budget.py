@@ -409,6 +409,11 @@ def test_step_settling_matches_a_spice_transient_of_the_same_circuit(tmp_path):
     assert loop.settling_s == pytest.approx(settled, rel=0.01)
 
 
+def test_a_loop_with_positive_feedback_fails():
+    with pytest.raises(BudgetError, match="not negative"):
+        model.loop(HALF, CS, -CF, CLOAD)
+
+
 def test_an_unusable_small_signal_value_fails():
     values = vars(HALF).copy()
     for name, garbled in (("gm1", 0.0), ("cc", -1e-15), ("gds5", float("nan"))):

@@ -91,8 +91,8 @@ def knee(table, gm_id):
     Below the knee gm/gds rises faster than VDS as the device leaves triode. Above it the rise comes from channel-length
     modulation and DIBL, and the tables show no plateau up to 1.8 V. The value at the knee is the flat value.
     """
-    inside = [vds for vds in VDS_GRID if table.span(VDS_GRID.index(vds)) and
-              table.span(VDS_GRID.index(vds))[0] <= gm_id <= table.span(VDS_GRID.index(vds))[1]]
+    spans = [(vds, table.span(index)) for index, vds in enumerate(VDS_GRID)]
+    inside = [vds for vds, span in spans if span and span[0] <= gm_id <= span[1]]
     if not inside:
         raise BudgetError(f"gm/ID {gm_id:g} is outside {table} at every drain voltage")
     start = inside[0]

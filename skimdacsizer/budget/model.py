@@ -130,13 +130,17 @@ def dc_gain(half):
     return abs(np.linalg.solve(inner, drive)[OUT - 1])
 
 
-def responses(half, cs, cf, cload, frequency):
-    """Return the return ratio of the loop broken at the pair's gate and the OTA's gain, at one frequency"""
+def responses(half, cs, cf, cload):
+    """Return a function of frequency that gives the return ratio of the loop broken at the pair's gate and the OTA's gain"""
     g, c, gm = matrices(half, cs, cf, cload)
     drive = np.zeros(OUT + 1, dtype=complex)
     drive[PAIR] = gm
-    nodes = np.linalg.solve(g + 2j * math.pi * frequency * c, drive)
-    return -nodes[SUM], -nodes[OUT]
+
+    def at(frequency):
+        nodes = np.linalg.solve(g + 2j * math.pi * frequency * c, drive)
+        return -nodes[SUM], -nodes[OUT]
+
+    return at
 
 
 def _crossing(function, low, high):
@@ -152,27 +156,28 @@ def _crossing(function, low, high):
 
 def loop(half, cs, cf, cload, band=SETTLING_BAND):
     """Return gain, unity-gain frequency, loop crossover, margins and step settling of the closed half circuit"""
+    at = responses(half, cs, cf, cload)
     frequencies = np.geomspace(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS)
-    ratios = np.array([responses(half, cs, cf, cload, f)[0] for f in frequencies])
-    gains = np.array([responses(half, cs, cf, cload, f)[1] for f in frequencies])
+    ratios, gains = np.array([at(f) for f in frequencies]).T
     phases = np.degrees(np.unwrap(np.angle(ratios)))
     if abs(ratios[0]) <= 1:
         raise BudgetError(f"the loop gain is {abs(ratios[0]):.3g} at {SWEEP_START_HZ:g} Hz, so the loop never crosses over")
+    if ratios[0].real <= 0:
+        raise BudgetError(f"the loop gain at {SWEEP_START_HZ:g} Hz has a phase of {phases[0]:.0f} deg, so the feedback is not negative")
 
     # Crossover of the loop and unity gain of the OTA
     below = np.nonzero(np.abs(ratios) < 1)[0]
     if not len(below):
         raise BudgetError(f"the loop gain stays above 1 up to {SWEEP_STOP_HZ:g} Hz")
     index = below[0]
-    crossover = _crossing(lambda f: abs(responses(half, cs, cf, cload, f)[0]) - 1, frequencies[index - 1], frequencies[index])
+    crossover = _crossing(lambda f: abs(at(f)[0]) - 1, frequencies[index - 1], frequencies[index])
     under = np.nonzero(np.abs(gains) < 1)[0]
     if not len(under):
         raise BudgetError(f"the OTA gain stays above 1 up to {SWEEP_STOP_HZ:g} Hz")
-    unity = _crossing(lambda f: abs(responses(half, cs, cf, cload, f)[1]) - 1, frequencies[under[0] - 1], frequencies[under[0]])
+    unity = _crossing(lambda f: abs(at(f)[1]) - 1, frequencies[under[0] - 1], frequencies[under[0]])
 
     # Phase at the crossover, unwrapped from the sweep point below it
-    phase = phases[index - 1] + math.degrees(
-        np.angle(responses(half, cs, cf, cload, crossover)[0] / ratios[index - 1]))
+    phase = phases[index - 1] + math.degrees(np.angle(at(crossover)[0] / ratios[index - 1]))
     margin = 180 + phase
 
     # Gain margin where the unwrapped phase first reaches -180 degrees, if it does within the sweep
@@ -181,9 +186,9 @@ def loop(half, cs, cf, cload, band=SETTLING_BAND):
     if len(past):
         place = past[0]
         base = ratios[place - 1]
-        turn = _crossing(lambda f: phases[place - 1] + math.degrees(np.angle(responses(half, cs, cf, cload, f)[0] / base)) + 180,
+        turn = _crossing(lambda f: phases[place - 1] + math.degrees(np.angle(at(f)[0] / base)) + 180,
                          frequencies[place - 1], frequencies[place])
-        gain_margin = -20 * math.log10(abs(responses(half, cs, cf, cload, turn)[0]))
+        gain_margin = -20 * math.log10(abs(at(turn)[0]))
 
     # Step of the input capacitor's far plate, as the reference switches in the hold
     g, c, gm = matrices(half, cs, cf, cload)
@@ -198,14 +203,15 @@ def loop(half, cs, cf, cload, band=SETTLING_BAND):
 
 def open_loop(half, cload):
     """Return gain, unity-gain frequency and open-loop phase margin of the OTA alone with a load on each output"""
+    at = responses(half, 0.0, 0.0, cload)
     frequencies = np.geomspace(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS)
-    gains = np.array([responses(half, 0.0, 0.0, cload, f)[1] for f in frequencies])
+    gains = np.array([at(f)[1] for f in frequencies])
     phases = np.degrees(np.unwrap(np.angle(gains)))
     under = np.nonzero(np.abs(gains) < 1)[0]
     if abs(gains[0]) <= 1 or not len(under):
         raise BudgetError("the OTA gain does not cross unity within the sweep")
     index = under[0]
-    unity = _crossing(lambda f: abs(responses(half, 0.0, 0.0, cload, f)[1]) - 1, frequencies[index - 1], frequencies[index])
-    phase = phases[index - 1] + math.degrees(np.angle(responses(half, 0.0, 0.0, cload, unity)[1] / gains[index - 1]))
+    unity = _crossing(lambda f: abs(at(f)[1]) - 1, frequencies[index - 1], frequencies[index])
+    phase = phases[index - 1] + math.degrees(np.angle(at(unity)[1] / gains[index - 1]))
     margin = 180 + phase - phases[0]
     return OpenLoop(20 * math.log10(dc_gain(half)), unity, margin)
