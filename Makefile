@@ -4,10 +4,11 @@ SPEC ?= specs/mdac_stage.yaml
 PARAMS ?= design/mdac_ota.params.json
 PYTHON ?= .venv/bin/python
 HDL_PYTHON ?= .venv-hdl21/bin/python
+CORES ?= $(shell nproc)
 
-.PHONY: all venv netlist gds test unit clean
+.PHONY: all venv netlist gds test unit clean size wiring
 
-all: netlist gds
+all: build/sizing/mdac_ota.params.json netlist gds
 
 venv: .venv/.done .venv-hdl21/.done
 
@@ -86,3 +87,17 @@ review-tables: .venv/.done
 .PHONY: budget
 budget: netlist
 	$(PYTHON) -m skimdacsizer.budget --spec $(SPEC) --params $(PARAMS) --out doc/budget.md
+
+# Sizer: the stage spec to build/sizing/mdac_ota.params.json, of which design/mdac_ota.params.json is the committed copy
+SIZER := $(wildcard skimdacsizer/sizing/*.py) $(wildcard skimdacsizer/budget/*.py) $(wildcard skimdacsizer/tables/*.py)
+build/sizing/mdac_ota.params.json: .venv/.done .venv-hdl21/.done $(SPEC) design/mdac_ota.first_cut.json design/mdac_ota.wiring.json benches/levels.sp $(SIZER)
+	$(PYTHON) -m skimdacsizer.sizing --spec $(SPEC) -j $(CORES)
+
+# The sizer's predictions beside the ac and cmfb benches on the sized schematic and extracted netlist, in doc/sizing.md
+size: build/sizing/mdac_ota.params.json
+	$(PYTHON) -m skimdacsizer.sizing.report -j $(CORES)
+
+# Wiring capacitance of the sized nets from the extracted netlist of the committed sizes, for the next sizing
+wiring: netlist gds
+	signoff run signoff/mdac_ota.toml --only pex
+	$(PYTHON) -m skimdacsizer.sizing.wiring

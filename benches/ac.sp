@@ -13,6 +13,10 @@
 .param vocm_error_max_mv=10
 .param vod_max_mv=10
 
+* Stage capacitors of the specification, for the loop at the stage's feedback factor
+.param cs_stage=0.5p
+.param cf_stage=0.5p
+
 * Control-script copies of the parameters
 .csparam vdd_now={vdd}
 .csparam offset_now={offset_uv}
@@ -22,6 +26,8 @@
 .csparam tail_vsd_high={tail_vsd_high}
 .csparam vocm_error_max_mv={vocm_error_max_mv}
 .csparam vod_max_mv={vod_max_mv}
+.csparam cs_now={cs_stage}
+.csparam cf_now={cf_stage}
 
 .control
 * Operating point
@@ -109,6 +115,22 @@ let pm_open = 180 + phase_ugf - phase_low
 echo "gain_db = $&gain_low"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_open_deg = $&pm_open"
+
+* Loop at the stage's feedback factor: the open-loop response times Cf / (Cs + Cf + Cin)
+* Cin is read from the current into inp at 1 MHz, where the input admittance is capacitive. The phase of the loop is
+* the open loop's, so the margin moves with the crossover only.
+let cin_all = -imag(i(voffset))/(2*pi*frequency*0.5)
+meas ac cin find cin_all at=1e6
+let beta = cf_now/(cs_now + cf_now + cin)
+let gbeta = gdiff + db(beta)
+meas ac ugf_beta when gbeta=0
+meas ac phase_beta find phase_deg at=$&ugf_beta
+let ugf_beta_mhz = ugf_beta/1e6
+let pm_beta = 180 + phase_beta - phase_low
+let cin_ff = cin*1e15
+echo "cin_ff = $&cin_ff"
+echo "ugf_beta_mhz = $&ugf_beta_mhz"
+echo "pm_beta_deg = $&pm_beta"
 
 * Clocked supply current over the second 40 ns clock period, only at 1.8 V where supply_current is judged
 * A step of at most 0.5 ns, as in the cmfb bench, moved idd_ma by 0.1 uA at tt, 27 C, 1.8 V and took 40 % less time.

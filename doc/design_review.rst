@@ -8,7 +8,7 @@ project. Where that test comes with a later part, the row names the part and its
 The review runs are started with ``make review-offset``, ``make review-switches``, ``make review-headroom``,
 ``make review-idd`` and ``make review-hold`` (all five by ``make review``, on the schematic), and with ``make cmfb-long``,
 ``make review-parasitics``, ``make review-start`` and ``make review-cost`` on the extracted netlist. Each writes its report
-under doc/review. ``make budget`` judges the first cut against the budget at all 30 points from the schematic's operating
+under doc/review. ``make budget`` judges the committed sizes against the budget at all 30 points from the schematic's operating
 points and writes doc/budget.md.
 
 .. list-table::
@@ -41,9 +41,15 @@ points and writes doc/budget.md.
      - high
      - The sizer writes its own file, the netlist and layout read the committed one, [[rebuilt]] holds the two equal, and every
        value is on a grid.
-     - The netlist and GDS are built from the committed design/mdac_ota.params.json, which is a first cut.
-       skimdacsizer/circuits/base.py checks every size on its grid, and tests/test_circuit.py covers that check. The sizer output
-       build/sizing/mdac_ota.params.json and the [[rebuilt]] entry come with the optimiser (unbuilt:optimiser:sizing).
+     - The sizer (``make build/sizing/mdac_ota.params.json``, a step of CI of its own) writes build/sizing/mdac_ota.params.json,
+       and design/mdac_ota.params.json, from which the netlist and the GDS are built, is its committed copy. The [[rebuilt]]
+       entry of signoff/mdac_ota.toml compares the two. In the runs of this change ``signoff run signoff/mdac_ota.toml --only
+       rebuilt`` passed after the sizer, and failed with "differs from build/sizing/mdac_ota.params.json" after the tail's
+       finger width was edited from 7.435 to 7.44 um in the committed copy. Every value is on its grid
+       (test_emitted_sizes_are_on_the_grid in tests/test_sizing.py, and skimdacsizer/circuits/base.py refuses an off-grid
+       size), the sizer runs every numerical library on one thread and draws nothing at random, and
+       test_two_runs_give_the_same_sizes sizes twice. No fault build runs the sizer: the one fault builds with ``make netlist
+       gds``. The hand first cut is kept as the sizer's start in design/mdac_ota.first_cut.json.
    * - 3
      - Open-loop differential DC point in the servo benches
      - Both inputs were held at vcmi without differential feedback. At 73.5 dB an input offset of 148 uV puts the output at 0.7 V
@@ -149,8 +155,10 @@ points and writes doc/budget.md.
        time constants at 60, 65, 70 and 75 degrees within 2 %, and test_single_pole_loop_settles_in_6_91_time_constants
        6.91. The budget takes each point's linear settling from the step response of the half circuit's small-signal
        model, which test_step_settling_matches_a_spice_transient_of_the_same_circuit and
-       test_loop_crossover_and_phase_margin_match_a_spice_run_of_the_same_circuit compare with ngspice. The mdac bench
-       run with Cc cut to 60 degrees comes with that bench (mdac_ota:spec:settling*).
+       test_loop_crossover_and_phase_margin_match_a_spice_run_of_the_same_circuit compare with ngspice. The sizer holds the
+       loop phase margin at 70 degrees or more at all 30 points (test_constraint_just_past_its_limit_fails in
+       tests/test_sizing.py fails 69.99 degrees), and takes settling from the same step response. The mdac bench run with
+       Cc cut to 60 degrees comes with that bench (mdac_ota:spec:settling*).
    * - 12
      - Supply current measured with servos, not clocked
      - Charge injected by the first-stage CMFB switches shifts the second-stage current. With 10 um switches the clocked current at
@@ -172,8 +180,10 @@ points and writes doc/budget.md.
      - The budget scales every MIM capacitor with the kit's model, C = Ca (w + dw) (l + dw), at the capacitor corner that
        signoff/mdac_ota.limits.toml gives each process corner (cap high at ss, cap low at ff).
        test_mim_scaling_matches_a_one_capacitor_ngspice_run in tests/test_budget.py compares a 12.2 x 12.2 um plate, the
-       first cut's Cc, with an ngspice run at ss, ff and tt (345.38, 267.33 and 305.05 fF). The optimiser's Cc comes with
-       the optimiser (unbuilt:optimiser:sizing).
+       first cut's Cc, with an ngspice run at ss, ff and tt (345.38, 267.33 and 305.05 fF). The sizer evaluates every
+       constraint with each MIM capacitor at its point's corner, and test_committed_cc_matches_a_one_capacitor_ngspice_run
+       in tests/test_sizing.py compares the committed Cc (18.9 x 18.9 um) with an ngspice run at ss and ff (817.36 and
+       639.54 fF, equal to 0.1 %). The refinement loop (unbuilt:optimiser:sizing) is still to come.
    * - 14
      - gm/ID tables too large for their cap
      - 960 sweeps at a 10 mV VGS step make 13 to 15 MB of CSV against the 5 MB cap. The pfet at L = 0.15 um is a different model bin
@@ -370,7 +380,16 @@ schematic's (README, section Start from the schematic's operating point), and on
      - high
      - The sizer adds each net's wiring capacitance from the last extraction, and its predictions are held to the extracted
        loop within 2 degrees and 5 %.
-     - Open. It comes with the sizer (unbuilt:optimiser:sizing).
+     - The sizer reads the wiring of g2p, cp and outp from design/mdac_ota.wiring.json, which ``make wiring`` writes from the
+       extracted netlist of the committed sizes, and scales it with the width of the devices on each net. The ac bench prints
+       ugf_beta_mhz and pm_beta_deg, the crossover and phase margin of its open-loop response times Cf / (Cs + Cf + Cin) with
+       Cin read from the input current at 1 MHz. ``make size`` writes doc/sizing.md, which puts the sizer's predictions beside
+       the ac bench on the schematic and on the extracted netlist at seven points and lists every prediction that misses the
+       extracted run by more than 1 dB, 2 degrees or 5 %. In its run of this change the phase margin at beta was predicted
+       within 1.6 degrees at ff, -40 C, 1.62 V (71.4 against 69.8 degrees) and 2.2 degrees at ss, 125 C, 1.62 V (82.7
+       against 80.4 degrees), and the crossover at beta 17 % and 14 % high (189 against 162 MHz, 106 against 93 MHz). The
+       crossover therefore misses its 5 % at every point, and the phase margin at three of the seven. Both are listed as
+       misses in doc/sizing.md. Correcting them is the refinement loop's (unbuilt:optimiser:sizing, finding 28).
    * - 22
      - The fault phase runs each row in series on one core
      - signoff gives each fault copy one core on a two-core machine, and a spec fault reruns its row's 30 runs one after
@@ -570,3 +589,28 @@ and 125 C, each for a per-period ratio of 0.95 or more in size, and 6.7 to 24.5 
 at all 30 points. The project row
 random:sense2_quarter_width was not entered in signoff/pending, because ``signoff lock`` refuses a row that is not on the
 locked list unless it is a 'tool:' row, and with this result it would be removed again.
+
+Gain lost on the extracted netlist of the sized OTA
+---------------------------------------------------
+
+The sizer predicts the DC gain of the committed sizes within 0.8 dB of the ac bench on the schematic at the seven points
+of doc/sizing.md, but the extracted netlist reads 3.4 to 6.6 dB less (85.75 against 92.59 dB on the schematic at tt,
+27 C, 1.8 V). The cause was found with copies of the extracted ac deck at tt, 27 C, 1.8 V (the run folder of ``make
+size``, with the clocked transient left out), each with one group of the extracted resistors set to 1 mOhm. These runs
+are not committed.
+
+- With every resistor at 1 mOhm and every parasitic capacitor taken out, the gain was 92.72 dB. With only the vss
+  network's 6404 resistors at 1 mOhm it was 92.30 dB, and with only vdd's 85.71 dB. The resistors of tail, cmfb2,
+  ibias, cp and cn, outp and outn, and g2p and g2n, each group alone, left it at 85.75 to 85.95 dB.
+- The DC drop along vss is at most 1.2 mV. At 10 Hz, with 1 V of differential input and 9692 V on each output, the vss
+  nodes at the sources of the output loads carried -1.85 V under M6N and +1.57 V under M6P, and the source of the
+  bias diode MB0 0.62 V.
+
+The second stage's signal current returns through the vss network that the first-stage loads M4P and M4N and the bias
+diode share, so a differential voltage reaches the load sources and feeds the output back into the first stage. The
+floorplan places the first stage's nfet group between the two output loads, on one vss bus. The dc_gain row still
+holds with 12 dB to spare (82.4 dB at ff, 125 C, 1.98 V). The gain misses of doc/sizing.md name this cause, which was
+traced at tt, 27 C, 1.8 V only. A vss
+return of the output loads apart from the first stage's is the layout's to make. The same copies with every multi-finger
+device of the schematic written as single fingers (m = nf) kept the gain at 92.59 dB and lowered pm_beta_deg from 82.1
+to 79.2 degrees, because separate fingers share no diffusion.

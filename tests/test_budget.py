@@ -19,7 +19,7 @@ from skimdacsizer.tables.switches import SwitchTables
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "budget"
 SPEC = ROOT / "specs" / "mdac_stage.yaml"
-PARAMS = ROOT / "design" / "mdac_ota.params.json"
+PARAMS = ROOT / "design" / "mdac_ota.first_cut.json"
 LIMITS = ROOT / "signoff" / "mdac_ota.limits.toml"
 
 # Small-signal half circuit near the first cut at tt, 27 C, 1.62 V, in SI units

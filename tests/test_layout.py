@@ -13,6 +13,7 @@ from skimdacsizer.layout.groups import GroupLayout
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "design" / "mdac_ota.params.json"
+CASES = ROOT / "tests" / "cases" / "layout"
 
 
 def _stub(net, x):
@@ -103,3 +104,19 @@ def test_the_output_loads_sit_either_side_of_the_first_stage(plan):
     assert lower[centre - 1] == "stage2_np" and lower[centre + 1] == "stage2_nn"
     middle = next(group for group in plan.lower if group.group.name == "stage1_n")
     assert abs(2 * middle.dx + middle.inner_x[0] + middle.inner_x[1]) <= 10
+
+
+@pytest.mark.parametrize("name", ["all_small", "all_large", "boxed_supply_stub"])
+def test_the_floorplan_builds_across_the_sizer_range(name):
+    plan = Floorplan(load("mdac_ota", CASES / f"{name}.params.json"))
+    plan.draw()
+    stubs = _supply_stubs(plan, "vss", "nfet")
+    assert sorted(x for x, _ in plan.strap_vias["vss"]) == sorted(stub.x for stub in stubs)
+
+
+def test_a_boxed_in_supply_stub_reaches_further_along_its_bus():
+    # clock_p and a refresh capacitor take every column near an added vss stub of stage1_n
+    plan = Floorplan(load("mdac_ota", CASES / "boxed_supply_stub.params.json"))
+    assert {place[:2] for place in plan.reach} == {("stage1_n", "vss")}
+    moved = [stub for stub in plan.stubs if stub.place in plan.reach]
+    assert moved and all(not stub.low <= stub.x <= stub.high for stub in moved)

@@ -29,6 +29,7 @@ MIM = {"typ": (2.00e-15, 0.150), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.
 # Step response sampling, by count
 SETTLING_SAMPLES = 20000
 REFINE_STEPS = 60
+MODAL_CONDITION = 1e6
 
 
 class BudgetError(ValueError):
@@ -163,7 +164,33 @@ class Response:
     settling: float
 
 
-def step_response(dynamics, start, output, band=SETTLING_BAND, final=None):
+def modes(dynamics, start):
+    """Return the rates and the weighted mode shapes of dx/dt = dynamics x from start, or None for a repeated pole
+
+    A matrix whose eigenvectors are nearly parallel loses in its modal form the accuracy that the band needs, so it is
+    stepped with the matrix exponential instead.
+    """
+    rates, vectors = np.linalg.eig(dynamics)
+    if np.linalg.cond(vectors) >= MODAL_CONDITION:
+        return None
+    return rates, vectors * np.linalg.solve(vectors, start.astype(complex))
+
+
+def trajectory(dynamics, start, step, count, shapes=None):
+    """Return the states of dx/dt = dynamics x from start at count + 1 instants a step apart"""
+    if shapes is not None:
+        rates, weighted = shapes
+        times = step * np.arange(count + 1)
+        return (np.exp(np.outer(times, rates)) @ weighted.T).real
+    advance = expm(dynamics * step)
+    states = np.empty((count + 1, len(start)))
+    states[0] = start
+    for index in range(count):
+        states[index + 1] = advance @ states[index]
+    return states
+
+
+def step_response(dynamics, start, output, band=SETTLING_BAND, final=None, samples=None):
     """Return the step response of output . x for dx/dt = dynamics x from start, and when it stays within band
 
     The final value is the projection of the start onto the steady state, unless given. Samples are taken by count over
@@ -186,28 +213,32 @@ def step_response(dynamics, start, output, band=SETTLING_BAND, final=None):
         raise BudgetError("the step response has no size to settle")
 
     # Sample over a span long enough for the slowest mode to shrink far below the band
+    samples = samples or SETTLING_SAMPLES
     span = 3 * math.log(100 / band) / decaying.min()
-    step = span / SETTLING_SAMPLES
-    advance = expm(dynamics * step)
-    states = np.empty((SETTLING_SAMPLES + 1, len(start)))
-    states[0] = start
-    for index in range(SETTLING_SAMPLES):
-        states[index + 1] = advance @ states[index]
+    step = span / samples
+    shapes = modes(dynamics, start)
+    states = trajectory(dynamics, start, step, samples, shapes)
     values = (states @ output - initial) / size
     slopes = states @ (dynamics.T @ output) / size
     outside = np.nonzero(np.abs(values - 1) > band)[0]
-    times = step * np.arange(SETTLING_SAMPLES + 1)
+    times = step * np.arange(samples + 1)
     if not len(outside):
         return Response(times, values, slopes, 0.0)
     last = outside[-1]
-    if last == SETTLING_SAMPLES:
+    if last == samples:
         raise BudgetError("the step response is still outside the band at the end of the span")
 
     # Refine the last crossing between the last sample outside and the next one
+    def state(time):
+        if shapes is None:
+            return expm(dynamics * time) @ start
+        rates, weighted = shapes
+        return (weighted @ np.exp(rates * time)).real
+
     low, high = times[last], times[last + 1]
     for _ in range(REFINE_STEPS):
         middle = 0.5 * (low + high)
-        value = (output @ expm(dynamics * middle) @ start - initial) / size
+        value = (output @ state(middle) - initial) / size
         if abs(value - 1) > band:
             low = middle
         else:

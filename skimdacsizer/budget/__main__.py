@@ -98,7 +98,7 @@ def ac_comparison(circuit, tables, typical, figures, cap_corner):
 
 
 def misses(evaluation, limits):
-    """Tell which of the first cut's figures at one point miss the specification's limit or the gain margin's aim"""
+    """Tell which of the committed sizes' figures at one point miss the specification's limit or the gain margin's aim"""
     loop = evaluation.loop
     return {"gain": loop.gain_db < limits.gain_db,
             "phase_margin": loop.phase_margin_deg < limits.phase_margin_deg,
@@ -142,7 +142,7 @@ def report(spec, limits, evaluations, requirements, typical, comparison, command
         "the budget takes linear settling from the step response of a two-pole loop at the aimed phase margin, after the "
         "output has slewed half the differential step at the slower of the two stages' slew rates (Itail / 2Cc for the "
         "first, I2 / (Ceff + Cc) for the second).", "",
-        "The first cut of design/mdac_ota.params.json is then judged at each point from its schematic operating point. "
+        "The committed sizes of design/mdac_ota.params.json are then judged at each point from their schematic operating point. "
         "The levels run gives every biased device's current and drain voltage, and the gm/ID tables give its gm/ID, gm/gds "
         "and capacitances there. The small-signal model of the half circuit (pair, both cascodes, load, driver, output "
         "load and the current-buffer Miller capacitor into the nfet cascode's source) gives the DC gain, the OTA's "
@@ -205,7 +205,7 @@ def report(spec, limits, evaluations, requirements, typical, comparison, command
         "The unity-gain frequency needed is the one whose loop settles in the time left after slewing, in the time "
         "constants of a two-pole loop at 75 deg (low end) and 70 deg (high end).", ""]
 
-    # Requirements and first cut at each point
+    # Requirements and the committed sizes at each point
     lines += ["## Requirements at each point", "",
               "| point | Cin (fF) | beta | Ceff (pF) | slewing (ns) | fu at 60 deg (MHz) | fu at 70 deg (MHz) | "
               "fu at 75 deg (MHz) | DC gain (dB) | appendix Gm (mS) |", "|---|---|---|---|---|---|---|---|---|---|"]
@@ -216,7 +216,7 @@ def report(spec, limits, evaluations, requirements, typical, comparison, command
                      f"{item.gm * 1e3:.3f} |")
     lines.append("")
 
-    lines += ["## First cut at each point", "",
+    lines += ["## Committed sizes at each point", "",
               "The settling time is the slewing and the linear tail of the half circuit's step response. A figure that "
               "misses its limit or its aim is marked with an asterisk.", "",
               "| point | DC gain (dB) | fu (MHz) | loop crossover (MHz) | phase margin (deg) | gain margin (dB) | "

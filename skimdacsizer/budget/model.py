@@ -143,6 +143,16 @@ def responses(half, cs, cf, cload):
     return at
 
 
+def sweep(half, cs, cf, cload, frequencies):
+    """Return the return ratio and the OTA's gain at every frequency of an array, solved together"""
+    g, c, gm = matrices(half, cs, cf, cload)
+    drive = np.zeros((len(frequencies), OUT + 1, 1), dtype=complex)
+    drive[:, PAIR, 0] = gm
+    systems = g[None] + 2j * math.pi * np.asarray(frequencies)[:, None, None] * c[None]
+    nodes = np.linalg.solve(systems, drive)[:, :, 0]
+    return -nodes[:, SUM], -nodes[:, OUT]
+
+
 def _crossing(function, low, high):
     """Bisect on a log frequency scale for a sign change of function between low and high"""
     for _ in range(BISECTIONS):
@@ -154,11 +164,15 @@ def _crossing(function, low, high):
     return math.sqrt(low * high)
 
 
-def loop(half, cs, cf, cload, band=SETTLING_BAND):
-    """Return gain, unity-gain frequency, loop crossover, margins and step settling of the closed half circuit"""
+def loop(half, cs, cf, cload, band=SETTLING_BAND, sweep_points=SWEEP_POINTS, samples=None):
+    """Return gain, unity-gain frequency, loop crossover, margins and step settling of the closed half circuit
+
+    Fewer sweep points and step samples give a coarser answer for an optimiser's many calls; the crossings are still
+    refined by bisection.
+    """
     at = responses(half, cs, cf, cload)
-    frequencies = np.geomspace(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS)
-    ratios, gains = np.array([at(f) for f in frequencies]).T
+    frequencies = np.geomspace(SWEEP_START_HZ, SWEEP_STOP_HZ, sweep_points)
+    ratios, gains = sweep(half, cs, cf, cload, frequencies)
     phases = np.degrees(np.unwrap(np.angle(ratios)))
     if abs(ratios[0]) <= 1:
         raise BudgetError(f"the loop gain is {abs(ratios[0]):.3g} at {SWEEP_START_HZ:g} Hz, so the loop never crosses over")
@@ -197,15 +211,24 @@ def loop(half, cs, cf, cload, band=SETTLING_BAND):
     start = inverse @ np.array([cs, 0.0, 0.0, 0.0, 0.0])
     output = np.zeros(OUT + 1)
     output[OUT] = 1.0
-    response = step_response(-inverse @ g, start, output, band)
+    response = step_response(-inverse @ g, start, output, band, samples=samples)
     return Loop(20 * math.log10(dc_gain(half)), unity, crossover, margin, gain_margin, response)
 
 
-def open_loop(half, cload):
+def dc_phase(phases):
+    """Return the phase at DC, the multiple of 180 degrees nearest the sweep's first phase
+
+    The first-stage pole can lie near the sweep's start, so the first phase is already some degrees past the DC phase,
+    which the benches read at 10 Hz.
+    """
+    return 180 * round(phases[0] / 180)
+
+
+def open_loop(half, cload, sweep_points=SWEEP_POINTS):
     """Return gain, unity-gain frequency and open-loop phase margin of the OTA alone with a load on each output"""
     at = responses(half, 0.0, 0.0, cload)
-    frequencies = np.geomspace(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS)
-    gains = np.array([at(f)[1] for f in frequencies])
+    frequencies = np.geomspace(SWEEP_START_HZ, SWEEP_STOP_HZ, sweep_points)
+    gains = sweep(half, 0.0, 0.0, cload, frequencies)[1]
     phases = np.degrees(np.unwrap(np.angle(gains)))
     under = np.nonzero(np.abs(gains) < 1)[0]
     if abs(gains[0]) <= 1 or not len(under):
@@ -213,5 +236,19 @@ def open_loop(half, cload):
     index = under[0]
     unity = _crossing(lambda f: abs(at(f)[1]) - 1, frequencies[index - 1], frequencies[index])
     phase = phases[index - 1] + math.degrees(np.angle(at(unity)[1] / gains[index - 1]))
-    margin = 180 + phase - phases[0]
-    return OpenLoop(20 * math.log10(dc_gain(half)), unity, margin)
+    return OpenLoop(20 * math.log10(dc_gain(half)), unity, 180 + phase - dc_phase(phases))
+
+
+def scaled_loop(half, cload, beta, sweep_points=SWEEP_POINTS):
+    """Return the crossover and phase margin of the OTA's open-loop gain times a feedback factor, as the ac bench reads them"""
+    at = responses(half, 0.0, 0.0, cload)
+    frequencies = np.geomspace(SWEEP_START_HZ, SWEEP_STOP_HZ, sweep_points)
+    gains = beta * sweep(half, 0.0, 0.0, cload, frequencies)[1]
+    phases = np.degrees(np.unwrap(np.angle(gains)))
+    under = np.nonzero(np.abs(gains) < 1)[0]
+    if abs(gains[0]) <= 1 or not len(under):
+        raise BudgetError(f"the gain times {beta:g} does not cross unity within the sweep")
+    index = under[0]
+    crossover = _crossing(lambda f: beta * abs(at(f)[1]) - 1, frequencies[index - 1], frequencies[index])
+    phase = phases[index - 1] + math.degrees(np.angle(at(crossover)[1] / (gains[index - 1] / beta)))
+    return crossover, 180 + phase - dc_phase(phases)

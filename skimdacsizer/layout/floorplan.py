@@ -37,6 +37,7 @@ class Stub:
     owner: object = None
     bus: object = None
     role: str = ""
+    place: tuple = None
 
 
 class Crowded(Exception):
@@ -181,6 +182,7 @@ class Floorplan:
         self.circuit = circuit
         self.groups = [GroupLayout(circuit, group) for group in circuit.groups]
         self.caps = make_caps(circuit.capacitors, circuit.sizes)
+        self.reach = {}
 
         # Widen whatever ran out of stub columns and place everything again
         for _ in range(100):
@@ -191,8 +193,12 @@ class Floorplan:
                 self.route()
                 break
             except Crowded as error:
-                owner = error.stub.owner
-                if isinstance(owner, GroupLayout):
+                stub, owner = error.stub, error.stub.owner
+
+                # Let a boxed-in supply stub reach further along its bus, because widening its group leaves the bus in place
+                if stub.role == "more" and (stub.hard_low, stub.hard_high) != tuple(owner.dx + x for x in owner.stub_range()):
+                    self.reach[stub.place] = self.reach.get(stub.place, SUPPLY_STUB_SPACING // 4) + STUB_PITCH
+                elif isinstance(owner, GroupLayout):
                     owner.widen(STUB_PITCH)
                 else:
                     owner.space += STUB_PITCH
@@ -216,9 +222,11 @@ class Floorplan:
                     count = (last - first) // SUPPLY_STUB_SPACING
                     for n in range(1, count + 1):
                         x = first + (last - first) * n // (count + 1)
+                        place = (group.group.name, bus.net, n)
+                        reach = self.reach.get(place, SUPPLY_STUB_SPACING // 4)
                         near = (x - SUPPLY_STUB_SPACING // 4, x + SUPPLY_STUB_SPACING // 4)
-                        stubs.append(Stub(bus.net, *near, max(hard_low, near[0]), min(hard_high, near[1]), owner=group,
-                                          bus=bus, role="more"))
+                        stubs.append(Stub(bus.net, *near, max(hard_low, x - reach), min(hard_high, x + reach), owner=group,
+                                          bus=bus, role="more", place=place))
             stubs.append(Stub(group.group.well, hard_low, hard_high, hard_low, hard_high, owner=group))
 
         # A bottom-plate tab stays under its plate; a top strap may jog into the gaps beside it

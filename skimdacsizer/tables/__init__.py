@@ -1,5 +1,6 @@
 """gm/ID tables of the SKY130 1.8 V devices"""
 
+import bisect
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,7 +68,7 @@ def monotone_slopes(xs, ys):
 
 def hermite(xs, ys, slopes, x):
     """Evaluate the cubic through the points with the given slopes at x, which must lie within them"""
-    k = next(index for index in range(len(xs) - 1) if x <= xs[index + 1]) if len(xs) > 1 else 0
+    k = min(max(bisect.bisect_left(xs, x) - 1, 0), len(xs) - 2) if len(xs) > 1 else 0
     if len(xs) == 1 or x == xs[k]:
         return ys[k]
     h = xs[k + 1] - xs[k]
@@ -78,11 +79,12 @@ def hermite(xs, ys, slopes, x):
 
 def bracket(grid, value):
     """Return the two grid indices around a value, equal when it lies on the grid, or None outside"""
-    for index, point in enumerate(grid):
-        if math.isclose(value, point, rel_tol=0, abs_tol=1e-9):
-            return index, index
-        if index and grid[index - 1] < value < point:
-            return index - 1, index
+    index = bisect.bisect_left(grid, value)
+    for near in (index - 1, index):
+        if 0 <= near < len(grid) and abs(value - grid[near]) <= 1e-9:
+            return near, near
+    if 0 < index < len(grid):
+        return index - 1, index
     return None
 
 
@@ -144,6 +146,7 @@ class Table:
         # Rows, each on the grid
         self.rows = {}
         self.curves = {}
+        self.spans = {}
         for number, line in enumerate(body[1:], 2):
             words = line.split(",")
             try:
@@ -171,8 +174,10 @@ class Table:
 
     def span(self, vds_index):
         """Return the least and greatest gm/ID of the table at one drain voltage of the grid"""
-        found = [GM_ID_GRID[gm_index] for vds, gm_index in self.rows if vds == vds_index]
-        return (min(found), max(found)) if found else None
+        if vds_index not in self.spans:
+            found = [GM_ID_GRID[gm_index] for vds, gm_index in self.rows if vds == vds_index]
+            self.spans[vds_index] = (min(found), max(found)) if found else None
+        return self.spans[vds_index]
 
     def value(self, column, gm_id, vds):
         """Interpolate one column at gm/ID in 1/V and |VDS| in V, refusing a point outside the table"""

@@ -4,7 +4,7 @@ skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage int
 
 Each CMFB has two pairs of refresh capacitors that take turns, one pair across the sense capacitors in phi1 and the other in phi2, so that the common mode is held alike at the end of either phase. The second-stage CMFB refers its refresh capacitors to vocm and to vlr, the gate of a replica load that sinks the current of two replica drivers on g2p and g2n. vlr is therefore the gate voltage that the output loads need at the present first-stage output. The switches that join a refresh plate to outp or outn are complementary, an nfet in parallel with a pfet in its own n-well tied to that output, with phi1b and phi2b made by clock inverters inside the cell, so that they pass every output level of the specified swing.
 
-The sizes in design/mdac_ota.params.json are a first cut, worked out by hand from the budget with short ngspice runs. The gm/ID tables, the switch tables and the budget layer that the sizer will read are built. The sizer that will derive the sizes from the spec is not built yet (see signoff/pending).
+The sizes in design/mdac_ota.params.json are the sizer's: it reads the spec, the gm/ID and switch tables, the budget layer and the wiring of the last extraction, and writes every size on its grid (see Sizing). The hand first cut that the sizer starts from is kept in design/mdac_ota.first_cut.json. The refinement loop that will correct the sizer with extracted runs at the worst points is not built yet (see signoff/pending).
 
 ## Requirements
 
@@ -26,7 +26,7 @@ make
 make test
 ```
 
-`make` runs the main job on specs/mdac_stage.yaml. For now it writes the netlist (build/netlist/mdac_ota.spice) and the GDS (build/gds/mdac_ota.gds). `make test` runs the unit tests and then `signoff run signoff/mdac_ota.toml`.
+`make` runs the main job on specs/mdac_stage.yaml. It runs the sizer (build/sizing/mdac_ota.params.json) and writes the netlist (build/netlist/mdac_ota.spice) and the GDS (build/gds/mdac_ota.gds) from the committed sizes. `make test` runs the unit tests and then `signoff run signoff/mdac_ota.toml`.
 
 ## The spec
 
@@ -100,7 +100,7 @@ The kit bins the models by width, and narrow switches are much worse per width t
 
 ## Budget
 
-`make budget` turns specs/mdac_stage.yaml into what the OTA must reach at each of the 30 points, judges the first cut of design/mdac_ota.params.json against it, and writes doc/budget.md. It runs the levels bench (benches/levels.sp) on the schematic at the 30 points and at tt, 27 C, 1.8 V to get each biased device's current and drain voltage and each switched node's level, and the ac bench at tt, 27 C, 1.8 V for a comparison with the model. It takes about a minute.
+`make budget` turns specs/mdac_stage.yaml into what the OTA must reach at each of the 30 points, judges the committed sizes of design/mdac_ota.params.json against it, and writes doc/budget.md. It runs the levels bench (benches/levels.sp) on the schematic at the 30 points and at tt, 27 C, 1.8 V to get each biased device's current and drain voltage and each switched node's level, and the ac bench at tt, 27 C, 1.8 V for a comparison with the model. It takes about a minute.
 
 The relations are those of a flip-around stage in its hold phase:
 
@@ -120,11 +120,37 @@ The first cut is judged with a small-signal model of one half of the OTA. Its no
 
 The tables carry no plateau of gm/gds: it keeps rising with the drain voltage through channel-length modulation and DIBL. The flat value is therefore taken at the knee, the lowest drain voltage at which gm/gds rises no faster than the drain voltage itself (d ln(gm/gds) / d ln(VDS) at most 1, on a 5 mV scan). The output devices are also judged with the output at vocm plus and minus 0.35 V. The level shifters MB5 and MB9 run in triode on purpose and are not judged, and a device below the tables' 50 mV drain grid fails as triode. Every switch is read at its own finger width and its net's level, and a complementary output switch at its worst level over the swing.
 
-In the budget run of this change (doc/budget.md), the budget at tt, 27 C, 1.8 V is beta = 0.469, Ceff = 1.94 pF and a DC gain of 72.8 dB, and the OTA needs a unity-gain frequency of 125 to 165 MHz for a phase margin of 75 to 70 deg. The plan's first cut assumed Cin = 0.15 pF and Ceff = 1.43 pF. The pair has 66 fF, while the output carries 0.68 pF of its own (CMFB capacitors, devices and 221 fF of wiring). The model puts the first cut's settling at 11.4 to 16.8 ns, over the 15 ns limit at ss, 125 C at both supplies, with a phase margin of at least 60.1 deg (ff, -40 C, 1.62 V) and a DC gain of at least 80.3 dB (sf, -40 C, 1.62 V). Six devices miss their headroom at one point or more, and the load M4P at all 30. The first-stage reference and sense switches miss at fs, 125 C, 1.98 V, and the complementary output switches at ss, -40 C, 1.62 V. The sign-off benches, not the budget, decide the specification's rows.
+In the budget run of this change (doc/budget.md, on the committed sizes that the sizer wrote), the budget at tt, 27 C, 1.8 V is beta = 0.401, Ceff = 1.96 pF and a DC gain of 74.2 dB, and the OTA needs a unity-gain frequency of 141 to 187 MHz for a phase margin of 75 to 70 deg. The plan's first cut assumed Cin = 0.15 pF and Ceff = 1.43 pF, and the sized pair has 0.247 pF. The model puts the committed sizes' settling at 7.9 to 13.2 ns (the longest at ss, 125 C, 1.62 V), with a phase margin of at least 73.2 deg (ff, -40 C, 1.62 V), a gain margin of at least 12.3 dB and a DC gain of at least 85.5 dB (fs, 125 C, 1.98 V). Every device holds its headroom at every point except MB11, the sink of the cascode level shifter, which runs in triode at 26 points (see Sizing), and every switch meets a tenth of the phase. The sign-off benches, not the budget, decide the specification's rows. The budget reads the wiring of doc/review/parasitics.md, the first cut's extraction, where the sizer reads the later extraction of design/mdac_ota.wiring.json, so at ff, -40 C, 1.62 V its phase margin is 2.4 deg above the sizer's 70.8 deg.
 
-Set up like the ac bench (open loop, 1.25 pF on each output, no wiring), the model gives 90.35 dB, 333.1 MHz and 37.8 deg of open-loop phase margin at tt, 27 C, 1.8 V, against the bench's 91.23 dB, 315.2 MHz and 36.8 deg on the schematic.
+Set up like the ac bench (open loop, 1.25 pF on each output, no wiring), the model gives 92.28 dB, 485.3 MHz and 27.1 deg of open-loop phase margin at tt, 27 C, 1.8 V, against the bench's 92.59 dB, 463.1 MHz and 33.7 deg on the schematic. The model's phase margin is counted from the phase at DC, as the bench counts it from 10 Hz. An earlier version counted it from the phase at the sweep's first point, 1 kHz, which already lay some degrees past the first-stage pole.
 
 The budget's modules are skimdacsizer.budget (relations, points, MIM, step response), skimdacsizer.budget.model (the half circuit), skimdacsizer.budget.checks (headroom and switches) and skimdacsizer.budget.design (the first cut at one point). A missing or garbled spec, limits file, table or levels run raises an error that names it, and nothing is written.
+
+## Sizing
+
+`make build/sizing/mdac_ota.params.json` runs the sizer, which turns specs/mdac_stage.yaml into the sizes of every device and writes them to build/sizing/mdac_ota.params.json. design/mdac_ota.params.json is a committed copy of that file, and the [[rebuilt]] entry of signoff/mdac_ota.toml fails sign-off when the two differ, so a hand edit of a committed size is caught. `make size` runs the sizer and then writes doc/sizing.md, which puts the sizer's figures beside the ac and cmfb benches on the sized schematic and extracted netlist at seven points. `make` runs the sizer before it builds the netlist and the layout, and CI runs it as a step of its own.
+
+The sizer picks, for every device group, a length from the table set (0.3, 0.5, 1 or 2 um) and a gm/ID, and it picks the first- and second-stage branch currents and Cc. The groups are the pair, both cascodes, the first-stage loads with every mirror of ibias, the second-stage drivers with their replicas, the second-stage loads with their replica, and the tail with its diode and the casn source. The level shifters casn_diode and cascode_replica keep their lengths and take a gm/ID of their own. Each mirror family shares one finger width and length, and its branches carry whole fingers of the reference's current, so the first stage moves in steps of 2.5 uA and the second in steps of 10 uA. The switches take the least gate area of the switch tables' finger widths whose on-resistance meets a tenth of the clock phase at every point, and the second stage's nfet and the output pfet are chosen together. level_resistor, cascode_setter, the clock inverters and the CMFB's sense and refresh capacitors keep the first cut's sizes.
+
+| constraint | held to | at |
+|---|---|---|
+| DC gain | 2^N / beta (73 dB at the stage's beta), plus 0.5 dB | 30 points |
+| loop phase margin | 70 deg, plus 1 deg | 30 points |
+| loop gain margin | 10 dB, plus 0.5 dB | 30 points |
+| settling of a 0.5 V step on each output, slewing and the two-stage step response | 15 ns at 25 MS/s, scaled with the clock's hold time, less 0.3 ns | 30 points |
+| headroom of every biased device, and of the output devices at vocm plus and minus 0.35 V | half the flat gm/gds, plus 0.03 | 30 points |
+| supply current | 2 mA | tt, 27 C, 1.8 V |
+| reference finger widths | 0.42 to 8 um | |
+
+The aims of 73 dB, 70 deg and 10 dB are the plan's, and the limits of the specification stay 70 dB and 60 deg. The sizer's own guards (the "plus" column) keep the sizes on the grid above the aims, and the final check holds the aims without them. MB11, the sink of the cascode level shifter, is judged and reported but not held: with its headroom held the least margin stayed at -0.37 at sf, -40 C, 1.62 V, because vcasp, the pair's drain and the tail share 1.62 V less two pfet VSG near 1.1 V there.
+
+Each figure comes from the budget's small-signal half circuit with the devices' gm, gds and capacitances from the gm/ID tables, and every MIM capacitor scaled to the point's capacitor corner. The outputs, the first-stage outputs and the compensation nodes carry the wiring of the last extraction from design/mdac_ota.wiring.json, scaled by the square root of the change of the width of the devices on each net. `make wiring` writes that file from the extracted netlist of the committed sizes. The levels come from the schematic: each round builds the round's netlist, runs the levels bench at the 30 points and at tt, 27 C, 1.8 V, and takes each device's current ratio and each node level from it. Between rounds a level of the stack moves by the change of the gate-source voltages beneath it, read from the tables. The first round starts from the hand first cut of design/mdac_ota.first_cut.json and tries the table lengths next to each group's. A round that gives the sizes on the grid that it started from ends the sizer, and after four rounds the last sizes are checked once more at their own operating points.
+
+SciPy's SLSQP minimises the supply current at tt, 27 C, 1.8 V plus 2e-5 mA per um2 of gate and plate area. It works at the points where a constraint is within 0.15 of its least margin and adds any point that the result misses. A start that misses a constraint is first moved to where the least margin is greatest. The gradient is taken by forward differences of 0.005 in scaled units, each step in a worker of its own with `-j`. Every numerical library runs on one thread and nothing is drawn at random, so two runs give the same file on any number of cores.
+
+While it runs the sizer prints each round, every hundredth evaluation with its worst constraint, point and margin, and each length tried. A spec that no sizes meet ends with the constraint that binds and its point (at 250 MS/s: settling at tt, 27 C, 1.8 V), and nothing is written. A spec key that is missing or out of range, a missing table folder or a garbled wiring file stops it before the first round.
+
+In the sizing run of this change (build/sizing, 8 cores) the sizer converged in three rounds to 0.982 mA at tt, 27 C, 1.8 V, against 0.994 mA predicted for the first cut, with 2030 um2 of gate and plate area. doc/sizing.md lists the sizes beside the first cut and the predictions beside the simulations.
 
 ## Netlist and layout
 
@@ -132,7 +158,7 @@ The devices, nets and guard-ring groups of the OTA are described once in skimdac
 
 The layout has an nfet row, a routing channel of met2 tracks, a pfet row and a row of MIM capacitors. The first stage's nfet group (the current-buffer cascodes and their current sources) sits in the middle of the nfet row, under the compensation capacitors, with one output load on each side and the load replica beside the p-side load, so the compensation nodes cp and cn need only short tracks. The clocks take the tracks next to the nfet row with a vss track above them as a shield. The second-stage CMFB nets follow in an order that the circuit description gives (STACKED in skimdacsizer/circuits/mdac_ota.py): the refresh bottom plates and cmfb2 lie only beside each other and beside nets that hold one level in both phases, and the top plates lie together above them. A refresh bottom plate beside a top plate of the other pair, or beside an output, takes a charge each period in proportion to the residue, and the output common mode then moves with the residue. The other nets share the tracks above.
 
-The supplies reach the devices through two straps that carry the vss and vdd labels: a 4 um met4 strap over the top of the nfet row and a 4 um met5 strap across the pfet row's edge of the channel. Every supply bus of a group has a stub up to its strap about every 10 um along its length. A met5 via lands only where no capacitor stub's met4 passes within a met4 space, and every pfet group on vdd keeps at least one such via. The guard rings are closed loops of tap, li1 and met1 with a contact every 2 um, because each contact is a node of the extracted supply net.
+The supplies reach the devices through two straps that carry the vss and vdd labels: a 4 um met4 strap over the top of the nfet row and a 4 um met5 strap across the pfet row's edge of the channel. Every supply bus of a group has a stub up to its strap about every 10 um along its length. Where other stubs take every column near one of these places, the stub moves further along its bus. A met5 via lands only where no capacitor stub's met4 passes within a met4 space, and every pfet group on vdd keeps at least one such via. The guard rings are closed loops of tap, li1 and met1 with a contact every 2 um, because each contact is a node of the extracted supply net.
 
 ## Benches
 
@@ -171,9 +197,9 @@ signoff/pending lists what is not met or not built yet, one row per item. Sign-o
 
 | folder | contents |
 |---|---|
-| skimdacsizer | the Python package (spec loader, gm/ID and switch tables, budget, circuit description, netlister, layout generator) |
+| skimdacsizer | the Python package (spec loader, gm/ID and switch tables, budget, sizer, circuit description, netlister, layout generator) |
 | specs | stage specs in YAML |
-| design | the committed sizes of mdac_ota |
+| design | the committed sizes of mdac_ota (a copy of the sizer's output), the hand first cut and the wiring of the last extraction |
 | benches | ngspice testbenches that sign-off runs |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | inputs that the project writes for the unit tests, the gm/ID tables in tests/cases/gmid and the switch tables in tests/cases/switch |
@@ -181,7 +207,7 @@ signoff/pending lists what is not met or not built yet, one row per item. Sign-o
 | tests/faults | fault patches that sign-off and the review runs plant in copies to show that their checks fail |
 | doc | design review, budget, datasheet and results |
 
-CI runs .ci/run from a fresh clone. It checks the tools, creates both Python environments and runs `make` and `make test`.
+CI runs .ci/run from a fresh clone. It checks the tools, creates both Python environments, runs the sizer as a step of its own and then `make` and `make test`.
 
 ## Results
 

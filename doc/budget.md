@@ -8,7 +8,7 @@ The OTA works in the hold phase of a flip-around stage. Its feedback factor is b
 
 The DC gain must keep the gain error 1 / (A beta) below 2^-N. The single-pole relation of the paper's appendix gives the transconductance that settles Ceff within the error band in the settling time. A two-stage loop rings, so the budget takes linear settling from the step response of a two-pole loop at the aimed phase margin, after the output has slewed half the differential step at the slower of the two stages' slew rates (Itail / 2Cc for the first, I2 / (Ceff + Cc) for the second).
 
-The first cut of design/mdac_ota.params.json is then judged at each point from its schematic operating point. The levels run gives every biased device's current and drain voltage, and the gm/ID tables give its gm/ID, gm/gds and capacitances there. The small-signal model of the half circuit (pair, both cascodes, load, driver, output load and the current-buffer Miller capacitor into the nfet cascode's source) gives the DC gain, the OTA's unity-gain frequency, the loop crossover and margins with the MDAC's capacitors, and the step response. The pair's drain is a node of its own, because its pole costs the open loop about 12 degrees at its unity-gain frequency. The output slews until the linear response asks for less than the slew rate, and then follows it.
+The committed sizes of design/mdac_ota.params.json are then judged at each point from their schematic operating point. The levels run gives every biased device's current and drain voltage, and the gm/ID tables give its gm/ID, gm/gds and capacitances there. The small-signal model of the half circuit (pair, both cascodes, load, driver, output load and the current-buffer Miller capacitor into the nfet cascode's source) gives the DC gain, the OTA's unity-gain frequency, the loop crossover and margins with the MDAC's capacitors, and the step response. The pair's drain is a node of its own, because its pole costs the open loop about 12 degrees at its unity-gain frequency. The output slews until the linear response asks for less than the slew rate, and then follows it.
 
 | quantity | value |
 |---|---|
@@ -41,15 +41,15 @@ The computed column is at tt, 27 C, 1.8 V, the specification's typical point, an
 
 | figure | plan's first cut | computed | over the points |
 |---|---|---|---|
-| beta | 0.435 | 0.469 | 0.466 to 0.471 |
-| Cin | 0.15 pF | 0.066 pF | 0.062 to 0.073 pF |
-| Ceff | 1.43 pF | 1.94 pF | 1.89 to 2.00 pF |
-| slewing, half the step at the slower stage | 4.6 ns | 4.13 ns | 3.59 to 4.71 ns |
+| beta | 0.435 | 0.401 | 0.394 to 0.406 |
+| Cin | 0.15 pF | 0.247 pF | 0.232 to 0.271 pF |
+| Ceff | 1.43 pF | 1.96 pF | 1.91 to 2.01 pF |
+| slewing, half the step at the slower stage | 4.6 ns | 3.77 ns | 3.42 to 4.22 ns |
 | phase margin aimed at | 70 to 75 deg | 70 to 75 deg | |
-| unity-gain frequency needed | 140 to 190 MHz | 125 to 165 MHz | 118 to 176 MHz |
-| DC gain aimed at | 73.5 dB | 72.8 dB | 72.8 to 72.9 dB |
+| unity-gain frequency needed | 140 to 190 MHz | 141 to 187 MHz | 136 to 198 MHz |
+| DC gain aimed at | 73.5 dB | 74.2 dB | 74.1 to 74.3 dB |
 | gain margin aimed at | 10 dB | 10 dB | |
-| single-pole Gm of the appendix | | 1.91 mS | 1.86 to 1.97 mS |
+| single-pole Gm of the appendix | | 2.25 mS | 2.17 to 2.34 mS |
 
 The unity-gain frequency needed is the one whose loop settles in the time left after slewing, in the time constants of a two-pole loop at 75 deg (low end) and 70 deg (high end).
 
@@ -57,76 +57,76 @@ The unity-gain frequency needed is the one whose loop settles in the time left a
 
 | point | Cin (fF) | beta | Ceff (pF) | slewing (ns) | fu at 60 deg (MHz) | fu at 70 deg (MHz) | fu at 75 deg (MHz) | DC gain (dB) | appendix Gm (mS) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | 71.2 | 0.4668 | 1.944 | 4.25 | 265 | 168 | 127 | 72.84 | 1.918 |
-| tt, -40 C, 1.98 V | 69.1 | 0.4677 | 1.940 | 4.21 | 263 | 167 | 126 | 72.83 | 1.910 |
-| tt, 27 C, 1.62 V | 66.3 | 0.4689 | 1.946 | 4.15 | 261 | 165 | 125 | 72.80 | 1.911 |
-| tt, 27 C, 1.98 V | 65.6 | 0.4692 | 1.942 | 4.11 | 260 | 165 | 125 | 72.80 | 1.906 |
-| tt, 125 C, 1.62 V | 62.1 | 0.4708 | 1.947 | 4.06 | 258 | 164 | 124 | 72.77 | 1.905 |
-| tt, 125 C, 1.98 V | 61.9 | 0.4709 | 1.944 | 4.03 | 257 | 163 | 123 | 72.77 | 1.901 |
-| ss, -40 C, 1.62 V | 73.0 | 0.4660 | 1.992 | 4.71 | 277 | 176 | 133 | 72.86 | 1.969 |
-| ss, -40 C, 1.98 V | 68.9 | 0.4678 | 1.988 | 4.67 | 275 | 174 | 132 | 72.83 | 1.957 |
-| ss, 27 C, 1.62 V | 66.9 | 0.4686 | 1.994 | 4.61 | 273 | 173 | 131 | 72.81 | 1.959 |
-| ss, 27 C, 1.98 V | 65.5 | 0.4692 | 1.990 | 4.58 | 272 | 172 | 130 | 72.80 | 1.953 |
-| ss, 125 C, 1.62 V | 62.2 | 0.4707 | 1.996 | 4.52 | 270 | 171 | 129 | 72.77 | 1.953 |
-| ss, 125 C, 1.98 V | 61.9 | 0.4709 | 1.992 | 4.50 | 269 | 170 | 129 | 72.77 | 1.948 |
-| ff, -40 C, 1.62 V | 70.5 | 0.4671 | 1.897 | 3.82 | 254 | 161 | 122 | 72.84 | 1.870 |
-| ff, -40 C, 1.98 V | 69.1 | 0.4677 | 1.893 | 3.76 | 253 | 160 | 121 | 72.83 | 1.864 |
-| ff, 27 C, 1.62 V | 66.2 | 0.4689 | 1.898 | 3.71 | 251 | 159 | 120 | 72.80 | 1.864 |
-| ff, 27 C, 1.98 V | 65.7 | 0.4692 | 1.895 | 3.67 | 250 | 158 | 120 | 72.80 | 1.860 |
-| ff, 125 C, 1.62 V | 62.2 | 0.4707 | 1.900 | 3.61 | 248 | 157 | 119 | 72.77 | 1.859 |
-| ff, 125 C, 1.98 V | 62.1 | 0.4708 | 1.896 | 3.59 | 247 | 157 | 118 | 72.77 | 1.855 |
-| sf, -40 C, 1.62 V | 73.3 | 0.4659 | 1.925 | 4.39 | 269 | 170 | 129 | 72.86 | 1.903 |
-| sf, -40 C, 1.98 V | 68.7 | 0.4679 | 1.920 | 4.33 | 266 | 169 | 127 | 72.82 | 1.890 |
-| sf, 27 C, 1.62 V | 66.7 | 0.4687 | 1.926 | 4.25 | 264 | 167 | 126 | 72.81 | 1.892 |
-| sf, 27 C, 1.98 V | 65.4 | 0.4693 | 1.922 | 4.21 | 262 | 166 | 126 | 72.80 | 1.886 |
-| sf, 125 C, 1.62 V | 62.2 | 0.4707 | 1.927 | 4.14 | 260 | 165 | 124 | 72.77 | 1.885 |
-| sf, 125 C, 1.98 V | 61.7 | 0.4709 | 1.923 | 4.11 | 259 | 164 | 124 | 72.77 | 1.881 |
-| fs, -40 C, 1.62 V | 70.7 | 0.4670 | 1.962 | 4.13 | 262 | 166 | 125 | 72.84 | 1.935 |
-| fs, -40 C, 1.98 V | 69.5 | 0.4675 | 1.959 | 4.09 | 261 | 165 | 125 | 72.83 | 1.929 |
-| fs, 27 C, 1.62 V | 66.5 | 0.4688 | 1.964 | 4.05 | 259 | 164 | 124 | 72.81 | 1.929 |
-| fs, 27 C, 1.98 V | 66.1 | 0.4690 | 1.961 | 4.02 | 258 | 164 | 124 | 72.80 | 1.925 |
-| fs, 125 C, 1.62 V | 62.4 | 0.4706 | 1.966 | 3.98 | 256 | 162 | 123 | 72.77 | 1.924 |
-| fs, 125 C, 1.98 V | 62.4 | 0.4706 | 1.963 | 3.96 | 256 | 162 | 122 | 72.77 | 1.921 |
+| tt, -40 C, 1.62 V | 266.6 | 0.3948 | 1.958 | 4.03 | 307 | 195 | 147 | 74.30 | 2.284 |
+| tt, -40 C, 1.98 V | 260.4 | 0.3967 | 1.955 | 3.75 | 298 | 189 | 143 | 74.26 | 2.270 |
+| tt, 27 C, 1.62 V | 249.0 | 0.4003 | 1.957 | 3.93 | 300 | 190 | 144 | 74.18 | 2.252 |
+| tt, 27 C, 1.98 V | 246.6 | 0.4011 | 1.955 | 3.66 | 292 | 185 | 140 | 74.16 | 2.245 |
+| tt, 125 C, 1.62 V | 233.7 | 0.4053 | 1.957 | 3.84 | 294 | 186 | 141 | 74.07 | 2.224 |
+| tt, 125 C, 1.98 V | 232.7 | 0.4056 | 1.955 | 3.59 | 287 | 182 | 137 | 74.06 | 2.220 |
+| ss, -40 C, 1.62 V | 268.9 | 0.3940 | 2.005 | 4.19 | 312 | 198 | 149 | 74.32 | 2.343 |
+| ss, -40 C, 1.98 V | 260.9 | 0.3965 | 2.002 | 4.16 | 309 | 196 | 148 | 74.26 | 2.325 |
+| ss, 27 C, 1.62 V | 249.2 | 0.4002 | 2.004 | 4.09 | 304 | 193 | 146 | 74.18 | 2.306 |
+| ss, 27 C, 1.98 V | 246.2 | 0.4012 | 2.002 | 4.07 | 303 | 192 | 145 | 74.16 | 2.298 |
+| ss, 125 C, 1.62 V | 233.7 | 0.4053 | 2.004 | 4.00 | 298 | 189 | 143 | 74.07 | 2.277 |
+| ss, 125 C, 1.98 V | 231.9 | 0.4059 | 2.002 | 3.99 | 297 | 188 | 142 | 74.06 | 2.271 |
+| ff, -40 C, 1.62 V | 264.0 | 0.3956 | 1.912 | 3.88 | 302 | 191 | 145 | 74.28 | 2.226 |
+| ff, -40 C, 1.98 V | 260.9 | 0.3965 | 1.910 | 3.55 | 293 | 185 | 140 | 74.26 | 2.218 |
+| ff, 27 C, 1.62 V | 248.7 | 0.4004 | 1.911 | 3.77 | 296 | 187 | 141 | 74.18 | 2.198 |
+| ff, 27 C, 1.98 V | 246.4 | 0.4012 | 1.909 | 3.48 | 288 | 182 | 138 | 74.16 | 2.192 |
+| ff, 125 C, 1.62 V | 234.3 | 0.4051 | 1.911 | 3.68 | 290 | 184 | 139 | 74.08 | 2.172 |
+| ff, 125 C, 1.98 V | 233.1 | 0.4055 | 1.909 | 3.42 | 283 | 179 | 136 | 74.07 | 2.168 |
+| sf, -40 C, 1.62 V | 270.6 | 0.3935 | 1.938 | 3.86 | 303 | 192 | 145 | 74.33 | 2.268 |
+| sf, -40 C, 1.98 V | 261.2 | 0.3965 | 1.935 | 3.82 | 300 | 190 | 144 | 74.26 | 2.247 |
+| sf, 27 C, 1.62 V | 250.1 | 0.4000 | 1.937 | 3.77 | 296 | 188 | 142 | 74.19 | 2.230 |
+| sf, 27 C, 1.98 V | 246.3 | 0.4012 | 1.934 | 3.72 | 294 | 186 | 141 | 74.16 | 2.220 |
+| sf, 125 C, 1.62 V | 233.7 | 0.4053 | 1.936 | 3.71 | 290 | 184 | 139 | 74.07 | 2.199 |
+| sf, 125 C, 1.98 V | 231.7 | 0.4060 | 1.933 | 3.63 | 288 | 182 | 138 | 74.06 | 2.193 |
+| fs, -40 C, 1.62 V | 265.0 | 0.3953 | 1.977 | 4.22 | 312 | 198 | 149 | 74.29 | 2.303 |
+| fs, -40 C, 1.98 V | 262.0 | 0.3962 | 1.975 | 3.87 | 301 | 191 | 144 | 74.27 | 2.295 |
+| fs, 27 C, 1.62 V | 249.2 | 0.4003 | 1.977 | 4.08 | 304 | 193 | 146 | 74.18 | 2.275 |
+| fs, 27 C, 1.98 V | 247.4 | 0.4008 | 1.975 | 3.78 | 296 | 187 | 141 | 74.17 | 2.269 |
+| fs, 125 C, 1.62 V | 234.4 | 0.4050 | 1.977 | 3.97 | 297 | 188 | 142 | 74.08 | 2.248 |
+| fs, 125 C, 1.98 V | 233.5 | 0.4054 | 1.975 | 3.71 | 290 | 184 | 139 | 74.07 | 2.244 |
 
-## First cut at each point
+## Committed sizes at each point
 
 The settling time is the slewing and the linear tail of the half circuit's step response. A figure that misses its limit or its aim is marked with an asterisk.
 
 | point | DC gain (dB) | fu (MHz) | loop crossover (MHz) | phase margin (deg) | gain margin (dB) | slew rates (V/us) | slewing (ns) | settling (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | 85.5 | 306 | 158 | 67.4 | 14.1 | 118, 175 | 4.35 | 12.57 |
-| tt, -40 C, 1.98 V | 92.5 | 331 | 173 | 67.4 | 13.6 | 119, 193 | 4.35 | 13.43 |
-| tt, 27 C, 1.62 V | 87.2 | 271 | 137 | 69.3 | 14.4 | 121, 180 | 4.12 | 13.15 |
-| tt, 27 C, 1.98 V | 91.7 | 287 | 143 | 70.7 | 14.1 | 122, 196 | 4.08 | 12.70 |
-| tt, 125 C, 1.62 V | 86.2 | 234 | 115 | 71.4 | 14.6 | 123, 185 | 3.88 | 13.86 |
-| tt, 125 C, 1.98 V | 88.9 | 245 | 118 | 73.1 | 14.3 | 124, 200 | 3.84 | 13.53 |
-| ss, -40 C, 1.62 V | 83.3 | 291 | 132 | 76.5 | 14.7 | 106, 171 | 4.50 | 14.09 |
-| ss, -40 C, 1.98 V | 94.1 | 328 | 162 | 73.2 | 13.6 | 107, 187 | 4.69 | 14.03 |
-| ss, 27 C, 1.62 V | 87.3 | 267 | 124 | 75.8 | 14.5 | 108, 176 | 4.41 | 15.24* |
-| ss, 27 C, 1.98 V | 93.1 | 284 | 133 | 76.3 | 14.0 | 109, 190 | 4.43 | 14.97 |
-| ss, 125 C, 1.62 V | 87.2 | 232 | 106 | 77.2 | 14.6 | 111, 179 | 4.21 | 16.79* |
-| ss, 125 C, 1.98 V | 89.8 | 243 | 109 | 78.5 | 14.3 | 111, 193 | 4.19 | 16.47* |
-| ff, -40 C, 1.62 V | 85.3 | 312 | 172 | 60.1 | 13.9 | 131, 179 | 4.09 | 12.53 |
-| ff, -40 C, 1.98 V | 90.8 | 334 | 184 | 61.5 | 13.6 | 133, 199 | 4.02 | 11.91 |
-| ff, 27 C, 1.62 V | 86.2 | 273 | 147 | 63.0 | 14.4 | 135, 185 | 3.80 | 13.06 |
-| ff, 27 C, 1.98 V | 90.2 | 288 | 153 | 64.8 | 14.1 | 136, 203 | 3.74 | 12.53 |
-| ff, 125 C, 1.62 V | 85.1 | 235 | 123 | 65.5 | 14.7 | 138, 190 | 3.54 | 12.51 |
-| ff, 125 C, 1.98 V | 87.8 | 246 | 127 | 67.4 | 14.4 | 139, 208 | 3.49 | 13.42 |
-| sf, -40 C, 1.62 V | 80.3 | 286 | 138 | 71.5 | 14.6 | 114, 176 | 4.29 | 11.42 |
-| sf, -40 C, 1.98 V | 91.6 | 329 | 172 | 67.6 | 13.4 | 116, 193 | 4.48 | 13.67 |
-| sf, 27 C, 1.62 V | 84.9 | 266 | 132 | 70.4 | 14.3 | 118, 181 | 4.18 | 13.16 |
-| sf, 27 C, 1.98 V | 91.3 | 285 | 142 | 70.9 | 13.9 | 119, 197 | 4.18 | 12.83 |
-| sf, 125 C, 1.62 V | 85.8 | 232 | 113 | 72.0 | 14.5 | 121, 186 | 3.94 | 12.91 |
-| sf, 125 C, 1.98 V | 88.8 | 244 | 117 | 73.4 | 14.2 | 122, 200 | 3.92 | 13.60 |
-| fs, -40 C, 1.62 V | 88.1 | 312 | 164 | 66.0 | 14.2 | 121, 174 | 4.27 | 12.45 |
-| fs, -40 C, 1.98 V | 93.1 | 332 | 174 | 67.3 | 13.9 | 122, 192 | 4.22 | 13.16 |
-| fs, 27 C, 1.62 V | 88.5 | 273 | 139 | 68.7 | 14.6 | 123, 179 | 4.03 | 13.06 |
-| fs, 27 C, 1.98 V | 92.0 | 288 | 144 | 70.4 | 14.3 | 124, 196 | 3.99 | 12.57 |
-| fs, 125 C, 1.62 V | 86.1 | 235 | 116 | 71.1 | 14.8 | 126, 184 | 3.80 | 13.87 |
-| fs, 125 C, 1.98 V | 88.7 | 246 | 119 | 72.9 | 14.5 | 126, 200 | 3.76 | 13.42 |
-| tt, 27 C, 1.8 V | 90.3 | 280 | 141 | 69.7 | 14.2 | 121, 188 | 4.11 | 12.95 |
+| tt, -40 C, 1.62 V | 90.2 | 444 | 165 | 77.7 | 13.1 | 132, 124 | 3.71 | 8.78 |
+| tt, -40 C, 1.98 V | 94.8 | 476 | 173 | 79.2 | 12.6 | 133, 135 | 3.44 | 9.80 |
+| tt, 27 C, 1.62 V | 90.2 | 384 | 138 | 79.0 | 13.4 | 136, 127 | 3.48 | 10.78 |
+| tt, 27 C, 1.98 V | 92.9 | 406 | 142 | 80.3 | 13.0 | 136, 137 | 3.23 | 10.57 |
+| tt, 125 C, 1.62 V | 88.0 | 330 | 117 | 80.3 | 13.3 | 139, 130 | 3.31 | 12.21 |
+| tt, 125 C, 1.98 V | 86.9 | 342 | 119 | 81.3 | 13.2 | 140, 139 | 3.06 | 11.92 |
+| ss, -40 C, 1.62 V | 89.2 | 421 | 144 | 81.2 | 13.6 | 119, 119 | 3.66 | 10.76 |
+| ss, -40 C, 1.98 V | 96.0 | 463 | 155 | 82.9 | 12.8 | 120, 129 | 3.68 | 10.55 |
+| ss, 27 C, 1.62 V | 90.3 | 368 | 123 | 82.1 | 13.8 | 122, 122 | 3.47 | 11.68 |
+| ss, 27 C, 1.98 V | 94.2 | 395 | 128 | 83.7 | 13.2 | 123, 132 | 3.46 | 11.57 |
+| ss, 125 C, 1.62 V | 88.8 | 319 | 104 | 83.5 | 13.6 | 125, 125 | 3.31 | 13.24 |
+| ss, 125 C, 1.98 V | 87.9 | 333 | 107 | 84.5 | 13.4 | 125, 133 | 3.30 | 13.22 |
+| ff, -40 C, 1.62 V | 89.9 | 461 | 186 | 73.2 | 12.6 | 148, 129 | 3.75 | 8.42 |
+| ff, -40 C, 1.98 V | 93.3 | 488 | 193 | 74.7 | 12.3 | 149, 141 | 3.40 | 7.86 |
+| ff, 27 C, 1.62 V | 89.4 | 397 | 155 | 74.9 | 13.1 | 152, 133 | 3.50 | 8.91 |
+| ff, 27 C, 1.98 V | 91.4 | 416 | 159 | 76.2 | 12.8 | 153, 143 | 3.20 | 8.45 |
+| ff, 125 C, 1.62 V | 86.8 | 339 | 130 | 76.3 | 13.1 | 156, 136 | 3.31 | 9.76 |
+| ff, 125 C, 1.98 V | 85.7 | 351 | 133 | 77.3 | 13.0 | 157, 146 | 3.05 | 9.41 |
+| sf, -40 C, 1.62 V | 87.0 | 437 | 156 | 78.7 | 13.2 | 130, 130 | 3.46 | 9.89 |
+| sf, -40 C, 1.98 V | 94.4 | 481 | 170 | 80.2 | 12.4 | 131, 141 | 3.47 | 9.84 |
+| sf, 27 C, 1.62 V | 88.7 | 383 | 135 | 79.7 | 13.4 | 134, 132 | 3.28 | 10.70 |
+| sf, 27 C, 1.98 V | 92.9 | 409 | 140 | 81.1 | 12.9 | 134, 143 | 3.25 | 10.61 |
+| sf, 125 C, 1.62 V | 87.9 | 332 | 115 | 81.0 | 13.3 | 137, 135 | 3.14 | 12.08 |
+| sf, 125 C, 1.98 V | 88.4 | 347 | 117 | 82.0 | 13.0 | 138, 144 | 3.08 | 11.93 |
+| fs, -40 C, 1.62 V | 91.9 | 443 | 169 | 76.7 | 13.1 | 135, 119 | 3.94 | 8.92 |
+| fs, -40 C, 1.98 V | 94.9 | 470 | 175 | 78.2 | 12.7 | 136, 129 | 3.59 | 9.91 |
+| fs, 27 C, 1.62 V | 91.0 | 382 | 141 | 78.2 | 13.5 | 138, 122 | 3.67 | 9.72 |
+| fs, 27 C, 1.98 V | 92.7 | 402 | 144 | 79.6 | 13.1 | 139, 132 | 3.37 | 10.67 |
+| fs, 125 C, 1.62 V | 87.3 | 326 | 118 | 79.6 | 13.5 | 141, 126 | 3.46 | 12.31 |
+| fs, 125 C, 1.98 V | 85.5 | 338 | 120 | 80.6 | 13.4 | 141, 135 | 3.20 | 12.05 |
+| tt, 27 C, 1.8 V | 92.3 | 397 | 141 | 79.8 | 13.1 | 136, 132 | 3.34 | 10.70 |
 
-The slowest settling is 16.79 ns at ss, 125 C, 1.62 V, against 15 ns. The least phase margin is 60.1 deg at ff, -40 C, 1.62 V, and the least DC gain 80.3 dB at sf, -40 C, 1.62 V. The model holds no pole beyond the half circuit's five nodes, so its gain margin is an upper bound. Cout leaves out the junctions of the output-side CMFB switches, so Ceff is low by about 44 fF (the device capacitance of outp in the parasitics review against the model's at tt, 27 C, 1.8 V).
+The slowest settling is 13.24 ns at ss, 125 C, 1.62 V, against 15 ns. The least phase margin is 73.2 deg at ff, -40 C, 1.62 V, and the least DC gain 85.5 dB at fs, 125 C, 1.98 V. The model holds no pole beyond the half circuit's five nodes, so its gain margin is an upper bound. Cout leaves out the junctions of the output-side CMFB switches, so Ceff is low by about 44 fF (the device capacitance of outp in the parasitics review against the model's at tt, 27 C, 1.8 V).
 
 ## Headroom
 
@@ -134,30 +134,30 @@ A device passes when its gm/gds at its drain voltage is at least half its flat v
 
 | device | where | worst point | VDS (V) | VDSsat (V) | gm/gds | flat | share of flat | points missed |
 |---|---|---|---|---|---|---|---|---|
-| M4P | operating point | ff, -40 C, 1.62 V | 0.140 | 0.104 | 13.1 | 97.6 | 0.13 | 30 of 30 |
-| M3P | operating point | ss, -40 C, 1.62 V | 0.265 | 0.083 | 37.6 | 41.2 | 0.91 | 0 of 30 |
-| M6P | operating point | ss, 125 C, 1.98 V | 0.603 | 0.136 | 132.6 | 104.2 | 1.27 | 0 of 30 |
-| M6R | operating point | sf, 125 C, 1.98 V | 0.602 | 0.132 | 133.5 | 103.5 | 1.29 | 0 of 30 |
-| MB0 | operating point | sf, 125 C, 1.62 V | 0.652 | 0.168 | 125.1 | 108.1 | 1.16 | 0 of 30 |
-| MB1 | operating point | sf, -40 C, 1.62 V | 0.388 | 0.106 | 98.7 | 98.0 | 1.01 | 0 of 30 |
-| MB3 | operating point | sf, -40 C, 1.62 V | 0.405 | 0.106 | 102.8 | 98.0 | 1.05 | 0 of 30 |
-| MB7 | operating point | sf, -40 C, 1.62 V | 0.188 | 0.106 | 30.7 | 97.2 | 0.32 | 2 of 30 |
-| MB11 | operating point | tt, -40 C, 1.62 V | below 0.05 | | | | triode | 18 of 30 |
-| MB13 | operating point | ff, 125 C, 1.98 V | 0.971 | 0.431 | 92.1 | 112.1 | 0.82 | 0 of 30 |
-| MT | operating point | fs, 125 C, 1.98 V | 0.213 | 0.162 | 18.8 | 61.1 | 0.31 | 7 of 30 |
-| M1P | operating point | sf, -40 C, 1.62 V | 0.111 | 0.094 | 8.9 | 33.3 | 0.27 | 2 of 30 |
-| M2P | operating point | fs, 125 C, 1.62 V | 0.287 | 0.166 | 26.9 | 28.7 | 0.94 | 0 of 30 |
-| M5P | operating point | ff, 27 C, 1.62 V | 1.017 | 0.148 | 54.5 | 29.8 | 1.83 | 0 of 30 |
-| M5RP | operating point | fs, 125 C, 1.62 V | 0.959 | 0.182 | 51.6 | 28.8 | 1.79 | 0 of 30 |
-| MB2 | operating point | fs, 125 C, 1.62 V | 0.863 | 0.160 | 106.8 | 61.3 | 1.74 | 0 of 30 |
-| MB4 | operating point | fs, 125 C, 1.62 V | 0.817 | 0.178 | 48.6 | 28.9 | 1.68 | 0 of 30 |
-| MB12 | operating point | ss, 125 C, 1.62 V | 0.566 | 0.161 | 86.2 | 63.6 | 1.36 | 0 of 30 |
-| MB6 | operating point | fs, 125 C, 1.98 V | 0.738 | 0.127 | 50.3 | 30.2 | 1.67 | 0 of 30 |
-| MB10 | operating point | fs, 125 C, 1.98 V | 1.069 | 0.469 | 27.6 | 23.7 | 1.17 | 0 of 30 |
-| M6P | output low | ss, 125 C, 1.98 V | 0.250 | 0.139 | 41.8 | 104.8 | 0.40 | 10 of 30 |
-| M5P | output high | ss, 125 C, 1.62 V | 0.670 | 0.184 | 45.4 | 30.0 | 1.52 | 0 of 30 |
+| M4P | operating point | ff, -40 C, 1.62 V | 0.198 | 0.080 | 53.7 | 90.8 | 0.59 | 0 of 30 |
+| M3P | operating point | ss, -40 C, 1.62 V | 0.171 | 0.056 | 31.4 | 39.2 | 0.80 | 0 of 30 |
+| M6P | operating point | ss, 125 C, 1.98 V | 0.603 | 0.102 | 117.5 | 79.0 | 1.49 | 0 of 30 |
+| M6R | operating point | ss, 125 C, 1.98 V | 0.622 | 0.102 | 119.9 | 79.2 | 1.51 | 0 of 30 |
+| MB0 | operating point | sf, 125 C, 1.62 V | 0.600 | 0.130 | 133.8 | 102.1 | 1.31 | 0 of 30 |
+| MB1 | operating point | sf, -40 C, 1.62 V | 0.417 | 0.081 | 120.3 | 91.8 | 1.31 | 0 of 30 |
+| MB3 | operating point | sf, -40 C, 1.62 V | 0.379 | 0.081 | 112.3 | 90.5 | 1.24 | 0 of 30 |
+| MB7 | operating point | sf, -40 C, 1.62 V | 0.208 | 0.081 | 57.9 | 90.6 | 0.64 | 0 of 30 |
+| MB11 | operating point | tt, -40 C, 1.62 V | below 0.05 | | | | triode | 26 of 30 |
+| MB13 | operating point | ff, 125 C, 1.98 V | 0.997 | 0.454 | 87.4 | 112.2 | 0.78 | 0 of 30 |
+| MT | operating point | fs, 125 C, 1.98 V | 0.225 | 0.129 | 37.0 | 60.4 | 0.61 | 0 of 30 |
+| M1P | operating point | sf, -40 C, 1.62 V | 0.140 | 0.080 | 22.2 | 34.4 | 0.65 | 0 of 30 |
+| M2P | operating point | fs, 125 C, 1.98 V | 0.190 | 0.137 | 16.6 | 30.1 | 0.55 | 0 of 30 |
+| M5P | operating point | ss, 125 C, 1.62 V | 1.013 | 0.219 | 50.9 | 29.3 | 1.74 | 0 of 30 |
+| M5RP | operating point | fs, 125 C, 1.62 V | 0.985 | 0.218 | 48.7 | 28.5 | 1.71 | 0 of 30 |
+| MB2 | operating point | fs, 125 C, 1.98 V | 0.824 | 0.129 | 113.6 | 60.9 | 1.86 | 0 of 30 |
+| MB4 | operating point | fs, 125 C, 1.98 V | 0.864 | 0.219 | 45.8 | 28.4 | 1.61 | 0 of 30 |
+| MB12 | operating point | ss, 125 C, 1.62 V | 0.523 | 0.128 | 92.5 | 62.9 | 1.47 | 0 of 30 |
+| MB6 | operating point | fs, 125 C, 1.62 V | 0.711 | 0.111 | 50.0 | 30.2 | 1.65 | 0 of 30 |
+| MB10 | operating point | fs, 125 C, 1.98 V | 1.088 | 0.449 | 29.5 | 24.1 | 1.22 | 0 of 30 |
+| M6P | output low | ss, 125 C, 1.98 V | 0.250 | 0.104 | 50.4 | 79.2 | 0.64 | 0 of 30 |
+| M5P | output high | tt, 125 C, 1.62 V | 0.670 | 0.219 | 39.9 | 28.2 | 1.41 | 0 of 30 |
 
-6 of 22 rows miss at one point or more.
+1 of 22 rows miss at one point or more.
 
 ## Switches
 
@@ -165,16 +165,16 @@ A switch passes when its on-resistance times the capacitance it charges stays wi
 
 | net | devices | worst point | level (V) | on-resistance (kOhm) | capacitance (fF) | RC (ns) | points missed |
 |---|---|---|---|---|---|---|---|
-| cmfb1 | SR1N4, SR1P4, SR4N4, SR4P4 | fs, 125 C, 1.98 V | 1.108 | 53.42 | 19.8 | 1.060 | 0 of 30 |
-| cmfb2 | SR2N4, SR2P4, SR3N4, SR3P4 | fs, -40 C, 1.62 V | 0.734 | 18.49 | 34.4 | 0.637 | 0 of 30 |
-| g2n | SR1N3, SR4N3 | fs, 125 C, 1.98 V | 1.155 | 116.03 | 19.8 | 2.303 | 1 of 30 |
-| g2p | SR1P3, SR4P3 | fs, 125 C, 1.98 V | 1.155 | 116.03 | 19.8 | 2.303 | 1 of 30 |
-| outn | SR2N3, SR2N5, SR3N3, SR3N5 | ss, -40 C, 1.62 V | 0.820 | 53.39 | 40.2 | 2.146 | 1 of 30 |
-| outp | SR2P3, SR2P5, SR3P3, SR3P5 | ss, -40 C, 1.62 V | 0.820 | 53.39 | 40.2 | 2.146 | 1 of 30 |
-| vbp | SR1N2, SR1P2, SR4N2, SR4P2 | fs, 125 C, 1.98 V | 1.113 | 57.63 | 19.8 | 1.144 | 0 of 30 |
-| vlr | SR2N2, SR2P2, SR3N2, SR3P2 | fs, -40 C, 1.62 V | 0.734 | 18.87 | 34.4 | 0.650 | 0 of 30 |
+| cmfb1 | SR1N4, SR1P4, SR4N4, SR4P4 | fs, 125 C, 1.98 V | 1.153 | 75.29 | 19.8 | 1.494 | 0 of 30 |
+| cmfb2 | SR2N4, SR2P4, SR3N4, SR3P4 | fs, -40 C, 1.62 V | 0.725 | 15.10 | 34.4 | 0.520 | 0 of 30 |
+| g2n | SR1N3, SR4N3 | fs, 125 C, 1.98 V | 1.110 | 37.05 | 19.8 | 0.735 | 0 of 30 |
+| g2p | SR1P3, SR4P3 | fs, 125 C, 1.98 V | 1.110 | 37.05 | 19.8 | 0.735 | 0 of 30 |
+| outn | SR2N3, SR2N5, SR3N3, SR3N5 | ss, -40 C, 1.62 V | 0.810 | 43.36 | 40.2 | 1.743 | 0 of 30 |
+| outp | SR2P3, SR2P5, SR3P3, SR3P5 | ss, -40 C, 1.62 V | 0.810 | 43.36 | 40.2 | 1.743 | 0 of 30 |
+| vbp | SR1N2, SR1P2, SR4N2, SR4P2 | fs, 125 C, 1.98 V | 1.156 | 78.56 | 19.8 | 1.559 | 0 of 30 |
+| vlr | SR2N2, SR2P2, SR3N2, SR3P2 | fs, -40 C, 1.62 V | 0.726 | 15.70 | 34.4 | 0.541 | 0 of 30 |
 | vocm | SR2N1, SR2P1, SR3N1, SR3P1 | ss, -40 C, 1.62 V | 0.600 | 2.19 | 40.2 | 0.088 | 0 of 30 |
-| vrep | SR1N1, SR1P1, SR4N1, SR4P1 | fs, 125 C, 1.98 V | 1.159 | 124.48 | 19.8 | 2.470 | 1 of 30 |
+| vrep | SR1N1, SR1P1, SR4N1, SR4P1 | fs, 125 C, 1.98 V | 1.112 | 37.78 | 19.8 | 0.750 | 0 of 30 |
 
 ## Model against the ac bench
 
@@ -184,9 +184,9 @@ Run: `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/budget/a
 
 | figure | model | ac bench | difference |
 |---|---|---|---|
-| DC gain (dB) | 90.35 | 91.23 | -0.88 dB |
-| unity-gain frequency (MHz) | 333.1 | 315.2 | +5.7 % |
-| open-loop phase margin (deg) | 37.8 | 36.8 | +1.0 deg |
+| DC gain (dB) | 92.28 | 92.59 | -0.32 dB |
+| unity-gain frequency (MHz) | 485.3 | 463.1 | +4.8 % |
+| open-loop phase margin (deg) | 27.1 | 33.7 | -6.6 deg |
 
 ## Runs
 
