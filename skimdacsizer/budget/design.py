@@ -1,7 +1,6 @@
 """First cut of mdac_ota against its budget at one point"""
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -6,8 +6,14 @@ import os
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
 
+import json
 import math
-from dataclasses import dataclass, field, replace
+import multiprocessing
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
 
 from skimdacsizer import budget
 from skimdacsizer.budget import BudgetError, checks, design, model
@@ -18,7 +24,7 @@ from skimdacsizer.tables import GM_ID_GRID, LENGTHS, VDS_GRID, TableError
 REFERENCE_A = 10e-6
 
 # Fingers of the reference device of each mirror family, which set the current step of its branches
-# The nfet family's four fingers give a first-stage step of 2.5 uA, a tenth of the paper's usual 40 uA branch.
+# The nfet family's four fingers give a first-stage step of 2.5 uA, a sixteenth of the first cut's 40 uA branch.
 REFERENCE_FINGERS = {"load1": 4, "tail": 2, "driver": 1, "load2": 4}
 
 # Finger width of the pair and the cascodes, at most, and the widest finger of any device
@@ -55,6 +61,9 @@ AREA_WEIGHT = 2e-5
 
 FEMTO = 1e-15
 MICRO = 1e-6
+
+# What the worker processes of a pool read, set before the pool starts
+SHARED = {}
 
 
 class SizingError(RuntimeError):
@@ -95,7 +104,6 @@ class Context:
     anchors: dict
     anchor_sizes: dict
     hand_sizes: dict
-    aims: dict = field(default_factory=dict)
 
 
 def snap(value, step):
@@ -292,8 +300,8 @@ def operating(context, table, name, density, vds):
         raise SizingError(f"{name} at {table}: {error}") from None
 
 
-def predict(context, sizes_now, point, ac_load=None):
-    """Return the sizer's figures at one point for a set of sizes, from the tables and the levels of the anchor run
+def predict(context, sizes_now, point):
+    """Return the devices and the stack's levels at one point for a set of sizes, from the tables and the anchor run
 
     Each device's current is its design current times the ratio that the anchor run showed at this point. A level of
     the stack moves from the anchor run's by the change of the gate-source voltages beneath it, read from the tables.
@@ -385,7 +393,7 @@ LIMIT_CLOCK_HZ = 25e6
 # Load of the ac bench on each output, CL plus Cs in series with Cf
 AC_LOAD = 1.25e-12
 
-# Supply-side devices and the count of each, with the reference current that enters at ibias
+# Supply-side devices and the count of each; the reference current that enters at ibias is added to them
 SUPPLIED = {"MT": 1, "M5P": 2, "M5RP": 2, "MB2": 1, "MB4": 1, "MB5": 1, "MB12": 1}
 
 KNEES = {}
@@ -417,7 +425,7 @@ COARSE = {"sweep_points": 300, "samples": 3000}
 def evaluate(context, sizes_now, point, coarse=False):
     """Return the sizer's figures at one point, coarse for the optimiser's calls and full for the reported figures"""
     detail = COARSE if coarse else {"sweep_points": model.SWEEP_POINTS, "samples": None}
-    spec, stage = context.spec, context.spec.stage
+    stage = context.spec.stage
     devices, levels = predict(context, sizes_now, point)
     cap_corner = context.limits.cap_corner[point.corner]
     circuit = replace(context.circuit, sizes=sizes_now)
@@ -463,7 +471,6 @@ def evaluate(context, sizes_now, point, coarse=False):
         judged.append((name, where, vds, share(table, gm_id, vds)))
 
     # Supply current, the reference included
-    figures = context.anchors[point]
     supply = REFERENCE_A + sum(count * devices[name].current for name, count in SUPPLIED.items())
     return Prediction(point, loop, settling, slewing, beta, beta_loop, bare_loop, open_loop, supply, judged, devices,
                       levels)
@@ -625,8 +632,6 @@ class Problem:
 
     def gradients(self, vector):
         """Return the objective's gradient and the constraints' Jacobian by forward differences"""
-        import numpy as np
-
         base = tuple(float(value) for value in vector)
         steps = [tuple(value + (STEP if index == place else 0.0) for index, value in enumerate(base))
                  for place in range(len(base))]
@@ -647,7 +652,6 @@ class Problem:
         return 1e3 if objective is None else objective
 
     def constraints(self, vector):
-        import numpy as np
         _, values, _, _ = self.figures(vector)
         if values is None:
             return np.full(self.width or 1, FAILED)
@@ -665,9 +669,6 @@ def optimise(context, choice, points, log=None, pool=None, iterations=None):
     A start that misses a constraint is first moved to where the least margin is greatest, with the least margin as
     one more variable, because SLSQP finds no way out of a start that is far from every constraint.
     """
-    import numpy as np
-    from scipy.optimize import minimize
-
     problem = Problem(context, choice, points, log, pool)
     iterations = iterations or ITERATIONS
     low, high = np.array([bound[0] for bound in BOUNDS]), np.array([bound[1] for bound in BOUNDS])
@@ -735,8 +736,6 @@ def worst_points(context, sizes_now, points):
 
 def solve(context, choice, points, log=None, cores=1):
     """Optimise at the points that bind, adding each point that the result misses, until all points hold"""
-    import multiprocessing
-
     if cores > 1:
         SHARED["context"] = context
         with multiprocessing.get_context("fork").Pool(cores) as pool:
@@ -859,9 +858,6 @@ WIRING = "design/mdac_ota.wiring.json"
 
 def read_wiring(path=WIRING):
     """Return the wiring of each modelled net in F and the sizes that the extraction was built from"""
-    import json
-    from pathlib import Path
-
     try:
         data = json.loads(Path(path).read_text())
     except OSError as error:
@@ -917,17 +913,12 @@ def summary(context, predictions, sizes_now):
     return {"supply_ma": typical.supply_a * 1e3, "area_um2": area(context, sizes_now), "points": rows}
 
 
-SHARED = {}
-
-
 def search_lengths(context, choice, points, cores=1, log=None):
     """Try the table lengths next to each group's in turn, keeping a length that lowers the objective
 
     Each trial optimises the continuous variables again for a few iterations at the points where the best choice
     binds, so that a length is judged near its own best currents and gm/ID. The best lengths are then solved in full.
     """
-    import multiprocessing
-
     log = log or (lambda text: None)
     best = solve(context, choice, points, log, cores)
     if math.isinf(best.objective):
