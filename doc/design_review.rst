@@ -48,7 +48,9 @@ points and writes doc/budget.md.
        finger width was edited from 7.435 to 7.44 um in the committed copy. Every value is on its grid
        (test_emitted_sizes_are_on_the_grid in tests/test_sizing.py, and skimdacsizer/circuits/base.py refuses an off-grid
        size), the sizer runs every numerical library on one thread and draws nothing at random, and
-       test_two_runs_give_the_same_sizes sizes twice. No fault build runs the sizer: the one fault builds with ``make netlist
+       test_two_runs_give_the_same_sizes sizes twice at tt, 27 C, 1.8 V. Four whole runs of the sizer in this change, three
+       with six workers and the two-core CI run of commit 1d694b2, gave the same file byte for byte. No fault build runs
+       the sizer: the one fault builds with ``make netlist
        gds``. The hand first cut is kept as the sizer's start in design/mdac_ota.first_cut.json.
    * - 3
      - Open-loop differential DC point in the servo benches
@@ -398,7 +400,10 @@ schematic's (README, section Start from the schematic's operating point), and on
      - The fault phase is projected as the longer of the two cores' chains, with the settling fault first, and the benches
        still to come are charged at the cost of today's benches of the same kind.
      - ``make review-cost`` (doc/review/cost.md) projects the fault phase this way and reads the log of a CI run pinned to
-       two cores (doc/review/ci_two_cores.txt). Open, because the projection does not close (see the README, section Results).
+       two cores (doc/review/ci_two_cores.txt). In its run of this change, on the sized layout, the whole sign-off projects
+       to 44.5 minutes on two cores with a fault phase of 11.3 minutes, and the CI run of commit 1d694b2 took 11.8
+       minutes. The projection of the first cut, measured in an earlier session, was 92.2 minutes, and the drop in CPU per
+       run between the two sessions was not traced.
    * - 23
      - The ac bench's operating-point checks cannot see a wrong DC state
      - The inputs are built from vcmi, so the input common-mode check was always true. With cmfb_sense_inverted in a copy,

@@ -81,7 +81,7 @@ SPARSE_FOLDER = "sparse"
 SIZED_BENCHES = ("switches", "switch_track")
 
 # Benches that probe device parameters, which the extracted netlist renumbers, so they run on the schematic
-SCHEMATIC_BENCHES = ("headroom",)
+SCHEMATIC_BENCHES = ("headroom", "levels")
 
 # Benches still to come, each charged as a measured bench of the same kind: stand-in, what one run simulates
 STAND_INS = {
@@ -1180,8 +1180,11 @@ def schematic_note():
     if not SCHEMATIC_BENCHES:
         return ""
     names = " and ".join(SCHEMATIC_BENCHES)
-    return (f"The {names} bench probes device parameters, which the extracted netlist renumbers, so it was run on the "
-            "schematic, where no extraction precedes the runs. ")
+    if len(SCHEMATIC_BENCHES) == 1:
+        return (f"The {names} bench probes device parameters, which the extracted netlist renumbers, so it was run on "
+                "the schematic, where no extraction precedes the runs. ")
+    return (f"The {names} benches probe device parameters, which the extracted netlist renumbers, so they were run on "
+            "the schematic, where no extraction precedes the runs. ")
 
 
 def added_costs(before, after):

@@ -211,19 +211,19 @@ CI runs .ci/run from a fresh clone. It checks the tools, creates both Python env
 
 ## Results
 
-The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the committed sizes, with signoff 1.6c, in the two-core CI run of commit b455768 (doc/review/ci_two_cores.txt).
+The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the sizer's committed sizes, with signoff 1.6c, in the two-core CI run of commit 1d694b2 (doc/review/ci_two_cores.txt).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| dc_gain | at least 70 dB | 80.4 dB (30 points, up to 95.0 dB) | sf, -40 C, 1.62 V |
-| supply_current | at most 2 mA | 0.996 mA (5 corners, from 0.968 mA) | fs, 27 C, 1.8 V |
-| cm_error | at most 25 mV | 15.9 mV (30 points, from 7.0 mV) | ff, -40 C, 1.98 V |
-| area (stretch) | at most 20000 um2 | 18113 um2 (301.6 x 60.1 um) | bounding box |
+| dc_gain | at least 70 dB | 82.4 dB (30 points, up to 87.4 dB) | ff, 125 C, 1.98 V |
+| supply_current | at most 2 mA | 1.013 mA (5 corners, from 0.993 mA) | fs, 27 C, 1.8 V |
+| cm_error | at most 25 mV | 12.7 mV (30 points, from 4.2 mV) | ff, -40 C, 1.98 V |
+| area (stretch) | at most 20000 um2 | 20747 um2 (332.5 x 62.4 um), missed | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The fault cmfb_sense_inverted is planted in every run and caught by cm_error, whose bench then gives no figure at any of the 30 points. The rows phase_margin, settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. Every operating point of the 65 extracted runs started from the schematic's and took 8 to 11 Newton iterations. The open-loop phase margin pm_open_deg (no row) is 34.18 degrees at tt, 27 C, 1.8 V, and 27.5 to 41.0 degrees over the 30 points. The worst cm_error moved from 16.2 mV (ff, 27 C, 1.98 V) in the run before the start to 15.9 mV, which is within the 1 mV that the figure repeats to from one extraction to the next (doc/design_review.rst, finding 17). With and without the start on the same extracted netlist, `make review-start` (doc/review/start.md) found every figure within its limit at five points, the largest change being 0.066 mV of cm_error_mv.
+DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. The fault cmfb_sense_inverted is planted in every run and caught by cm_error. The rows phase_margin, settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. The loop at the stage's beta that the ac bench prints (no row) has pm_beta_deg of 69.8 degrees at ff, -40 C, 1.62 V and 73.0 degrees at sf, -40 C, 1.62 V, and ugf_beta_mhz of 162 and 139 MHz there. The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Before the sizer, on the first cut (commit b455768), dc_gain was at least 80.4 dB, supply_current at most 0.996 mA, cm_error at most 15.9 mV and the area 18113 um2. Every operating point of the 65 extracted runs started from the schematic's and took 8 to 10 Newton iterations. The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-CI on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 1541 s (25.7 minutes) at commit b455768, of which 1263 s for the spec rows and 144 s for the fault phase, against 35.2 minutes at commit 846c9e5 before the start. In that run an extracted ac run at 1.62 or 1.98 V cost 9.8 CPU s on average and its schematic start 1.2 s, an ac run with the clocked transient at 1.8 V 68 s, and a cmfb run 54.8 s with a 2.7 s start. The cost table (`make review-cost`, doc/review/cost.md, two runs at once at tt and ss, 27 C) gives an extracted ac run 10.0 CPU s and its control script 1.4 s, an ac run with the clocked transient 77.4 s and 1.5 s, and a cmfb run 60.2 s and 2.3 s. On KLU the cmfb run took 58.6 and 61.7 CPU s, on Sparse 231.7 and 231.9 s, with cm_error_mv within 0.03 mV, so the cmfb bench stays on KLU. The table projects today's configuration at 30.9 minutes on two cores against the 25.7 measured. It projects the whole sign-off, with the benches still to come charged at the cost of today's benches of the same kind, at 92.2 minutes, past the 60-minute limit. The fault phase is the longer part: signoff gives each fault copy one core, so the settling fault alone reruns 30 mdac runs on one core (31.7 minutes at the cost of a cmfb run), and the mdac and cmfb benches each add about 16 minutes. The clocked benches must therefore be shortened before the mdac bench is added (doc/design_review.rst, finding 22).
+CI on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 706 s (11.8 minutes) at commit 1d694b2, of which 179 s for the sizer, 415 s for the spec rows and 40 s for the fault phase, against 25.7 minutes at commit b455768 on the first cut. The cost table (`make review-cost`, doc/review/cost.md, two runs at once at tt and ss, 27 C, on the sized layout) gives an extracted ac run 7.0 CPU s, of which 0.4 s for its control script, an ac run with the clocked transient 55.8 s, and a cmfb run 22.3 s with a 0.9 s control script. On KLU the cmfb run took 21.9 and 21.3 CPU s, on Sparse 113.7 and 113.9 s, with cm_error_mv within 0.08 mV, so the cmfb bench stays on KLU. The table projects today's configuration at 16.6 minutes on two cores against the 11.8 measured. It projects the whole sign-off, with the benches still to come charged at the cost of today's benches of the same kind, at 44.5 minutes, within the aim of 50 and the 60-minute limit. The fault phase is still the longest single step: signoff gives each fault copy one core, so the settling fault alone reruns 30 mdac runs on one core (11.3 minutes at the cost of a cmfb run). The first cut's table was measured in an earlier session, where an ac run cost 12.3 and a cmfb run 63.0 CPU s. That drop was not traced, and the machine may differ between sessions (doc/design_review.rst, finding 22).
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
