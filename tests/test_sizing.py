@@ -378,3 +378,16 @@ def test_report_lists_a_miss_with_its_cause(tmp_path):
     assert len(misses) == len(report.POINTS)
     assert all(item[1] == "gain_db" and "vss" in item[4] for item in misses)
     assert "| tt, 27 C, 1.8 V | gain_db | 90.00 | 84.00 |" in out.read_text()
+
+
+def test_a_failed_levels_run_stops_the_sizer_and_writes_nothing(tmp_path, monkeypatch, capsys):
+    def failed(*arguments):
+        raise review.ReviewError("signoff sim failed: no figure")
+
+    monkeypatch.setattr(sizer, "anchor", failed)
+    out = tmp_path / "mdac_ota.params.json"
+    status = sizer.main(["--out", str(out), "--predictions", str(tmp_path / "predictions.json"),
+                         "--work", str(tmp_path / "rounds")])
+    assert status == 2
+    assert "signoff sim failed" in capsys.readouterr().out
+    assert list(tmp_path.glob("*.json")) == []

@@ -171,8 +171,13 @@ def main(argv=None):
             raise sizing.SizingError(f"the sizes on the grid miss {len(missed)} constraints; the worst is "
                                      f"{describe(point, item)}")
     except sizing.SizingError as error:
+        first_path.unlink(missing_ok=True)
         say(f"infeasible, nothing written: {error}")
         return 1
+    except (BudgetError, TableError, review.ReviewError) as error:
+        first_path.unlink(missing_ok=True)
+        say(f"stopped, nothing written: {error}")
+        return 2
 
     write_params(out, sizes_now, order)
     predictions_path.write_text(json.dumps(sizing.summary(context, predictions, sizes_now), indent=2) + "\n")
