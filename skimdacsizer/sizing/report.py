@@ -137,7 +137,7 @@ def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, comm
         "until the sizes on the grid stop changing. It minimises the supply current at tt, 27 C, 1.8 V and then the "
         "area, with the plan's aims (the gain that 11 bits need at the stage's beta, 70 degrees of loop phase margin, "
         "10 dB of gain margin) and the specification's limits (15 ns of settling, 2 mA) held at all 30 points, and "
-        "with every device at half its flat gm/gds or more.",
+        "with every biased device but MB11, the sink of the cascode level shifter, at half its flat gm/gds or more.",
         "",
         "## Currents and area",
         "",

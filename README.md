@@ -130,7 +130,7 @@ The budget's modules are skimdacsizer.budget (relations, points, MIM, step respo
 
 `make build/sizing/mdac_ota.params.json` runs the sizer, which turns specs/mdac_stage.yaml into the sizes of every device and writes them to build/sizing/mdac_ota.params.json. design/mdac_ota.params.json is a committed copy of that file, and the [[rebuilt]] entry of signoff/mdac_ota.toml fails sign-off when the two differ, so a hand edit of a committed size is caught. `make size` runs the sizer and then writes doc/sizing.md, which puts the sizer's figures beside the ac and cmfb benches on the sized schematic and extracted netlist at seven points. `make` runs the sizer before it builds the netlist and the layout, and CI runs it as a step of its own.
 
-The sizer picks, for every device group, a length from the table set (0.3, 0.5, 1 or 2 um) and a gm/ID, and it picks the first- and second-stage branch currents and Cc. The groups are the pair, both cascodes, the first-stage loads with every mirror of ibias, the second-stage drivers with their replicas, the second-stage loads with their replica, and the tail with its diode and the casn source. The level shifters casn_diode and cascode_replica keep their lengths and take a gm/ID of their own. Each mirror family shares one finger width and length, and its branches carry whole fingers of the reference's current, so the first stage moves in steps of 2.5 uA and the second in steps of 10 uA. The switches take the least gate area of the switch tables' finger widths whose on-resistance meets a tenth of the clock phase at every point, and the second stage's nfet and the output pfet are chosen together. level_resistor, cascode_setter, the clock inverters and the CMFB's sense and refresh capacitors keep the first cut's sizes.
+The sizer picks, for every device group, a length from the table set (0.3, 0.5, 1 or 2 um) and a gm/ID, and it picks the first- and second-stage branch currents and Cc. The groups are the pair, both cascodes, the first-stage loads with every mirror of ibias, the second-stage drivers with their replicas, the second-stage loads with their replica, and the tail with its diode and the casn source. The level shifters casn_diode and cascode_replica keep their lengths and take a gm/ID of their own. Each mirror family shares one finger width and length, and its branches carry whole fingers of the reference's current, so the first stage moves in steps of 2.5 uA and the second in steps of 10 uA. The switches take the least gate area of the switch tables' finger widths whose on-resistance meets a tenth of the clock phase at every point, and the second stage's nfet and the output pfet are chosen together. level_resistor, cascode_setter, the clock inverters and the CMFB's sense and refresh capacitors keep the first cut's sizes, and a rule for them is still to come (signoff/pending).
 
 | constraint | held to | at |
 |---|---|---|
