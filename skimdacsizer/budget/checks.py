@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from skimdacsizer.budget import SWITCH_SHARE, BudgetError
-from skimdacsizer.tables import VDS_GRID, TableError, bracket
+from skimdacsizer.tables import GM_ID_GRID, VDS_GRID, TableError, bracket
 
 # Drain scan for the knee of gm/gds, by count
 KNEE_STEP_V = 0.005
@@ -12,8 +12,6 @@ KNEE_ELASTICITY = 1.0
 
 # A device keeps at least this share of its flat gm/gds
 HEADROOM_SHARE = 0.5
-
-BISECTIONS = 60
 
 
 @dataclass(frozen=True)
@@ -64,25 +62,43 @@ def reach(table, vds):
     return max(span[0] for span in spans), min(span[1] for span in spans)
 
 
-def gm_id_at(table, density, vds):
+def gm_id_at(table, density, vds, clamp=False):
     """Return the gm/ID at which the table's current per width equals density (uA/um) at a drain voltage
 
-    The current per width falls as gm/ID rises, so the point is found by bisection between the table's ends.
+    The tables interpolate log(ID/W) linearly in gm/ID between grid rows, so a binary search over the rows and one
+    linear step give the exact point. With clamp, a density past the table's ends takes
+    the gm/ID of that end, as the optimiser needs a value on its way back.
     """
     if not density > 0:
         raise BudgetError(f"current density {density!r} uA/um is not positive")
     low, high = reach(table, vds)
-    strongest, weakest = table.value("id_w", low, vds), table.value("id_w", high, vds)
-    if not weakest <= density <= strongest:
-        raise BudgetError(f"{density:.4g} uA/um at vds {vds:g} V is outside {table} "
-                          f"({weakest:.4g} to {strongest:.4g} uA/um there)")
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if table.value("id_w", middle, vds) > density:
-            low = middle
+    rows = [value for value in GM_ID_GRID if low - 1e-9 <= value <= high + 1e-9]
+    if rows[0] < low:
+        rows[0] = low
+    if rows[-1] > high:
+        rows[-1] = high
+    target = math.log(density)
+
+    def level(gm_id):
+        return math.log(table.value("id_w", gm_id, vds))
+
+    first, last = 0, len(rows) - 1
+    top, bottom = level(rows[first]), level(rows[last])
+    if not bottom <= target <= top:
+        if not clamp:
+            raise BudgetError(f"{density:.4g} uA/um at vds {vds:g} V is outside {table} "
+                              f"({math.exp(bottom):.4g} to {math.exp(top):.4g} uA/um there)")
+        return rows[0] if target > top else rows[-1]
+    while last - first > 1:
+        middle = (first + last) // 2
+        value = level(rows[middle])
+        if value > target:
+            first, top = middle, value
         else:
-            high = middle
-    return 0.5 * (low + high)
+            last, bottom = middle, value
+    if top == bottom:
+        return rows[first]
+    return rows[first] + (top - target) / (top - bottom) * (rows[last] - rows[first])
 
 
 def knee(table, gm_id):

@@ -252,49 +252,10 @@ def table_of(context, kind, point, length):
     return context.tables.table(f"{kind}_01v8", point.corner, point.temperature, length)
 
 
-def gm_id_at(table, density, vds, clamp=False):
-    """Return the gm/ID at which the table's current per width equals density (uA/um) at a drain voltage
-
-    The tables interpolate log(ID/W) linearly in gm/ID between grid rows, so a binary search over the rows and one
-    linear step give the point that bisection would converge to. With clamp, a density past the table's ends takes
-    the gm/ID of that end, as the optimiser needs a value on its way back.
-    """
-    if not density > 0:
-        raise BudgetError(f"current density {density!r} uA/um is not positive")
-    low, high = checks.reach(table, vds)
-    rows = [value for value in GM_ID_GRID if low - 1e-9 <= value <= high + 1e-9]
-    if rows[0] < low:
-        rows[0] = low
-    if rows[-1] > high:
-        rows[-1] = high
-    target = math.log(density)
-
-    def level(gm_id):
-        return math.log(table.value("id_w", gm_id, vds))
-
-    first, last = 0, len(rows) - 1
-    top, bottom = level(rows[first]), level(rows[last])
-    if not bottom <= target <= top:
-        if not clamp:
-            raise BudgetError(f"{density:.4g} uA/um at vds {vds:g} V is outside {table} "
-                              f"({math.exp(bottom):.4g} to {math.exp(top):.4g} uA/um there)")
-        return rows[0] if target > top else rows[-1]
-    while last - first > 1:
-        middle = (first + last) // 2
-        value = level(rows[middle])
-        if value > target:
-            first, top = middle, value
-        else:
-            last, bottom = middle, value
-    if top == bottom:
-        return rows[first]
-    return rows[first] + (top - target) / (top - bottom) * (rows[last] - rows[first])
-
-
 def operating(context, table, name, density, vds):
     """Return gm/ID and the table values of a device at a current density and drain voltage"""
     try:
-        gm_id = gm_id_at(table, density, vds, clamp=True)
+        gm_id = checks.gm_id_at(table, density, vds, clamp=True)
         return gm_id, table.point(gm_id, vds)
     except (BudgetError, TableError) as error:
         raise SizingError(f"{name} at {table}: {error}") from None
@@ -539,7 +500,7 @@ def choice_of(context, sizes_now):
         entry = sizes_now[key]
         device = (GROUPS.get(key) or SHIFTERS[key])
         table = typical_table(context, device, entry["l"])
-        gm_id[key] = gm_id_at(table, design_currents[name] / MICRO / (entry["w"] * entry["nf"]), TYPICAL_VDS[key])
+        gm_id[key] = checks.gm_id_at(table, design_currents[name] / MICRO / (entry["w"] * entry["nf"]), TYPICAL_VDS[key])
     typical = budget.mim(sizes_now["cc"]["w"], sizes_now["cc"]["l"], "typ")
     return Choice(design_currents["M4P"], design_currents["M5P"], typical, gm_id,
                   {key: sizes_now[key]["l"] for key in GROUPS})
