@@ -3,17 +3,16 @@
 * Options
 .option method=gear reltol=1e-4 klu
 
+* Stage of the specification
+.include build/stage/mdac_stage.inc
+
 * Parameters
 .param vocm_level=0.6
 .param ibias_ua=10
-.param fclk=25e6
 .param tclk={1/fclk}
 .param tedge=0.5n
 .param tgap=1n
 .param tlead=2n
-.param cs=0.5p
-.param cf=0.5p
-.param cl=1p
 .param residue=0.7
 .param code=1
 .param vin_level=0.6
@@ -55,18 +54,14 @@ vphi1e phi1e 0 pulse({vdd} 0 {tlead} {tedge} {tedge} {tclk/2+tgap+tedge} {tclk})
 vphi1 phi1 0 pulse({vdd} 0 {tlead+tedge} {tedge} {tedge} {tclk/2+tgap} {tclk})
 vphi2 phi2 0 pulse(0 {vdd} {tlead+2*tedge+tgap} {tedge} {tedge} {tclk/2-tgap-2*tedge} {tclk})
 
-* Switches that carry the signal or a reference hold VGS at vdd, standing for bootstrapped switches
-.subckt boot_switch a b on vdd vss
-egate gate 0 vol='v(on)/v(vdd)*(min(v(a), v(b)) + v(vdd))'
-xswitch a gate b vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 nf=1
-.ends
+.include benches/boot_switch.inc
 
 * Flip-around MDAC, each summing node fed back from the opposite output
 * Sampling: both capacitors take vin and the summing nodes reset to vcmi
-csp inp bsp {cs}
-cfp inp bfp {cf}
-csn inn bsn {cs}
-cfn inn bfn {cf}
+csp inp bsp {cs_stage}
+cfp inp bfp {cf_stage}
+csn inn bsn {cs_stage}
+cfn inn bfn {cf_stage}
 xsamplesp bsp vin phi1 vdd vss boot_switch
 xsamplefp bfp vin phi1 vdd vss boot_switch
 xsamplesn bsn vin phi1 vdd vss boot_switch
@@ -81,8 +76,8 @@ xholdsp bsp refa phi2 vdd vss boot_switch
 xholdsn bsn refb phi2 vdd vss boot_switch
 
 * Loads
-cloadp outp 0 {cl}
-cloadn outn 0 {cl}
+cloadp outp 0 {cl_stage}
+cloadn outn 0 {cl_stage}
 
 * Exact start, released after 10 ps
 * The servos hold the residue on the outputs, and each CMFB control node where its sense capacitors carry the

@@ -317,8 +317,8 @@ of the supply network and the bench economy.
        five points where supply_current is judged, each bench on the solver that is faster for it with the same figure
        (README, section Benches), and a cost table measured with two runs at once.
      - ``make review-cost`` writes doc/review/cost.md, with one call of each bench at tt and ss, 27 C, two runs at once, on
-       the extracted netlist of this change and of 193b1a1, and the projection of a whole sign-off on two cores. In the
-       run of this change one run costs 38.4 CPU s (ac at 1.62 V), 95.9 s (ac with its transient at 1.8 V), 41.2 s
+       the extracted netlist, and the projection of a whole sign-off on two cores. Its run in the change that answered
+       this finding also measured commit 193b1a1, a comparison that the report no longer makes. There one run costs 38.4 CPU s (ac at 1.62 V), 95.9 s (ac with its transient at 1.8 V), 41.2 s
        (cmfb) and 4.2 s (cmfb with cmfb_sense_inverted planted, which stops at its operating point), against 42.6, 120.2
        and 43.2 s at 193b1a1. Measured at other times on the shared machine, the same ac run cost 31 to 50 s, so these
        ratios are within that spread. A clean clone pinned to two cores (``taskset -c 0,1``) ran CI in 2109 s with 61.3
@@ -413,6 +413,70 @@ schematic's (README, section Start from the schematic's operating point), and on
        to vdd - 0.8 V, or when the tail's VSD lies outside 0.15 to 0.45 V.
      - ``make review-start`` plants cmfb_sense_inverted in a copy and runs the ac bench there. In its run of this change the
        bench gave no figure and printed "output common mode is over 10 mV from vocm".
+
+Fourth round: the loop-gain, MDAC and swing benches
+---------------------------------------------------
+
+The plan was extended for the benches of the three binding rows that were not measured yet, for transient starts from
+the schematic's state, for the refinement loop's corrections and for a CI budget per run, and one reviewer read the
+change. Findings 25 and 26 belong to the loop-gain bench. Findings 24 and 27 come with the mdac bench
+(mdac_ota:spec:settling in signoff/pending), and finding 28 with the refinement loop (unbuilt:optimiser:sizing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 7 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The transient start does not shorten the cmfb bench
+     - The cmfb ratio test needs three end-of-phase values per residue, and the extracted hold ends 7.8 to 9.7 mV from where
+       the schematic ends it, so a start from the schematic's state buys no period.
+     - high
+     - The cmfb bench keeps its DC charge-balance start and is cut to 40 CPU s a run by its time points. The mdac bench
+       starts from the schematic's state.
+     - Comes with the mdac bench (mdac_ota:spec:settling in signoff/pending).
+   * - 25
+     - The loop-gain bench refuses a hold-phase common mode that cm_error allows
+     - With both CMFB control nodes held at their refreshed levels the common-mode loops are open at DC, and the extracted
+       hold ended 14.8 mV above vocm at ff, 125 C, 1.98 V, so a 10 mV check gave no phase margin there.
+     - high
+     - Both control nodes are set by the ac bench's servos (benches/harness.inc), which put the output common mode at vocm at
+       DC.
+     - test_extracted_output_common_mode_is_within_2_mv_of_vocm in tests/test_loopgain.py runs loopgain through ``signoff
+       sim`` on the extracted netlist at ff, 125 C, 1.98 V, fs, -40 C, 1.62 V and ss, -40 C, 1.62 V and holds
+       op_vocm_error_mv within 2 mV. In the sign-off run of this change it was within 1.72 mV at all 30 points (fs, 125 C,
+       1.98 V), and pm_deg was printed at all 30.
+   * - 26
+     - The voltage-only cross-check reads high by Cin / (Cs + Cf)
+     - With the probe between the summing node and the gate, the voltage ratio is T (1 + k) + k with k = Cin / (Cs + Cf),
+       so a gate on the agreement of the two injections would give no figure for a wider pair.
+     - medium
+     - pm_voltage_deg is printed for information and gates nothing, and pm_deg is compared with the ac bench's
+       pm_beta_deg at the seven points of doc/sizing.md.
+     - test_bench_with_50_ff_more_at_each_input_still_gives_a_figure in tests/test_loopgain.py runs loopgain on the schematic
+       at ff, -40 C, 1.62 V with 0 and 50 fF added at each OTA input. pm_deg is printed with the 50 fF, and pm_voltage_deg
+       reads further above it than without. In a ``signoff sim`` of this change pm_deg was 75.9 and 76.8 degrees and
+       pm_voltage_deg 87.8 and 90.7 degrees. The sized pair has about 250 fF of input capacitance, so on the extracted
+       netlist of the sign-off run pm_voltage_deg read 10.8 to 14.4 degrees above pm_deg.
+   * - 27
+     - The output precharge falls short at the cold slow corners
+     - A plain nfet precharge switch stops conducting near 0.8 V at fs, -40 C, 1.62 V, so the step would be short.
+     - medium
+     - The precharge switches get the VGS = vdd drive, and the bench checks the precharge and the step.
+     - Comes with the mdac bench (mdac_ota:spec:settling in signoff/pending).
+   * - 28
+     - The refinement loop never corrects the loop crossover
+     - The model's loop crossover was 21 to 26 % above the extracted one, while its settling was 0 to 41 % long, and one
+       ratio per row lumps the two.
+     - medium
+     - The refinement loop keeps a ratio for every figure that the model predicts, per point.
+     - Comes with the refinement loop (unbuilt:optimiser:sizing in signoff/pending). doc/sizing.md already puts the
+       sizer's crossover and phase margin beside loopgain's at seven points.
 
 Common-mode error after extraction
 ----------------------------------

@@ -450,6 +450,7 @@ def run_bench(bench, environment, root, cell, use_start=True):
         if not path.is_file():
             raise StartError(f"{path} does not exist")
     title, body = deck_parts(deck)
+    deck_lines = with_includes(deck, root)
     printed, spent = [], {"start_schematic": 0.0}
     tail = []
 
@@ -462,7 +463,7 @@ def run_bench(bench, environment, root, cell, use_start=True):
         printed += [solved, report_counts(solved, "schematic")]
         if not ops.is_file():
             raise StartError(f"the start form of bench {bench} wrote no {OPS_FILE}")
-        nets = start_nets(with_includes(deck, root), schematic.read_text(), Path(cells).read_text(), cell)
+        nets = start_nets(deck_lines, schematic.read_text(), Path(cells).read_text(), cell)
         blocks = read_ops(ops.read_text())
         try:
             start = start_from_ops(point, blocks, nets)

@@ -6,14 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from skimdacsizer import cost
+from skimdacsizer.review import cost
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "cost"
-BEFORE = ROOT / cost.BEFORES[0]
 CI_CASE = CASES / "ci_two_cores.txt"
-
-
 def hand_case():
     case = tomllib.loads((CASES / "hand.toml").read_text())
     rows = {row: (bench, runs) for row, (bench, runs) in case["rows"].items()}
@@ -45,7 +42,6 @@ def test_projection_equals_the_hand_calculation():
 def test_benches_to_come_are_charged_as_their_stand_ins():
     _, figures, counts, rows = hand_case()
     steps, _, _ = cost.project(figures, counts, rows)
-    assert by_label(steps, "loopgain (as ac)")["per_run"] == pytest.approx(30.0)
     assert by_label(steps, "swing (as ac)")["per_run"] == pytest.approx(30.0)
     assert by_label(steps, "offset (as ac)")["per_run"] == pytest.approx(30.0)
     assert by_label(steps, "mdac (as cmfb)")["per_run"] == pytest.approx(40.0)
@@ -83,12 +79,6 @@ def test_a_measured_planted_fault_costs_its_own_runs():
     assert clean["per_run"] == pytest.approx(cost.per_run(figures, "cmfb"))
     assert measured["per_run"] == pytest.approx((26.0 - 6.0) / 2)
     assert clean["seconds"] - measured["seconds"] == pytest.approx(30 * (40.0 - 10.0))
-
-
-def test_a_planted_fault_given_its_cost_where_it_was_not_measured():
-    _, figures, counts, rows = hand_case()
-    _, planted, _ = cost.project(figures, counts, rows, {"fault_cmfb_sense_inverted": 7.0})
-    assert by_fault(planted, "cmfb_sense_inverted")["per_run"] == pytest.approx(7.0)
 
 
 def test_a_planted_fault_past_its_limit_can_not_be_projected():
@@ -165,12 +155,15 @@ def test_projection_past_the_limit_says_so():
 def test_todays_work_leaves_out_what_is_not_built():
     config = cost.read_config(ROOT)
     counts, rows = cost.sign_off_runs(config)
+    assert counts["loopgain"] == 30 and rows["phase_margin"] == ("loopgain", 30)
+    assert cost.command_benches(config) == {"ac", "cmfb", "loopgain"}
     fixed, today_counts, today_rows, faults = cost.todays_work(config, counts, rows, {"unbuilt:optimiser:sizing"})
     assert [label for label, _, _ in fixed] == ["venvs from the registry", "unit tests"]
     assert today_counts["ac"] == 30 and today_counts["cmfb"] == 30 and today_counts["ac_clocked"] == 5
-    assert "mdac" not in today_counts and "offset" not in today_counts
-    assert set(today_rows) == {"dc_gain", "supply_current", "cm_error"}
-    assert [fault[0] for fault in faults] == ["cmfb_sense_inverted"]
+    assert today_counts["loopgain"] == 30
+    assert "mdac" not in today_counts and "offset" not in today_counts and "swing" not in today_counts
+    assert set(today_rows) == {"dc_gain", "supply_current", "cm_error", "phase_margin"}
+    assert [fault[0] for fault in faults] == ["cmfb_sense_inverted", "miller_cap_tenth"]
     fixed, _, _, _ = cost.todays_work(config, counts, rows, set())
     assert len(fixed) == 3
 
@@ -187,6 +180,40 @@ def test_a_fault_that_runs_a_command_can_not_be_charged():
     config = {"fault": [{"name": "dropped", "build": "true", "command": "make check", "says": "missing"}]}
     with pytest.raises(cost.CostError):
         cost.config_faults(config)
+
+
+# A bench that the configuration gains
+
+def with_loopgain(figures):
+    # Two loopgain runs of 10 CPU s each after an extraction of 6 CPU s
+    return {**figures, "loopgain.call_cpu_s": 26.0, "loopgain.wall_s": 16.0, "loopgain.runs": 2.0}
+
+
+def test_every_planted_spec_fault_of_the_configuration_fails_a_row_run_today():
+    config = cost.read_config(ROOT)
+    counts, rows = cost.sign_off_runs(config)
+    _, _, today_rows, faults = cost.todays_work(config, counts, rows, set())
+    for name, fails, _ in faults:
+        print(f"fault {name} fails {fails}")
+        assert not fails.startswith("spec:") or fails.split(":", 1)[1] in today_rows
+
+
+def test_a_measured_bench_is_charged_at_its_own_cost():
+    _, figures, counts, rows = hand_case()
+    steps, planted, _ = cost.project(with_loopgain(figures), counts, rows)
+    assert [item["label"] for item in steps if item["label"].startswith("loopgain")] == ["loopgain"]
+    assert by_label(steps, "loopgain")["per_run"] == pytest.approx(10.0)
+    assert by_label(steps, "swing (as ac)")["per_run"] == pytest.approx(30.0)
+
+    # The fault on the phase margin reruns the loopgain runs at their own cost
+    assert by_fault(planted, "miller_cap_tenth")["per_run"] == pytest.approx(10.0)
+    assert by_fault(planted, "miller_cap_tenth")["seconds"] == pytest.approx(6 + 6 + 30 * 10.0)
+
+
+def test_a_configured_bench_past_its_limit_can_not_be_projected():
+    _, figures, counts, rows = hand_case()
+    with pytest.raises(cost.CostError):
+        cost.project({**figures, "loopgain.over_s": 301.0}, counts, rows)
 
 
 # Measured runs
@@ -374,7 +401,6 @@ def test_stopped_bench_shows_as_over_and_can_not_be_projected():
     stopped = {key: value for key, value in figures.items() if not key.startswith("cmfb.")}
     stopped["cmfb.over_s"] = 305.0
     assert cost.optional_run(stopped, "cmfb") == "over 300 (stopped)"
-    assert cost.ratio(cost.optional_run(figures, "cmfb"), cost.optional_run(stopped, "cmfb")) is None
     with pytest.raises(cost.CostError):
         cost.project(stopped, counts, rows)
 
@@ -447,7 +473,7 @@ def report_figures():
     figures = {**figures, "checks.drc_s": 2.0, "checks.lvs_s": 1.0, "checks.pex_s": 3.0, "build.netlist_wall_s": 2.0,
                "build.gds_wall_s": 2.0, "netlist.resistors": 3.0, "netlist.capacitors": 2.0, "netlist.devices": 2.0,
                "machine.load": 1.0}
-    for kind, ngspice in (("ac", 52.0), ("ac_clocked", 110.0), ("cmfb", 70.0)):
+    for kind, ngspice in (("ac", 52.0), ("ac_clocked", 110.0), ("cmfb", 70.0), ("loopgain", 34.0)):
         figures.update({f"{kind}.start_cpu_s": 4.0, f"{kind}.script_cpu_s": 0.2, f"{kind}.ngspice_cpu_s": ngspice,
                         f"{kind}.op_count": 2.0, f"{kind}.op_iterations_max": 10.0})
     for corner, klu, sparse in (("tt", 35.0, 120.0), ("ss", 36.0, 130.0)):
@@ -457,23 +483,25 @@ def report_figures():
     return figures
 
 
-def hand_report(ci):
+def hand_report(ci, figures=None, config=None):
     _, _, counts, rows = hand_case()
-    config = cost.read_config(ROOT)
-    today = cost.todays_work(config, counts, rows, {"unbuilt:optimiser:sizing"})
-    befores = [(cost.read_before(ROOT / path)[1], cost.read_before(ROOT / path)[0], path) for path in cost.BEFORES]
-    return cost.report(report_figures(), befores, "abcdef0", True, counts, rows, ["signoff sim"], today, ci,
+    today = cost.todays_work(config or cost.read_config(ROOT), counts, rows, {"unbuilt:optimiser:sizing"})
+    return cost.report(figures or report_figures(), "abcdef0", True, counts, rows, ["signoff sim"], today, ci,
                        cost.CI_LOG)
 
 
 def test_report_without_a_ci_log_says_so():
     lines, total = hand_report(None)
     text = "\n".join(lines)
-    assert total == pytest.approx(102.6)
+    assert total == pytest.approx(95.1)
     assert "No two-core CI run was read" in text
     assert "past the CI limit of 60 minutes" in text
     assert "Budgets" not in text
-    assert "| ac, of which the control script (schematic start and Python) | s | - | - | 2.1 | - |" in text
+    assert "| ac, of which the control script (schematic start and Python) | s | 2.1 |" in text
+    assert "| cmfb at 1.62 V, CPU per run | s | 40.0 |" in text
+    assert "| total | | | | 95.1 |" in text
+    assert "working tree at commit abcdef0 with its uncommitted changes" in text
+    assert "before," not in text and "after / before" not in text
     assert "| tt | 35.0 | 120.0 | 3.43 | 14.5601 | 14.5602 |" in text
 
 
@@ -481,19 +509,23 @@ def test_report_sets_the_ci_run_beside_the_projection():
     lines, _ = hand_report(cost.read_ci_log(CI_CASE))
     text = "\n".join(lines)
     assert "No two-core CI run was read" not in text
-    assert "| total wall time, minutes | 102.6 |" in text
+    assert "| total wall time, minutes | 95.1 |" in text
     assert "| 29.1 |" in text
-    assert "| fault phase (faults check), minutes | 35.4 |" in text and "| 1.6 |" in text
+    assert "| fault phase (faults check), minutes | 30.4 |" in text and "| 1.6 |" in text
 
 
-# Ratio and picks
+def test_report_leaves_a_measured_bench_out_of_those_still_to_come():
+    lines, _ = hand_report(None)
+    text = "\n".join(lines)
+    assert "| loopgain | 30 | ac at 1.62 V |" not in text
+    assert "| swing | 30 | ac at 1.62 V | an operating point and a sweep |" in text
+    assert "| loopgain at 1.62 V, operating point and two AC sweeps, CPU per run | s | 20.0 |" in text
+    assert "| loopgain | 30 | 20.0 | 10.0 | 5.0 |" in text
+    assert "| fault miller_cap_tenth (spec:phase_margin) | 30 | 20.0 |" in text
+    assert "The ac, cmfb and loopgain benches run through their control script" in text
 
-def test_ratio_is_after_over_before_in_both_orders():
-    assert cost.ratio(2.0, 3.0) == pytest.approx(1.5)
-    assert cost.ratio(3.0, 2.0) == pytest.approx(2.0 / 3.0)
-    assert cost.ratio(0.0, 3.0) is None
-    assert cost.ratio(None, 3.0) is None
 
+# Picks
 
 def test_greatest_in_both_orders():
     first, second = {"minutes": 2.0}, {"minutes": 7.0}
@@ -517,48 +549,10 @@ def test_sign_off_runs_of_the_configuration():
 
 
 def test_command_benches_of_the_configuration():
-    assert cost.command_benches(cost.read_config(ROOT)) == {"ac", "cmfb"}
+    assert cost.command_benches(cost.read_config(ROOT)) == {"ac", "cmfb", "loopgain"}
 
 
 def test_row_sweeping_another_parameter_fails():
     corners = [{"name": "tt", "temp": 27, "vdd": 1.8}]
     with pytest.raises(cost.CostError):
         cost.row_points({"name": "gain", "at": {"cload": ["1p", "4p"]}}, corners)
-
-
-# Before files
-
-def test_before_files_read():
-    figures, commit = cost.read_before(BEFORE)
-    assert commit == "193b1a1" and not cost.is_copied(BEFORE)
-    assert cost.per_run(figures, "ac") > 0
-    figures, commit = cost.read_before(ROOT / cost.BEFORES[1])
-    assert commit == "846c9e5" and cost.is_copied(ROOT / cost.BEFORES[1])
-    assert cost.per_run(figures, "ac") == pytest.approx(38.4)
-    assert cost.per_run(figures, "ac_clocked") == pytest.approx(95.9)
-    assert cost.per_run(figures, "cmfb") == pytest.approx(41.2)
-
-
-def before_copy(tmp_path, change):
-    lines = change(BEFORE.read_text().splitlines())
-    path = tmp_path / "before.csv"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-@pytest.mark.parametrize("change", [
-    lambda lines: lines[1:],
-    lambda lines: [line.replace("checks.cpu_s,", "checks.cpu_s,six") for line in lines],
-    lambda lines: [line for line in lines if not line.startswith("checks.cpu_s,")],
-    lambda lines: [line if not line.startswith("ac.runs,") else "ac.runs,0" for line in lines],
-    lambda lines: lines + ["ac.runs,2"],
-    lambda lines: lines + ["no comma here"],
-], ids=["no first line", "no number", "figure missing", "no run", "repeated", "unparsed"])
-def test_garbled_before_file_fails(tmp_path, change):
-    with pytest.raises(cost.CostError):
-        cost.read_before(before_copy(tmp_path, change))
-
-
-def test_missing_before_file_fails(tmp_path):
-    with pytest.raises(cost.CostError):
-        cost.read_before(tmp_path / "none.csv")

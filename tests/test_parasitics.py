@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from skimdacsizer import parasitics
-from skimdacsizer.parasitics import ParasiticsError
+from skimdacsizer.review import parasitics
+from skimdacsizer.review.parasitics import ParasiticsError
 
 CASES = Path(__file__).parent / "cases" / "parasitics"
 FEMTO = 1e-15

@@ -1,15 +1,15 @@
 """Design-review run parsing and limits"""
 
 import dataclasses
-import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from skimdacsizer import review
+from skimdacsizer import review, start
 from skimdacsizer.circuits import load
 from skimdacsizer.circuits.base import Transistor
+from skimdacsizer.review import checks
 
 CASES = Path(__file__).parent / "cases" / "review"
 PARAMS = Path(__file__).resolve().parents[1] / "design" / "mdac_ota.params.json"
@@ -45,48 +45,48 @@ def test_missing_figure_fails():
 
 def test_offset_shift_just_inside_and_just_past_the_limit():
     base = run(gain_db=90.0)
-    assert review.offset_shift(base, run(gain_db=90.0999))[1]
-    assert not review.offset_shift(base, run(gain_db=90.1001))[1]
-    assert not review.offset_shift(base, run(gain_db=89.8999))[1]
+    assert checks.offset_shift(base, run(gain_db=90.0999))[1]
+    assert not checks.offset_shift(base, run(gain_db=90.1001))[1]
+    assert not checks.offset_shift(base, run(gain_db=89.8999))[1]
 
 
 def test_current_agreement_in_both_senses():
-    assert review.current_agreement(run(idd_ma=1.0999, idd_servo_ma=1.0))[1]
-    assert not review.current_agreement(run(idd_ma=1.1001, idd_servo_ma=1.0))[1]
-    assert not review.current_agreement(run(idd_ma=0.8999, idd_servo_ma=1.0))[1]
+    assert checks.current_agreement(run(idd_ma=1.0999, idd_servo_ma=1.0))[1]
+    assert not checks.current_agreement(run(idd_ma=1.1001, idd_servo_ma=1.0))[1]
+    assert not checks.current_agreement(run(idd_ma=0.8999, idd_servo_ma=1.0))[1]
     with pytest.raises(review.ReviewError):
-        review.current_agreement(run(idd_ma=1.0, idd_servo_ma=0.0))
+        checks.current_agreement(run(idd_ma=1.0, idd_servo_ma=0.0))
 
 
 def test_switch_rc_against_a_hand_calculation():
     # 1 kOhm for the 2 um test switch is 500 Ohm at 4 um, and 25 um2 at 2 fF/um2 is 50 fF, so RC is 25 ps
-    assert review.switch_rc_ns(run(ron1=1000.0), 1, 4.0, 25.0) == pytest.approx(0.025)
+    assert checks.switch_rc_ns(run(ron1=1000.0), 1, 4.0, 25.0) == pytest.approx(0.025)
 
     # The same capacitor is 11.5 % larger at ss
-    assert review.switch_rc_ns(run("ss", ron1=1000.0), 1, 4.0, 25.0) == pytest.approx(0.025 * 2.23 / 2.00)
+    assert checks.switch_rc_ns(run("ss", ron1=1000.0), 1, 4.0, 25.0) == pytest.approx(0.025 * 2.23 / 2.00)
 
 
 def test_switch_rc_limit_and_bad_resistance():
     # 80 kOhm over 1 um on 12.5 um2 at tt is exactly 2 ns
-    assert review.switch_rc_ns(run(ron1=40000.0), 1, 1.0, 12.5) == pytest.approx(2.0)
-    assert review.switch_rc_ns(run(ron1=40001.0), 1, 1.0, 12.5) > review.SWITCH_RC_NS
+    assert checks.switch_rc_ns(run(ron1=40000.0), 1, 1.0, 12.5) == pytest.approx(2.0)
+    assert checks.switch_rc_ns(run(ron1=40001.0), 1, 1.0, 12.5) > checks.SWITCH_RC_NS
     with pytest.raises(review.ReviewError):
-        review.switch_rc_ns(run(ron1=-5.0), 1, 1.0, 12.5)
+        checks.switch_rc_ns(run(ron1=-5.0), 1, 1.0, 12.5)
 
 
 def test_worst_picks_the_greatest_in_either_order():
     low, high = run(ron1=10.0), run("fs", ron1=30.0)
     key = lambda item: item["figures"]["ron1"]
-    assert review.worst([low, high], key) is high
-    assert review.worst([high, low], key) is high
+    assert checks.worst([low, high], key) is high
+    assert checks.worst([high, low], key) is high
     with pytest.raises(review.ReviewError):
-        review.worst([], key)
+        checks.worst([], key)
 
 
 def test_second_measure_limit():
-    assert review.second_measure(run(ron5=1000.0, ron_iv5=1149.0))[1]
-    assert not review.second_measure(run(ron5=1000.0, ron_iv5=1151.0))[1]
-    assert not review.second_measure(run(ron5=1000.0, ron_iv5=849.0))[1]
+    assert checks.second_measure(run(ron5=1000.0, ron_iv5=1149.0))[1]
+    assert not checks.second_measure(run(ron5=1000.0, ron_iv5=1151.0))[1]
+    assert not checks.second_measure(run(ron5=1000.0, ron_iv5=849.0))[1]
 
 
 def test_mim_capacitance_at_each_corner_and_an_unknown_one():
@@ -97,51 +97,52 @@ def test_mim_capacitance_at_each_corner_and_an_unknown_one():
 
 def test_parallel_resistance_against_a_hand_calculation():
     # 3 kOhm and 6 kOhm conduct 1/3 + 1/6 = 1/2 mS together, which is 2 kOhm
-    assert review.parallel_ohms(3000.0, 6000.0) == pytest.approx(2000.0)
-    assert review.parallel_ohms(6000.0, 3000.0) == pytest.approx(2000.0)
+    assert checks.parallel_ohms(3000.0, 6000.0) == pytest.approx(2000.0)
+    assert checks.parallel_ohms(6000.0, 3000.0) == pytest.approx(2000.0)
     with pytest.raises(review.ReviewError):
-        review.parallel_ohms(3000.0, 0.0)
+        checks.parallel_ohms(3000.0, 0.0)
     with pytest.raises(review.ReviewError):
-        review.parallel_ohms(-3000.0, 6000.0)
+        checks.parallel_ohms(-3000.0, 6000.0)
 
 
 def test_output_switch_must_agree_with_its_printed_pair():
     # The devices give 2 kOhm, so the printed figure may lie within 20 Ohm of it
-    assert review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=2019.0), "7") == pytest.approx(2000.0)
+    pair = run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=2019.0)
+    assert checks.output_switch_ohms(pair, "7") == pytest.approx(2000.0)
     with pytest.raises(review.ReviewError):
-        review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=2021.0), "7")
+        checks.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=2021.0), "7")
     with pytest.raises(review.ReviewError):
-        review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=1979.0), "7")
+        checks.output_switch_ohms(run(ron_nfet7=3000.0, ron_pfet7=6000.0, ron_pair7=1979.0), "7")
     with pytest.raises(review.ReviewError):
-        review.output_switch_ohms(run(ron_nfet7=3000.0, ron_pair7=2000.0), "7")
+        checks.output_switch_ohms(run(ron_nfet7=3000.0, ron_pair7=2000.0), "7")
 
 
 def test_output_switch_rc_against_a_hand_calculation_and_its_limit():
     # 80 kOhm in parallel with 80 kOhm is 40 kOhm, and 25 um2 at 2 fF/um2 is 50 fF, so RC is exactly 2 ns
     exact = run(ron_nfet_sweep=80000.0, ron_pfet_sweep=80000.0, ron_pair_sweep=40000.0)
-    assert review.output_switch_rc_ns(exact, "_sweep", 25.0) == pytest.approx(2.0)
+    assert checks.output_switch_rc_ns(exact, "_sweep", 25.0) == pytest.approx(2.0)
     past = run(ron_nfet_sweep=80002.0, ron_pfet_sweep=80002.0, ron_pair_sweep=40001.0)
-    assert review.output_switch_rc_ns(past, "_sweep", 25.0) > review.SWITCH_RC_NS
+    assert checks.output_switch_rc_ns(past, "_sweep", 25.0) > checks.SWITCH_RC_NS
 
 
 def test_track_error_just_inside_and_just_past_the_limit():
-    assert review.track_error(run(track_high_mv=-0.9999), "track_high_mv")[1]
-    assert not review.track_error(run(track_high_mv=-1.0001), "track_high_mv")[1]
-    assert not review.track_error(run(track_low_mv=1.0001), "track_low_mv")[1]
-    assert review.track_error(run(track_low_mv=1.0001), "track_low_mv")[0] == pytest.approx(1.0001)
+    assert checks.track_error(run(track_high_mv=-0.9999), "track_high_mv")[1]
+    assert not checks.track_error(run(track_high_mv=-1.0001), "track_high_mv")[1]
+    assert not checks.track_error(run(track_low_mv=1.0001), "track_low_mv")[1]
+    assert checks.track_error(run(track_low_mv=1.0001), "track_low_mv")[0] == pytest.approx(1.0001)
     with pytest.raises(review.ReviewError):
-        review.track_error(run(track_high_mv=0.5), "track_low_mv")
+        checks.track_error(run(track_high_mv=0.5), "track_low_mv")
 
 
 def test_worst_output_switch_and_tracking_in_either_order():
     low = run(ron_nfet8=1000.0, ron_pfet8=1000.0, ron_pair8=500.0, track_low_mv=-0.2)
     high = run("ss", ron_nfet8=3000.0, ron_pfet8=6000.0, ron_pair8=2000.0, track_low_mv=0.1)
-    rc = lambda item: review.output_switch_rc_ns(item, "8", 25.0)
-    error = lambda item: review.track_error(item, "track_low_mv")[0]
-    assert review.worst([low, high], rc) is high
-    assert review.worst([high, low], rc) is high
-    assert review.worst([low, high], error) is low
-    assert review.worst([high, low], error) is low
+    rc = lambda item: checks.output_switch_rc_ns(item, "8", 25.0)
+    error = lambda item: checks.track_error(item, "track_low_mv")[0]
+    assert checks.worst([low, high], rc) is high
+    assert checks.worst([high, low], rc) is high
+    assert checks.worst([low, high], error) is low
+    assert checks.worst([high, low], error) is low
 
 
 def test_output_switch_settings_give_total_widths():
@@ -157,22 +158,22 @@ def test_output_switch_settings_give_total_widths():
 
 def test_every_switch_of_the_circuit_has_a_row():
     circuit = load("mdac_ota", PARAMS)
-    assert review.uncovered_switches(circuit) == []
-    assert all(nfet.kind == "nfet" and pfet.kind == "pfet" for nfet, pfet in review.output_pairs(circuit))
+    assert checks.uncovered_switches(circuit) == []
+    assert all(nfet.kind == "nfet" and pfet.kind == "pfet" for nfet, pfet in checks.output_pairs(circuit))
 
     # A switch on a net that no row names is reported
     extra = Transistor("SX1", "nfet", "r2pt", "phi1", "vcmi", "vss", "switch2")
-    assert review.uncovered_switches(dataclasses.replace(circuit, transistors=circuit.transistors + [extra])) == ["SX1"]
+    assert checks.uncovered_switches(dataclasses.replace(circuit, transistors=circuit.transistors + [extra])) == ["SX1"]
 
 
 def test_output_pairs_fail_on_a_lone_pfet_and_rows_on_a_missing_switch():
     circuit = load("mdac_ota", PARAMS)
     lone = Transistor("SX5", "pfet", "r9pt", "phi2b", "outp", "outp", "switch2_p")
     with pytest.raises(review.ReviewError):
-        review.output_pairs(dataclasses.replace(circuit, transistors=circuit.transistors + [lone]))
+        checks.output_pairs(dataclasses.replace(circuit, transistors=circuit.transistors + [lone]))
     without = [item for item in circuit.transistors if item.size != "switch1"]
     with pytest.raises(review.ReviewError):
-        review.uncovered_switches(dataclasses.replace(circuit, transistors=without))
+        checks.uncovered_switches(dataclasses.replace(circuit, transistors=without))
 
 
 def test_find_run_by_point():
@@ -188,16 +189,14 @@ def test_every_bench_of_the_configuration_instantiates_the_cell():
     names = [bench["name"] for bench in benches]
     assert names.index("switch_track") == names.index("switches") + 1
 
-    # Take the cell either from the hold-phase harness or from a line of the deck itself
-    harness = re.compile(r"^\.include\s+benches/hold_servo\.inc\s*$", re.IGNORECASE | re.MULTILINE)
-    instance = re.compile(r"^x\S*\s.*\smdac_ota\s*$", re.IGNORECASE | re.MULTILINE)
-    assert instance.search((root / "benches" / "hold_servo.inc").read_text())
+    # Read each deck with its includes, as the start reads it, and find exactly one instance of the cell
     for bench in benches:
         if "command" in bench:
             assert bench["command"] == f"python3 -m skimdacsizer.start {bench['name']}"
             assert bench["cell"] == "mdac_ota"
-        deck = (root / bench.get("deck", f"benches/{bench['name']}.sp")).read_text()
-        assert harness.search(deck) or instance.search(deck), bench["name"]
+        lines = start.with_includes(root / bench.get("deck", f"benches/{bench['name']}.sp"), root)
+        name, nodes = start.cell_instance(lines, "mdac_ota")
+        assert name == "xdut" and len(nodes) == 11, bench["name"]
 
 
 # Common mode through the hold and the long form of the cmfb bench
@@ -214,28 +213,28 @@ def test_tail_headroom_just_inside_and_just_past_saturation():
     # 0.2 V of VSD less half of a 20 mV excursion leaves 190 mV against a VDSsat of 189.9 or 190.1 mV
     inside = run(tail_vsd_v=0.2, cm_excursion_v=0.02, tail_vdsat_v=0.1899)
     past = run(tail_vsd_v=0.2, cm_excursion_v=0.02, tail_vdsat_v=0.1901)
-    assert review.tail_headroom(inside)[0] == pytest.approx(0.1)
-    assert review.tail_headroom(inside)[1]
-    assert not review.tail_headroom(past)[1]
+    assert checks.tail_headroom(inside)[0] == pytest.approx(0.1)
+    assert checks.tail_headroom(inside)[1]
+    assert not checks.tail_headroom(past)[1]
     with pytest.raises(review.ReviewError):
-        review.tail_headroom(run(tail_vsd_v=0.2, tail_vdsat_v=0.1))
+        checks.tail_headroom(run(tail_vsd_v=0.2, tail_vdsat_v=0.1))
 
 
 def test_least_tail_margin_in_either_order():
     narrow = run("ff", tail_vsd_v=0.2, cm_excursion_v=0.0, tail_vdsat_v=0.19)
     wide = run("ss", tail_vsd_v=0.3, cm_excursion_v=0.0, tail_vdsat_v=0.1)
-    key = lambda item: -review.tail_headroom(item)[0]
-    assert review.worst([narrow, wide], key) is narrow
-    assert review.worst([wide, narrow], key) is narrow
+    key = lambda item: -checks.tail_headroom(item)[0]
+    assert checks.worst([narrow, wide], key) is narrow
+    assert checks.worst([wide, narrow], key) is narrow
 
 
 def test_long_check_limit_and_bad_input():
-    assert review.long_check(run(cm_long_check_mv=0.999))[1]
-    assert not review.long_check(run(cm_long_check_mv=1.001))[1]
+    assert checks.long_check(run(cm_long_check_mv=0.999))[1]
+    assert not checks.long_check(run(cm_long_check_mv=1.001))[1]
     with pytest.raises(review.ReviewError):
-        review.long_check(run(cm_long_check_mv=-0.5))
+        checks.long_check(run(cm_long_check_mv=-0.5))
     with pytest.raises(review.ReviewError):
-        review.long_check(run(cm_error_mv=8.0))
+        checks.long_check(run(cm_error_mv=8.0))
 
 
 def test_log_figures_reads_each_name_once():
@@ -264,5 +263,5 @@ def test_cut_line_without_its_log_fails(tmp_path):
 
 
 def test_optional_figure_reads_a_missing_one_plainly():
-    assert review.optional(run(cm_error_mv=8.4), "cm_error_mv", "{:.1f}") == "8.4"
-    assert review.optional(run(cm_ratio=0.5), "cm_error_mv", "{:.1f}") == "no figure"
+    assert checks.optional(run(cm_error_mv=8.4), "cm_error_mv", "{:.1f}") == "8.4"
+    assert checks.optional(run(cm_ratio=0.5), "cm_error_mv", "{:.1f}") == "no figure"

@@ -372,12 +372,50 @@ def test_report_lists_a_miss_with_its_cause(tmp_path):
     ac = {"schematic": {point: {"figures": figures} for point in report.POINTS},
           "extracted": {point: {"figures": extracted} for point in report.POINTS}}
     cmfb = {point: {"figures": {"cm_error_mv": 5.0}} for point in report.POINTS}
+    probed = {"ugf_loop_mhz": 149.5, "pm_deg": 72.5, "gain_margin_db": 12.0}
+    loop = {"schematic": {point: {"figures": probed} for point in report.POINTS},
+            "extracted": {point: {"figures": probed} for point in report.POINTS}}
     out = tmp_path / "sizing.md"
     misses = report.write(out, ROOT / "design" / "mdac_ota.params.json", FIRST_CUT, predictions, predictions, ac, cmfb,
-                          ["signoff sim"])
+                          loop, ["signoff sim"])
     assert len(misses) == len(report.POINTS)
     assert all(item[1] == "gain_db" and "vss" in item[4] for item in misses)
     assert "| tt, 27 C, 1.8 V | gain_db | 90.00 | 84.00 |" in out.read_text()
+    assert "| tt, 27 C, 1.8 V | 150.00 / 149.00 / 149.50 / 149.50 | 72.00 / 73.00 / 72.50 / 72.50 | 12.0 |" in out.read_text()
+
+
+def loop_report(tmp_path, schematic, extracted):
+    """Write the report of a design whose predictions, ac runs and probed loops are given, and return its misses"""
+    row = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "ugf_beta_bare_mhz": 150.0, "pm_beta_deg": 72.0,
+           "pm_beta_bare_deg": 72.0, "supply_ma": 1.0}
+    predictions = {"supply_ma": 1.0, "area_um2": 2000.0,
+                   "points": [dict(row, corner=c, temperature=t, vdd=v) for c, t, v in report.POINTS]}
+    figures = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "pm_beta_deg": 72.0, "idd_servo_ma": 1.0}
+    ac = {"schematic": {point: {"figures": figures} for point in report.POINTS},
+          "extracted": {point: {"figures": figures} for point in report.POINTS}}
+    cmfb = {point: {"figures": {"cm_error_mv": 5.0}} for point in report.POINTS}
+    loop = {"schematic": {point: {"figures": schematic} for point in report.POINTS if schematic},
+            "extracted": {point: {"figures": extracted} for point in report.POINTS}}
+    return report.write(tmp_path / "sizing.md", ROOT / "design" / "mdac_ota.params.json", FIRST_CUT, predictions,
+                        predictions, ac, cmfb, loop, ["signoff sim"])
+
+
+@pytest.mark.parametrize("probed_pm, listed", [(69.9, ["pm_deg", "pm_beta_deg (ac bench)"]), (70.1, [])])
+def test_report_lists_a_probed_phase_margin_just_past_2_degrees(tmp_path, probed_pm, listed):
+    misses = loop_report(tmp_path, {"ugf_loop_mhz": 150.0, "pm_deg": 72.0}, {"ugf_loop_mhz": 150.0, "pm_deg": probed_pm})
+    assert sorted({item[1] for item in misses}) == sorted(listed)
+    assert all("extraction" in item[4] or "feedback network" in item[4] for item in misses)
+
+
+@pytest.mark.parametrize("probed_ugf, listed", [(142.8, ["ugf_loop_mhz", "ugf_beta_mhz (ac bench)"]), (143.0, [])])
+def test_report_lists_a_probed_crossover_just_past_5_percent(tmp_path, probed_ugf, listed):
+    misses = loop_report(tmp_path, {"ugf_loop_mhz": 150.0, "pm_deg": 72.0}, {"ugf_loop_mhz": probed_ugf, "pm_deg": 72.0})
+    assert sorted({item[1] for item in misses}) == sorted(listed)
+
+
+def test_report_lists_a_missing_probed_figure(tmp_path):
+    misses = loop_report(tmp_path, {}, {"ugf_loop_mhz": 150.0})
+    assert {(item[1], item[4]) for item in misses} == {("pm_deg", "the extracted run printed no figure")}
 
 
 def test_a_failed_levels_run_stops_the_sizer_and_writes_nothing(tmp_path, monkeypatch, capsys):

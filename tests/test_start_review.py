@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from skimdacsizer import start_review
+from skimdacsizer.review import start as start_review
 from skimdacsizer.review import ReviewError
 
 CASES = Path(__file__).parent / "cases" / "start_review"

@@ -357,7 +357,7 @@ def test_last_unit_reads_the_printed_digits():
 # Review report
 
 def test_review_report_names_the_largest_error_in_either_order():
-    from skimdacsizer.tables import review
+    from skimdacsizer.review import tables as table_review
 
     def errors(value):
         return {name: value for name in ["gm_id", *tables.COLUMNS[3:]]}
@@ -367,8 +367,8 @@ def test_review_report_names_the_largest_error_in_either_order():
     outside = (Slice("pfet_01v8", "ff", 125, 0.15), 18.75, 0.35, None, "gm/ID 18.75 at vds 0.35 V is outside (x)")
     finger = (Slice("pfet_01v8", "tt", 27, 0.3), 14.0, 0.6, 5.0, errors(-6.0))
     for rows in ([small, large, outside], [outside, large, small]):
-        text = review.report(rows, finger)
+        text = table_review.report(rows, finger)
         assert "| gm_id | -1.50 % | pfet_01v8 ss -40 C L 0.3 um, gm/ID 8.25, vds 0.175 V |" in text
         assert "2 points were compared and 1 lie outside their table." in text
     with pytest.raises(TableError, match="no point"):
-        review.report([outside], finger)
+        table_review.report([outside], finger)

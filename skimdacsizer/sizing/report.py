@@ -23,6 +23,17 @@ COMPARED = (
     ("idd_servo_ma", "supply_ma", "supply_ma", 0.05, "relative"),
 )
 
+# Figures of the loopgain bench: the bench's name, the ac bench's figure of the same loop, the prediction without and
+# with the extracted wiring, and the tolerance
+LOOP_COMPARED = (
+    ("ugf_loop_mhz", "ugf_beta_mhz", "ugf_beta_bare_mhz", "ugf_beta_mhz", 0.05, "relative"),
+    ("pm_deg", "pm_beta_deg", "pm_beta_bare_deg", "pm_beta_deg", 2.0, "absolute"),
+)
+
+# Why the ac bench's loop at beta differs from the probed loop
+AC_LOOP_CAUSE = ("the ac bench's loop is the open loop with 1.25 pF on each output times a beta that is real at every "
+                 "frequency, where the probed loop holds the feedback network with its switches")
+
 # What makes each kind of figure miss, told apart by whether the prediction without wiring holds on the schematic
 CAUSES = {
     "gain_db": ("the tables' gm/gds against the kit model at the devices' drain voltages",
@@ -36,6 +47,8 @@ CAUSES = {
     "idd_servo_ma": ("bias branches whose current the mirrors do not set exactly (the level shifters and the replicas)",
                      "the extracted netlist's operating point"),
 }
+CAUSES["ugf_loop_mhz"] = CAUSES["ugf_beta_mhz"]
+CAUSES["pm_deg"] = CAUSES["pm_beta_deg"]
 
 
 def cause(name, kind, tolerance, bare, schematic):
@@ -121,7 +134,44 @@ def sizes_table(first_cut, sized):
     return lines
 
 
-def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, commands):
+def loop_lines(predictions, ac, loop, misses):
+    """The loop-gain table, adding each miss of the probed loop to misses"""
+    lines = [
+        "## Loop gain",
+        "",
+        "The loopgain bench probes the loop of the MDAC in its hold phase with Middlebrook's voltage and current "
+        "injection between each summing node and its OTA input, with the stage's capacitors and the closed switches. "
+        "Each cell holds four figures: the sizer's prediction with the extracted wiring, the ac bench's loop at beta "
+        "on the extracted netlist, and loopgain on the schematic and on the extracted netlist. The gain margin is "
+        "loopgain's on the extracted netlist.",
+        "",
+        "| point | loop crossover (MHz) | phase margin (deg) | gain margin (dB) |",
+        "|---|---|---|---|",
+    ]
+    for corner, temperature, vdd in POINTS:
+        key = (corner, temperature, vdd)
+        row = predicted_at(predictions, *key)
+        cells = []
+        for name, ac_name, bare, wired, tolerance, kind in LOOP_COMPARED:
+            beta = value(ac["extracted"][key], ac_name) if key in ac["extracted"] else None
+            schematic = value(loop["schematic"][key], name) if key in loop["schematic"] else None
+            extracted = value(loop["extracted"][key], name) if key in loop["extracted"] else None
+            cells.append(f"{row[wired]:.2f} / {number(beta, 2)} / {number(schematic, 2)} / {number(extracted, 2)}")
+            if extracted is None:
+                misses.append((key, name, row[wired], None, "the extracted run printed no figure"))
+                continue
+            if miss(kind, row[wired], extracted, tolerance):
+                misses.append((key, name, row[wired], extracted, cause(name, kind, tolerance, row[bare], schematic)))
+            if beta is None:
+                misses.append((key, ac_name, None, extracted, "the ac bench's extracted run printed no figure"))
+            elif miss(kind, beta, extracted, tolerance):
+                misses.append((key, f"{ac_name} (ac bench)", beta, extracted, AC_LOOP_CAUSE))
+        margin = value(loop["extracted"][key], "gain_margin_db") if key in loop["extracted"] else None
+        lines.append(f"| {corner}, {temperature} C, {vdd:g} V | " + " | ".join(cells) + f" | {number(margin, 1)} |")
+    return lines + [""]
+
+
+def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, loop, commands):
     """Write the report"""
     sized, hand = load_params(params), load_params(first_cut)
     lines = [
@@ -180,15 +230,17 @@ def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, comm
                 misses.append((key, name, predicted, extracted, cause(name, kind, tolerance, row[bare], schematic)))
         error = value(cmfb[key], "cm_error_mv") if key in cmfb else None
         lines.append(f"| {corner}, {temperature} C, {vdd:g} V | " + " | ".join(cells) + f" | {number(error, 1)} |")
-    lines += ["", "## Misses", ""]
+    lines += ["", *loop_lines(predictions, ac, loop, misses), "## Misses", ""]
     if misses:
-        lines += ["A prediction misses when it is more than 1 dB, 2 degrees or 5 % from the extracted run.", "",
+        lines += ["A prediction misses when it is more than 1 dB, 2 degrees or 5 % from the extracted run, and so "
+                  "does the ac bench's loop at beta against the probed loop.", "",
                   "| point | figure | predicted | extracted | cause |", "|---|---|---|---|---|"]
         for (corner, temperature, vdd), name, predicted, extracted, reason in misses:
-            lines.append(f"| {corner}, {temperature} C, {vdd:g} V | {name} | {predicted:.2f} | "
+            lines.append(f"| {corner}, {temperature} C, {vdd:g} V | {name} | {number(predicted, 2)} | "
                          f"{number(extracted, 2)} | {reason} |")
     else:
-        lines.append("Every prediction is within 1 dB, 2 degrees or 5 % of the extracted run.")
+        lines.append("Every prediction is within 1 dB, 2 degrees or 5 % of the extracted run, and so is the ac bench's "
+                     "loop at beta against the probed loop.")
     lines += ["", "## Runs", "", *[f"- `{command}`" for command in commands], ""]
     Path(out).write_text("\n".join(lines))
     return misses
@@ -216,7 +268,11 @@ def main(argv=None):
             commands += more
         cmfb, more = run_points("cmfb", folder, False, "extracted")
         commands += more
-        misses = write(args.out, args.params, args.first_cut, predictions, first_predictions, ac, cmfb, commands)
+        loop = {}
+        for label, schematic in (("schematic", True), ("extracted", False)):
+            loop[label], more = run_points("loopgain", folder, schematic, label)
+            commands += more
+        misses = write(args.out, args.params, args.first_cut, predictions, first_predictions, ac, cmfb, loop, commands)
     except (OSError, ValueError, ReportError, review.ReviewError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -1,20 +1,16 @@
-"""Design-review runs on the schematic"""
+"""Design-review checks"""
 
 import argparse
-import re
-import subprocess
 import sys
-from pathlib import Path
 
 from skimdacsizer.circuits import load
+from skimdacsizer.review import (OUTPUT_CAPACITOR, OUTPUT_NETS, OUTPUT_SWITCH_KEYS, ReviewError, describe, figure,
+                                 find_run, mim_capacitance, output_switch_settings, simulate, write)
 
-CONFIG = "signoff/mdac_ota.toml"
+# Points of the runs at every corner
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (1.62, 1.98)
-
-# MIM capacitance per area at each corner, in F/um2
-MIM_DENSITY = {"tt": 2.00e-15, "sf": 2.00e-15, "fs": 2.00e-15, "ss": 2.23e-15, "ff": 1.78e-15}
 
 # Limits of the review runs
 OFFSET_GAIN_SHIFT_DB = 0.1
@@ -24,9 +20,6 @@ CURRENT_AGREEMENT = 0.10
 SECOND_MEASURE_AGREEMENT = 0.15
 PAIR_AGREEMENT = 0.01
 LONG_CHECK_MV = 1.0
-
-# Cores that one signoff sim may use
-CORES = 4
 
 # Test switch width of benches/switches.sp, in um
 TEST_SWITCH_W = 2.0
@@ -42,11 +35,6 @@ SWITCHED_NODES = (
     (9, "cmfb2", ("cmfb2",), "switch2", "refresh2"),
 )
 
-# Complementary output switch: nets, nfet and pfet size keys, refresh capacitor size key
-OUTPUT_NETS = ("outp", "outn")
-OUTPUT_SWITCH_KEYS = ("switch2", "switch2_p")
-OUTPUT_CAPACITOR = "refresh2"
-
 # Levels of the complementary switch in benches/switches.sp: figure tag, level
 OUTPUT_LEVELS = (
     ("7", "output high, vocm + 0.35 V"),
@@ -61,117 +49,6 @@ TRACK_POINTS = (("ss", "-40.0", "1.62"), ("fs", "-40.0", "1.62"))
 # Instants of the hold trace printed by benches/cmfb.sp
 HOLD_STEPS = 10
 HOLD_FIGURES = ("ns", "cm_mv", "cmfb2_vlr_mv", "cmfb2_ibias_mv", "tail_vsd_v", "icm_mv")
-
-LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<settings>(?: \w+=[-+0-9.eE]+)*): (?P<rest>.*)$")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PAIR = re.compile(rf"^(\w+)=({NUMBER})(\.\.{NUMBER})?$")
-
-
-MORE = re.compile(r" and \d+ more$")
-LOG_FIGURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
-
-
-class ReviewError(RuntimeError):
-    pass
-
-
-def parse(text, bench):
-    """Return one dict of figures a run from the output of signoff sim"""
-    runs = []
-    for line in text.splitlines():
-        if not line.startswith(bench + " "):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise ReviewError(f"unparsed line: {line}")
-        figures = {}
-        rest = MORE.sub("", match["rest"])
-        for item in rest.split(", "):
-            pair = PAIR.match(item.strip())
-            if not pair:
-                raise ReviewError(f"run at {match['corner']} gave no figures: {match['rest']}")
-            # A figure printed more than once shows as a range, and reading it fails
-            figures[pair[1]] = None if pair[3] else float(pair[2])
-        point = dict(setting.split("=") for setting in match["settings"].split())
-        point["corner"] = match["corner"]
-        if "temp" not in point or "vdd" not in point:
-            raise ReviewError(f"run without its temperature and supply: {line}")
-        runs.append({"point": point, "figures": figures, "truncated": rest != match["rest"]})
-    if not runs:
-        raise ReviewError(f"no run of bench {bench} in the output")
-    return runs
-
-
-def simulate(bench, corners, temperatures, supplies, extra=(), out=None, schematic=True, rows_must_pass=True):
-    """Run one bench through signoff sim, on the schematic unless told otherwise, and parse every run
-
-    signoff sim exits non-zero when a spec row of the bench has no value at some point. A review that reads other
-    figures of the bench passes rows_must_pass=False, and each figure that it reads must then be present.
-    """
-    out = out or f"build/review/{bench}"
-    netlist = ["--schematic"] if schematic else []
-    command = ["signoff", "sim", CONFIG, bench, *netlist, "-j", str(CORES), "--out", out, "--corner", ",".join(corners),
-               "--at", "temp=" + ",".join(str(value) for value in temperatures),
-               "--at", "vdd=" + ",".join(str(value) for value in supplies), *extra]
-    print("review: " + " ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    unmeasured = result.returncode == 1 and "not measured" in result.stdout
-    if result.returncode != 0 and (rows_must_pass or not unmeasured):
-        raise ReviewError(f"signoff sim failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
-    runs = complete(parse(result.stdout, bench), out, bench)
-    expected = len(corners) * len(temperatures) * len(supplies)
-    if len(runs) != expected:
-        raise ReviewError(f"{len(runs)} runs of {bench}, expected {expected}")
-    return runs, " ".join(command)
-
-
-def log_figures(text):
-    """Return the figures that a run's log prints as "name = number", a name printed twice as None"""
-    figures = {}
-    for line in text.splitlines():
-        found = LOG_FIGURE.match(line)
-        if found:
-            figures[found[1]] = None if found[1] in figures else float(found[2])
-    return figures
-
-
-def run_folder(out, bench, point):
-    """Return the folder of one run of signoff sim, named by the corner and the sorted settings"""
-    settings = sorted((key, value) for key, value in point.items() if key != "corner")
-    return Path(out) / "spec" / bench / "_".join([point["corner"]] + [f"{key}_{value}" for key, value in settings])
-
-
-def complete(runs, out, bench):
-    """Read every figure of each run whose printed line was cut short from that run's log"""
-    for run in runs:
-        if run.pop("truncated", False):
-            log = run_folder(out, bench, run["point"]) / "run.log"
-            if not log.is_file():
-                raise ReviewError(f"no log {log} for the run at {describe(run)}")
-            run["figures"] = log_figures(log.read_text())
-    return runs
-
-
-def figure(run, name):
-    if name not in run["figures"]:
-        raise ReviewError(f"run at {describe(run)} printed no {name}")
-    if run["figures"][name] is None:
-        raise ReviewError(f"run at {describe(run)} printed {name} more than once")
-    return run["figures"][name]
-
-
-def describe(run):
-    point = run["point"]
-    return f"{point['corner']}, {point['temp']} C, {point['vdd']} V"
-
-
-def find_run(runs, corner, temperature, supply):
-    """Return the run at one corner, temperature and supply, as signoff prints them"""
-    for run in runs:
-        point = run["point"]
-        if (point["corner"], point["temp"], point["vdd"]) == (corner, temperature, supply):
-            return run
-    raise ReviewError(f"no run at {corner}, {temperature} C, {supply} V")
 
 
 def worst(runs, key):
@@ -194,13 +71,6 @@ def current_agreement(run):
         raise ReviewError(f"servoed supply current {servoed} mA is not positive")
     difference = abs(clocked - servoed) / servoed
     return difference, difference <= CURRENT_AGREEMENT
-
-
-def mim_capacitance(corner, area):
-    """Return the capacitance of a MIM plate area in um2 at a corner, in F"""
-    if corner not in MIM_DENSITY:
-        raise ReviewError(f"no MIM density for corner {corner}")
-    return area * MIM_DENSITY[corner]
 
 
 def switch_rc_ns(run, index, switch_width, capacitor_area):
@@ -271,18 +141,6 @@ def uncovered_switches(circuit):
     for key in OUTPUT_SWITCH_KEYS:
         covered.update(switch_devices(circuit, key, OUTPUT_NETS))
     return sorted(item.name for item in circuit.transistors if item.size.startswith("switch") and item.name not in covered)
-
-
-def output_switch_settings(sizes):
-    """Return the --at settings that give a bench the sizes of the complementary output switch"""
-    settings = []
-    for key in OUTPUT_SWITCH_KEYS:
-        size = sizes.get(key)
-        if not size or any(not isinstance(size.get(name), (int, float)) for name in ("w", "l", "nf")):
-            raise ReviewError(f"size {key} needs a numeric w, l and nf")
-        settings += ["--at", f"{key}_w={size['w'] * size['nf']:g}", "--at", f"{key}_l={size['l']:g}",
-                     "--at", f"{key}_nf={size['nf']:g}"]
-    return settings
 
 
 def second_measure(run):
@@ -522,14 +380,9 @@ def review_cmfb_long(out):
     return passed
 
 
-def write(path, lines):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines))
-    print(f"review: wrote {path}", flush=True)
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run a design-review check on the schematic and write its report")
+    parser = argparse.ArgumentParser(prog="python -m skimdacsizer.review",
+                                     description="run a design-review check on the schematic and write its report")
     parser.add_argument("run", choices=("offset", "switches", "headroom", "idd", "hold", "cmfb-long"))
     parser.add_argument("--params", default="design/mdac_ota.params.json")
     parser.add_argument("--out", required=True)
@@ -552,7 +405,3 @@ def main(argv=None):
         return 2
     print(f"review {args.run}: {'pass' if passed else 'listed miss'}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

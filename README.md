@@ -128,7 +128,7 @@ The budget's modules are skimdacsizer.budget (relations, points, MIM, step respo
 
 ## Sizing
 
-`make build/sizing/mdac_ota.params.json` runs the sizer, which turns specs/mdac_stage.yaml into the sizes of every device and writes them to build/sizing/mdac_ota.params.json. design/mdac_ota.params.json is a committed copy of that file, and the [[rebuilt]] entry of signoff/mdac_ota.toml fails sign-off when the two differ, so a hand edit of a committed size is caught. `make size` runs the sizer and then writes doc/sizing.md, which puts the sizer's figures beside the ac and cmfb benches on the sized schematic and extracted netlist at seven points. `make` runs the sizer before it builds the netlist and the layout, and CI runs it as a step of its own.
+`make build/sizing/mdac_ota.params.json` runs the sizer, which turns specs/mdac_stage.yaml into the sizes of every device and writes them to build/sizing/mdac_ota.params.json. design/mdac_ota.params.json is a committed copy of that file, and the [[rebuilt]] entry of signoff/mdac_ota.toml fails sign-off when the two differ, so a hand edit of a committed size is caught. `make size` runs the sizer and then writes doc/sizing.md, which puts the sizer's figures beside the ac, loopgain and cmfb benches on the sized schematic and extracted netlist at seven points. `make` runs the sizer before it builds the netlist and the layout, and CI runs it as a step of its own.
 
 The sizer picks, for every device group, a length from the table set (0.3, 0.5, 1 or 2 um) and a gm/ID, and it picks the first- and second-stage branch currents and Cc. The groups are the pair, both cascodes, the first-stage loads with every mirror of ibias, the second-stage drivers with their replicas, the second-stage loads with their replica, and the tail with its diode and the casn source. The level shifters casn_diode and cascode_replica keep their lengths and take a gm/ID of their own. Each mirror family shares one finger width and length, and its branches carry whole fingers of the reference's current, so the first stage moves in steps of 2.5 uA and the second in steps of 10 uA. The switches take the least gate area of the switch tables' finger widths whose on-resistance meets a tenth of the clock phase at every point, and the second stage's nfet and the output pfet are chosen together. level_resistor, cascode_setter, the clock inverters and the CMFB's sense and refresh capacitors keep the first cut's sizes, and a rule for them is still to come (signoff/pending).
 
@@ -167,15 +167,24 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 | bench | figures | method |
 |---|---|---|
 | ac | gain_db, ugf_mhz, pm_open_deg, idd_ma | open-loop differential AC sweep from 10 Hz to 1 GHz at five points a decade, with bench servos and 1.25 pF on each output, and idd_ma averaged over the second period of an 80 ns clocked transient, run only at 1.8 V where supply_current is judged; pm_open_deg is 180 degrees plus the phase at the unity-gain frequency |
+| loopgain | pm_deg, ugf_loop_mhz, gain_margin_db | the MDAC in its hold phase (Cs and Cf of the stage on closed switches, the next stage's Cs on each output), with Middlebrook's voltage and then current injection between each summing node and its OTA input, swept from 100 Hz to 10 GHz at five points a decade |
 | cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
+
+The stage's capacitors, load and clock come from specs/mdac_stage.yaml through build/stage/mdac_stage.inc, which `make netlist` writes (python -m skimdacsizer.stage), so a bench never types them. The benches share their harness: benches/harness.inc holds the supplies, the hold-phase clocks, the CMFB servos and the instance of mdac_ota, benches/hold_servo.inc adds the open-loop inputs with their differential servo and the hold-phase load (CL plus Cs in series with Cf), and benches/op_checks.inc solves the operating point and runs the checks below, which the ac and loopgain benches both apply.
 
 The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. Each residue starts from its own operating point, and the pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the per-period ratio of either phase is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
 
-The ac bench gives no figure when, at its operating point, the outputs are more than 10 mV apart, the output common mode is more than 10 mV from vocm, vcmi lies outside 0.1 V to vdd - 0.8 V, or the tail's VSD lies outside 0.15 to 0.45 V. Over the 30 points the schematic puts vcmi between 0.19 and 1.02 V and the tail's VSD between 0.19 and 0.29 V.
+The ac and loopgain benches give no figure when, at their operating point, the outputs are more than 10 mV apart, the output common mode is more than 10 mV from vocm, vcmi lies outside 0.1 V to vdd - 0.8 V, or the tail's VSD lies outside 0.15 to 0.45 V. Over the 30 points the schematic puts vcmi between 0.19 and 1.02 V and the tail's VSD between 0.19 and 0.29 V.
+
+### Loop gain
+
+The loopgain bench closes the loop of the MDAC in its hold phase. Each summing node carries Cs to the reference and Cf to the opposite output, each through an nfet switch whose gate is held at vdd above its lower terminal (benches/boot_switch.inc, standing for a bootstrapped switch), so the switches enter as their on-resistance at the point. The open top-plate reset switch adds its junction to the summing node, and each output carries the next stage's 1 pF. The summing nodes take their DC level from vcmi, and the output difference is nulled, by servos behind 1 GH, which are open over the sweep. Both CMFB control nodes are set by the ac bench's servos, so the output common mode sits at vocm at DC.
+
+The probe (benches/middlebrook.inc) lies between each summing node and its OTA input. A differential voltage is injected first, which gives Tv, the returned difference over the injected one at the OTA inputs. The injection then moves to differential current sources on the OTA side, which gives Ti, the current into the summing-node side over the current into the OTA side. The loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). ugf_loop_mhz is its first unity crossing and pm_deg is 180 degrees plus its phase there, both interpolated in log frequency between the sweep points. gain_margin_db is read where the phase first reaches -180 degrees. The bench gives no figure when the loop's gain at 100 Hz is not above 40 dB, when its phase there is more than 90 degrees from zero (the feedback is then not negative), when it has no unity crossing below 10 GHz, or when the operating-point checks fail. pm_voltage_deg, the margin of Tv alone, is printed for information and gates nothing, because it reads high by about Cin / (Cs + Cf) of the loop (10.8 to 14.4 degrees for the sized pair's 250 fF in the sign-off run of this change). tests/test_loopgain.py runs the probe on a differential loop of known gain, poles and feedback factor (tests/cases/loopgain/loop.inc) and compares it with the closed form. `--at cin_added=50f` adds capacitance at each OTA input.
 
 ### Start from the schematic's operating point
 
-Solved from nothing, an operating point of the extracted netlist takes several hundred iterations of gmin stepping, and each costs a factorisation of about 3750 equations. Every operating point of the ac and cmfb benches on the extracted netlist therefore starts from the schematic's operating point at the same corner, temperature, supply and sample. skimdacsizer/start.py runs each of these benches for sign-off (the `command` form of signoff/mdac_ota.toml) in three steps:
+Solved from nothing, an operating point of the extracted netlist takes several hundred iterations of gmin stepping, and each costs a factorisation of about 3750 equations. Every operating point of the ac, loopgain and cmfb benches on the extracted netlist therefore starts from the schematic's operating point at the same corner, temperature, supply and sample. skimdacsizer/start.py runs each of these benches for sign-off (the `command` form of signoff/mdac_ota.toml) in three steps:
 
 1. The deck runs on the schematic netlist with `start_form=1`, which solves only its operating points, one for each DC state that the deck visits (each residue code, and the vocm step of the long form), and writes each to start_ops.txt.
 2. start.spice is written from them: a `.nodeset` line for each net of the bench and for each net of mdac_ota that the extracted netlist names, with its value chosen by the parameters of the DC state. ngspice evaluates these lines again after `alterparam` and `reset`, so each residue starts from its own solution. The file is keyed by bench, corner, temperature, supply and sample, and it is read back and checked against the run before use.
