@@ -525,6 +525,24 @@ def test_report_leaves_a_measured_bench_out_of_those_still_to_come():
     assert "The ac, cmfb and loopgain benches run through their control script" in text
 
 
+@pytest.mark.parametrize("call_cpu_s, within", [(29.8, "yes"), (30.2, "no")])
+def test_run_just_either_side_of_the_plans_cpu_time(call_cpu_s, within):
+    # Two loopgain runs after an extraction of 6 CPU s against the plan's 12 s a run
+    _, figures, _, _ = hand_case()
+    lines = cost.plan_lines({**figures, "loopgain.call_cpu_s": call_cpu_s})
+    text = "\n".join(lines)
+    assert f"| loopgain | {(call_cpu_s - 6) / 2:.1f} | 12 | {within} |" in text
+    assert ("Over the plan:" in text and "loopgain" in text.split("Over the plan:")[1]) == (within == "no")
+    assert "| switches |" not in text
+
+
+def test_runs_against_the_plan_list_every_bench_over_it():
+    _, figures, _, _ = hand_case()
+    text = "\n".join(cost.plan_lines(figures))
+    assert "| ac | 30.0 | 12 | no |" in text and "| cmfb | 40.0 | 40 | yes |" in text
+    assert "Over the plan: ac, ac_clocked and loopgain." in text
+
+
 # Picks
 
 def test_greatest_in_both_orders():

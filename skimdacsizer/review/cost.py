@@ -90,6 +90,10 @@ STAND_INS = {
     "offset": ("ac", "an operating point with mismatch"),
 }
 
+# CPU s that the plan allows one extracted run of each bench, at 1.62 V and ac_clocked at 1.8 V
+PLAN_RUN_CPU_S = {"ac": 12.0, "ac_clocked": 20.0, "loopgain": 12.0, "swing": 15.0, "mdac": 20.0, "cmfb": 40.0,
+                  "offset": 10.0}
+
 # Own layout check that guard_ring_deleted must fail, not written yet, in CPU s
 LAYOUT_CHECK_BUDGET_S = 20.0
 
@@ -1115,6 +1119,28 @@ def schematic_note():
             "the schematic, where no extraction precedes the runs. ")
 
 
+def plan_lines(figures):
+    """The CPU time of one run of each measured bench beside what the plan allows it, and the benches over it"""
+    kinds = [kind for kind in measured_kinds(figures) if kind in PLAN_RUN_CPU_S]
+    if not kinds:
+        return []
+    lines = ["## Runs against the plan", "",
+             "The plan allows each bench a CPU time for one run on the extracted netlist, measured with the other run "
+             "of its call beside it.", "",
+             "| bench | CPU s per run | plan, CPU s | within the plan |", "|---|---|---|---|"]
+    over = []
+    for kind in kinds:
+        cost = per_run(figures, kind)
+        within = cost <= PLAN_RUN_CPU_S[kind]
+        if not within:
+            over.append(kind)
+        lines.append(f"| {kind} | {cost:.1f} | {PLAN_RUN_CPU_S[kind]:.0f} | {'yes' if within else 'no'} |")
+    lines.append("")
+    if over:
+        lines += [f"Over the plan: {listing(over)}.", ""]
+    return lines
+
+
 def solver_lines(figures):
     """Return the section that compares the cmfb bench on KLU and on Sparse"""
     prefix = f"{SPARSE_BENCH}_sparse"
@@ -1209,6 +1235,9 @@ def report(figures, commit, changed, counts, rows, commands, today, ci, ci_path,
         form = "{:.0f}" if unit == "" and not label.startswith("load") else "{:.1f}"
         lines.append(f"| {label} | {unit} | {number(value, form)} |")
     lines.append("")
+
+    # Each measured run against the plan's CPU time for it
+    lines += plan_lines(figures)
 
     # The solvers of the cmfb bench
     lines += solver_lines(figures)
