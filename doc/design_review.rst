@@ -402,7 +402,9 @@ schematic's (README, section Start from the schematic's operating point), and on
      - ``make review-cost`` (doc/review/cost.md) projects the fault phase this way and reads the log of a CI run pinned to
        two cores (doc/review/ci_two_cores.txt). In its run of this change, on the sized layout, the whole sign-off projects
        to 44.5 minutes on two cores with a fault phase of 11.3 minutes, and the CI run of commit 1d694b2 took 11.8
-       minutes. The projection of the first cut, measured in an earlier session, was 92.2 minutes, and the drop in CPU per
+       minutes. With the loopgain bench and miller_cap_tenth (commit 97969a3) the whole sign-off projects to 47.0 minutes
+       with a fault phase of 13.1 minutes, and the CI run pinned to two cores took 23.8 minutes (spec 740 s, faults
+       243 s) against a projection of 22.2 minutes for that configuration. The projection of the first cut, measured in an earlier session, was 92.2 minutes, and the drop in CPU per
        run between the two sessions was not traced.
    * - 23
      - The ac bench's operating-point checks cannot see a wrong DC state
@@ -449,8 +451,8 @@ change. Findings 25 and 26 belong to the loop-gain bench. Findings 24 and 27 com
        DC.
      - test_extracted_output_common_mode_is_within_2_mv_of_vocm in tests/test_loopgain.py runs loopgain through ``signoff
        sim`` on the extracted netlist at ff, 125 C, 1.98 V, fs, -40 C, 1.62 V and ss, -40 C, 1.62 V and holds
-       op_vocm_error_mv within 2 mV. In the sign-off run of this change it was within 1.72 mV at all 30 points (fs, 125 C,
-       1.98 V), and pm_deg was printed at all 30.
+       op_vocm_error_mv within 2 mV. In the two-core CI run of commit 97969a3 it was within 1.72 mV at all 30 points (fs,
+       125 C, 1.98 V), and pm_deg was printed at all 30.
    * - 26
      - The voltage-only cross-check reads high by Cin / (Cs + Cf)
      - With the probe between the summing node and the gate, the voltage ratio is T (1 + k) + k with k = Cin / (Cs + Cf),
@@ -460,9 +462,10 @@ change. Findings 25 and 26 belong to the loop-gain bench. Findings 24 and 27 com
        pm_beta_deg at the seven points of doc/sizing.md.
      - test_bench_with_50_ff_more_at_each_input_still_gives_a_figure in tests/test_loopgain.py runs loopgain on the schematic
        at ff, -40 C, 1.62 V with 0 and 50 fF added at each OTA input. pm_deg is printed with the 50 fF, and pm_voltage_deg
-       reads further above it than without. In a ``signoff sim`` of this change pm_deg was 75.9 and 76.8 degrees and
-       pm_voltage_deg 87.8 and 90.7 degrees. The sized pair has about 250 fF of input capacitance, so on the extracted
-       netlist of the sign-off run pm_voltage_deg read 10.8 to 14.4 degrees above pm_deg.
+       reads further above it than without. In a ``signoff sim`` of the schematic with the benches of commit f744704
+       (``--at cin_added=0`` and ``5e-14``) pm_deg was 75.9 and 76.8 degrees and pm_voltage_deg 87.8 and 90.7 degrees.
+       The sized pair has about 250 fF of input capacitance, so on the extracted netlist, in the two-core CI run of commit
+       97969a3, pm_voltage_deg read 10.8 to 14.4 degrees above pm_deg.
    * - 27
      - The output precharge falls short at the cold slow corners
      - A plain nfet precharge switch stops conducting near 0.8 V at fs, -40 C, 1.62 V, so the step would be short.

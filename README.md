@@ -180,7 +180,7 @@ The ac and loopgain benches give no figure when, at their operating point, the o
 
 The loopgain bench closes the loop of the MDAC in its hold phase. Each summing node carries Cs to the reference and Cf to the opposite output, each through an nfet switch whose gate is held at vdd above its lower terminal (benches/boot_switch.inc, standing for a bootstrapped switch), so the switches enter as their on-resistance at the point. The open top-plate reset switch adds its junction to the summing node, and each output carries the next stage's 1 pF. The summing nodes take their DC level from vcmi, and the output difference is nulled, by servos behind 1 GH, which are open over the sweep. Both CMFB control nodes are set by the ac bench's servos, so the output common mode sits at vocm at DC.
 
-The probe (benches/middlebrook.inc) lies between each summing node and its OTA input. A differential voltage is injected first, which gives Tv, the returned difference over the injected one at the OTA inputs. The injection then moves to differential current sources on the OTA side, which gives Ti, the current into the summing-node side over the current into the OTA side. The loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). ugf_loop_mhz is its first unity crossing and pm_deg is 180 degrees plus its phase there, both interpolated in log frequency between the sweep points. gain_margin_db is read where the phase first reaches -180 degrees. The bench gives no figure when the loop's gain at 100 Hz is not above 40 dB, when its phase there is more than 90 degrees from zero (the feedback is then not negative), when it has no unity crossing below 10 GHz, or when the operating-point checks fail. pm_voltage_deg, the margin of Tv alone, is printed for information and gates nothing, because it reads high by about Cin / (Cs + Cf) of the loop (10.8 to 14.4 degrees for the sized pair's 250 fF in the sign-off run of this change). tests/test_loopgain.py runs the probe on a differential loop of known gain, poles and feedback factor (tests/cases/loopgain/loop.inc) and compares it with the closed form. `--at cin_added=50f` adds capacitance at each OTA input.
+The probe (benches/middlebrook.inc) lies between each summing node and its OTA input. A differential voltage is injected first, which gives Tv, the returned difference over the injected one at the OTA inputs. The injection then moves to differential current sources on the OTA side, which gives Ti, the current into the summing-node side over the current into the OTA side. The loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). ugf_loop_mhz is its first unity crossing and pm_deg is 180 degrees plus its phase there, both interpolated in log frequency between the sweep points. gain_margin_db is read where the phase first reaches -180 degrees. The bench gives no figure when the loop's gain at 100 Hz is not above 40 dB, when its phase there is more than 90 degrees from zero (the feedback is then not negative), when it has no unity crossing below 10 GHz, or when the operating-point checks fail. pm_voltage_deg, the margin of Tv alone, is printed for information and gates nothing, because it reads high by about Cin / (Cs + Cf) of the loop (10.8 to 14.4 degrees for the sized pair's 250 fF in the two-core CI run of commit 97969a3). tests/test_loopgain.py runs the probe on a differential loop of known gain, poles and feedback factor (tests/cases/loopgain/loop.inc) and compares it with the closed form. `--at cin_added=50f` adds capacitance at each OTA input.
 
 ### Start from the schematic's operating point
 
@@ -220,19 +220,20 @@ CI runs .ci/run from a fresh clone. It checks the tools, creates both Python env
 
 ## Results
 
-The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the sizer's committed sizes, with signoff 1.6c, in the two-core CI run of commit 1d694b2 (doc/review/ci_two_cores.txt).
+The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the sizer's committed sizes, with signoff 1.6c, in the two-core CI run of commit 97969a3 (doc/review/ci_two_cores.txt).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | dc_gain | at least 70 dB | 82.4 dB (30 points, up to 87.4 dB) | ff, 125 C, 1.98 V |
+| phase_margin | at least 60 deg | 69.1 deg (30 points, up to 81.1 deg) | ff, -40 C, 1.62 V |
 | supply_current | at most 2 mA | 1.013 mA (5 corners, from 0.993 mA) | fs, 27 C, 1.8 V |
 | cm_error | at most 25 mV | 12.7 mV (30 points, from 4.2 mV) | ff, -40 C, 1.98 V |
 | area (stretch) | at most 20000 um2 | 20747 um2 (332.5 x 62.4 um), missed | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. The fault cmfb_sense_inverted is planted in every run and caught by cm_error. The rows phase_margin, settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. The loop at the stage's beta that the ac bench prints (no row) has pm_beta_deg of 69.8 degrees at ff, -40 C, 1.62 V and 73.0 degrees at sf, -40 C, 1.62 V, and ugf_beta_mhz of 162 and 139 MHz there. The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Before the sizer, on the first cut (commit b455768), dc_gain was at least 80.4 dB, supply_current at most 0.996 mA, cm_error at most 15.9 mV and the area 18113 um2. Every operating point of the 65 extracted runs started from the schematic's and took 8 to 10 Newton iterations. The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
+DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. Both planted faults are caught: cmfb_sense_inverted by cm_error (no figure at any of the 30 points), and miller_cap_tenth by phase_margin (pm_deg of -4.8 to 2.8 degrees). The rows settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), its gain at 100 Hz 69.6 dB or more, and the output common mode of its operating point is within 1.72 mV of vocm. The loop at the stage's beta that the ac bench prints (no row) agrees with the probed loop within 2 degrees and 5 % at the seven points of doc/sizing.md, where the sizer's crossover is 13 to 19 % high (listed as misses there). The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Before the sizer, on the first cut (commit b455768), dc_gain was at least 80.4 dB, supply_current at most 0.996 mA, cm_error at most 15.9 mV and the area 18113 um2. Every operating point of the 95 extracted runs started from the schematic's and took 8 to 10 Newton iterations. The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-CI on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 706 s (11.8 minutes) at commit 1d694b2, of which 179 s for the sizer, 415 s for the spec rows and 40 s for the fault phase, against 25.7 minutes at commit b455768 on the first cut. The cost table (`make review-cost`, doc/review/cost.md, two runs at once at tt and ss, 27 C, on the sized layout) gives an extracted ac run 7.0 CPU s, of which 0.4 s for its control script, an ac run with the clocked transient 55.8 s, and a cmfb run 22.3 s with a 0.9 s control script. On KLU the cmfb run took 21.9 and 21.3 CPU s, on Sparse 113.7 and 113.9 s, with cm_error_mv within 0.08 mV, so the cmfb bench stays on KLU. The table projects today's configuration at 16.6 minutes on two cores against the 11.8 measured. It projects the whole sign-off, with the benches still to come charged at the cost of today's benches of the same kind, at 44.5 minutes, within the aim of 50 and the 60-minute limit. The fault phase is still the longest single step: signoff gives each fault copy one core, so the settling fault alone reruns 30 mdac runs on one core (11.3 minutes at the cost of a cmfb run). The first cut's table was measured in an earlier session, where an ac run cost 12.3 and a cmfb run 63.0 CPU s. That drop was not traced, and the machine may differ between sessions (doc/design_review.rst, finding 22).
+CI on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 1430 s (23.8 minutes) at commit 97969a3, of which 279 s for the sizer, 740 s for the spec rows and 243 s for the fault phase. At commit 1d694b2, before the loopgain bench and its fault, it took 706 s with 415 s for the spec rows and 40 s for the faults. The cost table (`make review-cost`, doc/review/cost.md, two runs at once at tt and ss, 27 C, 1.62 V, on the sized layout) gives an extracted loopgain run 8.9 CPU s, of which 0.7 s for its control script, against the plan's 12 s. A loopgain run with miller_cap_tenth planted costs 8.2 s, an ac run 5.9 s, an ac run with the clocked transient at 1.8 V 39.8 s (the plan allows 20 s, which the transient start of the mdac work is to bring), and a cmfb run 25.9 s. CPU times on this shared machine move between runs of the table: at commit 35365e5 the same table gave the ac run 7.0 s, the clocked ac run 55.8 s and the cmfb run 22.3 s. The table projects today's configuration at 22.2 minutes on two cores against the 23.8 measured. It projects the whole sign-off, with the benches still to come charged at the cost of today's benches of the same kind, at 47.0 minutes, within the aim of 50 and the 60-minute limit. The fault phase is still the longest single step: signoff gives each fault copy one core, so the settling fault alone reruns 30 mdac runs on one core (13.1 minutes at the cost of a cmfb run), while the phase-margin fault's 30 loopgain runs take 4.2 minutes on the other core. On KLU the cmfb run stays 5.3 to 6.3 times faster than on Sparse, with cm_error_mv within 0.081 mV (doc/review/cost.md).
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
