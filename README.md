@@ -230,7 +230,7 @@ The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted
 | cm_error | at most 25 mV | 12.7 mV (30 points, from 4.2 mV) | ff, -40 C, 1.98 V |
 | area (stretch) | at most 20000 um2 | 20747 um2 (332.5 x 62.4 um), missed | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. Both planted faults are caught: cmfb_sense_inverted by cm_error (no figure at any of the 30 points), and miller_cap_tenth by phase_margin (pm_deg of -4.8 to 2.8 degrees). The rows settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), its gain at 100 Hz 69.6 dB or more, and the output common mode of its operating point is within 1.72 mV of vocm. The loop at the stage's beta that the ac bench prints (no row) agrees with the probed loop within 2 degrees and 5 % at the seven points of doc/sizing.md, where the sizer's crossover is 13 to 19 % high (listed as misses there). The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Before the sizer, on the first cut (commit b455768), dc_gain was at least 80.4 dB, supply_current at most 0.996 mA, cm_error at most 15.9 mV and the area 18113 um2. Every operating point of the 95 extracted runs started from the schematic's and took 8 to 10 Newton iterations. The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
+DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. Both planted faults are caught: cmfb_sense_inverted by cm_error (no figure at any of the 30 points), and miller_cap_tenth by phase_margin (pm_deg of -4.8 to 2.8 degrees). The rows settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), its gain at 100 Hz 69.6 dB or more, and the output common mode of its operating point is within 1.72 mV of vocm. The loop at the stage's beta that the ac bench prints (no row) agrees with the probed loop within 2 degrees and 5 % at the seven points of doc/sizing.md, where the sizer's crossover is 16 to 19 % high (listed as misses there). The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Before the sizer, on the first cut (commit b455768), dc_gain was at least 80.4 dB, supply_current at most 0.996 mA, cm_error at most 15.9 mV and the area 18113 um2. Every operating point of the 95 extracted runs started from the schematic's and took 8 to 10 Newton iterations. The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
