@@ -98,7 +98,7 @@ SIZER := $(wildcard skimdacsizer/sizing/*.py) $(wildcard skimdacsizer/budget/*.p
 build/sizing/mdac_ota.params.json: .venv/.done .venv-hdl21/.done $(SPEC) design/mdac_ota.first_cut.json design/mdac_ota.wiring.json benches/levels.sp $(STAGE) $(SIZER)
 	$(PYTHON) -m skimdacsizer.sizing --spec $(SPEC) -j $(CORES)
 
-# The sizer's predictions beside the ac and cmfb benches on the sized schematic and extracted netlist, in doc/sizing.md
+# The sizer's predictions beside the ac, loopgain and cmfb benches on the sized schematic and extracted netlist, in doc/sizing.md
 size: build/sizing/mdac_ota.params.json
 	$(PYTHON) -m skimdacsizer.sizing.report -j $(CORES)
 

@@ -5,7 +5,7 @@
 .include benches/op_checks.inc
 .include benches/start.inc
 
-* Stage capacitors for the loop at the stage's feedback factor
+* Control-script copies of the supply and the stage capacitors
 .csparam vdd_now={vdd}
 .csparam cs_now={cs_stage}
 .csparam cf_now={cf_stage}
