@@ -59,7 +59,7 @@ review-cost: netlist gds
 	signoff run signoff/mdac_ota.toml --only pex
 	$(PYTHON) -m skimdacsizer.review.cost --out doc/review/cost.md
 
-# ac and cmfb benches with and without the schematic's start on the extracted netlist at five points, and two planted
+# ac, cmfb and mdac benches with and without the schematic's start on the extracted netlist at five points, and two planted
 # faults of the start, each in a copy of the project
 review-start: netlist gds
 	$(PYTHON) -m skimdacsizer.review.start --out doc/review/start.md

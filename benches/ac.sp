@@ -5,8 +5,15 @@
 .include benches/op_checks.inc
 .include benches/start.inc
 
+* The clocked transient runs only at 1.8 V, where supply_current is judged, and averages over the clock period that
+* begins 10 ns into the second phase 2, where every capacitor plate is on a closed switch. From a start the schematic
+* runs up to that instant, and the extracted run begins there with its clocks at that time.
+.param start_tran_len={abs(vdd - 1.8) < 1m ? tclk + tclk/4 : 0}
+.param t0={start_given > 0.5 ? start_tran_len : 0}
+
 * Control-script copies of the supply and the stage capacitors
 .csparam vdd_now={vdd}
+.csparam tclk_now={tclk}
 .csparam cs_now={cs_stage}
 .csparam cf_now={cf_stage}
 
@@ -46,13 +53,25 @@ echo "cin_ff = $&cin_ff"
 echo "ugf_beta_mhz = $&ugf_beta_mhz"
 echo "pm_beta_deg = $&pm_beta"
 
-* Clocked supply current over the second 40 ns clock period, only at 1.8 V where supply_current is judged
+* Clocked supply current over one clock period from start_tran_len, only at 1.8 V where supply_current is judged
 * A step of at most 0.5 ns, as in the cmfb bench, moved idd_ma by 0.1 uA at tt, 27 C, 1.8 V and took 40 % less time.
+* From a start the transient begins at start_tran_len in the schematic's state there, so it runs that period only.
 if abs(vdd_now - 1.8) < 1m
-  tran 0.1n 80n 0 0.5n
+  set lead = 1
+  if start_given_now > 0.5
+    set lead = 0
+    if start_tran_state_now < 0.5
+      echo "bench: the start holds no transient state for offset_uv = $&offset_now, no figure"
+      quit
+    end
+  end
+  let t_to = $lead*start_tran_len + tclk_now
+  tran 0.1n $&t_to 0 0.5n
   echo "bench: counts after tran"
   rusage totiter traniter
-  meas tran iavg avg i(vsupply) from=40n to=80n
+  let t_from = $lead*start_tran_len
+  let t_to = $lead*start_tran_len + tclk_now
+  meas tran iavg avg i(vsupply) from=$&t_from to=$&t_to
   let idd = -1000*iavg
   echo "idd_ma = $&idd"
 end

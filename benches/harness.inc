@@ -21,9 +21,11 @@ ibias vdd ibias {ibias_ua*1u}
 vocm vocm 0 {vocm_level}
 
 * Clocks start in phase 2, so the refresh capacitors sit across the sense capacitors at the operating point
-* Phase 2 falls at 18.5 ns and rises at 39.5 ns, phase 1 is high from 20 ns to 38.5 ns, each gap is 1 ns
-vphi2 phi2 0 pulse({vdd} 0 {tclk/2-tgap-tedge} {tedge} {tedge} {tclk/2+tgap-tedge} {tclk})
-vphi1 phi1 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-2*tgap-tedge} {tclk})
+* Phase 2 falls at 18.5 ns and rises at 39.5 ns, phase 1 is high from 20 ns to 38.5 ns, each gap is 1 ns. t0 is the
+* clocks' time at the run's start, which a run from a transient start sets.
+.param t0=0
+vphi2 phi2 0 pulse({vdd} 0 {tclk/2-tgap-tedge - t0} {tedge} {tedge} {tclk/2+tgap-tedge} {tclk})
+vphi1 phi1 0 pulse(0 {vdd} {tclk/2 - t0} {tedge} {tedge} {tclk/2-2*tgap-tedge} {tclk})
 
 * CMFB servos hold each control node where the switched-capacitor loop settles
 * They sit behind 10 MOhm, not 1 GH, because the transient does not converge with an ideal source behind an inductor on these

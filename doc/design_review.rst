@@ -686,3 +686,45 @@ traced at tt, 27 C, 1.8 V only. A vss
 return of the output loads apart from the first stage's is the layout's to make. The same copies with every multi-finger
 device of the schematic written as single fingers (m = nf) kept the gain at 92.59 dB and lowered pm_beta_deg from 82.1
 to 79.2 degrees, because separate fingers share no diffusion.
+
+Building the MDAC bench
+-----------------------
+
+Four faults of the mdac bench as the plan first described it showed in its first runs, and each was mended in
+benches/mdac.sp, benches/settling.inc or skimdacsizer/start.py before the figures of the change were taken. The runs
+were ``signoff sim`` calls of the bench with ``--at start=0`` on the schematic, and copies of its extracted run decks at
+tt, 27 C, 1.62 V, with the waveforms written by ``wrdata``. These runs and copies are not committed.
+
+- **The precharge cannot hold an open-loop OTA that has been disturbed.** With the same input in every period, each
+  sampling phase moved the outputs by 1 V from the residue to the precharge, and Cc carried that step into the first
+  stage through the current-buffer cascodes: g2p fell to 0.29 V and g2n rose to 1.2 to 1.5 V at tt, 27 C, 1.8 V, and
+  the second stage then held outp 0.25 V above its precharge level against a 10 um switch (the precharge read -0.21 V
+  where -0.5 V was wanted). With residues that alternate, so that the precharge holds the outputs where the hold left
+  them, the input changed between periods and the bottom plates kicked the summing nodes apart by 20 mV before the
+  reset closed, with the same result (vod -0.68 V during sampling). The bench therefore holds its input at the
+  sub-ADC's threshold (vref/4 with vref = 1 V), where the decision alternates between 1 and 0 and the residue between
+  -0.5 and +0.5 V, so that the bottom plates move the summing nodes in common mode only and the precharge moves no
+  output. The precharge switches are 100 um wide: at 10 um the precharge read 17.6 mV short, at 50 um 3.3 to 5.1 mV,
+  and at 100 um 1.7 to 2.7 mV over the 30 points of the schematic. A precharge buffer of the next release that drives
+  the OTA's outputs directly meets the same second stage.
+- **Gear integration shortens the settling tail.** At the bench's largest step of 0.5 ns, Gear's second order damps a
+  decaying mode: a single 1.5 ns pole read 9.96 ns against tau ln(1000) = 10.36 ns, and the extracted MDAC at tt, 27 C,
+  1.62 V 11.97 ns against 12.40 ns with steps of at most 0.1 ns (12.36 ns at 0.2 ns). The trapezoidal rule at 0.5 ns
+  read 10.30 and 12.39 ns with 337 time points against Gear's 394, and settling.inc uses it.
+  test_single_pole_step_settles_in_tau_ln_1000 in tests/test_mdac.py holds it to 1 %.
+- **A start in a non-overlap gap takes floating plate levels from the schematic.** With the extracted run starting in
+  the gap before sampling, the CMFB refresh capacitors were on no closed switch, and their plates floated to levels that
+  their parasitic capacitances set: the extracted netlist's own run put r1pt at 0.53 V where the schematic had 0.29 V,
+  and the clock inverter's phi2b was still rising. From the schematic's levels the extracted output common mode crept up
+  to 0.70 V at tt, 27 C, 1.62 V and ran away to 1.23 V at ff, -40 C, 1.98 V during the 40 ns hold, and 24 of 30 points
+  gave no figure. The run now starts 4 ns into sampling, where every plate is on a closed switch, and the ac bench's
+  clocked transient 10 ns into phase 2.
+- **The start carries the schematic's CMFB state.** Even inside a phase, the extracted netlist's periodic state differs
+  from the schematic's in the CMFB capacitors (5 mV on cmfb2 and 20 mV on r3pt at tt, 27 C, 1.98 V), and that state
+  relaxes by about 0.79 a period. Taking the first-stage outputs, the second-stage CMFB nets or the first-stage CMFB
+  nets from the schematic into the extracted netlist's own state moved settle_ns there by -0.23, +0.27 and +0.35 ns.
+  From the start the extracted run gave 11.76 ns, against 11.02 ns from four periods on the extracted netlist and
+  10.95 ns from eight. A start that took both CMFB control nodes from their DC charge balance instead gave 10.52 ns,
+  short of the eight periods, so it was not used. The start's error is on the long side wherever it was compared (0.0 to
+  0.8 ns), and its drift is larger: at fs, 125 C, 1.98 V the output moves 0.1025 mV over the last 10 ns from the start and
+  0.04 mV from four periods, so that point gives no figure (mdac_ota:spec:settling in signoff/pending).

@@ -16,13 +16,20 @@ START_FILE = "start.spice"
 # Relative tolerance of a state parameter's match
 MATCH_TOLERANCE = 1e-6
 
+# How far the last point of a start form's transient may lie from the instant it names
+TRANSIENT_END_TOLERANCE = 1e-12
+
+# The two kinds of start: an operating point, given as .nodeset, and a transient state, given as .ic
+KINDS = {"op": ("state", "start_state", "nodeset"), "tran": ("transient state", "start_tran_state", "ic")}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
 STATE_LINE = re.compile(r"^start: state((?: \w+=\S+)+)$")
+TRANSIENT_LINE = re.compile(rf"^start: transient (\S+) at=({NUMBER})$")
 KEY_LINE = re.compile(r"^\* key:((?: \w+=\S*)+)$")
-STATE_COMMENT = re.compile(r"^\* state (\d+):((?: \w+=\S+)+)$")
-NODESET_LINE = re.compile(r"^\.nodeset v\(([^()\s]+)\)=\{(.*)\}$")
-CHOICE = re.compile(rf"^start_state == (\d+) \? ({NUMBER}) : ")
+STATE_COMMENT = re.compile(r"^\* (state|transient state) (\d+):((?: \w+=\S+)+)$")
+START_LINE = re.compile(r"^\.(nodeset|ic) v\(([^()\s]+)\)=\{(.*)\}$")
+CHOICE = re.compile(rf"^(start_state|start_tran_state) == (\d+) \? ({NUMBER}) : ")
 COUNT_MARK = re.compile(r"^bench: counts after (.+)$")
 TOTAL_ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$")
 TRANSIENT_ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\d+)\s*$")
@@ -73,17 +80,36 @@ class Point:
 
 @dataclass
 class Start:
-    """Node voltages of the schematic's operating point, one set for each DC state of a run"""
+    """Node voltages of the schematic, one set for each DC state of a run and one for each transient state
+
+    states and values hold the operating points, tran_states and tran_values the states of the schematic's transient
+    at the instant where the extracted run begins.
+    """
 
     key: dict
     states: list = field(default_factory=list)
     values: list = field(default_factory=list)
+    tran_states: list = field(default_factory=list)
+    tran_values: list = field(default_factory=list)
 
-    def state_number(self, state):
-        for number, known in enumerate(self.states, 1):
+    def kind(self, kind):
+        return (self.states, self.values) if kind == "op" else (self.tran_states, self.tran_values)
+
+    def state_number(self, state, kind="op"):
+        for number, known in enumerate(self.kind(kind)[0], 1):
             if same_state(known, state):
                 return number
         return 0
+
+
+@dataclass
+class Block:
+    """One state of the start form: its parameters, the voltages of its nets, whether it was solved, and its kind"""
+
+    state: dict
+    volts: dict
+    solved: bool = True
+    kind: str = "op"
 
 
 def same_state(first, second):
@@ -226,8 +252,52 @@ def start_nets(deck_lines, schematic_text, run_text, cell):
 
 # Operating points of the schematic
 
-def read_ops(text):
-    """[(state, {net: volts}, solved)] from the start form's file"""
+def read_raw(path):
+    """{name: value} at the last point of an ASCII raw file, with the time of that point"""
+    path = Path(path)
+    if not path.is_file():
+        raise StartError(f"the transient state {path.name} does not exist")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise StartError(f"{path.name} is not an ASCII raw file with its variables and values") from None
+    names = []
+    for line in lines[first:first + count]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(names)):
+            raise StartError(f"{path.name}: the variable line '{line.strip()}' is not an index, a name and a type")
+        names.append(words[1].lower())
+    numbers = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) == 2 and words[0] == str(len(numbers) // max(count, 1)) and len(numbers) % count == 0:
+            words = words[1:]
+        if len(words) != 1:
+            raise StartError(f"{path.name}: the value line '{line.strip()}' is garbled")
+        try:
+            numbers.append(float(words[0]))
+        except ValueError:
+            raise StartError(f"{path.name}: the value '{words[0]}' is no number") from None
+    if points < 1 or len(numbers) != count * points or names[0] != "time":
+        raise StartError(f"{path.name} holds {len(numbers)} values, not {count} variables at {points} points from time")
+    last = dict(zip(names, numbers[-count:]))
+    volts = {}
+    for name, value in last.items():
+        if match := re.match(r"^v\(([^()]+)\)$", name):
+            volts[match[1]] = value
+        elif re.match(r"^[^()]+$", name) and name != "time":
+            volts[name] = value
+    return last["time"], volts
+
+
+def read_ops(text, folder="."):
+    """[Block] from the start form's file, with each transient state read from the raw file that it names"""
     blocks = []
     for number, line in enumerate(text.split("\n"), 1):
         line = line.strip()
@@ -241,15 +311,26 @@ def read_ops(text):
                     state[name.lower()] = float(value)
                 except ValueError:
                     raise StartError(f"{OPS_FILE} line {number}: the state value '{pair}' is no number") from None
-            blocks.append((state, {}, True))
+            blocks.append(Block(state, {}))
         elif line == "start: failed":
             if not blocks:
                 raise StartError(f"{OPS_FILE} line {number}: a failure before any state")
-            blocks[-1] = (blocks[-1][0], blocks[-1][1], False)
+            blocks[-1].solved = False
+        elif match := TRANSIENT_LINE.match(line):
+            if not blocks or blocks[-1].volts or blocks[-1].kind != "op":
+                raise StartError(f"{OPS_FILE} line {number}: a transient state that follows no bare state")
+            reached, volts = read_raw(Path(folder) / match[1])
+            wanted = float(match[2])
+            if abs(reached - wanted) > TRANSIENT_END_TOLERANCE:
+                raise StartError(f"{match[1]} ends at {reached:g} s, not at {wanted:g} s where the run begins")
+            blocks[-1].kind = "tran"
+            blocks[-1].volts = volts
         elif match := VALUE_LINE.match(line):
             if not blocks:
                 raise StartError(f"{OPS_FILE} line {number}: a value before any state")
-            blocks[-1][1][match[1].lower()] = float(match[2])
+            if blocks[-1].kind != "op":
+                raise StartError(f"{OPS_FILE} line {number}: a value after a transient state")
+            blocks[-1].volts[match[1].lower()] = float(match[2])
         else:
             raise StartError(f"{OPS_FILE} line {number}: '{line[:80]}' is neither a state nor a value")
     if not blocks:
@@ -258,19 +339,22 @@ def read_ops(text):
 
 
 def start_from_ops(point, blocks, nets):
-    """The start of one point from the schematic's operating points"""
+    """The start of one point from the schematic's operating points and transient states"""
     start = Start(point.key())
-    for state, volts, solved in blocks:
-        if not solved:
-            raise NoSolution(f"the schematic has no operating point at {show_state(state)}")
-        if start.state_number(state):
+    for block in blocks:
+        if not block.solved:
+            what = "operating point" if block.kind == "op" else "transient"
+            raise NoSolution(f"the schematic has no {what} at {show_state(block.state)}")
+        states, values = start.kind(block.kind)
+        if start.state_number(block.state, block.kind):
             continue
-        missing = [net for net in nets if net not in volts]
+        missing = [net for net in nets if net not in block.volts]
         if missing:
-            raise StartError(f"the schematic's operating point at {show_state(state)} lacks {len(missing)} nets, "
+            what = "operating point" if block.kind == "op" else "transient state"
+            raise StartError(f"the schematic's {what} at {show_state(block.state)} lacks {len(missing)} nets, "
                              f"first {missing[0]}")
-        start.states.append(state)
-        start.values.append({net: volts[net] for net in nets})
+        states.append(block.state)
+        values.append({net: block.volts[net] for net in nets})
     return start
 
 
@@ -284,19 +368,27 @@ def state_condition(state):
 def write_start(start):
     lines = ["* Start from the schematic's operating point, written by skimdacsizer.start for one run",
              "* key: " + " ".join(f"{name}={value}" for name, value in start.key.items())]
-    lines += [f"* state {number}: " + " ".join(f"{name}={value!r}" for name, value in state.items())
-              for number, state in enumerate(start.states, 1)]
-    choice = " : ".join(f"{state_condition(state)} ? {number}" for number, state in enumerate(start.states, 1))
-    lines += [".param start_given=1", f".param start_state={{{choice} : 0}}"]
-    for net in start.values[0] if start.values else []:
-        picks = "".join(f"start_state == {number} ? {values[net]!r} : " for number, values in enumerate(start.values, 1))
-        lines.append(f".nodeset v({net})={{{picks}0}}")
-    return "\n".join(lines) + "\n"
+    body = [".param start_given=1"]
+    for kind, (label, selector, card) in KINDS.items():
+        states, values = start.kind(kind)
+        if not states:
+            continue
+        lines += [f"* {label} {number}: " + " ".join(f"{name}={value!r}" for name, value in state.items())
+                  for number, state in enumerate(states, 1)]
+        choice = " : ".join(f"{state_condition(state)} ? {number}" for number, state in enumerate(states, 1))
+        body.append(f".param {selector}={{{choice} : 0}}")
+        for net in values[0]:
+            picks = "".join(f"{selector} == {number} ? {volts[net]!r} : " for number, volts in enumerate(values, 1))
+            body.append(f".{card} v({net})={{{picks}0}}")
+    return "\n".join(lines + body) + "\n"
 
 
 def read_start(text):
     """Parse a start file, failing on any line it does not know"""
-    key, states, values = None, {}, {}
+    key, states, values = None, {"op": {}, "tran": {}}, {"op": {}, "tran": {}}
+    kind_of_label = {label: kind for kind, (label, _, _) in KINDS.items()}
+    kind_of_card = {card: kind for kind, (_, _, card) in KINDS.items()}
+    kind_of_selector = {selector: kind for kind, (_, selector, _) in KINDS.items()}
     for number, line in enumerate(text.split("\n"), 1):
         line = line.strip()
         if not line or line.startswith("* Start from"):
@@ -305,56 +397,64 @@ def read_start(text):
             key = dict(pair.split("=", 1) for pair in match[1].split())
         elif match := STATE_COMMENT.match(line):
             state = {}
-            for pair in match[2].split():
+            for pair in match[3].split():
                 name, _, value = pair.partition("=")
                 try:
                     state[name] = float(value)
                 except ValueError:
                     raise StartError(f"start line {number}: the state value '{pair}' is no number") from None
-            states[int(match[1])] = state
-        elif line == ".param start_given=1" or line.startswith(".param start_state="):
+            states[kind_of_label[match[1]]][int(match[2])] = state
+        elif line == ".param start_given=1" or re.match(r"^\.param (start_state|start_tran_state)=", line):
             continue
-        elif match := NODESET_LINE.match(line):
-            net, rest = match[1], match[2]
+        elif match := START_LINE.match(line):
+            kind, net, rest = kind_of_card[match[1]], match[2], match[3]
             picked = {}
             while choice := CHOICE.match(rest):
-                picked[int(choice[1])] = float(choice[2])
+                if kind_of_selector[choice[1]] != kind:
+                    raise StartError(f"start line {number}: .{match[1]} of {net} picks by {choice[1]}")
+                picked[int(choice[2])] = float(choice[3])
                 rest = rest[choice.end():]
             if rest != "0" or not picked:
                 raise StartError(f"start line {number}: the value of {net} is garbled")
-            values[net] = picked
+            values[kind][net] = picked
         else:
             raise StartError(f"start line {number}: '{line[:80]}' is not a line of a start")
     if key is None:
         raise StartError("the start has no key line")
-    if not states:
+    if not states["op"] and not states["tran"]:
         raise StartError("the start holds no state")
-    start = Start(key, [states[number] for number in sorted(states)])
-    if sorted(states) != list(range(1, len(states) + 1)):
-        raise StartError("the start's states are not numbered 1 to N")
-    start.values = [{} for _ in start.states]
-    for net, picked in values.items():
-        if sorted(picked) != sorted(states):
-            raise StartError(f"the start gives {net} for states {sorted(picked)}, not {sorted(states)}")
-        for number, volts in picked.items():
-            start.values[number - 1][net] = volts
+    start = Start(key)
+    for kind in KINDS:
+        numbered = states[kind]
+        if sorted(numbered) != list(range(1, len(numbered) + 1)):
+            raise StartError(f"the start's {KINDS[kind][0]}s are not numbered 1 to N")
+        kind_states, kind_values = start.kind(kind)
+        kind_states += [numbered[number] for number in sorted(numbered)]
+        kind_values += [{} for _ in numbered]
+        for net, picked in values[kind].items():
+            if sorted(picked) != sorted(numbered):
+                raise StartError(f"the start gives {net} for {KINDS[kind][0]}s {sorted(picked)}, not {sorted(numbered)}")
+            for state_number, volts in picked.items():
+                kind_values[state_number - 1][net] = volts
     return start
 
 
-def check_start(start, point, nets, states):
+def check_start(start, point, nets, blocks):
     """Fail unless the start belongs to this point and holds every net at every state the run visits"""
     wanted = point.key()
     if start.key != wanted:
         differing = [name for name in sorted(set(wanted) | set(start.key)) if wanted.get(name) != start.key.get(name)]
         name = differing[0]
         raise StartError(f"the start is keyed {name}={start.key.get(name)}, and this run is {name}={wanted.get(name)}")
-    for state in states:
-        if not start.state_number(state):
-            raise StartError(f"the start holds no state {show_state(state)}")
-    for number, values in enumerate(start.values, 1):
-        missing = [net for net in nets if net not in values]
-        if missing:
-            raise StartError(f"the start lacks {missing[0]} at state {number}" + f" and {len(missing) - 1} more nets" * (len(missing) > 1))
+    for block in blocks:
+        if not start.state_number(block.state, block.kind):
+            raise StartError(f"the start holds no {KINDS[block.kind][0]} {show_state(block.state)}")
+    for kind, (label, _, _) in KINDS.items():
+        for number, values in enumerate(start.kind(kind)[1], 1):
+            missing = [net for net in nets if net not in values]
+            if missing:
+                raise StartError(f"the start lacks {missing[0]} at {label} {number}"
+                                 + f" and {len(missing) - 1} more nets" * (len(missing) > 1))
 
 
 # Runs
@@ -457,14 +557,15 @@ def run_bench(bench, environment, root, cell, use_start=True):
     if use_start:
         # Operating points of the schematic at this point, one for each DC state
         ops = folder / OPS_FILE
-        ops.unlink(missing_ok=True)
+        for stale in [ops, *folder.glob("start_tran_*.raw")]:
+            stale.unlink(missing_ok=True)
         solved = run_ngspice(compose(title, header, schematic, body, [".param start_form=1"], root), folder,
                              "start_schematic", spent)
         printed += [solved, report_counts(solved, "schematic")]
         if not ops.is_file():
             raise StartError(f"the start form of bench {bench} wrote no {OPS_FILE}")
         nets = start_nets(deck_lines, schematic.read_text(), Path(cells).read_text(), cell)
-        blocks = read_ops(ops.read_text())
+        blocks = read_ops(ops.read_text(), folder)
         try:
             start = start_from_ops(point, blocks, nets)
         except NoSolution as error:
@@ -474,8 +575,9 @@ def run_bench(bench, environment, root, cell, use_start=True):
         # Start file, read back and checked before the run uses it
         start_path = folder / START_FILE
         start_path.write_text(write_start(start))
-        check_start(read_start(start_path.read_text()), point, nets, [state for state, _, _ in blocks])
-        printed.append(f"start: {len(nets)} nets at {len(start.states)} states, written to {START_FILE}\n")
+        check_start(read_start(start_path.read_text()), point, nets, blocks)
+        printed.append(f"start: {len(nets)} nets at {len(start.states)} operating points and {len(start.tran_states)} "
+                       f"transient states, written to {START_FILE}\n")
         tail = [f'.include "{start_path}"']
 
     output = run_ngspice(compose(title, header, cells, body, tail, root), folder, "run", spent)

@@ -44,13 +44,14 @@ def test_benches_to_come_are_charged_as_their_stand_ins():
     steps, _, _ = cost.project(figures, counts, rows)
     assert by_label(steps, "swing (as ac)")["per_run"] == pytest.approx(30.0)
     assert by_label(steps, "offset (as ac)")["per_run"] == pytest.approx(30.0)
-    assert by_label(steps, "mdac (as cmfb)")["per_run"] == pytest.approx(40.0)
+    assert by_label(steps, "mdac")["per_run"] == pytest.approx(25.0)
 
-    # A dearer cmfb run makes the mdac runs and the settling fault dearer alike
-    dearer = {**figures, "cmfb.call_cpu_s": 106.0}
+    # A dearer ac run makes the swing and offset runs dearer, and a dearer mdac run the settling fault
+    dearer = {**figures, "ac.call_cpu_s": 86.0, "mdac.call_cpu_s": 76.0}
     steps, planted, _ = cost.project(dearer, counts, rows)
-    assert by_label(steps, "mdac (as cmfb)")["per_run"] == pytest.approx(50.0)
-    assert by_fault(planted, "input_pair_quarter_width")["per_run"] == pytest.approx(50.0)
+    assert by_label(steps, "swing (as ac)")["per_run"] == pytest.approx(40.0)
+    assert by_label(steps, "mdac")["per_run"] == pytest.approx(35.0)
+    assert by_fault(planted, "input_pair_quarter_width")["per_run"] == pytest.approx(35.0)
 
 
 def test_bench_to_come_without_a_stand_in_fails():
@@ -156,14 +157,14 @@ def test_todays_work_leaves_out_what_is_not_built():
     config = cost.read_config(ROOT)
     counts, rows = cost.sign_off_runs(config)
     assert counts["loopgain"] == 30 and rows["phase_margin"] == ("loopgain", 30)
-    assert cost.command_benches(config) == {"ac", "cmfb", "loopgain"}
+    assert cost.command_benches(config) == {"ac", "cmfb", "loopgain", "mdac"}
     fixed, today_counts, today_rows, faults = cost.todays_work(config, counts, rows, {"unbuilt:optimiser:sizing"})
     assert [label for label, _, _ in fixed] == ["venvs from the registry", "unit tests"]
     assert today_counts["ac"] == 30 and today_counts["cmfb"] == 30 and today_counts["ac_clocked"] == 5
-    assert today_counts["loopgain"] == 30
-    assert "mdac" not in today_counts and "offset" not in today_counts and "swing" not in today_counts
-    assert set(today_rows) == {"dc_gain", "supply_current", "cm_error", "phase_margin"}
-    assert [fault[0] for fault in faults] == ["cmfb_sense_inverted", "miller_cap_tenth"]
+    assert today_counts["loopgain"] == 30 and today_counts["mdac"] == 30
+    assert "offset" not in today_counts and "swing" not in today_counts
+    assert set(today_rows) == {"dc_gain", "supply_current", "cm_error", "phase_margin", "settling"}
+    assert [fault[0] for fault in faults] == ["input_pair_quarter_width", "cmfb_sense_inverted", "miller_cap_tenth"]
     fixed, _, _, _ = cost.todays_work(config, counts, rows, set())
     assert len(fixed) == 3
 
@@ -493,13 +494,13 @@ def hand_report(ci, figures=None, config=None):
 def test_report_without_a_ci_log_says_so():
     lines, total = hand_report(None)
     text = "\n".join(lines)
-    assert total == pytest.approx(95.1)
+    assert total == pytest.approx(83.85)
     assert "No two-core CI run was read" in text
     assert "past the CI limit of 60 minutes" in text
     assert "Budgets" not in text
     assert "| ac, of which the control script (schematic start and Python) | s | 2.1 |" in text
     assert "| cmfb at 1.62 V, CPU per run | s | 40.0 |" in text
-    assert "| total | | | | 95.1 |" in text
+    assert "| total | | | | 83.8 |" in text
     assert "working tree at commit abcdef0 with its uncommitted changes" in text
     assert "before," not in text and "after / before" not in text
     assert "| tt | 35.0 | 120.0 | 3.43 | 14.5601 | 14.5602 |" in text
@@ -509,9 +510,9 @@ def test_report_sets_the_ci_run_beside_the_projection():
     lines, _ = hand_report(cost.read_ci_log(CI_CASE))
     text = "\n".join(lines)
     assert "No two-core CI run was read" not in text
-    assert "| total wall time, minutes | 95.1 |" in text
+    assert "| total wall time, minutes | 83.8 |" in text
     assert "| 29.1 |" in text
-    assert "| fault phase (faults check), minutes | 30.4 |" in text and "| 1.6 |" in text
+    assert "| fault phase (faults check), minutes | 22.9 |" in text and "| 1.6 |" in text
 
 
 def test_report_leaves_a_measured_bench_out_of_those_still_to_come():
@@ -540,7 +541,7 @@ def test_runs_against_the_plan_list_every_bench_over_it():
     _, figures, _, _ = hand_case()
     text = "\n".join(cost.plan_lines(figures))
     assert "| ac | 30.0 | 12 | no |" in text and "| cmfb | 40.0 | 40 | yes |" in text
-    assert "Over the plan: ac, ac_clocked and loopgain." in text
+    assert "Over the plan: ac, ac_clocked, loopgain and mdac." in text
 
 
 # Picks
@@ -567,7 +568,7 @@ def test_sign_off_runs_of_the_configuration():
 
 
 def test_command_benches_of_the_configuration():
-    assert cost.command_benches(cost.read_config(ROOT)) == {"ac", "cmfb", "loopgain"}
+    assert cost.command_benches(cost.read_config(ROOT)) == {"ac", "cmfb", "loopgain", "mdac"}
 
 
 def test_row_sweeping_another_parameter_fails():

@@ -364,7 +364,8 @@ def test_committed_cc_matches_a_one_capacitor_ngspice_run(corner, tmp_path):
 
 def test_report_lists_a_miss_with_its_cause(tmp_path):
     row = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "ugf_beta_bare_mhz": 148.0, "pm_beta_deg": 72.0,
-           "pm_beta_bare_deg": 78.0, "supply_ma": 1.0}
+           "pm_beta_bare_deg": 78.0, "supply_ma": 1.0, "settling_ns": 10.0, "slewing_ns": 3.0,
+           "loop_crossover_mhz": 150.0}
     predictions = {"supply_ma": 1.0, "area_um2": 2000.0,
                    "points": [dict(row, corner=c, temperature=t, vdd=v) for c, t, v in report.POINTS]}
     figures = {"gain_db": 90.2, "ugf_beta_mhz": 149.0, "pm_beta_deg": 77.0, "idd_servo_ma": 1.0}
@@ -375,19 +376,24 @@ def test_report_lists_a_miss_with_its_cause(tmp_path):
     probed = {"ugf_loop_mhz": 149.5, "pm_deg": 72.5, "gain_margin_db": 12.0}
     loop = {"schematic": {point: {"figures": probed} for point in report.POINTS},
             "extracted": {point: {"figures": probed} for point in report.POINTS}}
+    settled = {"schematic": {point: {"figures": {"settle_ns": 10.1}} for point in report.POINTS},
+               "extracted": {point: {"figures": {"settle_ns": 10.2}} for point in report.POINTS}}
     out = tmp_path / "sizing.md"
     misses = report.write(out, ROOT / "design" / "mdac_ota.params.json", FIRST_CUT, predictions, predictions, ac, cmfb,
-                          loop, ["signoff sim"])
+                          loop, settled, ["signoff sim"])
     assert len(misses) == len(report.POINTS)
     assert all(item[1] == "gain_db" and "vss" in item[4] for item in misses)
     assert "| tt, 27 C, 1.8 V | gain_db | 90.00 | 84.00 |" in out.read_text()
     assert "| tt, 27 C, 1.8 V | 150.00 / 149.00 / 149.50 / 149.50 | 72.00 / 73.00 / 72.50 / 72.50 | 12.0 |" in out.read_text()
+    assert "| tt, 27 C, 1.8 V | 10.00 (3.00) | 10.10 | 10.20 | 1.020 |" in out.read_text()
 
 
-def loop_report(tmp_path, schematic, extracted):
-    """Write the report of a design whose predictions, ac runs and probed loops are given, and return its misses"""
+def loop_report(tmp_path, schematic, extracted, settled=(10.0, 10.0)):
+    """Write the report of a design whose predictions, ac runs, probed loops and settling times are given, and return
+    its misses"""
     row = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "ugf_beta_bare_mhz": 150.0, "pm_beta_deg": 72.0,
-           "pm_beta_bare_deg": 72.0, "supply_ma": 1.0}
+           "pm_beta_bare_deg": 72.0, "supply_ma": 1.0, "settling_ns": 10.0, "slewing_ns": 3.0,
+           "loop_crossover_mhz": 150.0}
     predictions = {"supply_ma": 1.0, "area_um2": 2000.0,
                    "points": [dict(row, corner=c, temperature=t, vdd=v) for c, t, v in report.POINTS]}
     figures = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "pm_beta_deg": 72.0, "idd_servo_ma": 1.0}
@@ -396,8 +402,10 @@ def loop_report(tmp_path, schematic, extracted):
     cmfb = {point: {"figures": {"cm_error_mv": 5.0}} for point in report.POINTS}
     loop = {"schematic": {point: {"figures": schematic} for point in report.POINTS if schematic},
             "extracted": {point: {"figures": extracted} for point in report.POINTS}}
+    mdac = {label: {point: {"figures": {"settle_ns": figure}} for point in report.POINTS if figure is not None}
+            for label, figure in zip(("schematic", "extracted"), settled)}
     return report.write(tmp_path / "sizing.md", ROOT / "design" / "mdac_ota.params.json", FIRST_CUT, predictions,
-                        predictions, ac, cmfb, loop, ["signoff sim"])
+                        predictions, ac, cmfb, loop, mdac, ["signoff sim"])
 
 
 @pytest.mark.parametrize("probed_pm, listed", [(69.9, ["pm_deg", "pm_beta_deg (ac bench)"]), (70.1, [])])
@@ -429,3 +437,25 @@ def test_a_failed_levels_run_stops_the_sizer_and_writes_nothing(tmp_path, monkey
     assert status == 2
     assert "signoff sim failed" in capsys.readouterr().out
     assert list(tmp_path.glob("*.json")) == []
+
+
+@pytest.mark.parametrize("extracted, listed", [(10.52, []), (10.53, ["settle_ns"]), (9.53, []), (9.52, ["settle_ns"])])
+def test_report_lists_a_settling_time_just_past_5_percent(tmp_path, extracted, listed):
+    # 5 % of the extracted figure, as for the other relative figures: past 10.526 and below 9.524 ns
+    probed = {"ugf_loop_mhz": 150.0, "pm_deg": 72.0}
+    misses = loop_report(tmp_path, probed, probed, (10.0, extracted))
+    assert [item[1] for item in misses] == listed * len(report.POINTS)
+
+
+def test_settling_cause_tells_the_model_from_the_extraction(tmp_path):
+    probed = {"ugf_loop_mhz": 150.0, "pm_deg": 72.0}
+    held = loop_report(tmp_path, probed, {"ugf_loop_mhz": 125.0, "pm_deg": 72.0}, (10.2, 11.0))
+    assert "what extraction adds" in held[-1][4] and "+20 %" in held[-1][4]
+    missed = loop_report(tmp_path, probed, probed, (11.0, 11.0))
+    assert "half circuit's step response" in missed[-1][4] and "+0 %" in missed[-1][4]
+
+
+def test_report_lists_a_missing_settling_time(tmp_path):
+    probed = {"ugf_loop_mhz": 150.0, "pm_deg": 72.0}
+    misses = loop_report(tmp_path, probed, probed, (10.0, None))
+    assert [(item[1], item[4]) for item in misses] == [("settle_ns", "the extracted run printed no figure")] * 7

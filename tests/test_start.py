@@ -28,9 +28,9 @@ def good_start():
 
 def test_read_ops_reads_every_state_and_value():
     blocks = start.read_ops((CASES / "ops_good.txt").read_text())
-    assert [state for state, _, _ in blocks] == [{"code": 1.0, "vocm_step": 0.0}, {"code": -1.0, "vocm_step": 0.0}]
-    assert blocks[1][1]["outn"] == pytest.approx(0.95)
-    assert all(solved for _, _, solved in blocks)
+    assert [block.state for block in blocks] == [{"code": 1.0, "vocm_step": 0.0}, {"code": -1.0, "vocm_step": 0.0}]
+    assert blocks[1].volts["outn"] == pytest.approx(0.95)
+    assert all(block.solved and block.kind == "op" for block in blocks)
 
 
 @pytest.mark.parametrize("case", ["ops_garbled.txt", "ops_value_first.txt", "ops_bad_state.txt"])
@@ -95,7 +95,8 @@ def test_start_of_another_point_fails_with_the_differing_key():
 
 def test_start_without_a_residue_of_the_run_fails():
     with pytest.raises(start.StartError, match="code=0"):
-        start.check_start(good_start(), point(), NETS, [{"code": 1.0, "vocm_step": 0.0}, {"code": 0.0, "vocm_step": 0.0}])
+        start.check_start(good_start(), point(), NETS, [start.Block({"code": 1.0, "vocm_step": 0.0}, {}),
+                                                        start.Block({"code": 0.0, "vocm_step": 0.0}, {})])
 
 
 def test_start_without_a_net_of_the_run_fails():
@@ -112,7 +113,8 @@ def test_state_of_many_digits_reads_back_exactly():
 
 
 def test_start_of_this_run_passes():
-    start.check_start(good_start(), point(), NETS, [{"code": -1.0, "vocm_step": 0.0}, {"code": 1.0, "vocm_step": 0.0}])
+    start.check_start(good_start(), point(), NETS, [start.Block({"code": -1.0, "vocm_step": 0.0}, {}),
+                                                    start.Block({"code": 1.0, "vocm_step": 0.0}, {})])
 
 
 def test_state_match_just_inside_and_just_past_its_tolerance():

@@ -24,6 +24,7 @@ PENDING = "signoff/pending"
 PARAMS = "design/mdac_ota.params.json"
 CELL = "mdac_ota"
 OUT = "build/cost"
+FIGURES_FILE = "figures.json"
 
 # Log of a CI run pinned to two cores (taskset -c 0,1 bash .ci/run)
 CI_LOG = "doc/review/ci_two_cores.txt"
@@ -86,7 +87,6 @@ SCHEMATIC_BENCHES = ("headroom", "levels")
 # what one run simulates
 STAND_INS = {
     "swing": ("ac", "an operating point and a sweep"),
-    "mdac": ("cmfb", "a clocked MDAC settling transient"),
     "offset": ("ac", "an operating point with mismatch"),
 }
 
@@ -1343,11 +1343,30 @@ def write(path, lines):
     print(f"cost: wrote {path}", flush=True)
 
 
+def read_figures(path):
+    """Figures and commands of an earlier measurement"""
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"no figures file {path}")
+    try:
+        kept = json.loads(path.read_text())
+        figures, commands = kept["figures"], kept["commands"]
+    except (ValueError, KeyError, TypeError):
+        raise CostError(f"{path} holds no figures and commands of a measurement") from None
+    if not isinstance(figures, dict) or not figures or not all(isinstance(value, (int, float)) for value in figures.values()):
+        raise CostError(f"{path} holds figures that are not numbers")
+    if not isinstance(commands, list) or not all(isinstance(command, str) for command in commands):
+        raise CostError(f"{path} holds commands that are not text")
+    return figures, commands
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="measure the cost of each bench and project the sign-off on two cores")
     parser.add_argument("--root", default=".", help="project root to measure")
     parser.add_argument("--out", required=True, help="report to write")
     parser.add_argument("--ci-log", help=f"log of `{CI_COMMAND}` (default {CI_LOG}, read when it is there)")
+    parser.add_argument("--figures", help=f"write the report from the figures of an earlier measurement, kept in "
+                                          f"{OUT}/{FIGURES_FILE}, in place of measuring again")
     args = parser.parse_args(argv)
     root = Path(args.root).resolve()
     ci_path = args.ci_log or CI_LOG
@@ -1362,7 +1381,11 @@ def main(argv=None):
         print(f"cost: {'no two-core CI run was read, there is no ' + ci_path if ci is None else 'read ' + ci_path}",
               flush=True)
 
-        figures, commands = measure(root, root / OUT)
+        if args.figures:
+            figures, commands = read_figures(args.figures)
+        else:
+            figures, commands = measure(root, root / OUT)
+            (root / OUT / FIGURES_FILE).write_text(json.dumps({"figures": figures, "commands": commands}, indent=1))
         lines, total = report(figures, commit, changed, counts, rows, commands, today, ci, ci_path, all_faults(config))
         write(args.out, lines)
         print(f"cost: the projected sign-off takes {total:.1f} minutes on two cores, {standing(total)} "

@@ -171,7 +171,54 @@ def loop_lines(predictions, ac, loop, misses):
     return lines + [""]
 
 
-def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, loop, commands):
+# Settling of the mdac bench against the sizer's prediction, which holds slewing and the half circuit's step response
+SETTLING_TOLERANCE = 0.05
+
+
+def settle_cause(row, loop_run, schematic):
+    """Why the predicted settling misses the extracted run: the loop crossover that the prediction rests on, or the rest"""
+    crossover = value(loop_run, "ugf_loop_mhz") if loop_run else None
+    if schematic is not None and not miss("relative", row["settling_ns"], schematic, SETTLING_TOLERANCE):
+        reason = "what extraction adds to the schematic, which the prediction meets within 5 %"
+    else:
+        reason = "the half circuit's step response against the schematic's"
+    if crossover is not None:
+        high = 100 * (row["loop_crossover_mhz"] / crossover - 1)
+        reason += f"; the predicted loop crossover is {high:+.0f} % from the probed loop's on the extracted netlist"
+    return reason
+
+
+def settle_lines(predictions, mdac, loop, misses):
+    """The settling table, adding each miss of the mdac bench to misses"""
+    lines = [
+        "## Settling",
+        "",
+        "The mdac bench steps the MDAC's output from -0.5 V to +0.5 V differential and reads settle_ns, the time from "
+        "the hold edge until the output stays within 1 mV of its final value. The sizer predicts it as half the step "
+        "slewed at the slower stage's rate and then the linear tail of the half circuit's step response. Each cell "
+        "holds the prediction with the extracted wiring (its slewing in brackets), mdac on the schematic and on the "
+        "extracted netlist, and the extracted run against the prediction.",
+        "",
+        "| point | predicted (ns) | schematic (ns) | extracted (ns) | extracted / predicted |",
+        "|---|---|---|---|---|",
+    ]
+    for corner, temperature, vdd in POINTS:
+        key = (corner, temperature, vdd)
+        row = predicted_at(predictions, *key)
+        schematic = value(mdac["schematic"][key], "settle_ns") if key in mdac["schematic"] else None
+        extracted = value(mdac["extracted"][key], "settle_ns") if key in mdac["extracted"] else None
+        ratio = "-" if extracted is None else f"{extracted / row['settling_ns']:.3f}"
+        lines.append(f"| {corner}, {temperature} C, {vdd:g} V | {row['settling_ns']:.2f} ({row['slewing_ns']:.2f}) | "
+                     f"{number(schematic, 2)} | {number(extracted, 2)} | {ratio} |")
+        if extracted is None:
+            misses.append((key, "settle_ns", row["settling_ns"], None, "the extracted run printed no figure"))
+        elif miss("relative", row["settling_ns"], extracted, SETTLING_TOLERANCE):
+            misses.append((key, "settle_ns", row["settling_ns"], extracted,
+                           settle_cause(row, loop["extracted"].get(key), schematic)))
+    return lines + [""]
+
+
+def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, loop, mdac, commands):
     """Write the report"""
     sized, hand = load_params(params), load_params(first_cut)
     lines = [
@@ -230,17 +277,18 @@ def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, loop
                 misses.append((key, name, predicted, extracted, cause(name, kind, tolerance, row[bare], schematic)))
         error = value(cmfb[key], "cm_error_mv") if key in cmfb else None
         lines.append(f"| {corner}, {temperature} C, {vdd:g} V | " + " | ".join(cells) + f" | {number(error, 1)} |")
-    lines += ["", *loop_lines(predictions, ac, loop, misses), "## Misses", ""]
+    lines += ["", *loop_lines(predictions, ac, loop, misses), *settle_lines(predictions, mdac, loop, misses),
+              "## Misses", ""]
     if misses:
         lines += ["A prediction misses when it is more than 1 dB, 2 degrees or 5 % from the extracted run, and so "
-                  "does the ac bench's loop at beta against the probed loop.", "",
+                  "does the ac bench's loop at beta against the probed loop. A settling time misses by 5 %.", "",
                   "| point | figure | predicted | extracted | cause |", "|---|---|---|---|---|"]
         for (corner, temperature, vdd), name, predicted, extracted, reason in misses:
             lines.append(f"| {corner}, {temperature} C, {vdd:g} V | {name} | {number(predicted, 2)} | "
                          f"{number(extracted, 2)} | {reason} |")
     else:
         lines.append("Every prediction is within 1 dB, 2 degrees or 5 % of the extracted run, and so is the ac bench's "
-                     "loop at beta against the probed loop.")
+                     "loop at beta against the probed loop, and every settling time within 5 %.")
     lines += ["", "## Runs", "", *[f"- `{command}`" for command in commands], ""]
     Path(out).write_text("\n".join(lines))
     return misses
@@ -268,11 +316,15 @@ def main(argv=None):
             commands += more
         cmfb, more = run_points("cmfb", folder, False, "extracted")
         commands += more
-        loop = {}
+        loop, mdac = {}, {}
         for label, schematic in (("schematic", True), ("extracted", False)):
             loop[label], more = run_points("loopgain", folder, schematic, label)
             commands += more
-        misses = write(args.out, args.params, args.first_cut, predictions, first_predictions, ac, cmfb, loop, commands)
+        for label, schematic in (("schematic", True), ("extracted", False)):
+            mdac[label], more = run_points("mdac", folder, schematic, label)
+            commands += more
+        misses = write(args.out, args.params, args.first_cut, predictions, first_predictions, ac, cmfb, loop, mdac,
+                       commands)
     except (OSError, ValueError, ReportError, review.ReviewError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -51,13 +51,13 @@ Each cell holds four figures: the prediction without wiring, `signoff sim` on th
 
 | point | gain (dB) | ugf at beta (MHz) | pm at beta (deg) | supply (mA) | cm_error on the extracted netlist (mV) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 92.30 / 92.59 / 92.30 / 85.75 | 141.23 / 138.97 / 143.64 / 127.06 | 86.34 / 82.11 / 78.64 / 75.71 | 0.98 / 0.98 / 0.98 / 0.99 | 7.1 |
-| ff, -40 C, 1.62 V | 89.95 / 90.45 / 89.95 / 83.86 | 188.84 / 184.05 / 189.15 / 162.23 | 81.71 / 76.74 / 71.42 / 69.82 | 0.92 / 0.92 / 0.92 / 0.94 | 8.0 |
-| sf, -40 C, 1.62 V | 87.10 / 87.56 / 87.10 / 82.42 | 156.59 / 151.24 / 158.65 / 139.50 | 85.27 / 80.48 / 77.60 / 73.04 | 0.94 / 0.94 / 0.94 / 0.93 | 6.1 |
-| fs, -40 C, 1.62 V | 91.92 / 92.16 / 91.92 / 85.33 | 170.45 / 162.02 / 171.98 / 146.90 | 84.22 / 79.99 / 75.17 / 74.03 | 0.91 / 0.91 / 0.91 / 0.95 | 7.1 |
-| ss, 125 C, 1.62 V | 88.85 / 89.21 / 88.85 / 84.75 | 104.12 / 100.25 / 106.08 / 92.66 | 88.82 / 85.22 / 82.67 / 80.43 | 0.98 / 0.98 / 0.98 / 0.98 | 4.2 |
-| ff, 125 C, 1.62 V | 86.88 / 87.60 / 86.88 / 82.76 | 131.55 / 130.68 / 132.71 / 116.25 | 83.80 / 79.72 / 74.80 / 73.67 | 0.97 / 0.97 / 0.97 / 0.99 | 6.1 |
-| ff, 125 C, 1.98 V | 85.79 / 86.60 / 85.79 / 82.39 | 133.22 / 132.11 / 135.18 / 118.13 | 84.61 / 80.72 / 75.89 / 74.91 | 1.02 / 1.02 / 1.02 / 1.05 | 11.1 |
+| tt, 27 C, 1.8 V | 92.30 / 92.59 / 92.30 / 85.75 | 141.23 / 138.97 / 143.64 / 127.08 | 86.34 / 82.11 / 78.64 / 75.73 | 0.98 / 0.98 / 0.98 / 0.99 | 7.1 |
+| ff, -40 C, 1.62 V | 89.95 / 90.45 / 89.95 / 83.86 | 188.84 / 184.05 / 189.15 / 162.21 | 81.71 / 76.74 / 71.42 / 69.79 | 0.92 / 0.92 / 0.92 / 0.94 | 8.0 |
+| sf, -40 C, 1.62 V | 87.10 / 87.56 / 87.10 / 82.42 | 156.59 / 151.24 / 158.65 / 139.51 | 85.27 / 80.48 / 77.60 / 73.06 | 0.94 / 0.94 / 0.94 / 0.93 | 6.1 |
+| fs, -40 C, 1.62 V | 91.92 / 92.16 / 91.92 / 85.33 | 170.45 / 162.02 / 171.98 / 146.91 | 84.22 / 79.99 / 75.17 / 74.04 | 0.91 / 0.91 / 0.91 / 0.95 | 7.1 |
+| ss, 125 C, 1.62 V | 88.85 / 89.21 / 88.85 / 84.75 | 104.12 / 100.25 / 106.08 / 92.66 | 88.82 / 85.22 / 82.67 / 80.45 | 0.98 / 0.98 / 0.98 / 0.98 | 4.2 |
+| ff, 125 C, 1.62 V | 86.88 / 87.60 / 86.88 / 82.76 | 131.55 / 130.68 / 132.71 / 116.24 | 83.80 / 79.72 / 74.80 / 73.66 | 0.97 / 0.97 / 0.97 / 0.99 | 6.1 |
+| ff, 125 C, 1.98 V | 85.79 / 86.60 / 85.79 / 82.39 | 133.22 / 132.11 / 135.18 / 118.12 | 84.61 / 80.72 / 75.89 / 74.89 | 1.02 / 1.02 / 1.02 / 1.05 | 11.1 |
 
 ## Loop gain
 
@@ -65,48 +65,67 @@ The loopgain bench probes the loop of the MDAC in its hold phase with Middlebroo
 
 | point | loop crossover (MHz) | phase margin (deg) | gain margin (dB) |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 143.64 / 127.06 / 135.52 / 123.55 | 78.64 / 75.71 / 81.29 / 74.94 | 12.0 |
-| ff, -40 C, 1.62 V | 189.15 / 162.23 / 179.26 / 161.06 | 71.42 / 69.82 / 75.94 / 69.09 | 11.0 |
-| sf, -40 C, 1.62 V | 158.65 / 139.50 / 149.31 / 136.32 | 77.60 / 73.04 / 79.74 / 72.32 | 11.7 |
-| fs, -40 C, 1.62 V | 171.98 / 146.90 / 160.67 / 144.31 | 75.17 / 74.03 / 79.12 / 73.17 | 11.5 |
-| ss, 125 C, 1.62 V | 106.08 / 92.66 / 99.92 / 91.13 | 82.67 / 80.43 / 84.45 / 79.65 | 12.1 |
-| ff, 125 C, 1.62 V | 132.71 / 116.25 / 126.82 / 113.36 | 74.80 / 73.67 / 78.82 / 72.81 | 11.7 |
-| ff, 125 C, 1.98 V | 135.18 / 118.13 / 128.33 / 115.12 | 75.89 / 74.91 / 79.89 / 74.11 | 11.6 |
+| tt, 27 C, 1.8 V | 143.64 / 127.08 / 135.52 / 123.55 | 78.64 / 75.73 / 81.29 / 74.94 | 12.0 |
+| ff, -40 C, 1.62 V | 189.15 / 162.21 / 179.26 / 161.07 | 71.42 / 69.79 / 75.94 / 69.09 | 11.0 |
+| sf, -40 C, 1.62 V | 158.65 / 139.51 / 149.31 / 136.33 | 77.60 / 73.06 / 79.74 / 72.34 | 11.7 |
+| fs, -40 C, 1.62 V | 171.98 / 146.91 / 160.67 / 144.31 | 75.17 / 74.04 / 79.12 / 73.17 | 11.5 |
+| ss, 125 C, 1.62 V | 106.08 / 92.66 / 99.92 / 91.13 | 82.67 / 80.45 / 84.45 / 79.65 | 12.1 |
+| ff, 125 C, 1.62 V | 132.71 / 116.24 / 126.82 / 113.36 | 74.80 / 73.66 / 78.82 / 72.81 | 11.7 |
+| ff, 125 C, 1.98 V | 135.18 / 118.12 / 128.33 / 115.12 | 75.89 / 74.89 / 79.89 / 74.12 | 11.6 |
+
+## Settling
+
+The mdac bench steps the MDAC's output from -0.5 V to +0.5 V differential and reads settle_ns, the time from the hold edge until the output stays within 1 mV of its final value. The sizer predicts it as half the step slewed at the slower stage's rate and then the linear tail of the half circuit's step response. Each cell holds the prediction with the extracted wiring (its slewing in brackets), mdac on the schematic and on the extracted netlist, and the extracted run against the prediction.
+
+| point | predicted (ns) | schematic (ns) | extracted (ns) | extracted / predicted |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 11.15 (3.43) | 10.52 | 11.32 | 1.015 |
+| ff, -40 C, 1.62 V | 8.81 (3.85) | 7.93 | 9.44 | 1.072 |
+| sf, -40 C, 1.62 V | 8.88 (3.56) | 10.03 | 10.39 | 1.171 |
+| fs, -40 C, 1.62 V | 9.21 (4.04) | 9.71 | 10.41 | 1.130 |
+| ss, 125 C, 1.62 V | 13.54 (3.41) | 13.47 | 14.47 | 1.069 |
+| ff, 125 C, 1.62 V | 10.12 (3.40) | 10.61 | 10.61 | 1.049 |
+| ff, 125 C, 1.98 V | 9.69 (3.14) | 10.53 | 10.42 | 1.076 |
 
 ## Misses
 
-A prediction misses when it is more than 1 dB, 2 degrees or 5 % from the extracted run, and so does the ac bench's loop at beta against the probed loop.
+A prediction misses when it is more than 1 dB, 2 degrees or 5 % from the extracted run, and so does the ac bench's loop at beta against the probed loop. A settling time misses by 5 %.
 
 | point | figure | predicted | extracted | cause |
 |---|---|---|---|---|
 | tt, 27 C, 1.8 V | gain_db | 92.30 | 85.75 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| tt, 27 C, 1.8 V | ugf_beta_mhz | 143.64 | 127.06 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| tt, 27 C, 1.8 V | pm_beta_deg | 78.64 | 75.71 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| tt, 27 C, 1.8 V | ugf_beta_mhz | 143.64 | 127.08 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| tt, 27 C, 1.8 V | pm_beta_deg | 78.64 | 75.73 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
 | ff, -40 C, 1.62 V | gain_db | 89.95 | 83.86 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| ff, -40 C, 1.62 V | ugf_beta_mhz | 189.15 | 162.23 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, -40 C, 1.62 V | ugf_beta_mhz | 189.15 | 162.21 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
 | sf, -40 C, 1.62 V | gain_db | 87.10 | 82.42 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| sf, -40 C, 1.62 V | ugf_beta_mhz | 158.65 | 139.50 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| sf, -40 C, 1.62 V | pm_beta_deg | 77.60 | 73.04 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| sf, -40 C, 1.62 V | ugf_beta_mhz | 158.65 | 139.51 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| sf, -40 C, 1.62 V | pm_beta_deg | 77.60 | 73.06 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
 | fs, -40 C, 1.62 V | gain_db | 91.92 | 85.33 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| fs, -40 C, 1.62 V | ugf_beta_mhz | 171.98 | 146.90 | the half circuit against the schematic: its capacitances and gm from the tables |
+| fs, -40 C, 1.62 V | ugf_beta_mhz | 171.98 | 146.91 | the half circuit against the schematic: its capacitances and gm from the tables |
 | ss, 125 C, 1.62 V | gain_db | 88.85 | 84.75 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
 | ss, 125 C, 1.62 V | ugf_beta_mhz | 106.08 | 92.66 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| ss, 125 C, 1.62 V | pm_beta_deg | 82.67 | 80.43 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ss, 125 C, 1.62 V | pm_beta_deg | 82.67 | 80.45 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
 | ff, 125 C, 1.62 V | gain_db | 86.88 | 82.76 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| ff, 125 C, 1.62 V | ugf_beta_mhz | 132.71 | 116.25 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, 125 C, 1.62 V | ugf_beta_mhz | 132.71 | 116.24 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
 | ff, 125 C, 1.98 V | gain_db | 85.79 | 82.39 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| ff, 125 C, 1.98 V | ugf_beta_mhz | 135.18 | 118.13 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, 125 C, 1.98 V | ugf_beta_mhz | 135.18 | 118.12 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
 | tt, 27 C, 1.8 V | ugf_loop_mhz | 143.64 | 123.55 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
 | tt, 27 C, 1.8 V | pm_deg | 78.64 | 74.94 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| ff, -40 C, 1.62 V | ugf_loop_mhz | 189.15 | 161.06 | the half circuit against the schematic: its capacitances and gm from the tables |
+| ff, -40 C, 1.62 V | ugf_loop_mhz | 189.15 | 161.07 | the half circuit against the schematic: its capacitances and gm from the tables |
 | ff, -40 C, 1.62 V | pm_deg | 71.42 | 69.09 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| sf, -40 C, 1.62 V | ugf_loop_mhz | 158.65 | 136.32 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| sf, -40 C, 1.62 V | pm_deg | 77.60 | 72.32 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| sf, -40 C, 1.62 V | ugf_loop_mhz | 158.65 | 136.33 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| sf, -40 C, 1.62 V | pm_deg | 77.60 | 72.34 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
 | fs, -40 C, 1.62 V | ugf_loop_mhz | 171.98 | 144.31 | the half circuit against the schematic: its capacitances and gm from the tables |
 | ss, 125 C, 1.62 V | ugf_loop_mhz | 106.08 | 91.13 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
 | ss, 125 C, 1.62 V | pm_deg | 82.67 | 79.65 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
 | ff, 125 C, 1.62 V | ugf_loop_mhz | 132.71 | 113.36 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
 | ff, 125 C, 1.98 V | ugf_loop_mhz | 135.18 | 115.12 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, -40 C, 1.62 V | settle_ns | 8.81 | 9.44 | the half circuit's step response against the schematic's; the predicted loop crossover is +17 % from the probed loop's on the extracted netlist |
+| sf, -40 C, 1.62 V | settle_ns | 8.88 | 10.39 | the half circuit's step response against the schematic's; the predicted loop crossover is +16 % from the probed loop's on the extracted netlist |
+| fs, -40 C, 1.62 V | settle_ns | 9.21 | 10.41 | the half circuit's step response against the schematic's; the predicted loop crossover is +19 % from the probed loop's on the extracted netlist |
+| ss, 125 C, 1.62 V | settle_ns | 13.54 | 14.47 | what extraction adds to the schematic, which the prediction meets within 5 %; the predicted loop crossover is +16 % from the probed loop's on the extracted netlist |
+| ff, 125 C, 1.98 V | settle_ns | 9.69 | 10.42 | the half circuit's step response against the schematic's; the predicted loop crossover is +17 % from the probed loop's on the extracted netlist |
 
 ## Runs
 
@@ -135,3 +154,13 @@ A prediction misses when it is more than 1 dB, 2 degrees or 5 % from the extract
 - `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
 - `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
 - `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
