@@ -5,12 +5,6 @@
 .include benches/op_checks.inc
 .include benches/start.inc
 
-* The clocked transient runs only at 1.8 V, where supply_current is judged, and averages over the clock period that
-* begins 10 ns into the second phase 2, where every capacitor plate is on a closed switch. From a start the schematic
-* runs up to that instant, and the extracted run begins there with its clocks at that time.
-.param start_tran_len={abs(vdd - 1.8) < 1m ? tclk + tclk/4 : 0}
-.param t0={start_given > 0.5 ? start_tran_len : 0}
-
 * Control-script copies of the supply and the stage capacitors
 .csparam vdd_now={vdd}
 .csparam tclk_now={tclk}
@@ -53,25 +47,18 @@ echo "cin_ff = $&cin_ff"
 echo "ugf_beta_mhz = $&ugf_beta_mhz"
 echo "pm_beta_deg = $&pm_beta"
 
-* Clocked supply current over one clock period from start_tran_len, only at 1.8 V where supply_current is judged
+* Clocked supply current over the first clock period from the operating point, only at 1.8 V where supply_current is
+* judged
 * A step of at most 0.5 ns, as in the cmfb bench, moved idd_ma by 0.1 uA at tt, 27 C, 1.8 V and took 40 % less time.
-* From a start the transient begins at start_tran_len in the schematic's state there, so it runs that period only.
+* The transient starts from this run's own operating point, whose CMFB control nodes the servos hold at their DC charge
+* balance. A start from the schematic's transient state carries the schematic's CMFB state instead: on the extracted
+* netlist at sf and fs, 27 C, 1.8 V it read 1.110 and 0.942 mA, where six periods from the operating point approach
+* 1.006 and 1.029 mA and the first period reads 0.988 and 1.003 mA.
 if abs(vdd_now - 1.8) < 1m
-  set lead = 1
-  if start_given_now > 0.5
-    set lead = 0
-    if start_tran_state_now < 0.5
-      echo "bench: the start holds no transient state for offset_uv = $&offset_now, no figure"
-      quit
-    end
-  end
-  let t_to = $lead*start_tran_len + tclk_now
-  tran 0.1n $&t_to 0 0.5n
+  tran 0.1n $&tclk_now 0 0.5n
   echo "bench: counts after tran"
   rusage totiter traniter
-  let t_from = $lead*start_tran_len
-  let t_to = $lead*start_tran_len + tclk_now
-  meas tran iavg avg i(vsupply) from=$&t_from to=$&t_to
+  meas tran iavg avg i(vsupply) from=0 to=$&tclk_now
   let idd = -1000*iavg
   echo "idd_ma = $&idd"
 end

@@ -9,12 +9,8 @@
 .param vocm_error_max_mv=10
 .param vod_max_mv=10
 
-* Time that the schematic's clocked transient runs before the extracted one begins; 0 for a bench without one
-.param start_tran_len=0
-
 * Control-script copies of the parameters
 .csparam offset_now={offset_uv}
-.csparam start_tran_len={start_tran_len}
 .csparam vcmi_low={vcmi_low}
 .csparam vcmi_high={vdd - vcmi_below_vdd}
 .csparam tail_vsd_low={tail_vsd_low}
@@ -29,29 +25,13 @@ echo "bench: counts after op"
 rusage totiter traniter
 strcmp failed "$curplot" const
 
-* Start form: this operating point alone, for the start of the extracted run, and where the bench asks for it the
-* state of its clocked transient after start_tran_len, where the extracted transient begins
+* Start form: this operating point alone, for the start of the extracted run
 if start_form_now > 0.5
   echo "start: state offset_uv=$&offset_now" >> start_ops.txt
   if $failed = 0
     echo "start: failed" >> start_ops.txt
-    quit
-  end
-  print all >> start_ops.txt
-  if start_tran_len > 0
-    let t_keep = start_tran_len - 10p
-    tran 0.1n $&start_tran_len $&t_keep 0.5n
-    echo "bench: counts after tran of the start"
-    rusage totiter traniter
-    echo "start: state offset_uv=$&offset_now" >> start_ops.txt
-    strcmp failed "$curplot" const
-    if $failed = 0
-      echo "start: failed" >> start_ops.txt
-    else
-      set filetype=ascii
-      write start_tran_1.raw
-      echo "start: transient start_tran_1.raw at=$&start_tran_len" >> start_ops.txt
-    end
+  else
+    print all >> start_ops.txt
   end
   quit
 end

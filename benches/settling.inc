@@ -167,13 +167,14 @@ while run < runs
   echo "bench: run $&run, step $&step_now, offset $&offset_now uV: from $&pre to $&final V, settled in $&settle_now ns, drift $&drift_mv mV"
 
   * Checks of the run's own set-up
+  let run_bad = 0
   if settled_at <= t_hold
     echo "bench: run $&run has no exit from the band after the hold edge, no figure"
-    let bad = 1
+    let run_bad = 1
   end
   if drift_high - drift_low > drift_max
     echo "bench: run $&run moves $&drift_mv mV over the last 10 ns, no figure"
-    let bad = 1
+    let run_bad = 1
   end
   let ends = vector(4)
   let ends[0] = pre_p
@@ -185,27 +186,32 @@ while run < runs
     let level = ends[end_number]
     if abs(level - vocm_now) > swing_half
       echo "bench: run $&run has an output at $&level V, outside vocm plus or minus $&swing_half V, no figure"
-      let bad = 1
+      let run_bad = 1
     end
     let end_number = end_number + 1
   end
   if abs(pre + step_now*step_size/2) > precharge_error_max
     echo "bench: run $&run precharges to $&pre V, no figure"
-    let bad = 1
+    let run_bad = 1
   end
   if abs(step_v - step_now*step_size) > step_error_max
     echo "bench: run $&run steps by $&step_v V, no figure"
+    let run_bad = 1
+  end
+  if run_bad > 0.5
     let bad = 1
   end
 
-  * Figures: the short form's run, and the long form's runs by name
+  * Figures: the short form's run, and the long form's runs by name, each only from a run whose set-up is right
   if run < 0.5
     let step_low = min(pre, final)
     let step_high = max(pre, final)
     let final_error = error_pct
     let settle_first = settle_now
   else
-    echo "settle_run{$&run}_ns = $&settle_now"
+    if run_bad < 0.5
+      echo "settle_run{$&run}_ns = $&settle_now"
+    end
   end
   if settle_now > worst_ns
     let worst_ns = settle_now

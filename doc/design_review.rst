@@ -111,8 +111,14 @@ points and writes doc/budget.md.
      - high
      - The bench precharges the outputs to -0.5 V differential, steps to +0.5 V in hold, and gives no figure outside vocm plus or
        minus 0.35 V.
-     - The mdac bench at fs, -40 C, 1.62 V and ff, 125 C, 1.98 V, with and without the offset source. It comes with the mdac bench
-       (mdac_ota:spec:settling*).
+     - The long form of the mdac bench (``--at long=1``) adds the opposite step and an offset of plus and minus 3 mV in
+       series with inp, which stands for three sigma of the pair until the offset bench measures it. On the extracted
+       netlist of commit 235edc5 (``signoff sim signoff/mdac_ota.toml mdac --corner fs --at temp=-40 --at vdd=1.62
+       --at long=1``, and ff at 125 C and 1.98 V) the step settled in 10.41 and 10.42 ns, the opposite step in 9.96 and
+       10.18 ns, and the step with +3 mV in 10.85 and 10.73 ns. With -3 mV the outputs settled in 9.78 and 10.12 ns, but
+       the precharge read 6.8 and 6.4 mV short of -0.5 V, because the open-loop OTA drives its offset against the
+       precharge switches, so that run gives no figure. tests/test_mdac.py runs the long form on a made-up step
+       (test_long_form_prints_each_run and test_long_form_run_with_a_wrong_set_up_prints_no_figure_of_its_own).
    * - 8
      - First-stage stack closes at ff, 125 C
      - The pfet pair runs in weak inversion at 125 C, and with its gate at 0.2 V its gm/gds falls from 92 at 0.5 V of drain to 1.5
@@ -145,7 +151,7 @@ points and writes doc/budget.md.
      - Transient benches start from an exact state and run at most 400 ns and 15 s, and the budget counts faults as serial runs (the
        architecture plan, section CI budget).
      - A timed CI run on two cores that prints the run time of each bench. The closing note of this change gives one. The clocked
-       transient of the ac bench is 80 ns.
+       transient of the ac bench is 40 ns (section Building the MDAC bench).
    * - 11
      - Single-pole settling is optimistic at 60 degrees
      - A two-pole loop at 60 degrees needs 8.35 time constants to settle to 0.1 %, not 6.91. The first cut (fu 245 MHz, 4.6 ns of
@@ -159,8 +165,13 @@ points and writes doc/budget.md.
        model, which test_step_settling_matches_a_spice_transient_of_the_same_circuit and
        test_loop_crossover_and_phase_margin_match_a_spice_run_of_the_same_circuit compare with ngspice. The sizer holds the
        loop phase margin at 70 degrees or more at all 30 points (test_constraint_just_past_its_limit_fails in
-       tests/test_sizing.py fails 69.99 degrees), and takes settling from the same step response. The mdac bench run with
-       Cc cut to 60 degrees comes with that bench (mdac_ota:spec:settling*).
+       tests/test_sizing.py fails 69.99 degrees), and takes settling from the same step response. On copies of the
+       project with Cc cut from an 18.9 um square plate to 17.8 and 17.0 um (``make netlist gds`` and ``signoff sim
+       signoff/mdac_ota.toml loopgain mdac --corner ff --at temp=-40 --at vdd=1.62`` in each, not committed) the
+       extracted loop read 62.1 and 56.7 degrees at ff, -40 C, 1.62 V and the mdac bench 9.14 and 9.30 ns, against
+       9.44 ns with the committed Cc in the sign-off run of commit 235edc5. Near 60 degrees the stage settles no later
+       there, so the loop's phase margin is not what sets settle_ns at this point; with Cc at 14 um (36.9 degrees) it
+       took 12.06 ns.
    * - 12
      - Supply current measured with servos, not clocked
      - Charge injected by the first-stage CMFB switches shifts the second-stage current. With 10 um switches the clocked current at
@@ -168,8 +179,8 @@ points and writes doc/budget.md.
      - high
      - idd_ma is averaged over one period of a short clocked transient, and the first-stage CMFB replica carries an identical switch
        network.
-     - benches/ac.sp averages idd_ma over the second 40 ns period of an 80 ns clocked transient that starts from the servoed
-       operating point, and also prints idd_servo_ma. ``make review-idd`` compares the two at ff, 27 C, 1.8 V and writes
+     - benches/ac.sp averages idd_ma over the first 40 ns period of a clocked transient that starts from the servoed
+       operating point (the second period of an 80 ns run before the mdac bench's change), and also prints idd_servo_ma. ``make review-idd`` compares the two at ff, 27 C, 1.8 V and writes
        doc/review/idd.md. They must agree within 10 %. The first-stage CMFB switches are cut to 0.75 um on a 3 x 3 um refresh
        capacitor because wider switches injected enough charge to drop the clocked current well below the servoed one. The replica
        switch network is not built yet. The clocked transient now runs only at 1.8 V, where supply_current is judged.
@@ -421,8 +432,9 @@ Fourth round: the loop-gain, MDAC and swing benches
 
 The plan was extended for the benches of the three binding rows that were not measured yet, for transient starts from
 the schematic's state, for the refinement loop's corrections and for a CI budget per run, and one reviewer read the
-change. Findings 25 and 26 belong to the loop-gain bench. Findings 24 and 27 come with the mdac bench
-(mdac_ota:spec:settling in signoff/pending), and finding 28 with the refinement loop (unbuilt:optimiser:sizing).
+change. Findings 25 and 26 belong to the loop-gain bench, findings 24 and 27 to the mdac bench and its transient start
+(section Building the MDAC bench tells what its first runs found), and finding 28 comes with the refinement loop
+(unbuilt:optimiser:sizing).
 
 .. list-table::
    :header-rows: 1
@@ -717,14 +729,20 @@ tt, 27 C, 1.62 V, with the waveforms written by ``wrdata``. These runs and copie
   their parasitic capacitances set: the extracted netlist's own run put r1pt at 0.53 V where the schematic had 0.29 V,
   and the clock inverter's phi2b was still rising. From the schematic's levels the extracted output common mode crept up
   to 0.70 V at tt, 27 C, 1.62 V and ran away to 1.23 V at ff, -40 C, 1.98 V during the 40 ns hold, and 24 of 30 points
-  gave no figure. The run now starts 4 ns into sampling, where every plate is on a closed switch, and the ac bench's
-  clocked transient 10 ns into phase 2.
+  gave no figure. The run now starts 4 ns into sampling, where every plate is on a closed switch.
 - **The start carries the schematic's CMFB state.** Even inside a phase, the extracted netlist's periodic state differs
   from the schematic's in the CMFB capacitors (5 mV on cmfb2 and 20 mV on r3pt at tt, 27 C, 1.98 V), and that state
   relaxes by about 0.79 a period. Taking the first-stage outputs, the second-stage CMFB nets or the first-stage CMFB
   nets from the schematic into the extracted netlist's own state moved settle_ns there by -0.23, +0.27 and +0.35 ns.
   From the start the extracted run gave 11.76 ns, against 11.02 ns from four periods on the extracted netlist and
   10.95 ns from eight. A start that took both CMFB control nodes from their DC charge balance instead gave 10.52 ns,
-  short of the eight periods, so it was not used. The start's error is on the long side wherever it was compared (0.0 to
-  0.8 ns), and its drift is larger: at fs, 125 C, 1.98 V the output moves 0.1025 mV over the last 10 ns from the start and
+  short of the eight periods, so it was not used. The start's error is on the long side wherever it was compared: 0.02
+  to 0.34 ns at the five points of ``make review-start`` (doc/review/start.md) and up to 0.74 ns in the runs above. Its
+  drift is larger too: at fs, 125 C, 1.98 V the output moves 0.1025 mV over the last 10 ns from the start and
   0.04 mV from four periods, so that point gives no figure (mdac_ota:spec:settling in signoff/pending).
+- **The supply current depends on the CMFB state too.** The ac bench's clocked transient, started from the schematic's
+  state 10 ns into phase 2 (commit 235edc5), read idd_ma 1.110 mA at sf and 0.942 mA at fs, 27 C, 1.8 V on the extracted
+  netlist, where six periods from the extracted operating point approach 1.006 and 1.029 mA. The first period from the
+  operating point reads 0.988 and 1.003 mA at the same cost, and the bench now averages that period instead of taking
+  the start (its second period from the operating point, which it used to average over an 80 ns run, read 0.996 and
+  1.016 mA).

@@ -105,6 +105,21 @@ def test_opposite_step_is_measured_like_the_step(tmp_path):
     assert figures["settle_ns"] == pytest.approx(1.5 * math.log(1 / BAND) + 1e-3, rel=0.01)
 
 
+def test_long_form_prints_each_run(tmp_path):
+    figures, output = measure(tmp_path, long=1)
+    assert "settle_worst_ns" in output and "settle_ns" in figures
+    for run in (1, 2, 3):
+        assert f"settle_run{run}_ns = " in output
+
+
+def test_long_form_run_with_a_wrong_set_up_prints_no_figure_of_its_own(tmp_path):
+    # The offset of 3 mV moves the precharge by 6 mV in the runs with offset, and only the others print their figure
+    figures, output = measure(tmp_path, long=1, offset_gain=2)
+    assert "settle_run1_ns = " in output
+    assert "settle_run2_ns" not in output and "settle_run3_ns" not in output
+    assert "settle_ns" not in figures and "settle_worst_ns" not in output
+
+
 # Transient start
 
 def tran_block(step, folder, at=1.6e-7, net_value=0.5):
@@ -201,6 +216,7 @@ def test_values_after_a_transient_state_are_an_error(tmp_path):
 # Runs of the bench on the schematic
 
 def signoff_sim(folder, *arguments):
+    assert SCHEMATIC.is_file(), "build the netlist with make first"
     done = subprocess.run(["signoff", "sim", "signoff/mdac_ota.toml", "mdac", "--schematic", "--out", str(folder),
                            *arguments], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -211,7 +227,6 @@ def figures_of(log):
     return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
 
 
-@pytest.mark.skipif(not SCHEMATIC.is_file(), reason="needs make netlist")
 def test_cold_slow_corners_step_by_one_volt(tmp_path):
     # Finding 27: with the precharge switches at VGS = vdd the step is 1 V within 20 mV at fs and ss, -40 C, 1.62 V
     logs = signoff_sim(tmp_path / "cold", "--corner", "fs,ss", "--at", "temp=-40", "--at", "vdd=1.62", "-j", "2")
@@ -222,7 +237,6 @@ def test_cold_slow_corners_step_by_one_volt(tmp_path):
         assert "settle_ns" in figures, log
 
 
-@pytest.mark.skipif(not SCHEMATIC.is_file(), reason="needs make netlist")
 def test_run_from_its_start_matches_the_run_without_one(tmp_path):
     started = figures_of(signoff_sim(tmp_path / "started", "--corner", "tt", "--at", "temp=27", "--at", "vdd=1.8")[0])
     whole = figures_of(signoff_sim(tmp_path / "whole", "--corner", "tt", "--at", "temp=27", "--at", "vdd=1.8",

@@ -362,25 +362,33 @@ def test_committed_cc_matches_a_one_capacitor_ngspice_run(corner, tmp_path):
     assert computed == pytest.approx(simulated, rel=1e-3)
 
 
-def test_report_lists_a_miss_with_its_cause(tmp_path):
-    row = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "ugf_beta_bare_mhz": 148.0, "pm_beta_deg": 72.0,
-           "pm_beta_bare_deg": 78.0, "supply_ma": 1.0, "settling_ns": 10.0, "slewing_ns": 3.0,
-           "loop_crossover_mhz": 150.0}
+PREDICTED = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "ugf_beta_bare_mhz": 150.0, "pm_beta_deg": 72.0,
+             "pm_beta_bare_deg": 72.0, "supply_ma": 1.0, "settling_ns": 10.0, "slewing_ns": 3.0,
+             "loop_crossover_mhz": 150.0}
+
+
+def everywhere(figures):
+    """Runs that print the same figures at every point of the report"""
+    return {point: {"figures": figures} for point in report.POINTS}
+
+
+def write_report(out, row, ac, loop, settled):
+    """Write the report of a design with the same predictions at every point, and return its misses"""
     predictions = {"supply_ma": 1.0, "area_um2": 2000.0,
                    "points": [dict(row, corner=c, temperature=t, vdd=v) for c, t, v in report.POINTS]}
+    cmfb = everywhere({"cm_error_mv": 5.0})
+    return report.write(out, ROOT / "design" / "mdac_ota.params.json", FIRST_CUT, predictions, predictions, ac, cmfb,
+                        loop, settled, ["signoff sim"])
+
+
+def test_report_lists_a_miss_with_its_cause(tmp_path):
+    row = dict(PREDICTED, ugf_beta_bare_mhz=148.0, pm_beta_bare_deg=78.0)
     figures = {"gain_db": 90.2, "ugf_beta_mhz": 149.0, "pm_beta_deg": 77.0, "idd_servo_ma": 1.0}
-    extracted = dict(figures, gain_db=84.0, pm_beta_deg=73.0)
-    ac = {"schematic": {point: {"figures": figures} for point in report.POINTS},
-          "extracted": {point: {"figures": extracted} for point in report.POINTS}}
-    cmfb = {point: {"figures": {"cm_error_mv": 5.0}} for point in report.POINTS}
-    probed = {"ugf_loop_mhz": 149.5, "pm_deg": 72.5, "gain_margin_db": 12.0}
-    loop = {"schematic": {point: {"figures": probed} for point in report.POINTS},
-            "extracted": {point: {"figures": probed} for point in report.POINTS}}
-    settled = {"schematic": {point: {"figures": {"settle_ns": 10.1}} for point in report.POINTS},
-               "extracted": {point: {"figures": {"settle_ns": 10.2}} for point in report.POINTS}}
+    ac = {"schematic": everywhere(figures), "extracted": everywhere(dict(figures, gain_db=84.0, pm_beta_deg=73.0))}
+    probed = everywhere({"ugf_loop_mhz": 149.5, "pm_deg": 72.5, "gain_margin_db": 12.0})
+    settled = {"schematic": everywhere({"settle_ns": 10.1}), "extracted": everywhere({"settle_ns": 10.2})}
     out = tmp_path / "sizing.md"
-    misses = report.write(out, ROOT / "design" / "mdac_ota.params.json", FIRST_CUT, predictions, predictions, ac, cmfb,
-                          loop, settled, ["signoff sim"])
+    misses = write_report(out, row, ac, {"schematic": probed, "extracted": probed}, settled)
     assert len(misses) == len(report.POINTS)
     assert all(item[1] == "gain_db" and "vss" in item[4] for item in misses)
     assert "| tt, 27 C, 1.8 V | gain_db | 90.00 | 84.00 |" in out.read_text()
@@ -389,23 +397,12 @@ def test_report_lists_a_miss_with_its_cause(tmp_path):
 
 
 def loop_report(tmp_path, schematic, extracted, settled=(10.0, 10.0)):
-    """Write the report of a design whose predictions, ac runs, probed loops and settling times are given, and return
-    its misses"""
-    row = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "ugf_beta_bare_mhz": 150.0, "pm_beta_deg": 72.0,
-           "pm_beta_bare_deg": 72.0, "supply_ma": 1.0, "settling_ns": 10.0, "slewing_ns": 3.0,
-           "loop_crossover_mhz": 150.0}
-    predictions = {"supply_ma": 1.0, "area_um2": 2000.0,
-                   "points": [dict(row, corner=c, temperature=t, vdd=v) for c, t, v in report.POINTS]}
-    figures = {"gain_db": 90.0, "ugf_beta_mhz": 150.0, "pm_beta_deg": 72.0, "idd_servo_ma": 1.0}
-    ac = {"schematic": {point: {"figures": figures} for point in report.POINTS},
-          "extracted": {point: {"figures": figures} for point in report.POINTS}}
-    cmfb = {point: {"figures": {"cm_error_mv": 5.0}} for point in report.POINTS}
-    loop = {"schematic": {point: {"figures": schematic} for point in report.POINTS if schematic},
-            "extracted": {point: {"figures": extracted} for point in report.POINTS}}
-    mdac = {label: {point: {"figures": {"settle_ns": figure}} for point in report.POINTS if figure is not None}
+    """Write the report of a design whose probed loops and settling times are given, and return its misses"""
+    figures = everywhere({"gain_db": 90.0, "ugf_beta_mhz": 150.0, "pm_beta_deg": 72.0, "idd_servo_ma": 1.0})
+    loop = {"schematic": everywhere(schematic) if schematic else {}, "extracted": everywhere(extracted)}
+    mdac = {label: everywhere({"settle_ns": figure}) if figure is not None else {}
             for label, figure in zip(("schematic", "extracted"), settled)}
-    return report.write(tmp_path / "sizing.md", ROOT / "design" / "mdac_ota.params.json", FIRST_CUT, predictions,
-                        predictions, ac, cmfb, loop, mdac, ["signoff sim"])
+    return write_report(tmp_path / "sizing.md", PREDICTED, {"schematic": figures, "extracted": figures}, loop, mdac)
 
 
 @pytest.mark.parametrize("probed_pm, listed", [(69.9, ["pm_deg", "pm_beta_deg (ac bench)"]), (70.1, [])])

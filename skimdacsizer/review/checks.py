@@ -307,7 +307,7 @@ def review_idd(out):
     runs, command = simulate("ac", ("ff",), (27,), (1.8,))
     difference, passed = current_agreement(runs[0])
     lines = header("Clocked and servoed supply current at ff, 27 C, 1.8 V", command) + [
-        "| idd_ma (clocked, second 40 ns period) | idd_servo_ma (operating point) | difference |", "|---|---|---|",
+        "| idd_ma (clocked, first 40 ns period) | idd_servo_ma (operating point) | difference |", "|---|---|---|",
         f"| {figure(runs[0], 'idd_ma'):.4f} | {figure(runs[0], 'idd_servo_ma'):.4f} | {difference * 100:.1f} % |", "",
         f"Limit {CURRENT_AGREEMENT * 100:.0f} %: {'pass' if passed else 'MISS'}.", ""]
     write(out, lines)

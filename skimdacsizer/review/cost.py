@@ -47,7 +47,7 @@ MEASURE_CORNERS = ("tt", "ss")
 MEASURE_TEMPERATURE = 27
 MEASURE_SUPPLY = 1.62
 
-# The ac bench adds its 80 ns clocked transient only at this supply, where it prints idd_ma
+# The ac bench adds its 40 ns clocked transient only at this supply, where it prints idd_ma
 CLOCKED_BENCH = "ac"
 CLOCKED_KIND = "ac_clocked"
 CLOCKED_SUPPLY = 1.8
@@ -56,7 +56,7 @@ CLOCKED_FIGURE = "idd_ma"
 # What one run of each kind simulates
 ANALYSES = {
     "ac": "operating point and AC sweep",
-    CLOCKED_KIND: "operating point, AC sweep and 80 ns clocked transient",
+    CLOCKED_KIND: "operating point, AC sweep and 40 ns clocked transient",
     "loopgain": "operating point and two AC sweeps",
     "fault_cmfb_sense_inverted": "cmfb bench with the fault planted",
     "fault_miller_cap_tenth": "loopgain bench with the fault planted",

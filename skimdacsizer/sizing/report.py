@@ -117,6 +117,18 @@ def value(run, name):
     return None if figure is None else float(figure)
 
 
+def figure_at(runs, key, name):
+    """A run's figure at one point of the report, or None where the point has no run or the run no figure"""
+    return value(runs[key], name) if key in runs else None
+
+
+def table_rows(predictions):
+    """(point, its predictions, its label) for each point of the report"""
+    for key in POINTS:
+        corner, temperature, vdd = key
+        yield key, predicted_at(predictions, *key), f"{corner}, {temperature} C, {vdd:g} V"
+
+
 def number(figure, digits):
     return "-" if figure is None else f"{figure:.{digits}f}"
 
@@ -148,14 +160,12 @@ def loop_lines(predictions, ac, loop, misses):
         "| point | loop crossover (MHz) | phase margin (deg) | gain margin (dB) |",
         "|---|---|---|---|",
     ]
-    for corner, temperature, vdd in POINTS:
-        key = (corner, temperature, vdd)
-        row = predicted_at(predictions, *key)
+    for key, row, label in table_rows(predictions):
         cells = []
         for name, ac_name, bare, wired, tolerance, kind in LOOP_COMPARED:
-            beta = value(ac["extracted"][key], ac_name) if key in ac["extracted"] else None
-            schematic = value(loop["schematic"][key], name) if key in loop["schematic"] else None
-            extracted = value(loop["extracted"][key], name) if key in loop["extracted"] else None
+            beta = figure_at(ac["extracted"], key, ac_name)
+            schematic = figure_at(loop["schematic"], key, name)
+            extracted = figure_at(loop["extracted"], key, name)
             cells.append(f"{row[wired]:.2f} / {number(beta, 2)} / {number(schematic, 2)} / {number(extracted, 2)}")
             if extracted is None:
                 misses.append((key, name, row[wired], None, "the extracted run printed no figure"))
@@ -166,8 +176,8 @@ def loop_lines(predictions, ac, loop, misses):
                 misses.append((key, ac_name, None, extracted, "the ac bench's extracted run printed no figure"))
             elif miss(kind, beta, extracted, tolerance):
                 misses.append((key, f"{ac_name} (ac bench)", beta, extracted, AC_LOOP_CAUSE))
-        margin = value(loop["extracted"][key], "gain_margin_db") if key in loop["extracted"] else None
-        lines.append(f"| {corner}, {temperature} C, {vdd:g} V | " + " | ".join(cells) + f" | {number(margin, 1)} |")
+        margin = figure_at(loop["extracted"], key, "gain_margin_db")
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {number(margin, 1)} |")
     return lines + [""]
 
 
@@ -202,14 +212,12 @@ def settle_lines(predictions, mdac, loop, misses):
         "| point | predicted (ns) | schematic (ns) | extracted (ns) | extracted / predicted |",
         "|---|---|---|---|---|",
     ]
-    for corner, temperature, vdd in POINTS:
-        key = (corner, temperature, vdd)
-        row = predicted_at(predictions, *key)
-        schematic = value(mdac["schematic"][key], "settle_ns") if key in mdac["schematic"] else None
-        extracted = value(mdac["extracted"][key], "settle_ns") if key in mdac["extracted"] else None
+    for key, row, label in table_rows(predictions):
+        schematic = figure_at(mdac["schematic"], key, "settle_ns")
+        extracted = figure_at(mdac["extracted"], key, "settle_ns")
         ratio = "-" if extracted is None else f"{extracted / row['settling_ns']:.3f}"
-        lines.append(f"| {corner}, {temperature} C, {vdd:g} V | {row['settling_ns']:.2f} ({row['slewing_ns']:.2f}) | "
-                     f"{number(schematic, 2)} | {number(extracted, 2)} | {ratio} |")
+        lines.append(f"| {label} | {row['settling_ns']:.2f} ({row['slewing_ns']:.2f}) | {number(schematic, 2)} | "
+                     f"{number(extracted, 2)} | {ratio} |")
         if extracted is None:
             misses.append((key, "settle_ns", row["settling_ns"], None, "the extracted run printed no figure"))
         elif miss("relative", row["settling_ns"], extracted, SETTLING_TOLERANCE):
@@ -262,21 +270,19 @@ def write(out, params, first_cut, predictions, first_predictions, ac, cmfb, loop
         "|---|---|---|---|---|---|",
     ]
     misses = []
-    for corner, temperature, vdd in POINTS:
-        key = (corner, temperature, vdd)
-        row = predicted_at(predictions, *key)
+    for key, row, label in table_rows(predictions):
         cells = []
         for name, bare, wired, tolerance, kind in COMPARED:
-            schematic = value(ac["schematic"][key], name) if key in ac["schematic"] else None
-            extracted = value(ac["extracted"][key], name) if key in ac["extracted"] else None
+            schematic = figure_at(ac["schematic"], key, name)
+            extracted = figure_at(ac["extracted"], key, name)
             predicted = row[wired]
             cells.append(f"{row[bare]:.2f} / {number(schematic, 2)} / {predicted:.2f} / {number(extracted, 2)}")
             if extracted is None:
                 misses.append((key, name, predicted, None, "the extracted run printed no figure"))
             elif miss(kind, predicted, extracted, tolerance):
                 misses.append((key, name, predicted, extracted, cause(name, kind, tolerance, row[bare], schematic)))
-        error = value(cmfb[key], "cm_error_mv") if key in cmfb else None
-        lines.append(f"| {corner}, {temperature} C, {vdd:g} V | " + " | ".join(cells) + f" | {number(error, 1)} |")
+        error = figure_at(cmfb, key, "cm_error_mv")
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {number(error, 1)} |")
     lines += ["", *loop_lines(predictions, ac, loop, misses), *settle_lines(predictions, mdac, loop, misses),
               "## Misses", ""]
     if misses:

@@ -1,7 +1,8 @@
 * Made-up MDAC outputs for the settling measurement of benches/settling.inc
 * The output difference is a step from -step/2 to +step/2 at the hold edge through a single pole (L = 0) or a series
 * RLC (L > 0). pre_shift moves the level before the step, final_shift the level after it, cm_shift both outputs
-* together, and drift adds a ramp of that many volts over the last drift_window of the hold.
+* together, and drift adds a ramp of that many volts over the last drift_window of the hold. offset_gain moves the level
+* before the step by that many times the input offset, as an OTA's offset moves the precharge that it fights.
 
 .param vocm_level=0.6
 .param tclk=40n
@@ -21,9 +22,10 @@
 .param final_shift=0
 .param cm_shift=0
 .param drift=0
+.param offset_gain=0
 
 * The step drives one pole, tau = R C, or a series R L C
-vstep drive 0 pwl(0 {-step*step_size/2 + pre_shift} {t_hold} {-step*step_size/2 + pre_shift} {t_hold + 1p} {step*step_size/2 + final_shift})
+vstep drive 0 pwl(0 {-step*step_size/2 + pre_shift + offset_gain*offset_uv*1u} {t_hold} {-step*step_size/2 + pre_shift + offset_gain*offset_uv*1u} {t_hold + 1p} {step*step_size/2 + final_shift})
 rpole drive mid 1k
 lpole mid node {ind + 1e-18}
 cpole node 0 {tau/1k}

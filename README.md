@@ -166,7 +166,7 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 
 | bench | figures | method |
 |---|---|---|
-| ac | gain_db, ugf_mhz, pm_open_deg, idd_ma | open-loop differential AC sweep from 10 Hz to 1 GHz at five points a decade, with bench servos and 1.25 pF on each output, and idd_ma averaged over one clock period of a clocked transient from 10 ns into the second phase 2, run only at 1.8 V where supply_current is judged; pm_open_deg is 180 degrees plus the phase at the unity-gain frequency |
+| ac | gain_db, ugf_mhz, pm_open_deg, idd_ma | open-loop differential AC sweep from 10 Hz to 1 GHz at five points a decade, with bench servos and 1.25 pF on each output, and idd_ma averaged over the first clock period of a clocked transient from the operating point, run only at 1.8 V where supply_current is judged; pm_open_deg is 180 degrees plus the phase at the unity-gain frequency |
 | mdac | settle_ns, final_error_pct, step_low_v, step_high_v | flip-around MDAC with bottom-plate sampling (Cs = Cf = 0.5 pF, 1 pF loads), its output precharged to -0.5 V differential in sampling and stepping to +0.5 V in a 40 ns hold |
 | loopgain | pm_deg, ugf_loop_mhz, gain_margin_db | the MDAC in its hold phase (Cs and Cf of the stage on closed switches, the next stage's Cs on each output), with Middlebrook's voltage and then current injection between each summing node and its OTA input, swept from 100 Hz to 10 GHz at five points a decade |
 | cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
@@ -189,7 +189,7 @@ benches/mdac.sp is the MDAC of the stage around the OTA, with the specified capa
 
 The stage's input sits at the sub-ADC's threshold, vref/4 with vref = 1 V differential, where the decision D changes between 1 and 0 and the residue 2 vin - D vref between -0.5 V and +0.5 V. The periods before the measured one alternate the two decisions, and the measured one holds with D = 0, so its output steps from -0.5 V to +0.5 V. During sampling, switches of 100 um hold the outputs at the precharge level, which stands for the next release's precharge buffer and is the level where the hold before left them. Both choices keep the OTA out of its rails: during sampling the OTA has no feedback, and a precharge that moved the outputs by 1 V, or an input that changed between periods, drove its first-stage outputs to the rails through Cc or the summing nodes, after which its second stage held the outputs 0.1 to 0.25 V from the precharge level against 10 um switches (doc/design_review.rst, section Building the MDAC bench).
 
-settle_ns is the time from the start of phase 2's rising edge until the output difference stays within 1 mV of its final value, the mean of the hold's last 2 ns, read as the last downward crossing of the 1 mV error band (benches/settling.inc). final_error_pct is the final value's distance from +0.5 V in percent of the step, and step_low_v and step_high_v are the two ends of the step. The bench prints no figure when the output difference moves by more than 0.1 mV over the last 10 ns of the hold, when an output at either end of the step lies more than 0.35 V from vocm, when the precharged difference at the end of sampling is more than 5 mV from -0.5 V, or when the step is more than 20 mV from 1 V. The transient uses the trapezoidal rule: Gear integration at the bench's largest step of 0.5 ns read a 1.5 ns pole's settling 3.9 % short and the extracted MDAC at tt, 27 C, 1.62 V 0.43 ns short of the figure with 0.1 ns steps, where the trapezoidal rule read them 0.6 % and 0.01 ns short. tests/test_mdac.py runs the measurement on made-up steps (tests/cases/mdac/step.inc): a single pole gives tau ln(1000) within 1 %, a ringing series RLC the time of its last exit from the band, and each no-figure limit is tried just inside and just past, in both directions. `--at long=1` adds the opposite step and an input offset of plus and minus 3 mV, and prints settle_run1_ns to settle_run3_ns and settle_worst_ns.
+settle_ns is the time from the start of phase 2's rising edge until the output difference stays within 1 mV of its final value, the mean of the hold's last 2 ns, read as the last downward crossing of the 1 mV error band (benches/settling.inc). final_error_pct is the final value's distance from +0.5 V in percent of the step, and step_low_v and step_high_v are the two ends of the step. The bench prints no figure when the output difference moves by more than 0.1 mV over the last 10 ns of the hold, when an output at either end of the step lies more than 0.35 V from vocm, when the precharged difference at the end of sampling is more than 5 mV from -0.5 V, or when the step is more than 20 mV from 1 V. The transient uses the trapezoidal rule: Gear integration at the bench's largest step of 0.5 ns read a 1.5 ns pole's settling 3.9 % short and the extracted MDAC at tt, 27 C, 1.62 V 0.43 ns short of the figure with 0.1 ns steps, where the trapezoidal rule read them 0.6 % and 0.01 ns short. tests/test_mdac.py runs the measurement on made-up steps (tests/cases/mdac/step.inc): a single pole gives tau ln(1000) within 1 %, a ringing series RLC the time of its last exit from the band, and each no-figure limit is tried just inside and just past, in both directions. `--at long=1` adds the opposite step and an input offset of plus and minus 3 mV in series with inp, which stands for three sigma of the pair until the offset bench measures it. It prints settle_run1_ns to settle_run3_ns, each only for a run whose set-up is right, and settle_worst_ns when all four are. With -3 mV the open-loop OTA drives its offset against the precharge switches, and the precharge reads 6.4 to 6.8 mV short at fs, -40 C, 1.62 V and ff, 125 C, 1.98 V (doc/design_review.rst, finding 7).
 
 ### Start from the schematic's operating point
 
@@ -201,9 +201,11 @@ Solved from nothing, an operating point of the extracted netlist takes several h
 
 The command form was chosen because signoff tells a command the point that it runs (corner, temperature, supply and sample), and a deck alone cannot tell which process corner its models are. In this form signoff takes the printed figures as they are and checks the output for ngspice's errors, but it no longer reads the deck itself, so its checks of a deck's temperature and measure windows do not apply to these two benches (signoff notes this in every run). Nets that only sources or inductors touch are left out of the start, because KLU refuses a `.nodeset` on a net without a conductance and then runs nothing. That refusal, a missing or garbled start, or a start keyed for another point is an error of the run. When the schematic itself has no operating point, or a DC state of the run is missing from the start, the bench prints no figure and says why. Every operating point prints its iteration count, and each run prints op_count, op_iterations_max and its CPU time split into cpu_start_s (the schematic run), cpu_run_s (the extracted run) and cpu_script_s (the script itself). `--at start=0` runs a bench from no start, which `make review-start` uses for its comparison.
 
-The clocked transients start the same way from the schematic's transient state. The start form runs the schematic up to the instant where the extracted run begins and writes the voltage of every node there to an ASCII raw file (start_tran_N.raw, which start_ops.txt names with its instant), and start.spice gives each net of the start an `.ic` line chosen by the parameters of the state. The extracted run then solves its operating point at that instant with those voltages held and simulates only what it measures, its sources written in the schematic's time from that instant on (the parameter t0). The mdac bench's run begins 4 ns into the measured period's sampling phase and simulates 56.5 ns; the ac bench's clocked transient begins 10 ns into the second phase 2 and simulates one period of 40 ns. Both instants lie where every capacitor plate is on a closed switch: in a non-overlap gap the refresh capacitors of the CMFBs float, their plates take their level from their parasitic capacitances, and the schematic's levels there are not the extracted netlist's (up to 240 mV apart at tt, 27 C, 1.62 V). A transient state that ends at another instant than the one it names, a missing or garbled raw file, or a start without the run's transient state is an error.
+The mdac bench's transient starts the same way from the schematic's transient state. The start form runs the schematic up to the instant where the extracted run begins and writes the voltage of every node there to an ASCII raw file (start_tran_N.raw, which start_ops.txt names with its instant), and start.spice gives each net of the start an `.ic` line chosen by the parameters of the state. The extracted run then solves its operating point at that instant with those voltages held and simulates only what it measures, its sources written in the schematic's time from that instant on (the parameter t0). The run begins 4 ns into the measured period's sampling phase and simulates 56.5 ns. That instant lies where every capacitor plate is on a closed switch: in a non-overlap gap the refresh capacitors of the CMFBs float, their plates take their level from their parasitic capacitances, and the schematic's levels there are not the extracted netlist's (up to 240 mV apart at tt, 27 C, 1.62 V). A transient state that ends at another instant than the one it names, a missing or garbled raw file, or a start without the run's transient state is an error.
 
-The transient start carries the schematic's CMFB state into the extracted run, and the extracted netlist's periodic state differs from it. On the extracted netlist the mdac bench from the start ends its hold with the output common mode 20 to 40 mV higher than the same bench run through its four periods on the extracted netlist, and its settle_ns is 0.0 to 0.8 ns longer (tt, ff, fs and ss at 27 and 125 C; doc/review/start.md). At tt, 27 C, 1.98 V eight periods on the extracted netlist gave 10.95 ns, four periods 11.02 ns and the start 11.76 ns. The start's error is therefore on the long side at every point compared, and its cost is a fifth of the four periods'.
+The ac bench's clocked transient does not take this start, although the plan asked for it, because idd_ma depends on the CMFB state that the start carries over. Built and run that way on the extracted netlist (commit 235edc5, 10 ns into phase 2 for one period), idd_ma read 1.110 mA at sf and 0.942 mA at fs, 27 C, 1.8 V, where six periods from the extracted operating point approach 1.006 and 1.029 mA. The transient therefore runs one period from the run's own operating point, whose CMFB control nodes the servos hold at their DC charge balance, and reads 0.988 and 1.003 mA there (1.8 and 2.5 % low) at the same cost. Its second period from the operating point, which the bench used to average over an 80 ns run, read 0.996 and 1.016 mA. These runs were copies of the extracted run decks with the averages of seven periods added, not committed.
+
+The transient start carries the schematic's CMFB state into the extracted run, and the extracted netlist's periodic state differs from it. At the five points of `make review-start` (doc/review/start.md, commit 235edc5) the mdac bench from the start ends its hold with the output common mode 14 to 43 mV higher than the same bench run through its four periods on the extracted netlist, and its settle_ns is 0.02 to 0.34 ns longer (a listed miss at tt, 27 C, 1.8 V, ss, -40 C, 1.62 V and ff, 125 C, 1.98 V against the review's 0.1 ns). In runs outside the review, at tt, 27 C, 1.98 V, eight periods on the extracted netlist gave 10.95 ns, four periods 11.02 ns and the start 11.76 ns, and at ss, 125 C the start was 0.47 and 0.57 ns long at 1.62 and 1.98 V. The start's error was on the long side at every point compared, at a fifth of the cost of the four periods.
 
 The decks stay plain ngspice decks. Run by hand, a deck needs the models, the cell netlist and, for a start, a start.spice after it. Without a start file it solves its operating points from nothing.
 
