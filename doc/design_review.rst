@@ -142,7 +142,10 @@ points and writes doc/budget.md.
      - medium
      - Every switch that carries the signal or a reference is driven with VGS held at vdd, and refp and refn are stated in the
        bench.
-     - The mdac bench at fs, -40 C, 1.62 V. It comes with the mdac bench (mdac_ota:spec:settling*).
+     - benches/mdac.sp puts every switch of the signal, the references refp, refn and refz and the precharge on
+       benches/boot_switch.inc, and states the references (1.1, 0.1 and 0.6 V). The decision alternates between 1 and 0,
+       so refp and refn carry charge in every other period. In the two-core CI run of commit 4de14b0 the bench gave
+       10.41 ns at fs, -40 C, 1.62 V, with the step from -0.4977 to +0.4998 V.
    * - 10
      - CI time budget does not close
      - A clocked MDAC transient on an extracted netlist took 70 s for 2 us, and a cm_error fault reruns its 30 runs one after
@@ -416,7 +419,11 @@ schematic's (README, section Start from the schematic's operating point), and on
        minutes. With the loopgain bench and miller_cap_tenth (commit 97969a3) the whole sign-off projects to 47.0 minutes
        with a fault phase of 13.1 minutes, and the CI run pinned to two cores took 23.8 minutes (spec 740 s, faults
        243 s) against a projection of 22.2 minutes for that configuration. The projection of the first cut, measured in an earlier session, was 92.2 minutes, and the drop in CPU per
-       run between the two sessions was not traced.
+       run between the two sessions was not traced. With the mdac bench and input_pair_quarter_width listed first (commit
+       4de14b0, the table measured with the machine otherwise idle) the whole sign-off projects to 33.8 minutes with a
+       fault phase of 6.6 minutes, the settling fault's chain. The CI run pinned to two cores took 36.7 minutes (spec
+       1152 s, faults 633 s) against 25.4 minutes projected for that configuration; review runs used the other cores
+       during it, and signoff did not plant the settling fault, because spec:settling fails without it.
    * - 23
      - The ac bench's operating-point checks cannot see a wrong DC state
      - The inputs are built from vcmi, so the input common-mode check was always true. With cmfb_sense_inverted in a copy,
@@ -453,7 +460,12 @@ change. Findings 25 and 26 belong to the loop-gain bench, findings 24 and 27 to 
      - high
      - The cmfb bench keeps its DC charge-balance start and is cut to 40 CPU s a run by its time points. The mdac bench
        starts from the schematic's state.
-     - Comes with the mdac bench (mdac_ota:spec:settling in signoff/pending).
+     - ``make review-cost`` (doc/review/cost.md) ran cmfb and mdac two at a time at tt and ss, 27 C, 1.62 V on the layout
+       of commit 4de14b0, with the machine otherwise idle: a cmfb run cost 21.8 CPU s, inside its 40 s, so its time
+       points, tolerances and edges were left as they were, and an mdac run 15.2 s (1.4 s of control script and 13.6 s
+       for its 56.5 ns of extracted transient) against 20 s. The whole sign-off projects to 33.8 minutes. The mdac bench's
+       start is compared with four periods on the extracted netlist in doc/review/start.md (``make review-start``), where
+       settle_ns reads 0.02 to 0.34 ns long (section Building the MDAC bench).
    * - 25
      - The loop-gain bench refuses a hold-phase common mode that cm_error allows
      - With both CMFB control nodes held at their refreshed levels the common-mode loops are open at DC, and the extracted
@@ -483,7 +495,11 @@ change. Findings 25 and 26 belong to the loop-gain bench, findings 24 and 27 to 
      - A plain nfet precharge switch stops conducting near 0.8 V at fs, -40 C, 1.62 V, so the step would be short.
      - medium
      - The precharge switches get the VGS = vdd drive, and the bench checks the precharge and the step.
-     - Comes with the mdac bench (mdac_ota:spec:settling in signoff/pending).
+     - test_cold_slow_corners_step_by_one_volt in tests/test_mdac.py runs the mdac bench on the schematic at fs and ss,
+       -40 C, 1.62 V and holds the step within 20 mV of 1 V. In the two-core CI run of commit 4de14b0 the extracted step
+       there ran from -0.4977 to +0.4998 V and from -0.4980 to +0.4998 V. The precharge switches are 100 um wide
+       (section Building the MDAC bench), and test_limit_just_inside_gives_a_figure_and_just_past_gives_none tries the
+       precharge and step limits just inside and just past, in both directions, on a made-up step.
    * - 28
      - The refinement loop never corrects the loop crossover
      - The model's loop crossover was 21 to 26 % above the extracted one, while its settling was 0 to 41 % long, and one

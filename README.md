@@ -205,7 +205,7 @@ The mdac bench's transient starts the same way from the schematic's transient st
 
 The ac bench's clocked transient does not take this start, although the plan asked for it, because idd_ma depends on the CMFB state that the start carries over. Built and run that way on the extracted netlist (commit 235edc5, 10 ns into phase 2 for one period), idd_ma read 1.110 mA at sf and 0.942 mA at fs, 27 C, 1.8 V, where six periods from the extracted operating point approach 1.006 and 1.029 mA. The transient therefore runs one period from the run's own operating point, whose CMFB control nodes the servos hold at their DC charge balance, and reads 0.988 and 1.003 mA there (1.8 and 2.5 % low) at the same cost. Its second period from the operating point, which the bench used to average over an 80 ns run, read 0.996 and 1.016 mA. These runs were copies of the extracted run decks with the averages of seven periods added, not committed.
 
-The transient start carries the schematic's CMFB state into the extracted run, and the extracted netlist's periodic state differs from it. At the five points of `make review-start` (doc/review/start.md, commit 235edc5) the mdac bench from the start ends its hold with the output common mode 14 to 43 mV higher than the same bench run through its four periods on the extracted netlist, and its settle_ns is 0.02 to 0.34 ns longer (a listed miss at tt, 27 C, 1.8 V, ss, -40 C, 1.62 V and ff, 125 C, 1.98 V against the review's 0.1 ns). In runs outside the review, at tt, 27 C, 1.98 V, eight periods on the extracted netlist gave 10.95 ns, four periods 11.02 ns and the start 11.76 ns, and at ss, 125 C the start was 0.47 and 0.57 ns long at 1.62 and 1.98 V. The start's error was on the long side at every point compared, at a fifth of the cost of the four periods.
+The transient start carries the schematic's CMFB state into the extracted run, and the extracted netlist's periodic state differs from it. At the five points of `make review-start` (doc/review/start.md, commit 4de14b0) the mdac bench from the start ends its hold with the output common mode 14 to 43 mV higher than the same bench run through its four periods on the extracted netlist, and its settle_ns is 0.02 to 0.34 ns longer (a listed miss at tt, 27 C, 1.8 V, ss, -40 C, 1.62 V and ff, 125 C, 1.98 V against the review's 0.1 ns). In runs outside the review, at tt, 27 C, 1.98 V, eight periods on the extracted netlist gave 10.95 ns, four periods 11.02 ns and the start 11.76 ns, and at ss, 125 C the start was 0.47 and 0.57 ns long at 1.62 and 1.98 V. The start's error was on the long side at every point compared, at a fifth of the cost of the four periods.
 
 The decks stay plain ngspice decks. Run by hand, a deck needs the models, the cell netlist and, for a start, a start.spice after it. Without a start file it solves its operating points from nothing.
 
@@ -235,20 +235,21 @@ CI runs .ci/run from a fresh clone. It checks the tools, creates both Python env
 
 ## Results
 
-The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the sizer's committed sizes, with signoff 1.6c, in the two-core CI run of commit 97969a3 (doc/review/ci_two_cores.txt).
+The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the sizer's committed sizes, with signoff 1.6c, in the two-core CI run of commit 4de14b0 (doc/review/ci_two_cores.txt).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | dc_gain | at least 70 dB | 82.4 dB (30 points, up to 87.4 dB) | ff, 125 C, 1.98 V |
 | phase_margin | at least 60 deg | 69.1 deg (30 points, up to 81.1 deg) | ff, -40 C, 1.62 V |
-| supply_current | at most 2 mA | 1.013 mA (5 corners, from 0.993 mA) | fs, 27 C, 1.8 V |
-| cm_error | at most 25 mV | 12.7 mV (30 points, from 4.2 mV) | ff, -40 C, 1.98 V |
+| settling | at most 15 ns | 14.51 ns (29 points, from 9.40 ns), no figure at fs, 125 C, 1.98 V | ss, 125 C, 1.98 V |
+| supply_current | at most 2 mA | 1.003 mA (5 corners, from 0.988 mA) | fs, 27 C, 1.8 V |
+| cm_error | at most 25 mV | 12.6 mV (30 points, from 4.2 mV) | ff, -40 C, 1.98 V |
 | area (stretch) | at most 20000 um2 | 20747 um2 (332.5 x 62.4 um), missed | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. Both planted faults are caught: cmfb_sense_inverted by cm_error (no figure at any of the 30 points), and miller_cap_tenth by phase_margin (pm_deg of -4.8 to 2.8 degrees). The rows settling and swing have no bench yet and stay in signoff/pending, so the verdict is SIGNOFF OPEN. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), its gain at 100 Hz 69.6 dB or more, and the output common mode of its operating point is within 1.72 mV of vocm. The loop at the stage's beta that the ac bench prints (no row) agrees with the probed loop within 2 degrees and 5 % at the seven points of doc/sizing.md, where the sizer's crossover is 16 to 19 % high (listed as misses there). The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Before the sizer, on the first cut (commit b455768), dc_gain was at least 80.4 dB, supply_current at most 0.996 mA, cm_error at most 15.9 mV and the area 18113 um2. Every operating point of the 95 extracted runs started from the schematic's and took 8 to 10 Newton iterations. The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
+DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. The planted faults cmfb_sense_inverted and miller_cap_tenth are caught, by cm_error and phase_margin. The settling row is met at the 29 points where the mdac bench gives a figure, at most 14.51 ns at ss, 125 C, 1.98 V and 14.47 ns at ss, 125 C, 1.62 V. At fs, 125 C, 1.98 V it gives none: from the schematic's CMFB state the output moves 0.1025 mV over the last 10 ns of the hold, where the bench allows 0.1 mV (0.04 mV when the bench runs its four periods on the extracted netlist). The row therefore stays in signoff/pending, and with it input_pair_quarter_width, which signoff cannot plant while the row fails without it. On a copy with that fault the mdac bench gave 15.80 ns at ss, 125 C, 1.62 V and no figure at six of nine points at 1.62 V (`signoff sim ... mdac --corner ss,tt,ff --at temp=-40,27,125 --at vdd=1.62`, commit 235edc5). The swing row has no bench yet, so the verdict is SIGNOFF OPEN. At tt, 27 C, 1.8 V, which is not a sign-off point, the mdac bench gives 11.32 ns (doc/sizing.md). At fs and ss, -40 C, 1.62 V the step runs from -0.4977 to +0.4998 V and from -0.4980 to +0.4998 V, within 3 mV of 1 V. The sizer's settling is 1.5 to 17 % short of the extracted figure at the seven points of doc/sizing.md and a listed miss at five; the prediction also misses the schematic at sf and fs, -40 C, 1.62 V, and the sizer's loop crossover is 16 to 19 % above the probed loop's, which the refinement loop is to correct (unbuilt:optimiser:sizing). The model is therefore no longer long, as it was for the layout of the supply change. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), and the output common mode of its operating point is within 1.72 mV of vocm. The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Every operating point of the 125 extracted runs started from the schematic's and took 7 to 10 Newton iterations. supply_current now averages the first clock period from the operating point, where it averaged the second (0.993 to 1.013 mA in the two-core CI run of commit 97969a3). The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-CI on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 1430 s (23.8 minutes) at commit 97969a3, of which 279 s for the sizer, 740 s for the spec rows and 243 s for the fault phase. At commit 1d694b2, before the loopgain bench and its fault, it took 706 s with 415 s for the spec rows and 40 s for the faults. The cost table (`make review-cost`, doc/review/cost.md, two runs at once at tt and ss, 27 C, 1.62 V, on the sized layout) gives an extracted loopgain run 8.9 CPU s, of which 0.7 s for its control script, against the plan's 12 s. A loopgain run with miller_cap_tenth planted costs 8.2 s, an ac run 5.9 s, an ac run with the clocked transient at 1.8 V 39.8 s (the plan allows 20 s, which the transient start of the mdac work is to bring), and a cmfb run 25.9 s. CPU times on this shared machine move between runs of the table: at commit 35365e5 the same table gave the ac run 7.0 s, the clocked ac run 55.8 s and the cmfb run 22.3 s. The table projects today's configuration at 22.2 minutes on two cores against the 23.8 measured. It projects the whole sign-off, with the benches still to come charged at the cost of today's benches of the same kind, at 47.0 minutes, within the aim of 50 and the 60-minute limit. The fault phase is still the longest single step: signoff gives each fault copy one core, so the settling fault alone reruns 30 mdac runs on one core (13.1 minutes at the cost of a cmfb run), while the phase-margin fault's 30 loopgain runs take 4.2 minutes on the other core. On KLU the cmfb run stays 5.3 to 6.3 times faster than on Sparse, with cm_error_mv within 0.081 mV (doc/review/cost.md).
+CI on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 2203 s (36.7 minutes) at commit 4de14b0, of which 277 s for the sizer, 1152 s for the spec rows and 633 s for the fault phase. Review runs used the other cores of the machine at the same time, so these times are on the high side; at commit 235edc5, with fewer of them beside it, the same CI took 1982 s (1034 s spec, 460 s faults), and at commit 97969a3, before the mdac bench, 1430 s. The cost table (`make review-cost`, doc/review/cost.md, two runs at once at tt and ss, 27 C, 1.62 V, on the sized layout, with the machine otherwise idle) gives an extracted mdac run 15.2 CPU s, of which 1.4 s for its control script and 13.6 s for the 56.5 ns of extracted transient, against the plan's 20 s. An ac run with its 40 ns clocked transient at 1.8 V costs 18.9 s (plan 20 s, 39.8 s with the 80 ns transient before this change), a cmfb run 21.8 s (plan 40 s), a loopgain run 6.3 s and an ac run 4.2 s. An mdac run with input_pair_quarter_width planted costs 13.1 s. The table measured under the load of a CI run beside it gave mdac 34.6 s and the clocked ac run 30.4 s, so CPU times on this shared machine move by half between runs. The cmfb bench stays as it was: at 21.8 s it is well inside its 40 s, so no tolerance, step or edge of it was changed. The table projects today's configuration at 25.4 minutes on two cores against the 36.7 measured beside the review runs, and the whole sign-off, with the swing and offset benches charged as ac runs, at 33.8 minutes, within the aim of 50 and the 60-minute limit. Its fault phase is 6.6 minutes, the settling fault's 30 mdac runs on one core, against the 10.6 minutes of the loaded CI run, in which signoff did not plant the settling fault because the row fails without it. On KLU the cmfb run stays 4.6 to 5.0 times faster than on Sparse, with cm_error_mv within 0.08 mV (doc/review/cost.md).
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.

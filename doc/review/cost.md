@@ -6,64 +6,64 @@ The sign-off that CI runs must finish within 60 minutes on a machine with two co
 
 The ac, cmfb, loopgain and mdac benches run through their control script, which first solves the operating point of each DC state on the schematic and then runs the deck on the extracted netlist from that start. A run of these benches therefore costs its control script (the schematic start and the Python script, as the script prints them) and the extracted ngspice run, and the rest of its CPU time is signoff's own work in the call.
 
-The runs were made on the working tree at commit 235edc5 with its uncommitted changes. The figures of earlier designs are kept in the git history of this report.
+The runs were made on the working tree at commit 4de14b0 with its uncommitted changes. The figures of earlier designs are kept in the git history of this report.
 
 ## Measured figures
 
 | figure | unit | value |
 |---|---|---|
-| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 5.3 |
-| ac, of which the control script (schematic start and Python) | s | 0.6 |
-| ac, of which the extracted ngspice run | s | 4.3 |
+| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 4.2 |
+| ac, of which the control script (schematic start and Python) | s | 0.5 |
+| ac, of which the extracted ngspice run | s | 3.6 |
 | ac, most iterations of one operating point of the extracted run |  | 9 |
-| ac, wall time of the call (extraction, then two runs at once) | s | 9.6 |
-| ac_clocked at 1.8 V, operating point, AC sweep and 80 ns clocked transient, CPU per run | s | 19.6 |
-| ac_clocked, of which the control script (schematic start and Python) | s | 0.6 |
-| ac_clocked, of which the extracted ngspice run | s | 18.4 |
+| ac, wall time of the call (extraction, then two runs at once) | s | 7.6 |
+| ac_clocked at 1.8 V, operating point, AC sweep and 40 ns clocked transient, CPU per run | s | 18.9 |
+| ac_clocked, of which the control script (schematic start and Python) | s | 0.4 |
+| ac_clocked, of which the extracted ngspice run | s | 18.5 |
 | ac_clocked, most iterations of one operating point of the extracted run |  | 10 |
-| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 24.8 |
-| cmfb at 1.62 V, CPU per run | s | 25.7 |
-| cmfb, of which the control script (schematic start and Python) | s | 1.2 |
-| cmfb, of which the extracted ngspice run | s | 24.0 |
+| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 22.3 |
+| cmfb at 1.62 V, CPU per run | s | 21.8 |
+| cmfb, of which the control script (schematic start and Python) | s | 0.8 |
+| cmfb, of which the extracted ngspice run | s | 20.7 |
 | cmfb, most iterations of one operating point of the extracted run |  | 9 |
-| cmfb, wall time of the call (extraction, then two runs at once) | s | 29.7 |
-| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | 2.7 |
-| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | 6.0 |
-| fault_input_pair_quarter_width at 1.62 V, CPU per run | s | 14.8 |
-| fault_input_pair_quarter_width, wall time of the call (extraction, then two runs at once) | s | 18.4 |
-| fault_miller_cap_tenth at 1.62 V, loopgain bench with the fault planted, CPU per run | s | 8.7 |
-| fault_miller_cap_tenth, wall time of the call (extraction, then two runs at once) | s | 15.0 |
+| cmfb, wall time of the call (extraction, then two runs at once) | s | 26.9 |
+| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | 2.8 |
+| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | 6.4 |
+| fault_input_pair_quarter_width at 1.62 V, CPU per run | s | 13.1 |
+| fault_input_pair_quarter_width, wall time of the call (extraction, then two runs at once) | s | 16.9 |
+| fault_miller_cap_tenth at 1.62 V, loopgain bench with the fault planted, CPU per run | s | 5.4 |
+| fault_miller_cap_tenth, wall time of the call (extraction, then two runs at once) | s | 8.5 |
 | headroom at 1.62 V, on the schematic, CPU per run | s | 0.9 |
-| headroom, wall time of the call (two runs at once) | s | 1.0 |
-| levels at 1.62 V, on the schematic, CPU per run | s | 0.9 |
-| levels, wall time of the call (two runs at once) | s | 0.9 |
-| loopgain at 1.62 V, operating point and two AC sweeps, CPU per run | s | 6.4 |
-| loopgain, of which the control script (schematic start and Python) | s | 0.4 |
+| headroom, wall time of the call (two runs at once) | s | 0.7 |
+| levels at 1.62 V, on the schematic, CPU per run | s | 0.8 |
+| levels, wall time of the call (two runs at once) | s | 0.7 |
+| loopgain at 1.62 V, operating point and two AC sweeps, CPU per run | s | 6.3 |
+| loopgain, of which the control script (schematic start and Python) | s | 0.5 |
 | loopgain, of which the extracted ngspice run | s | 5.7 |
 | loopgain, most iterations of one operating point of the extracted run |  | 9 |
-| loopgain, wall time of the call (extraction, then two runs at once) | s | 10.0 |
-| mdac at 1.62 V, CPU per run | s | 14.5 |
-| mdac, of which the control script (schematic start and Python) | s | 1.1 |
-| mdac, of which the extracted ngspice run | s | 13.3 |
+| loopgain, wall time of the call (extraction, then two runs at once) | s | 10.1 |
+| mdac at 1.62 V, CPU per run | s | 15.2 |
+| mdac, of which the control script (schematic start and Python) | s | 1.4 |
+| mdac, of which the extracted ngspice run | s | 13.6 |
 | mdac, most iterations of one operating point of the extracted run |  | 8 |
-| mdac, wall time of the call (extraction, then two runs at once) | s | 18.0 |
+| mdac, wall time of the call (extraction, then two runs at once) | s | 18.6 |
 | switch_track at 1.62 V, CPU per run | s | over 297 (stopped) |
 | switch_track, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) |
 | switches at 1.62 V, CPU per run | s | over 297 (stopped) |
 | switches, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) |
-| extraction before each signoff sim, CPU | s | 3.4 |
-| extraction before each signoff sim, wall | s | 3.0 |
-| DRC as signoff reports it | s | 4.4 |
-| LVS as signoff reports it | s | 1.3 |
-| extraction as signoff reports it | s | 3.1 |
-| DRC, LVS and extraction in one signoff run, CPU | s | 8.5 |
-| DRC, LVS and extraction in one signoff run, wall | s | 4.9 |
-| netlist build, CPU | s | 1.2 |
-| GDS build, CPU | s | 0.3 |
+| extraction before each signoff sim, CPU | s | 3.6 |
+| extraction before each signoff sim, wall | s | 3.1 |
+| DRC as signoff reports it | s | 2.8 |
+| LVS as signoff reports it | s | 1.1 |
+| extraction as signoff reports it | s | 3.9 |
+| DRC, LVS and extraction in one signoff run, CPU | s | 7.7 |
+| DRC, LVS and extraction in one signoff run, wall | s | 4.2 |
+| netlist build, CPU | s | 1.3 |
+| GDS build, CPU | s | 0.2 |
 | resistors in the extracted netlist |  | 14995 |
 | capacitors in the extracted netlist |  | 2612 |
 | devices in the extracted netlist |  | 568 |
-| load average of the machine before each call, mean |  | 3.1 |
+| load average of the machine before each call, mean |  | 1.4 |
 
 ## Runs against the plan
 
@@ -71,11 +71,11 @@ The plan allows each bench a CPU time for one run on the extracted netlist, meas
 
 | bench | CPU s per run | plan, CPU s | within the plan |
 |---|---|---|---|
-| ac | 5.3 | 12 | yes |
-| ac_clocked | 19.6 | 20 | yes |
-| cmfb | 25.7 | 40 | yes |
-| loopgain | 6.4 | 12 | yes |
-| mdac | 14.5 | 20 | yes |
+| ac | 4.2 | 12 | yes |
+| ac_clocked | 18.9 | 20 | yes |
+| cmfb | 21.8 | 40 | yes |
+| loopgain | 6.3 | 12 | yes |
+| mdac | 15.2 | 20 | yes |
 
 ## The cmfb bench on KLU and on Sparse
 
@@ -83,10 +83,10 @@ The cmfb bench runs on ngspice's KLU solver. To compare, the composed deck of ea
 
 | corner | extracted run on KLU, CPU s | on Sparse, CPU s | Sparse / KLU | cm_error_mv on KLU | cm_error_mv on Sparse |
 |---|---|---|---|---|---|
-| tt | 24.7 | 97.1 | 3.93 | 5.9883 | 5.9896 |
-| ss | 23.4 | 82.5 | 3.53 | 4.9037 | 4.8268 |
+| tt | 22.7 | 105.1 | 4.63 | 5.9911 | 5.9914 |
+| ss | 18.7 | 92.8 | 4.95 | 4.9020 | 4.8218 |
 
-The two solvers give cm_error_mv within 0.0769 mV of each other. The two reruns took 97.1 s of wall time.
+The two solvers give cm_error_mv within 0.0801 mV of each other. The two reruns took 105.3 s of wall time.
 
 ## Projection
 
@@ -96,22 +96,22 @@ The two solvers give cm_error_mv within 0.0769 mV of each other. The two reruns 
 | unit tests | - | - | - | 3.0 |
 | sizing with the refinement loop | - | - | - | 6.0 |
 | netlist and GDS build | 1 | 1.5 | 0.0 | 0.0 |
-| DRC, LVS and extraction | 1 | 8.5 | 0.1 | 0.1 |
-| ac | 30 | 5.3 | 2.7 | 1.3 |
-| ac_clocked | 5 | 19.6 | 1.6 | 0.8 |
-| loopgain | 30 | 6.4 | 3.2 | 1.6 |
-| mdac | 30 | 14.5 | 7.2 | 3.6 |
+| DRC, LVS and extraction | 1 | 7.7 | 0.1 | 0.1 |
+| ac | 30 | 4.2 | 2.1 | 1.1 |
+| ac_clocked | 5 | 18.9 | 1.6 | 0.8 |
+| loopgain | 30 | 6.3 | 3.2 | 1.6 |
+| mdac | 30 | 15.2 | 7.6 | 3.8 |
 | switches (no row, not run) | 0 | - | 0.0 | 0.0 |
 | switch_track (no row, not run) | 0 | - | 0.0 | 0.0 |
 | headroom (no row, not run) | 0 | - | 0.0 | 0.0 |
 | levels (no row, not run) | 0 | - | 0.0 | 0.0 |
-| cmfb | 30 | 25.7 | 12.9 | 6.4 |
-| swing (as ac) | 30 | 5.3 | 2.7 | 1.3 |
-| offset (as ac) | 40 | 5.3 | 3.6 | 1.8 |
-| faults (the later of the two cores) | - | - | - | 7.5 |
-| total | | | | 36.5 |
+| cmfb | 30 | 21.8 | 10.9 | 5.5 |
+| swing (as ac) | 30 | 4.2 | 2.1 | 1.1 |
+| offset (as ac) | 40 | 4.2 | 2.8 | 1.4 |
+| faults (the later of the two cores) | - | - | - | 6.6 |
+| total | | | | 33.8 |
 
-The projected sign-off takes 36.5 minutes on two cores, within the aim of 50 minutes and the CI limit of 60. The costliest step is faults (the later of the two cores), at 7.5 minutes.
+The projected sign-off takes 33.8 minutes on two cores, within the aim of 50 minutes and the CI limit of 60. The costliest step is faults (the later of the two cores), at 6.6 minutes.
 
 Each bench still to come is charged as a run of today's bench that simulates the same kind of circuit, at that bench's measured cost.
 
@@ -128,13 +128,13 @@ Signoff plants the faults in the order listed, 2 copies at a time with 1 of the 
 
 | fault | runs | CPU s per run | minutes on its core | core | ends, minutes into the phase |
 |---|---|---|---|---|---|
-| fault input_pair_quarter_width (spec:settling) | 30 | 14.8 | 7.5 | 1 | 7.5 |
-| fault cmfb_sense_inverted (spec:cm_error) | 30 | 2.7 | 1.4 | 2 | 1.4 |
-| fault miller_cap_tenth (spec:phase_margin) | 30 | 8.7 | 4.4 | 2 | 5.9 |
-| fault compensation_node_short (lvs) | 0 | - | 0.1 | 2 | 5.9 |
-| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 6.3 |
+| fault input_pair_quarter_width (spec:settling) | 30 | 13.1 | 6.6 | 1 | 6.6 |
+| fault cmfb_sense_inverted (spec:cm_error) | 30 | 2.8 | 1.5 | 2 | 1.5 |
+| fault miller_cap_tenth (spec:phase_margin) | 30 | 5.4 | 2.8 | 2 | 4.2 |
+| fault compensation_node_short (lvs) | 0 | - | 0.1 | 2 | 4.3 |
+| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 4.7 |
 
-The cores end at 7.5 minutes (core 1) and 6.3 minutes (core 2), so the fault phase takes 7.5 minutes, the chain of core 1.
+The cores end at 6.6 minutes (core 1) and 4.7 minutes (core 2), so the fault phase takes 6.6 minutes, the chain of core 1.
 
 ## CI on two cores
 
@@ -142,28 +142,28 @@ The log doc/review/ci_two_cores.txt holds the output of `taskset -c 0,1 bash .ci
 
 | figure | projection, whole sign-off | projection, today's configuration | CI run on two cores |
 |---|---|---|---|
-| total wall time, minutes | 36.5 | 27.4 | 23.8 |
-| benches (spec check), minutes | 16.9 | 13.8 | 12.3 |
-| fault phase (faults check), minutes | 7.5 | 7.5 | 4.0 |
+| total wall time, minutes | 33.8 | 25.4 | 36.7 |
+| benches (spec check), minutes | 15.1 | 12.7 | 19.2 |
+| fault phase (faults check), minutes | 6.6 | 6.6 | 10.6 |
 
 Each step of the CI run and each check of its sign-off took the wall time below.
 
 | step or check | wall s |
 |---|---|
 | tools on PATH | 0 |
-| Debian packages | 1 |
-| virtual environments | 29 |
-| sizing (make build/sizing/mdac_ota.params.json) | 279 |
+| Debian packages | 0 |
+| virtual environments | 30 |
+| sizing (make build/sizing/mdac_ota.params.json) | 277 |
 | main flow (make) | 1 |
-| unit tests and sign-off (make test) | 1120 |
+| unit tests and sign-off (make test) | 1895 |
 | open items (signoff/pending) | 0 |
 | lock check (pass) | 0 |
 | rebuilt check (pass) | 0 |
-| lvs check (pass) | 2 |
+| lvs check (pass) | 1 |
+| drc check (pass) | 5 |
 | pex check (pass) | 5 |
-| drc check (pass) | 6 |
-| spec check (open) | 740 |
-| faults check (pass) | 243 |
+| spec check (open) | 1152 |
+| faults check (open) | 633 |
 
 The checks lef and goals had nothing to judge.
 
@@ -173,28 +173,28 @@ One run takes one core, so its CPU time is at most the wall time of the call les
 
 | kind of run | CPU s per run | wall s less extraction | ratio |
 |---|---|---|---|
-| ac | 5.3 | 6.6 | 0.80 |
-| ac_clocked | 19.6 | 21.8 | 0.90 |
-| cmfb | 25.7 | 26.6 | 0.96 |
-| fault_cmfb_sense_inverted | 2.7 | 3.0 | 0.90 |
-| fault_input_pair_quarter_width | 14.8 | 15.4 | 0.96 |
-| fault_miller_cap_tenth | 8.7 | 12.0 | 0.73 |
-| headroom | 0.9 | 1.0 | 0.92 |
-| levels | 0.9 | 0.9 | 0.96 |
-| loopgain | 6.4 | 7.0 | 0.92 |
-| mdac | 14.5 | 15.0 | 0.97 |
+| ac | 4.2 | 4.5 | 0.94 |
+| ac_clocked | 18.9 | 19.2 | 0.99 |
+| cmfb | 21.8 | 23.9 | 0.91 |
+| fault_cmfb_sense_inverted | 2.8 | 3.3 | 0.84 |
+| fault_input_pair_quarter_width | 13.1 | 13.9 | 0.94 |
+| fault_miller_cap_tenth | 5.4 | 5.4 | 0.99 |
+| headroom | 0.9 | 0.7 | 1.20 |
+| levels | 0.8 | 0.7 | 1.19 |
+| loopgain | 6.3 | 7.0 | 0.90 |
+| mdac | 15.2 | 15.6 | 0.97 |
 
 The control script prints the CPU time of its schematic start, of its extracted run and of itself. Their sum is part of the run's share of the call, so a sum above 1.1 of that share fails the table. Every run of these benches printed a start of more than zero CPU seconds, so none ran without it.
 
 | kind of run | CPU s per run | control script | extracted run | rest | printed / per run |
 |---|---|---|---|---|---|
-| ac | 5.3 | 0.6 | 4.3 | 0.5 | 0.91 |
-| ac_clocked | 19.6 | 0.6 | 18.4 | 0.5 | 0.97 |
-| cmfb | 25.7 | 1.2 | 24.0 | 0.5 | 0.98 |
-| loopgain | 6.4 | 0.4 | 5.7 | 0.3 | 0.96 |
-| mdac | 14.5 | 1.1 | 13.3 | 0.1 | 0.99 |
+| ac | 4.2 | 0.5 | 3.6 | 0.1 | 0.97 |
+| ac_clocked | 18.9 | 0.4 | 18.5 | 0.1 | 0.99 |
+| cmfb | 21.8 | 0.8 | 20.7 | 0.3 | 0.99 |
+| loopgain | 6.3 | 0.5 | 5.7 | 0.1 | 0.98 |
+| mdac | 15.2 | 1.4 | 13.6 | 0.2 | 0.99 |
 
-The DRC, LVS and extraction that signoff reports add up to 8.8 s, against 8.5 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 1.5 CPU s in 1.0 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
+The DRC, LVS and extraction that signoff reports add up to 7.8 s, against 7.7 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 1.5 CPU s in 1.0 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
 
 ## Runs
 
