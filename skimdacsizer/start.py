@@ -265,6 +265,8 @@ def read_raw(path):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError):
         raise StartError(f"{path.name} is not an ASCII raw file with its variables and values") from None
+    if count < 1:
+        raise StartError(f"{path.name} names no variable")
     names = []
     for line in lines[first:first + count]:
         words = line.split()
@@ -276,7 +278,7 @@ def read_raw(path):
         words = line.split()
         if not words:
             continue
-        if len(words) == 2 and words[0] == str(len(numbers) // max(count, 1)) and len(numbers) % count == 0:
+        if len(words) == 2 and words[0] == str(len(numbers) // count) and len(numbers) % count == 0:
             words = words[1:]
         if len(words) != 1:
             raise StartError(f"{path.name}: the value line '{line.strip()}' is garbled")

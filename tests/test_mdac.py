@@ -190,7 +190,8 @@ def test_missing_raw_file_is_an_error(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [("No. Points: 2", "No. Points: 3"), ("\tv(outp)\tvoltage", "\tv(outp)"),
-                                      ("\t0.5\n", "\thalf\n"), ("Values:", "Numbers:")])
+                                      ("\t0.5\n", "\thalf\n"), ("Values:", "Numbers:"),
+                                      ("No. Variables: 3", "No. Variables: 0")])
 def test_garbled_raw_file_is_an_error(tmp_path, old, new):
     raw = tmp_path / "start_tran_1.raw"
     text = raw_text(1.6e-7, {"outp": 0.5, "outn": 0.5})
