@@ -34,6 +34,8 @@
 .csparam vocm_now={vocm_level}
 .csparam long={long}
 .csparam offset_3sigma={offset_3sigma_uv}
+.csparam step_set={step}
+.csparam offset_set={offset_uv}
 .csparam settle_band={settle_band}
 .csparam final_window={final_window}
 .csparam drift_max={drift_max}
@@ -48,18 +50,18 @@ set num_threads=1
 * Every start is a DC solution: the pseudo-transient fallback of the operating point is deselected (step 0)
 optran 1 1 1 0 1u 0
 
-* Runs: the short form steps from -0.5 V to +0.5 V; the long form adds the opposite step and the input offset of
-* plus and minus three sigma
+* Runs: the short form makes the deck's step with its offset (from -0.5 V to +0.5 V unless --at sets them); the long
+* form adds the opposite step and the input offset moved by plus and minus three sigma
 let steps = vector(4)
 let offsets = vector(4)
-let steps[0] = 1
-let steps[1] = -1
-let steps[2] = 1
-let steps[3] = 1
-let offsets[0] = 0
-let offsets[1] = 0
-let offsets[2] = offset_3sigma
-let offsets[3] = -offset_3sigma
+let steps[0] = step_set
+let steps[1] = -step_set
+let steps[2] = step_set
+let steps[3] = step_set
+let offsets[0] = offset_set
+let offsets[1] = offset_set
+let offsets[2] = offset_set + offset_3sigma
+let offsets[3] = offset_set - offset_3sigma
 let runs = 1
 if long > 0.5
   let runs = 4

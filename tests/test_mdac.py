@@ -105,6 +105,14 @@ def test_opposite_step_is_measured_like_the_step(tmp_path):
     assert figures["settle_ns"] == pytest.approx(1.5 * math.log(1 / BAND) + 1e-3, rel=0.01)
 
 
+def test_step_and_offset_of_the_deck_set_the_short_form(tmp_path):
+    # The opposite step by --at step=-1, and an offset of 2 mV that moves the precharge by 4 mV, within its limit
+    figures, output = measure(tmp_path, step=-1, offset_uv=2000, offset_gain=2)
+    assert "run 0, step -1, offset 2000 uV" in output
+    assert figures["step_low_v"] == pytest.approx(-0.5, abs=1e-6)
+    assert figures["step_high_v"] == pytest.approx(0.5 + 4e-3, abs=1e-6)
+
+
 def test_long_form_prints_each_run(tmp_path):
     figures, output = measure(tmp_path, long=1)
     assert "settle_worst_ns" in output and "settle_ns" in figures

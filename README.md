@@ -189,7 +189,7 @@ benches/mdac.sp is the MDAC of the stage around the OTA, with the specified capa
 
 The stage's input sits at the sub-ADC's threshold, vref/4 with vref = 1 V differential, where the decision D changes between 1 and 0 and the residue 2 vin - D vref between -0.5 V and +0.5 V. The periods before the measured one alternate the two decisions, and the measured one holds with D = 0, so its output steps from -0.5 V to +0.5 V. During sampling, switches of 100 um hold the outputs at the precharge level, which stands for the next release's precharge buffer and is the level where the hold before left them. Both choices keep the OTA out of its rails: during sampling the OTA has no feedback, and a precharge that moved the outputs by 1 V, or an input that changed between periods, drove its first-stage outputs to the rails through Cc or the summing nodes, after which its second stage held the outputs 0.1 to 0.25 V from the precharge level against 10 um switches (doc/design_review.rst, section Building the MDAC bench).
 
-settle_ns is the time from the start of phase 2's rising edge until the output difference stays within 1 mV of its final value, the mean of the hold's last 2 ns, read as the last downward crossing of the 1 mV error band (benches/settling.inc). final_error_pct is the final value's distance from +0.5 V in percent of the step, and step_low_v and step_high_v are the two ends of the step. The bench prints no figure when the output difference moves by more than 0.1 mV over the last 10 ns of the hold, when an output at either end of the step lies more than 0.35 V from vocm, when the precharged difference at the end of sampling is more than 5 mV from -0.5 V, or when the step is more than 20 mV from 1 V. The transient uses the trapezoidal rule: Gear integration at the bench's largest step of 0.5 ns read a 1.5 ns pole's settling 3.9 % short and the extracted MDAC at tt, 27 C, 1.62 V 0.43 ns short of the figure with 0.1 ns steps, where the trapezoidal rule read them 0.6 % and 0.01 ns short. tests/test_mdac.py runs the measurement on made-up steps (tests/cases/mdac/step.inc): a single pole gives tau ln(1000) within 1 %, a ringing series RLC the time of its last exit from the band, and each no-figure limit is tried just inside and just past, in both directions. `--at long=1` adds the opposite step and an input offset of plus and minus 3 mV in series with inp, which stands for three sigma of the pair until the offset bench measures it. It prints settle_run1_ns to settle_run3_ns, each only for a run whose set-up is right, and settle_worst_ns when all four are. With -3 mV the open-loop OTA drives its offset against the precharge switches, and the precharge reads 6.4 to 6.8 mV short at fs, -40 C, 1.62 V and ff, 125 C, 1.98 V (doc/design_review.rst, finding 7).
+settle_ns is the time from the start of phase 2's rising edge until the output difference stays within 1 mV of its final value, the mean of the hold's last 2 ns, read as the last downward crossing of the 1 mV error band (benches/settling.inc). final_error_pct is the final value's distance from +0.5 V in percent of the step, and step_low_v and step_high_v are the two ends of the step. The bench prints no figure when the output difference moves by more than 0.1 mV over the last 10 ns of the hold, when an output at either end of the step lies more than 0.35 V from vocm, when the precharged difference at the end of sampling is more than 5 mV from -0.5 V, or when the step is more than 20 mV from 1 V. The transient uses the trapezoidal rule: Gear integration at the bench's largest step of 0.5 ns read a 1.5 ns pole's settling 3.9 % short and the extracted MDAC at tt, 27 C, 1.62 V 0.43 ns short of the figure with 0.1 ns steps, where the trapezoidal rule read them 0.6 % and 0.01 ns short. tests/test_mdac.py runs the measurement on made-up steps (tests/cases/mdac/step.inc): a single pole gives tau ln(1000) within 1 %, a ringing series RLC the time of its last exit from the band, and each no-figure limit is tried just inside and just past, in both directions. `--at step=-1` and `--at offset_uv=...` set the step and the offset of the short form's run, which the control script used to overwrite with +1 and 0. `--at long=1` adds the opposite step and an input offset moved by plus and minus 3 mV in series with inp, which stands for three sigma of the pair until the offset bench measures it. It prints settle_run1_ns to settle_run3_ns, each only for a run whose set-up is right, and settle_worst_ns when all four are. With -3 mV the open-loop OTA drives its offset against the precharge switches, and the precharge reads 6.4 to 6.8 mV short at fs, -40 C, 1.62 V and ff, 125 C, 1.98 V (doc/design_review.rst, finding 7).
 
 ### Start from the schematic's operating point
 
