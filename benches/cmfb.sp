@@ -1,7 +1,10 @@
 * mdac_ota output common-mode error in the clocked flip-around MDAC
 
 * Options
-.option method=gear reltol=1e-4 klu
+* The trapezoidal rule with steps of at most 1 ns, for cost: on the extracted netlist at tt, 27 C, 1.62 V one run took
+* 104 CPU s with gear at 0.5 ns, 87 s with trap at 0.5 ns and 80 s with trap at 1 ns, and cm_error_mv read 3.69,
+* 3.70 and 3.90 mV.
+.option method=trap reltol=1e-4 klu
 
 * Stage of the specification
 .include build/stage/mdac_stage.inc
@@ -15,6 +18,13 @@
 .param tlead=2n
 .param residue=0.7
 .param code=1
+.param alternate=0
+.param const_warm=8
+.param const_periods=3
+.param alt_warm=8
+.param alt_periods=10
+.param cmfb1_shift=0
+.param cmfb2_shift=0
 .param vin_level=0.6
 .param vref_level=0.6
 .param switch_w=10
@@ -23,15 +33,34 @@
 .param trace=0
 .param vocm_step=0
 
-* Start from the schematic's operating point
+* Start from the schematic's operating point, with the CMFB state of its periodic run
+* The start form also runs the schematic for warm periods from that operating point and measures, late in the last
+* hold, how far each CMFB control node lies from the DC charge balance that its servo sets: cmfb1_shift and
+* cmfb2_shift, which the start gives to the run's servos. The clocked MDAC's CMFB loops converge by a ratio of about
+* 0.85 a period, and from the DC balance alone the common mode at the end of the hold still moved by 0.5 mV a period
+* after six periods on the extracted netlist at tt, 27 C, 1.62 V.
 .include benches/start.inc
+
+* Time line
+* The sources are written on a line that begins 2 ns before the top-plate reset opens, late in a sampling phase. Each
+* run begins from a DC solution at t0, 2.5 ns before phase 2 falls, late in a hold, where the MDAC holds a residue in
+* closed loop, simulates run_periods periods and reads the last three. A run of constant residue takes const_warm and
+* const_periods, the alternating run alt_warm and alt_periods. alt_warm is even, so that the start form measures the
+* alternating run late in a hold of +residue, as its DC solution holds.
+.param t0={tclk/2 + tedge}
+.param warm={alternate > 0.5 ? alt_warm : const_warm}
+.param run_periods={alternate > 0.5 ? alt_periods : const_periods}
 
 * Control-script copies of the parameters
 .csparam tclk={tclk}
 .csparam tedge={tedge}
 .csparam tgap={tgap}
 .csparam tlead={tlead}
+.csparam t0={t0}
+.csparam warm={warm}
 .csparam residue={residue}
+.csparam run_periods={run_periods}
+.csparam const_periods={const_periods}
 .csparam long={long}
 .csparam trace={trace}
 .csparam vocm_now={vocm_level}
@@ -41,18 +70,24 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ibias vdd ibias {ibias_ua*1u}
-* vocm steps by vocm_step at the end of the first period, which only the long form sets
-vocm vocm 0 pwl(0 {vocm_level} {tclk} {vocm_level} {tclk+tedge} {vocm_level+vocm_step})
-vin vin 0 {vin_level}
+* vocm steps by vocm_step in the first sampling phase, which only the long form sets
+vocm vocm 0 pwl(0 {vocm_level} {tclk - t0} {vocm_level} {tclk + tedge - t0} {vocm_level+vocm_step})
+* With alternate=1 the input changes between periods, in the middle of each hold, so that the hold of the DC start
+* holds +residue, the next one -residue and so on (the residue is 2 (vinn - vinp) with code 0). Otherwise both sides
+* sample vin_level.
+vinp vinp 0 pulse({vin_level - alternate*residue/4} {vin_level + alternate*residue/4} {tlead + tclk/4 - t0} {tedge}
++ {tedge} {tclk - tedge} {2*tclk})
+vinn vinn 0 pulse({vin_level + alternate*residue/4} {vin_level - alternate*residue/4} {tlead + tclk/4 - t0} {tedge}
++ {tedge} {tclk - tedge} {2*tclk})
 vrefa refa 0 {vref_level + code*residue/2}
 vrefb refb 0 {vref_level - code*residue/2}
 
 * Clocks: phase 1 samples and phase 2 holds, each gap 1 ns
-* The run starts 2 ns before the top-plate reset opens, which is 0.5 ns ahead of phase 1, so every phase that the
-* figures read is entered from the other one. Each phase is high for 18 ns.
-vphi1e phi1e 0 pulse({vdd} 0 {tlead} {tedge} {tedge} {tclk/2+tgap+tedge} {tclk})
-vphi1 phi1 0 pulse({vdd} 0 {tlead+tedge} {tedge} {tedge} {tclk/2+tgap} {tclk})
-vphi2 phi2 0 pulse(0 {vdd} {tlead+2*tedge+tgap} {tedge} {tedge} {tclk/2-tgap-2*tedge} {tclk})
+* The top-plate reset opens 0.5 ns ahead of phase 1. Every phase that the figures read is entered from the other one.
+* Each phase is high for 18 ns.
+vphi1e phi1e 0 pulse({vdd} 0 {tlead - t0} {tedge} {tedge} {tclk/2+tgap+tedge} {tclk})
+vphi1 phi1 0 pulse({vdd} 0 {tlead+tedge - t0} {tedge} {tedge} {tclk/2+tgap} {tclk})
+vphi2 phi2 0 pulse(0 {vdd} {tlead+2*tedge+tgap - t0} {tedge} {tedge} {tclk/2-tgap-2*tedge} {tclk})
 
 .include benches/boot_switch.inc
 
@@ -62,10 +97,10 @@ csp inp bsp {cs_stage}
 cfp inp bfp {cf_stage}
 csn inn bsn {cs_stage}
 cfn inn bfn {cf_stage}
-xsamplesp bsp vin phi1 vdd vss boot_switch
-xsamplefp bfp vin phi1 vdd vss boot_switch
-xsamplesn bsn vin phi1 vdd vss boot_switch
-xsamplefn bfn vin phi1 vdd vss boot_switch
+xsamplesp bsp vinp phi1 vdd vss boot_switch
+xsamplefp bfp vinp phi1 vdd vss boot_switch
+xsamplesn bsn vinn phi1 vdd vss boot_switch
+xsamplefn bfn vinn phi1 vdd vss boot_switch
 xresetp inp phi1e vcmi vss sky130_fd_pr__nfet_01v8 w={reset_w} l=0.15 nf=1
 xresetn inn phi1e vcmi vss sky130_fd_pr__nfet_01v8 w={reset_w} l=0.15 nf=1
 
@@ -80,20 +115,20 @@ cloadp outp 0 {cl_stage}
 cloadn outn 0 {cl_stage}
 
 * Exact start, released after 10 ps
-* The servos hold the residue on the outputs, and each CMFB control node where its sense capacitors carry the
-* refresh voltage, which is the DC charge balance of both loops late in the sampling phase.
-* The residue servo works against the closed top-plate reset switches, and it is held within 0.3 V: unbounded, it
-* gave a second DC solution at fs, 125 C, 1.98 V on the extracted netlist, with inn at -1.05 V and vcmi at -0.47 V.
+* Late in the hold the servos set the summing nodes about vcmi so that the outputs hold the residue, the charge that
+* the MDAC's capacitors carry in closed loop, and hold each CMFB control node where its sense capacitors carry the
+* refresh voltage, which is the DC charge balance of both loops, moved by the start's shifts. The residue servo is held
+* within 0.3 V.
 vrelease release 0 pwl(0 1 10p 1 11p 0)
 .model release_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
-eservo servo 0 vol='max(-0.3, min(0.3, 1000*(code*residue - v(outp) + v(outn))))'
+eservo servo 0 vol='max(-0.3, min(0.3, 1000*((code + alternate)*residue - v(outp) + v(outn))))'
 einp inpdrive 0 vol='v(vcmi) + 0.5*v(servo)'
 einn inndrive 0 vol='v(vcmi) - 0.5*v(servo)'
 sinp inpdrive inp release 0 release_switch
 sinn inndrive inn release 0 release_switch
-ecmfb1 cmfb1drive 0 vol='v(xdut.vbp) + 0.5*(v(xdut.g2p)+v(xdut.g2n)) - v(xdut.vrep)'
+ecmfb1 cmfb1drive 0 vol='v(xdut.vbp) + 0.5*(v(xdut.g2p)+v(xdut.g2n)) - v(xdut.vrep) + cmfb1_shift'
 scmfb1 cmfb1drive xdut.cmfb1 release 0 release_switch
-ecmfb2 cmfb2drive 0 vol='v(xdut.vlr) + 0.5*(v(outp)+v(outn)) - v(vocm)'
+ecmfb2 cmfb2drive 0 vol='v(xdut.vlr) + 0.5*(v(outp)+v(outn)) - v(vocm) + cmfb2_shift'
 scmfb2 cmfb2drive xdut.cmfb2 release 0 release_switch
 
 * DUT
@@ -106,12 +141,7 @@ set num_threads=1
 * a start that Newton, gmin and source stepping cannot reach gives no figure
 optran 1 1 1 0 1u 0
 
-* Phase ends, from the start of the run
 let period = tclk
-let hold_start = tlead + 3*tedge + tgap
-let hold_end = tlead + tedge + tclk/2
-let sample_start = hold_end + tedge + tgap
-let sample_end = tlead + tedge + tclk
 let window = 2n
 let settled = 1m
 let worst_mv = 0
@@ -123,18 +153,35 @@ let long_check_mv = 1e3
 let long_end_mv = 0
 let bad = 0
 
-* Runs: the short form holds +0.7 V and -0.7 V, the long form adds zero residue
-let codes = vector(3)
+* Runs: the short form holds +0.7 V and -0.7 V, and then alternates between them with an input that changes between
+* periods with an input that changes between periods; the long form adds zero residue. The start form of the long
+* form also gives the state of its vocm step, the fifth.
+let codes = vector(5)
 let codes[0] = 1
 let codes[1] = -1
 let codes[2] = 0
-let runs = 2
+let codes[3] = 0
+let codes[4] = 1
+let alternates = vector(5)
+let alternates[0] = 0
+let alternates[1] = 0
+let alternates[2] = 1
+let alternates[3] = 0
+let alternates[4] = 0
+let vocm_steps = vector(5)
+let vocm_steps[0] = 0
+let vocm_steps[1] = 0
+let vocm_steps[2] = 0
+let vocm_steps[3] = 0
+let vocm_steps[4] = 0.1
+let runs = 3
 if long > 0.5
-  let runs = 3
+  let runs = 4
+  if start_form_now > 0.5
+    let runs = 5
+  end
 end
-let periods = 3
-let tstop = periods*period + tlead + tedge
-echo "bench: $&runs runs of $&periods periods"
+echo "bench: $&runs runs"
 
 * Stop a run as soon as an output leaves the swing by 0.3 V, which it only does when the loop has failed
 let upper = vocm_now + residue/2 + 0.3
@@ -147,8 +194,37 @@ stop when v(outn) < $&lower
 let run = 0
 while run < runs
   let code_now = codes[run]
+  let alt_now = alternates[run]
+  let vocm_step_set = vocm_steps[run]
   alterparam code = $&code_now
+  alterparam alternate = $&alt_now
+  alterparam vocm_step = $&vocm_step_set
   reset
+
+  * Phase ends of the first period after the run's start, each 2 ns before the next phase's first edge
+  let sample_end = tlead + tedge + tclk - t0
+  let sample_start = sample_end - tclk/2 + tedge + tgap
+  let hold_end = sample_end + tclk/2
+  let hold_start = hold_end - tclk/2 + tgap + tedge
+
+  * A run of constant residue reads its last three periods, each from the one before. The alternating run reads the
+  * last three periods of each residue, two periods apart; the hold of the DC solution holds +residue, and each hold
+  * after it the opposite residue of the one before.
+  let periods = run_periods
+  let stride = 1
+  let first_target = code_now*residue
+  let last_target = code_now*residue
+  if alt_now > 0.5
+    let stride = 2
+    let first_target = residue
+    let last_target = (2*(periods - 2*floor(periods/2)) - 1)*(-residue)
+    if warm - 2*floor(warm/2) > 0.5
+      echo "bench: alt_warm is odd, so the start form would measure a hold of -residue, no figure"
+      let bad = 1
+      break
+    end
+  end
+  let tstop = hold_end + (periods - 1)*period + tedge
 
   * Starting state of this residue: a start off the residue, far from vocm or with the inputs away from vcmi gives no
   * figure and runs no transient, so that a broken loop costs operating points only. A failed operating point leaves
@@ -158,17 +234,35 @@ while run < runs
   let start_vid = 1e3
   let start_icm = 1e3
   op
-  echo "bench: counts after op of code $&code_now"
+  echo "bench: counts after op of run $&run"
   rusage totiter traniter
   strcmp failed "$curplot" const
 
-  * Start form: this operating point alone, for the start of the extracted run
+  * Start form: this operating point, then warm periods from it on the schematic and the CMFB shifts at their end
   if start_form_now > 0.5
-    echo "start: state code=$&code_now vocm_step=$&vocm_step_now" >> start_ops.txt
+    echo "start: state code=$&code_now alternate=$&alt_now vocm_step=$&vocm_step_now" >> start_ops.txt
     if $failed = 0
       echo "start: failed" >> start_ops.txt
     else
       print all >> start_ops.txt
+      destroy all
+      let t_warm = warm*period
+      let t_keep = t_warm - 1n
+      tran 0.05n $&t_warm $&t_keep 0.5n
+      echo "bench: counts after tran of the start of run $&run"
+      rusage totiter traniter
+      strcmp failed "$curplot" const
+      if $failed = 0
+        echo "start: failed" >> start_ops.txt
+      else
+        let shift1 = v(xdut.cmfb1) - (v(xdut.vbp) + 0.5*(v(xdut.g2p)+v(xdut.g2n)) - v(xdut.vrep))
+        let shift2 = v(xdut.cmfb2) - (v(xdut.vlr) + 0.5*(v(outp)+v(outn)) - v(vocm))
+        let shift1_now = shift1[length(time) - 1]
+        let shift2_now = shift2[length(time) - 1]
+        echo "start: parameters" >> start_ops.txt
+        echo "cmfb1_shift = $&shift1_now" >> start_ops.txt
+        echo "cmfb2_shift = $&shift2_now" >> start_ops.txt
+      end
     end
     destroy all
     let run = run + 1
@@ -176,7 +270,7 @@ while run < runs
   end
   if start_given_now > 0.5
     if start_state_now < 0.5
-      echo "bench: the start holds no state for code $&code_now, no figure"
+      echo "bench: the start holds no state for run $&run, no figure"
       let bad = 1
     end
   end
@@ -193,9 +287,8 @@ while run < runs
     echo "bench: the start's input common mode is $&start_icm V from vcmi"
     let bad = 1
   end
-  let target = code_now*residue
-  if abs(start_vod - target) > 0.05
-    echo "bench: the start holds $&start_vod V, not the residue $&target V"
+  if abs(start_vod - first_target) > 0.05
+    echo "bench: the start holds $&start_vod V, not the residue $&first_target V"
     let bad = 1
   end
   if abs(start_cm) > 0.1
@@ -228,8 +321,8 @@ while run < runs
   let kick_low = 1e3
   let kick_base = 1e3
 
-  tran 0.05n $&tstop 0 0.5n
-  echo "bench: counts after tran of code $&code_now"
+  tran 0.05n $&tstop 0 1n
+  echo "bench: counts after tran of run $&run"
   rusage totiter traniter
   strcmp failed "$curplot" const
   if $failed = 0
@@ -247,13 +340,12 @@ while run < runs
   * Residue at the end of the last hold
   let at = hold_end + (periods - 1)*period
   meas tran vod_end find vod at=$&at
-  let target = code_now*residue
-  if abs(vod_end - target) > 0.05
-    echo "bench: residue $&vod_end V at the end of the hold, not $&target V"
+  if abs(vod_end - last_target) > 0.05
+    echo "bench: residue $&vod_end V at the end of the hold, not $&last_target V"
     let bad = 1
   end
 
-  * End-of-phase common mode of three periods, extrapolated geometrically
+  * End-of-phase common mode of three periods of each residue, extrapolated geometrically
   let phase = 1
   while phase < 3
     let phase_end = sample_end
@@ -262,57 +354,61 @@ while run < runs
       let phase_end = hold_end
       let phase_start = hold_start
     end
-    let t1 = phase_end
-    let t2 = phase_end + period
-    let t3 = phase_end + 2*period
-    let w0 = t3 - window
-    meas tran e1 find cm at=$&t1
-    meas tran e2 find cm at=$&t2
-    meas tran e3 find cm at=$&t3
-    meas tran high max cm from=$&w0 to=$&t3
-    meas tran low min cm from=$&w0 to=$&t3
-    let d2 = e2 - e1
-    let d3 = e3 - e2
-    let ratio = 0
-    let shift = 0
-    let bound = 0
-    if abs(d2) > settled
-      let ratio = d3/d2
-      let shift = d3*ratio/(1 - ratio)
-      if abs(ratio) >= 0.9
+    let sequence = 0
+    while sequence < stride
+      let t3 = phase_end + (periods - 1 - sequence)*period
+      let t2 = t3 - stride*period
+      let t1 = t2 - stride*period
+      let w0 = t3 - window
+      meas tran e1 find cm at=$&t1
+      meas tran e2 find cm at=$&t2
+      meas tran e3 find cm at=$&t3
+      meas tran high max cm from=$&w0 to=$&t3
+      meas tran low min cm from=$&w0 to=$&t3
+      let d2 = e2 - e1
+      let d3 = e3 - e2
+      let ratio = 0
+      let shift = 0
+      let bound = 0
+      if abs(d2) > settled
+        let ratio = d3/d2
+        let shift = d3*ratio/(1 - ratio)
+        if abs(ratio) >= 0.9
+          let bad = 1
+        end
+      else
+        * Steps under 1 mV give no ratio, so the figure takes the drift that the slowest ratio allowed, 0.9, would add
+        let bound = 9*d3
+      end
+      if abs(e3) > 0.5
         let bad = 1
       end
-    else
-      * Steps under 1 mV give no ratio, so the figure takes the drift that the slowest ratio allowed, 0.9, would add
-      let bound = 9*d3
-    end
-    if abs(e3) > 0.5
-      let bad = 1
-    end
-    let high_mv = 1000*max(abs(high + shift), abs(high + shift + bound))
-    let low_mv = 1000*max(abs(low + shift), abs(low + shift + bound))
-    let end_mv = 1000*(e3 + shift)
-    echo "bench: code $&code_now, phase $&phase: end $&end_mv mV, ratio $&ratio, last 2 ns from $&low_mv to $&high_mv mV"
-    if code_now <> 0
-      if high_mv > worst_mv
-        let worst_mv = high_mv
+      let high_mv = 1000*max(abs(high + shift), abs(high + shift + bound))
+      let low_mv = 1000*max(abs(low + shift), abs(low + shift + bound))
+      let end_mv = 1000*(e3 + shift)
+      echo "bench: code $&code_now, alternate $&alt_now, phase $&phase, sequence $&sequence: end $&end_mv mV, ratio $&ratio, last 2 ns from $&low_mv to $&high_mv mV"
+      if abs(code_now) + alt_now > 0.5
+        if high_mv > worst_mv
+          let worst_mv = high_mv
+        end
+        if low_mv > worst_mv
+          let worst_mv = low_mv
+        end
+        if abs(ratio) > worst_ratio
+          let worst_ratio = abs(ratio)
+        end
       end
-      if low_mv > worst_mv
-        let worst_mv = low_mv
-      end
-      if abs(ratio) > worst_ratio
-        let worst_ratio = abs(ratio)
-      end
+      let sequence = sequence + 1
     end
 
     * Kick: the largest step of the common mode over the first 4 ns of the last phase
-    let k0 = phase_start + 2*period - tgap - tedge
+    let k0 = phase_start + (periods - 1)*period - tgap - tedge
     let k1 = k0 + 4n + tgap + tedge
     meas tran kick_base find cm at=$&k0
     meas tran kick_high max cm from=$&k0 to=$&k1
     meas tran kick_low min cm from=$&k0 to=$&k1
     let kick_now = 1000*max(abs(kick_high - kick_base), abs(kick_low - kick_base))
-    echo "bench: code $&code_now, phase $&phase: kick $&kick_now mV"
+    echo "bench: code $&code_now, alternate $&alt_now, phase $&phase: kick $&kick_now mV"
     if kick_now > kick_mv
       let kick_mv = kick_now
     end
@@ -339,7 +435,7 @@ while run < runs
       let icm = 0.5*(v(inp) + v(inn)) - v(vcmi)
       let step = 0
       while step < 10
-        let at = hold_start + 2*period + step*2n
+        let at = hold_start + (periods - 1)*period + step*2n
         let in_hold = step*2
         meas tran trace_cm find cm at=$&at
         meas tran trace_vlr find cmfb2_vlr at=$&at
@@ -367,40 +463,28 @@ while run < runs
   end
 end
 
-* Start form: the short form has no more states
+* Start form: every state is written
 if start_form_now > 0.5
-  if long < 0.5
-    quit
-  end
+  quit
 end
 
 * Long form: vocm step and a long run at the first code
 if long > 0.5
   let steps = 8
-  let tlong = steps*period + tlead + tedge
   alterparam code = 1
+  alterparam alternate = 0
   alterparam vocm_step = 0.1
   reset
-  if start_form_now > 0.5
-    op
-    echo "bench: counts after op of the vocm step"
-    rusage totiter traniter
-    echo "start: state code=1 vocm_step=$&vocm_step_now" >> start_ops.txt
-    strcmp failed "$curplot" const
-    if $failed = 0
-      echo "start: failed" >> start_ops.txt
-    else
-      print all >> start_ops.txt
-    end
-    quit
-  end
   if start_given_now > 0.5
     if start_state_now < 0.5
       echo "bench: the start holds no state for the vocm step, no figure"
       let bad = 1
     end
   end
-  tran 0.05n $&tlong 0 0.5n
+  let sample_end = tlead + tedge + tclk - t0
+  let hold_end = sample_end + tclk/2
+  let tlong = hold_end + (steps - 1)*period + tedge
+  tran 0.05n $&tlong 0 1n
   echo "bench: counts after tran of the vocm step"
   rusage totiter traniter
   strcmp failed "$curplot" const
@@ -422,10 +506,10 @@ if long > 0.5
   destroy all
 
   let periods_long = 100
-  let tlong = periods_long*period + tlead + tedge
+  let tlong = hold_end + (periods_long - 1)*period + tedge
   alterparam vocm_step = 0
   reset
-  tran 0.05n $&tlong 0 0.5n
+  tran 0.05n $&tlong 0 1n
   echo "bench: counts after tran of the long run"
   rusage totiter traniter
   strcmp failed "$curplot" const
@@ -444,9 +528,9 @@ if long > 0.5
     let e2 = 1e3
     let e3 = 1e3
     let e_last = 1e3
-    let t1 = phase_end
-    let t2 = t1 + period
-    let t3 = t2 + period
+    let t3 = phase_end + (const_periods - 1)*period
+    let t2 = t3 - period
+    let t1 = t2 - period
     let t_last = phase_end + (periods_long - 1)*period
     meas tran e1 find cm at=$&t1
     meas tran e2 find cm at=$&t2

@@ -674,6 +674,12 @@ where each stands now.
      - A supply-independent level, or a stated range for the MDAC designer.
      - Stated. The range is the plan's (the architecture plan, section Topology), chosen for the tail's saturation, and
        doc/review/hold.md shows that margin at every point.
+   * - R6
+     - Common mode drifts with a changing input
+     - Alternating residues at fs, 125 C, 1.98 V: -27.6 mV, still growing.
+     - high
+     - Short g2p to g2n while sampling.
+     - Fixed: the alternating cmfb run reads at most 17.5 mV at 30 extracted points.
 
 Random fault from the review of the first block
 -----------------------------------------------

@@ -24,8 +24,8 @@ def microns(value):
     return h.Prefixed(number=Decimal(str(value)), prefix=MICRO)
 
 
-def module(circuit):
-    """Build the Hdl21 module of a sized circuit"""
+def module(circuit, leave_out=()):
+    """Build the Hdl21 module of a sized circuit, without the transistors of the size keys in leave_out"""
     top = h.Module(name=circuit.name)
     signals = {}
 
@@ -40,6 +40,8 @@ def module(circuit):
 
     # Transistors, width given as the total of all fingers
     for item in circuit.transistors:
+        if item.size in leave_out:
+            continue
         size = circuit.sizes[item.size]
         params = sky130.Sky130MosParams(
             w=microns(Decimal(str(size["w"])) * int(size["nf"])),
@@ -58,9 +60,9 @@ def module(circuit):
     return top
 
 
-def write(circuit, path):
+def write(circuit, path, leave_out=()):
     """Write the SPICE netlist of a circuit"""
-    top = module(circuit)
+    top = module(circuit, leave_out)
     sky130.compile(top)
     text = io.StringIO()
     h.netlist(top, text, fmt="spice")
@@ -76,10 +78,17 @@ def main(argv=None):
     parser.add_argument("--circuit", default="mdac_ota")
     parser.add_argument("--params", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--leave-out", default="", help="size keys, comma-separated, whose transistors are left out")
     args = parser.parse_args(argv)
     circuit = load(args.circuit, args.params)
-    write(circuit, args.out)
-    print(f"netlist: {len(circuit.transistors)} transistors, {len(circuit.capacitors)} capacitors -> {args.out}")
+    leave_out = tuple(key for key in args.leave_out.split(",") if key)
+    unknown = [key for key in leave_out if key not in {item.size for item in circuit.transistors}]
+    if unknown:
+        print(f"netlist: no transistor has the size key {unknown[0]}", file=sys.stderr)
+        return 2
+    write(circuit, args.out, leave_out)
+    count = sum(item.size not in leave_out for item in circuit.transistors)
+    print(f"netlist: {count} transistors, {len(circuit.capacitors)} capacitors -> {args.out}")
     return 0
 
 

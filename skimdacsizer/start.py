@@ -29,6 +29,8 @@ TRANSIENT_LINE = re.compile(rf"^start: transient (\S+) at=({NUMBER})$")
 KEY_LINE = re.compile(r"^\* key:((?: \w+=\S*)+)$")
 STATE_COMMENT = re.compile(r"^\* (state|transient state) (\d+):((?: \w+=\S+)+)$")
 START_LINE = re.compile(r"^\.(nodeset|ic) v\(([^()\s]+)\)=\{(.*)\}$")
+SETTING_LINE = re.compile(r"^\.param (\w+)=\{(start_state == .*)\}$")
+SETTINGS_MARK = "start: parameters"
 CHOICE = re.compile(rf"^(start_state|start_tran_state) == (\d+) \? ({NUMBER}) : ")
 COUNT_MARK = re.compile(r"^bench: counts after (.+)$")
 TOTAL_ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$")
@@ -83,12 +85,14 @@ class Start:
     """Node voltages of the schematic, one set for each DC state of a run and one for each transient state
 
     states and values hold the operating points, tran_states and tran_values the states of the schematic's transient
-    at the instant where the extracted run begins.
+    at the instant where the extracted run begins. settings holds, for each operating point, the deck parameters that
+    the start form measured on the schematic for the run from it (none, or the same names at every operating point).
     """
 
     key: dict
     states: list = field(default_factory=list)
     values: list = field(default_factory=list)
+    settings: list = field(default_factory=list)
     tran_states: list = field(default_factory=list)
     tran_values: list = field(default_factory=list)
 
@@ -104,12 +108,15 @@ class Start:
 
 @dataclass
 class Block:
-    """One state of the start form: its parameters, the voltages of its nets, whether it was solved, and its kind"""
+    """One state of the start form: its parameters, the voltages of its nets, whether it was solved, its kind, and
+    the deck parameters that it measured for the run (after a line 'start: parameters')"""
 
     state: dict
     volts: dict
     solved: bool = True
     kind: str = "op"
+    settings: dict = field(default_factory=dict)
+    reading_settings: bool = False
 
 
 def same_state(first, second):
@@ -318,6 +325,10 @@ def read_ops(text, folder="."):
             if not blocks:
                 raise StartError(f"{OPS_FILE} line {number}: a failure before any state")
             blocks[-1].solved = False
+        elif line == SETTINGS_MARK:
+            if not blocks or blocks[-1].kind != "op" or not blocks[-1].volts or blocks[-1].reading_settings:
+                raise StartError(f"{OPS_FILE} line {number}: parameters that follow no operating point")
+            blocks[-1].reading_settings = True
         elif match := TRANSIENT_LINE.match(line):
             if not blocks or blocks[-1].volts or blocks[-1].kind != "op":
                 raise StartError(f"{OPS_FILE} line {number}: a transient state that follows no bare state")
@@ -332,7 +343,10 @@ def read_ops(text, folder="."):
                 raise StartError(f"{OPS_FILE} line {number}: a value before any state")
             if blocks[-1].kind != "op":
                 raise StartError(f"{OPS_FILE} line {number}: a value after a transient state")
-            blocks[-1].volts[match[1].lower()] = float(match[2])
+            if blocks[-1].reading_settings:
+                blocks[-1].settings[match[1].lower()] = float(match[2])
+            else:
+                blocks[-1].volts[match[1].lower()] = float(match[2])
         else:
             raise StartError(f"{OPS_FILE} line {number}: '{line[:80]}' is neither a state nor a value")
     if not blocks:
@@ -357,6 +371,13 @@ def start_from_ops(point, blocks, nets):
                              f"first {missing[0]}")
         states.append(block.state)
         values.append({net: block.volts[net] for net in nets})
+        if block.kind == "op":
+            if block.reading_settings and not block.settings:
+                raise StartError(f"the schematic's operating point at {show_state(block.state)} has an empty parameter list")
+            if start.settings and set(block.settings) != set(start.settings[0]):
+                raise StartError(f"the schematic's operating point at {show_state(block.state)} gives the parameters "
+                                 f"{sorted(block.settings)}, and the first gives {sorted(start.settings[0])}")
+            start.settings.append(dict(block.settings))
     return start
 
 
@@ -382,12 +403,17 @@ def write_start(start):
         for net in values[0]:
             picks = "".join(f"{selector} == {number} ? {volts[net]!r} : " for number, volts in enumerate(values, 1))
             body.append(f".{card} v({net})={{{picks}0}}")
+    if start.settings and start.settings[0]:
+        for name in start.settings[0]:
+            picks = "".join(f"start_state == {number} ? {settings[name]!r} : "
+                            for number, settings in enumerate(start.settings, 1))
+            body.append(f".param {name}={{{picks}0}}")
     return "\n".join(lines + body) + "\n"
 
 
 def read_start(text):
     """Parse a start file, failing on any line it does not know"""
-    key, states, values = None, {"op": {}, "tran": {}}, {"op": {}, "tran": {}}
+    key, states, values, settings = None, {"op": {}, "tran": {}}, {"op": {}, "tran": {}}, {}
     kind_of_label = {label: kind for kind, (label, _, _) in KINDS.items()}
     kind_of_card = {card: kind for kind, (_, _, card) in KINDS.items()}
     kind_of_selector = {selector: kind for kind, (_, selector, _) in KINDS.items()}
@@ -408,6 +434,16 @@ def read_start(text):
             states[kind_of_label[match[1]]][int(match[2])] = state
         elif line == ".param start_given=1" or re.match(r"^\.param (start_state|start_tran_state)=", line):
             continue
+        elif match := SETTING_LINE.match(line):
+            name, rest, picked = match[1], match[2], {}
+            while choice := CHOICE.match(rest):
+                if choice[1] != "start_state":
+                    raise StartError(f"start line {number}: the parameter {name} picks by {choice[1]}")
+                picked[int(choice[2])] = float(choice[3])
+                rest = rest[choice.end():]
+            if rest != "0" or not picked:
+                raise StartError(f"start line {number}: the value of the parameter {name} is garbled")
+            settings[name] = picked
         elif match := START_LINE.match(line):
             kind, net, rest = kind_of_card[match[1]], match[2], match[3]
             picked = {}
@@ -438,6 +474,15 @@ def read_start(text):
                 raise StartError(f"the start gives {net} for {KINDS[kind][0]}s {sorted(picked)}, not {sorted(numbered)}")
             for state_number, volts in picked.items():
                 kind_values[state_number - 1][net] = volts
+    if settings:
+        numbered = sorted(states["op"])
+        start.settings = [{} for _ in numbered]
+        for name, picked in settings.items():
+            if sorted(picked) != numbered:
+                raise StartError(f"the start gives the parameter {name} for operating points {sorted(picked)}, "
+                                 f"not {numbered}")
+            for state_number, value in picked.items():
+                start.settings[state_number - 1][name] = value
     return start
 
 
@@ -449,8 +494,13 @@ def check_start(start, point, nets, blocks):
         name = differing[0]
         raise StartError(f"the start is keyed {name}={start.key.get(name)}, and this run is {name}={wanted.get(name)}")
     for block in blocks:
-        if not start.state_number(block.state, block.kind):
+        number = start.state_number(block.state, block.kind)
+        if not number:
             raise StartError(f"the start holds no {KINDS[block.kind][0]} {show_state(block.state)}")
+        if block.kind == "op" and block.settings:
+            held = start.settings[number - 1] if number <= len(start.settings) else {}
+            if not same_state(held, block.settings):
+                raise StartError(f"the start's parameters at {show_state(block.state)} are not the schematic's")
     for kind, (label, _, _) in KINDS.items():
         for number, values in enumerate(start.kind(kind)[1], 1):
             missing = [net for net in nets if net not in values]

@@ -456,3 +456,26 @@ def test_report_lists_a_missing_settling_time(tmp_path):
     probed = {"ugf_loop_mhz": 150.0, "pm_deg": 72.0}
     misses = loop_report(tmp_path, probed, probed, (10.0, None))
     assert [(item[1], item[4]) for item in misses] == [("settle_ns", "the extracted run printed no figure")] * 7
+
+
+# The first-stage equalizer, which the last extraction did not hold
+
+def test_a_device_that_the_wiring_file_has_no_size_for_scales_no_wiring():
+    circuit = load("mdac_ota", FIRST_CUT)
+    sizes_now = load_params(FIRST_CUT)
+    held = {key: value for key, value in sizes_now.items() if not key.startswith("equalizer")}
+    context = SimpleNamespace(circuit=circuit, wiring={"g2p": 100.0, "outp": 200.0}, wiring_sizes=held)
+    assert sizing.scaled_wiring(context, sizes_now) == pytest.approx({"g2p": 100.0, "outp": 200.0})
+    wider = dict(sizes_now, equalizer_n=dict(sizes_now["equalizer_n"], nf=20))
+    assert sizing.scaled_wiring(context, wider)["g2p"] == pytest.approx(100.0)
+    driver = dict(sizes_now, driver=dict(sizes_now["driver"], nf=2 * sizes_now["driver"]["nf"]))
+    assert sizing.scaled_wiring(context, driver)["g2p"] > 100.0
+
+
+def test_the_objective_leaves_out_the_equalizer_and_the_reported_area_counts_it():
+    context = SimpleNamespace(circuit=load("mdac_ota", FIRST_CUT))
+    sizes_now = load_params(FIRST_CUT)
+    equalizer = sum(sizes_now[key]["w"] * sizes_now[key]["nf"] * sizes_now[key]["l"] for key in sizing.OUTSIDE_MODEL)
+    assert equalizer == pytest.approx(4.0 * 2 * 0.15 + 4.0 * 1 * 0.15)
+    assert sizing.area(context, sizes_now) - sizing.area(context, sizes_now, sizing.OUTSIDE_MODEL) == \
+        pytest.approx(equalizer)

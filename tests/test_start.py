@@ -84,6 +84,66 @@ def test_garbled_start_file_fails(old, new):
         start.read_start(text.replace(old, new, 1))
 
 
+# Parameters that the start form measured for the run from each operating point
+
+def settings_start():
+    return start.start_from_ops(point(), start.read_ops((CASES / "ops_settings.txt").read_text()), NETS)
+
+
+def test_parameters_follow_their_operating_point_through_the_start_file():
+    blocks = start.read_ops((CASES / "ops_settings.txt").read_text())
+    assert blocks[1].settings == {"cmfb1_shift": pytest.approx(0.00125796), "cmfb2_shift": pytest.approx(0.000465617)}
+    assert blocks[1].volts["outn"] == pytest.approx(0.95) and "cmfb1_shift" not in blocks[1].volts
+    text = start.write_start(settings_start())
+    assert ".param cmfb2_shift={start_state == 1 ? -0.000621984 : start_state == 2 ? 0.000465617 : 0}" in text
+    read = start.read_start(text)
+    assert read.settings == settings_start().settings
+    start.check_start(read, point(), NETS, blocks)
+
+
+def test_parameters_in_reverse_order_stay_with_their_state():
+    blocks = list(reversed(start.read_ops((CASES / "ops_settings.txt").read_text())))
+    read = start.read_start(start.write_start(start.start_from_ops(point(), blocks, NETS)))
+    number = read.state_number({"code": 1.0, "vocm_step": 0.0})
+    assert read.settings[number - 1]["cmfb1_shift"] == pytest.approx(0.00126409)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cmfb2_shift = 0.000465617\n", ""),
+    ("cmfb2_shift = 0.000465617", "cmfb3_shift = 0.000465617"),
+    ("xdut.tail = 1.3400000000e+00\nstart: parameters\n", "xdut.tail = 1.3400000000e+00\nstart: parameters\nstart: parameters\n"),
+])
+def test_operating_points_with_other_parameters_fail(old, new):
+    text = (CASES / "ops_settings.txt").read_text()
+    assert old in text
+    with pytest.raises(start.StartError):
+        start.start_from_ops(point(), start.read_ops(text.replace(old, new, 1)), NETS)
+
+
+def test_parameters_before_any_value_fail():
+    with pytest.raises(start.StartError, match="follow no operating point"):
+        start.read_ops("start: state code=1 vocm_step=0\nstart: parameters\ncmfb1_shift = 0.001\n")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("start_state == 2 ? 0.000465617 :", "start_state == 2 ? 0.0004x65617 :"),
+    ("start_state == 2 ? 0.000465617 : 0}", "0}"),
+    ("start_state == 2 ? 0.000465617 :", "start_tran_state == 2 ? 0.000465617 :"),
+])
+def test_garbled_parameter_of_the_start_file_fails(old, new):
+    text = start.write_start(settings_start())
+    assert old in text
+    with pytest.raises(start.StartError):
+        start.read_start(text.replace(old, new, 1))
+
+
+def test_start_with_other_parameters_than_the_schematic_fails():
+    blocks = start.read_ops((CASES / "ops_settings.txt").read_text())
+    text = start.write_start(settings_start()).replace("? 0.00126409 :", "? 0.00226409 :")
+    with pytest.raises(start.StartError, match="parameters"):
+        start.check_start(start.read_start(text), point(), NETS, blocks)
+
+
 def test_start_of_another_point_fails_with_the_differing_key():
     with pytest.raises(start.StartError, match="temp=27.*temp=125"):
         start.check_start(good_start(), point(temp=125.0), NETS, [])

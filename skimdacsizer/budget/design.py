@@ -152,9 +152,20 @@ def half_circuit(circuit, devices, point, cap_corner, wires):
         c_bridge=driver.total("cgd"), c_out=c_out, cc=mim("cc"), cin=d["M1P"].total("cgg")).check()
 
 
-def is_switch(item):
-    """Tell a switch from a clock inverter, which drives a clock net"""
-    return item.g in CLOCKS and item.d not in CLOCKS
+def is_switch(item, plate_nets):
+    """Tell a CMFB switch, which charges a plate that only capacitors and switches touch, from a clock inverter, which
+    drives a clock net, and from the first-stage equalizer, which joins two nets of the OTA"""
+    return item.g in CLOCKS and item.d in plate_nets
+
+
+def plate_nets(circuit):
+    """Nets that only capacitor plates and the channels of clocked transistors touch"""
+    nets = {net for capacitor in circuit.capacitors for net in (capacitor.top, capacitor.bottom)}
+    for item in circuit.transistors:
+        nets.discard(item.g)
+        if item.g not in CLOCKS:
+            nets.difference_update((item.d, item.s))
+    return nets
 
 
 def switch_groups(circuit):
@@ -163,9 +174,9 @@ def switch_groups(circuit):
     for capacitor in circuit.capacitors:
         for net in (capacitor.top, capacitor.bottom):
             plates.setdefault(net, set()).add(capacitor.size)
-    groups = {}
+    groups, plates_only = {}, plate_nets(circuit)
     for item in circuit.transistors:
-        if not is_switch(item):
+        if not is_switch(item, plates_only):
             continue
         if len(plates.get(item.d, ())) != 1:
             raise BudgetError(f"switch {item.name} does not charge exactly one capacitor size on {item.d}")

@@ -70,6 +70,16 @@ def build():
         t("M6N", "nfet", "outn", "cmfb2", "vss", "vss", "load2"),
     ]
 
+    # First-stage outputs shorted while the MDAC samples, when the OTA runs open-loop
+    # The bottom plates kick the summing nodes at each sample by the input's change since the last one. Left free, the
+    # first stage amplifies that kick, the outputs run to the rails and the second-stage CMFB carries the rail state
+    # into the hold. Shorted, g2p and g2n take the first stage's differential current, the second stage has no
+    # differential drive, and the outputs decay from the last residue towards each other.
+    equalizer = [
+        t("MEQN", "nfet", "g2p", "phi1", "g2n", "vss", "equalizer_n"),
+        t("MEQP", "pfet", "g2p", "phi1b", "g2n", "vdd", "equalizer_p"),
+    ]
+
     # Current-buffer Miller compensation into the nfet cascode sources
     compensation = [
         Capacitor("CCP", "cp", "outp", "cc"),
@@ -137,18 +147,18 @@ def build():
         Group("cascode_p", "pfet", "tail", ["M2P", "M2N"]),
         Group("pair", "pfet", "tail", ["M1P", "M1N"], pattern="common_centroid"),
         Group("bias_p", "pfet", "vdd", ["MB12", "MB5", "MB2", "MB4"]),
-        Group("clock_p", "pfet", "vdd", ["MI1P", "MI2P"]),
+        Group("clock_p", "pfet", "vdd", ["MI1P", "MI2P", "MEQP"]),
         Group("bias_well", "pfet", "sr", ["MB6", "MB9", "MB10"]),
         Group("stage2_p", "pfet", "vdd", ["M5P", "M5RP", "M5RN", "M5N"]),
         Group("cmfb2", "nfet", "vss", ["SR2P1", "SR2P2", "SR2P3", "SR2P4", "SR2N4", "SR2N3", "SR2N2", "SR2N1"]),
         Group("cmfb3", "nfet", "vss", ["SR3P1", "SR3P2", "SR3P3", "SR3P4", "SR3N4", "SR3N3", "SR3N2", "SR3N1"]),
-        Group("clock_n", "nfet", "vss", ["MI1N", "MI2N"]),
+        Group("clock_n", "nfet", "vss", ["MI1N", "MI2N", "MEQN"]),
         Group("cmfb2_outp", "pfet", "outp", ["SR2P5"]),
         Group("cmfb3_outp", "pfet", "outp", ["SR3P5"]),
         Group("cmfb3_outn", "pfet", "outn", ["SR3N5"]),
         Group("cmfb2_outn", "pfet", "outn", ["SR2N5"]),
     ]
 
-    transistors = first + second + cmfb1_switches + cmfb2_switches + output_switches + load_replica + bias_n + bias_p + bias_well
+    transistors = first + second + equalizer + cmfb1_switches + cmfb2_switches + output_switches + load_replica + bias_n + bias_p + bias_well
     capacitors = compensation + cmfb1_caps + cmfb2_caps
     return Circuit("mdac_ota", PORTS, LABELLED, transistors, capacitors, groups, STACKED)

@@ -63,9 +63,9 @@ LOG_VALUE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$")
 OP_LINE = re.compile(r"^start: run operating point (\d+) \(after (.+)\): (\d+) iterations\s*$")
 NO_FIGURE = re.compile(r"^bench: .*no figure\s*$")
 CRASH = re.compile(r"^(Error: start of bench|Traceback)")
-PHASE_LINE = re.compile(rf"^bench: code ({NUMBER}), phase (\d+): end ({NUMBER}) mV, ratio ({NUMBER}), "
-                        rf"last 2 ns from ({NUMBER}) to ({NUMBER}) mV\s*$")
-KICK_LINE = re.compile(rf"^bench: code ({NUMBER}), phase (\d+): kick ({NUMBER}) mV\s*$")
+PHASE_LINE = re.compile(rf"^bench: code ({NUMBER}), alternate ({NUMBER}), phase (\d+), sequence (\d+): end ({NUMBER}) mV, "
+                        rf"ratio ({NUMBER}), last 2 ns from ({NUMBER}) to ({NUMBER}) mV\s*$")
+KICK_LINE = re.compile(rf"^bench: code ({NUMBER}), alternate ({NUMBER}), phase (\d+): kick ({NUMBER}) mV\s*$")
 
 
 # Reading the runs
@@ -265,17 +265,18 @@ def iteration_failures(run):
 # Causes of the misses, from what the runs print
 
 def phase_lines(path):
-    """Return the per-phase lines of a cmfb run.log by (code, phase)"""
+    """Return the per-phase lines of a cmfb run.log by (code, alternate, phase, sequence), a kick under sequence 0"""
     if not Path(path).is_file():
         raise ReviewError(f"no {path} to read the cause from")
     phases = {}
     for line in Path(path).read_text(errors="replace").splitlines():
         line = line.strip()
         if found := PHASE_LINE.match(line):
-            phases.setdefault((float(found[1]), int(found[2])), {}).update(
-                end=float(found[3]), ratio=float(found[4]), low=float(found[5]), high=float(found[6]))
+            place = (float(found[1]), float(found[2]), int(found[3]), int(found[4]))
+            phases.setdefault(place, {}).update(
+                end=float(found[5]), ratio=float(found[6]), low=float(found[7]), high=float(found[8]))
         elif found := KICK_LINE.match(line):
-            phases.setdefault((float(found[1]), int(found[2])), {})["kick"] = float(found[3])
+            phases.setdefault((float(found[1]), float(found[2]), int(found[3]), 0), {})["kick"] = float(found[4])
     return phases
 
 
@@ -293,13 +294,15 @@ def phase_cause(name, without, with_start):
         (lambda phase: max(phase.get("low", -1.0), phase.get("high", -1.0)))
     sources = []
     for run in (without, with_start):
-        phases = {place: phase for place, phase in phase_lines(run["folder"] / "run.log").items() if place[0] != 0}
+        phases = {place: phase for place, phase in phase_lines(run["folder"] / "run.log").items()
+                  if place[0] != 0 or place[1] != 0}
         ready = {place: phase for place, phase in phases.items() if ("kick" in phase if key == "kick" else "low" in phase)}
         if not ready:
             return f"The run.log of {describe(run)} holds no per-phase line to read the cause from."
         sources.append((max(ready, key=lambda place: size(ready[place])), ready))
     (first, first_phases), (second, second_phases) = sources
-    where = lambda place: f"code {place[0]:+g}, phase {place[1]}"
+    where = lambda place: (f"code {place[0]:+g}, phase {place[2]}" if not place[1] else
+                           f"the alternating run, phase {place[2]}, sequence {place[3]}")
     if first == second:
         return (f"Both runs take it from {where(first)}, which printed {window_text(first_phases[first], key)} without "
                 f"the start and {window_text(second_phases[second], key)} with it.")

@@ -327,14 +327,18 @@ def predict(context, sizes_now, point):
 
 
 def scaled_wiring(context, sizes_now):
-    """Return the wiring of each modelled net, scaled by the square root of the width of the devices on it"""
+    """Return the wiring of each modelled net, scaled by the square root of the width of the devices on it
+
+    A device that has no size in the wiring file, which the extracted layout therefore did not hold, is left out of both
+    sums until the next `make wiring`.
+    """
     circuit = context.circuit
     found = {}
     for net, wire in context.wiring.items():
         def attached(sizes_set):
             total = 0.0
             for item in circuit.transistors:
-                if net in (item.d, item.g, item.s):
+                if net in (item.d, item.g, item.s) and item.size in context.wiring_sizes:
                     entry = sizes_set[item.size]
                     total += entry["w"] * entry["nf"]
             for item in circuit.capacitors:
@@ -478,10 +482,20 @@ def margins(context, prediction, guard=True):
     return found
 
 
-def area(context, sizes_now):
-    """Return the drawn gate and plate area in um2"""
+# Size keys of the devices that the sizer's model leaves out
+# The first-stage equalizer keeps the first cut's size and is off in the hold phase, where the sizer reads every
+# figure. The sizer models the OTA without it: its rounds' netlists leave it out, and so does the objective's area.
+# The area that sizing reports counts it. With it in the levels netlists, its off-state leakage moved MT's current at
+# tt, 125 C, 1.62 V in the sixth digit, and the optimiser ended at other sizes.
+OUTSIDE_MODEL = ("equalizer_n", "equalizer_p")
+
+
+def area(context, sizes_now, leave_out=()):
+    """Return the drawn gate and plate area in um2, less the transistors of the size keys in leave_out"""
     total = 0.0
     for item in context.circuit.transistors:
+        if item.size in leave_out:
+            continue
         entry = sizes_now[item.size]
         total += entry["w"] * entry["nf"] * entry["l"]
     for item in context.circuit.capacitors:
@@ -540,7 +554,7 @@ def measure(context, choice, points):
         found.append((None, (f"width {size_key}", (MAX_WIDTH_UM - width) / MAX_WIDTH_UM, width, MAX_WIDTH_UM)))
         found.append((None, (f"width {size_key} least", (width - MIN_WIDTH_UM) / MIN_WIDTH_UM, width, MIN_WIDTH_UM)))
     typical = next(p for p in predictions if p.point == context.limits.typical)
-    return typical.supply_a / 1e-3 + AREA_WEIGHT * area(context, sizes_now), found
+    return typical.supply_a / 1e-3 + AREA_WEIGHT * area(context, sizes_now, OUTSIDE_MODEL), found
 
 
 def measured(task):

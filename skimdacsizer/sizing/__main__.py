@@ -40,7 +40,8 @@ def write_params(path, sizes_now, order):
 def netlist(params, folder):
     """Build the schematic netlist of a parameter file into a folder"""
     folder.mkdir(parents=True, exist_ok=True)
-    command = [HDL_PYTHON, "-m", "skimdacsizer.netlist", "--params", str(params), "--out", str(folder / "mdac_ota.spice")]
+    command = [HDL_PYTHON, "-m", "skimdacsizer.netlist", "--params", str(params), "--out", str(folder / "mdac_ota.spice"),
+               "--leave-out", ",".join(sizing.OUTSIDE_MODEL)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise sizing.SizingError(f"netlist of {params} failed: {result.stdout[-1000:]}{result.stderr[-1000:]}")

@@ -1,6 +1,6 @@
 # skimdacsizer
 
-skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage into a sized, laid-out, fully differential OTA (cell mdac_ota) on the SKY130 1.8 V devices. You describe the stage in a YAML spec, and the tool writes a SPICE netlist and a GDS of the OTA, which `signoff` then checks after extraction over the five process corners, -40 to 125 C and 1.62 to 1.98 V. The OTA has a pfet-input telescopic-cascode first stage, a pfet common-source second stage, current-buffer Miller compensation and a switched-capacitor CMFB on each stage.
+skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage into a sized, laid-out, fully differential OTA (cell mdac_ota) on the SKY130 1.8 V devices. You describe the stage in a YAML spec, and the tool writes a SPICE netlist and a GDS of the OTA, which `signoff` then checks after extraction over the five process corners, -40 to 125 C and 1.62 to 1.98 V. The OTA has a pfet-input telescopic-cascode first stage, a pfet common-source second stage, current-buffer Miller compensation and a switched-capacitor CMFB on each stage. While phi1 is high, when the MDAC samples and the OTA runs open-loop, a complementary switch shorts the first-stage outputs g2p and g2n, so that the kick that a changed input gives the summing nodes at each sample does not drive the outputs to the rails. The second stage then has no differential drive, and its outputs decay from the last residue towards each other through their own conductance (to about half of it by the end of sampling: 0.33 and 0.36 V of 0.7 V on the schematic at ff and tt, 125 C, 1.98 V).
 
 Each CMFB has two pairs of refresh capacitors that take turns, one pair across the sense capacitors in phi1 and the other in phi2, so that the common mode is held alike at the end of either phase. The second-stage CMFB refers its refresh capacitors to vocm and to vlr, the gate of a replica load that sinks the current of two replica drivers on g2p and g2n. vlr is therefore the gate voltage that the output loads need at the present first-stage output. The switches that join a refresh plate to outp or outn are complementary, an nfet in parallel with a pfet in its own n-well tied to that output, with phi1b and phi2b made by clock inverters inside the cell, so that they pass every output level of the specified swing.
 
@@ -146,11 +146,11 @@ The aims of 73 dB, 70 deg and 10 dB are the plan's, and the limits of the specif
 
 Each figure comes from the budget's small-signal half circuit with the devices' gm, gds and capacitances from the gm/ID tables, and every MIM capacitor scaled to the point's capacitor corner. The outputs, the first-stage outputs and the compensation nodes carry the wiring of the last extraction from design/mdac_ota.wiring.json, scaled by the square root of the change of the width of the devices on each net. `make wiring` writes that file from the extracted netlist of the committed sizes. The levels come from the schematic: each round builds the round's netlist, runs the levels bench at the 30 points and at tt, 27 C, 1.8 V, and takes each device's current ratio and each node level from it. Between rounds a level of the stack moves by the change of the gate-source voltages beneath it, read from the tables. The first round starts from the hand first cut of design/mdac_ota.first_cut.json and tries the table lengths next to each group's. A round that gives the sizes on the grid that it started from ends the sizer, and after four rounds the last sizes are checked once more at their own operating points.
 
-SciPy's SLSQP minimises the supply current at tt, 27 C, 1.8 V plus 2e-5 mA per um2 of gate and plate area. It works at the points where a constraint is within 0.15 of its least margin and adds any point that the result misses. A start that misses a constraint is first moved to where the least margin is greatest. The gradient is taken by forward differences of 0.005 in scaled units, each step in a worker of its own with `-j`. Every numerical library runs on one thread and nothing is drawn at random, so two runs give the same file on any number of cores.
+SciPy's SLSQP minimises the supply current at tt, 27 C, 1.8 V plus 2e-5 mA per um2 of gate and plate area. It works at the points where a constraint is within 0.15 of its least margin and adds any point that the result misses. A start that misses a constraint is first moved to where the least margin is greatest. The gradient is taken by forward differences of 0.005 in scaled units, each step in a worker of its own with `-j`. Every numerical library runs on one thread and nothing is drawn at random, so two runs give the same file on any number of cores. The file still depends on the machine and on the last digits of the levels runs. On the machine of this change the sizer of commit 98fb799 wrote other sizes than that commit holds (1.196 mA at tt, 27 C, 1.8 V), so [[rebuilt]] fails there for that commit and for this one, whose committed sizes are that commit's with the first cut's equalizer. The first-stage equalizer is off in the hold phase, where the sizer reads every figure, and the sizer models the OTA without it: its rounds' netlists leave it out (`skimdacsizer.netlist --leave-out`), and so does the objective's area (OUTSIDE_MODEL in skimdacsizer/sizing). With it in the levels netlists, its off-state leakage moved MT's current at tt, 125 C, 1.62 V in the sixth digit and the optimiser ended at other sizes, which held the alternating common mode of the cmfb bench at +70 and -36 mV at ff, 27 C, 1.98 V after 30 periods on the extracted netlist. A device that the wiring file has no size for is left out of the wiring scaling.
 
 While it runs the sizer prints each round, every hundredth evaluation with its worst constraint, point and margin, and each length tried. A spec that no sizes meet ends with the constraint that binds and its point (at 250 MS/s: settling at tt, 27 C, 1.8 V), and nothing is written. A spec key that is missing or out of range, a missing table folder or a garbled wiring file stops it before the first round.
 
-In the sizing run of this change (build/sizing, 8 cores) the sizer converged in three rounds to 0.982 mA at tt, 27 C, 1.8 V, against 0.994 mA predicted for the first cut, with 2030 um2 of gate and plate area. doc/sizing.md lists the sizes beside the first cut and the predictions beside the simulations.
+The committed sizes come from the sizing run of the supply change on the machine of that change (three rounds, 0.982 mA at tt, 27 C, 1.8 V, against 0.994 mA predicted for the first cut, 2030 um2 of gate and plate area), with the first cut's equalizer added. On the machine of the equalizer change the sizer, with the equalizer left out as above, writes exactly the sizes that commit 98fb799's sizer writes there (1.196 mA, 2259 um2 with the equalizer), so the change moves no size. doc/sizing.md lists the sizes beside the first cut and the predictions beside the simulations; it was made for commit 98fb799 and not made again, since `make size` on this machine would report on the sizes that this machine writes.
 
 ## Netlist and layout
 
@@ -169,11 +169,11 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 | ac | gain_db, ugf_mhz, pm_open_deg, idd_ma | open-loop differential AC sweep from 10 Hz to 1 GHz at five points a decade, with bench servos and 1.25 pF on each output, and idd_ma averaged over the first clock period of a clocked transient from the operating point, run only at 1.8 V where supply_current is judged; pm_open_deg is 180 degrees plus the phase at the unity-gain frequency |
 | mdac | settle_ns, final_error_pct, step_low_v, step_high_v | flip-around MDAC with bottom-plate sampling (Cs = Cf = 0.5 pF, 1 pF loads), its output precharged to -0.5 V differential in sampling and stepping to +0.5 V in a 40 ns hold |
 | loopgain | pm_deg, ugf_loop_mhz, gain_margin_db | the MDAC in its hold phase (Cs and Cf of the stage on closed switches, the next stage's Cs on each output), with Middlebrook's voltage and then current injection between each summing node and its OTA input, swept from 100 Hz to 10 GHz at five points a decade |
-| cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code |
+| cmfb | cm_error_mv, cm_ratio, cm_kick_mv | clocked flip-around MDAC (Cs = Cf = 0.5 pF, 1 pF loads) holding a residue of +0.7 V and of -0.7 V set by the reference code, and then a residue alternating between the two, set by an input that changes between periods with the reference code at zero |
 
 The stage's capacitors, load and clock come from specs/mdac_stage.yaml through build/stage/mdac_stage.inc, which `make netlist` writes (python -m skimdacsizer.stage), so a bench never types them. The benches share their harness: benches/harness.inc holds the supplies, the hold-phase clocks, the CMFB servos and the instance of mdac_ota, benches/hold_servo.inc adds the open-loop inputs with their differential servo and the hold-phase load (CL plus Cs in series with Cf), and benches/op_checks.inc solves the operating point and runs the checks below, which the ac and loopgain benches both apply.
 
-The cmfb bench starts 2 ns before the end of a sampling phase, from the DC charge balance of both CMFB loops (each control node driven where its sense capacitors carry the refresh voltage, the residue set by a differential servo on the inputs, all released after 10 ps). It runs three periods and extrapolates the common mode at the end of each phase geometrically from them. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. Each residue starts from its own operating point, and the pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the per-period ratio of either phase is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from period to period, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run (cm_long_check_mv, the distance between its end and the extrapolation), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
+The cmfb bench runs three cases: a residue of +0.7 V and of -0.7 V set by the reference code with a constant input, and a residue that alternates between them, set by a differential input of -0.35 and +0.35 V that changes in the middle of each hold, with the reference code at zero, so that each sample moves the bottom plates by 0.7 V as a busy input does. Each case starts late in a hold, 2.5 ns before phase 2 falls, from a DC solution: a differential servo on the summing nodes sets the residue and servos drive each CMFB control node to the DC charge balance of its loop (where its sense capacitors carry the refresh voltage), all released after 10 ps. The clocked MDAC's CMFB loops converge by about 0.85 a period, and the periodic state of either loop lies millivolts from that DC balance, so the start form of the bench also runs the schematic for eight periods from the same DC solution and measures how far each control node lies from the balance late in the last hold (cmfb1_shift and cmfb2_shift). The run on the extracted netlist starts with its servos moved by those shifts. The constant cases run three periods and the alternating case ten, with the trapezoidal rule at steps of at most 1 ns. The common mode at the end of each phase is extrapolated geometrically from the last three periods of a constant case, and from the last three holds (and sampling phases) of each residue of the alternating case, two periods apart. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. The pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the ratio of any sequence is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from one read period to the next, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run at +0.7 V (cm_long_check_mv, the distance between its end and the extrapolation of the short form), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
 
 The ac and loopgain benches give no figure when, at their operating point, the outputs are more than 10 mV apart, the output common mode is more than 10 mV from vocm, vcmi lies outside 0.1 V to vdd - 0.8 V, or the tail's VSD lies outside 0.15 to 0.45 V. Over the 30 points the schematic puts vcmi between 0.19 and 1.02 V and the tail's VSD between 0.19 and 0.29 V.
 
@@ -195,8 +195,8 @@ settle_ns is the time from the start of phase 2's rising edge until the output d
 
 Solved from nothing, an operating point of the extracted netlist takes several hundred iterations of gmin stepping, and each costs a factorisation of about 3750 equations. Every operating point of the ac, loopgain, cmfb and mdac benches on the extracted netlist therefore starts from the schematic's operating point at the same corner, temperature, supply and sample. skimdacsizer/start.py runs each of these benches for sign-off (the `command` form of signoff/mdac_ota.toml) in three steps:
 
-1. The deck runs on the schematic netlist with `start_form=1`, which solves only its operating points, one for each DC state that the deck visits (each residue code, and the vocm step of the long form), and writes each to start_ops.txt.
-2. start.spice is written from them: a `.nodeset` line for each net of the bench and for each net of mdac_ota that the extracted netlist names, with its value chosen by the parameters of the DC state. ngspice evaluates these lines again after `alterparam` and `reset`, so each residue starts from its own solution. The file is keyed by bench, corner, temperature, supply and sample, and it is read back and checked against the run before use.
+1. The deck runs on the schematic netlist with `start_form=1`, which solves only its operating points, one for each DC state that the deck visits (each residue code, and the vocm step of the long form), and writes each to start_ops.txt. The cmfb bench also writes, after the line `start: parameters`, the CMFB shifts that it measured on the schematic for the run from each operating point.
+2. start.spice is written from them: a `.nodeset` line for each net of the bench and for each net of mdac_ota that the extracted netlist names, with its value chosen by the parameters of the DC state. ngspice evaluates these lines again after `alterparam` and `reset`, so each residue starts from its own solution. Each parameter that the start form measured gets a `.param` line chosen the same way. The file is keyed by bench, corner, temperature, supply and sample, and it is read back and checked against the run before use.
 3. The deck runs on the extracted netlist with start.spice included.
 
 The command form was chosen because signoff tells a command the point that it runs (corner, temperature, supply and sample), and a deck alone cannot tell which process corner its models are. In this form signoff takes the printed figures as they are and checks the output for ngspice's errors, but it no longer reads the deck itself, so its checks of a deck's temperature and measure windows do not apply to these two benches (signoff notes this in every run). Nets that only sources or inductors touch are left out of the start, because KLU refuses a `.nodeset` on a net without a conductance and then runs nothing. That refusal, a missing or garbled start, or a start keyed for another point is an error of the run. When the schematic itself has no operating point, or a DC state of the run is missing from the start, the bench prints no figure and says why. Every operating point prints its iteration count, and each run prints op_count, op_iterations_max and its CPU time split into cpu_start_s (the schematic run), cpu_run_s (the extracted run) and cpu_script_s (the script itself). `--at start=0` runs a bench from no start, which `make review-start` uses for its comparison.
@@ -235,21 +235,21 @@ CI runs .ci/run from a fresh clone. It checks the tools, creates both Python env
 
 ## Results
 
-The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the sizer's committed sizes, with signoff 1.6c, in the two-core CI run of commit 4de14b0 (doc/review/ci_two_cores.txt).
+The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the committed sizes with the first-stage equalizer, with signoff 1.6c, run on eight cores on the working tree of the equalizer change (build/signoff/mdac_ota/report.json of that run; [[rebuilt]] was not judged there, see Sizing).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | dc_gain | at least 70 dB | 82.4 dB (30 points, up to 87.4 dB) | ff, 125 C, 1.98 V |
-| phase_margin | at least 60 deg | 69.1 deg (30 points, up to 81.1 deg) | ff, -40 C, 1.62 V |
-| settling | at most 15 ns | 14.51 ns (29 points, from 9.40 ns), no figure at fs, 125 C, 1.98 V | ss, 125 C, 1.98 V |
-| supply_current | at most 2 mA | 1.003 mA (5 corners, from 0.988 mA) | fs, 27 C, 1.8 V |
-| cm_error | at most 25 mV | 12.6 mV (30 points, from 4.2 mV) | ff, -40 C, 1.98 V |
-| area (stretch) | at most 20000 um2 | 20747 um2 (332.5 x 62.4 um), missed | bounding box |
+| phase_margin | at least 60 deg | 67.1 deg (30 points, up to 79.5 deg) | ff, -40 C, 1.62 V |
+| settling | at most 15 ns | 14.59 ns (29 points, from 9.70 ns), no figure at fs, 125 C, 1.98 V | ss, 125 C, 1.98 V |
+| supply_current | at most 2 mA | 1.001 mA (5 corners, from 0.985 mA) | fs, 27 C, 1.8 V |
+| cm_error | at most 25 mV | 17.8 mV (30 points, from 3.6 mV) | ff, 27 C, 1.98 V |
+| area (stretch) | at most 20000 um2 | 20828 um2 (333.8 x 62.4 um), missed | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS, RC extraction and [[rebuilt]] pass. The planted faults cmfb_sense_inverted and miller_cap_tenth are caught, by cm_error and phase_margin. The settling row is met at the 29 points where the mdac bench gives a figure, at most 14.51 ns at ss, 125 C, 1.98 V and 14.47 ns at ss, 125 C, 1.62 V. At fs, 125 C, 1.98 V it gives none: from the schematic's CMFB state the output moves 0.1025 mV over the last 10 ns of the hold, where the bench allows 0.1 mV (0.04 mV when the bench runs its four periods on the extracted netlist). The row therefore stays in signoff/pending, and with it input_pair_quarter_width, which signoff cannot plant while the row fails without it. On a copy with that fault the mdac bench gave 15.80 ns at ss, 125 C, 1.62 V and no figure at six of nine points at 1.62 V (`signoff sim ... mdac --corner ss,tt,ff --at temp=-40,27,125 --at vdd=1.62`, commit 235edc5). The swing row has no bench yet, so the verdict is SIGNOFF OPEN. At tt, 27 C, 1.8 V, which is not a sign-off point, the mdac bench gives 11.32 ns (doc/sizing.md). At fs and ss, -40 C, 1.62 V the step runs from -0.4977 to +0.4998 V and from -0.4980 to +0.4998 V, within 3 mV of 1 V. The sizer's settling is 1.5 to 17 % short of the extracted figure at the seven points of doc/sizing.md and a listed miss at five; the prediction also misses the schematic at sf and fs, -40 C, 1.62 V, and the sizer's loop crossover is 16 to 19 % above the probed loop's, which the refinement loop is to correct (unbuilt:optimiser:sizing). The model is therefore no longer long, as it was for the layout of the supply change. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), and the output common mode of its operating point is within 1.72 mV of vocm. The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Every operating point of the 125 extracted runs started from the schematic's and took 7 to 10 Newton iterations. supply_current now averages the first clock period from the operating point, where it averaged the second (0.993 to 1.013 mA in the two-core CI run of commit 97969a3). The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
+DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The planted faults cmfb_sense_inverted and miller_cap_tenth are caught, by cm_error and phase_margin. cm_error includes the cmfb bench's alternating case, whose largest figure is 17.5 mV (ff, -40 C, 1.98 V); the constant residues give 17.8 mV at ff, 27 C, 1.98 V, and at fs, 125 C, 1.98 V the alternating case gives 12.5 mV. Before the equalizer the alternating case read 52.1 to 99.7 mV at ff and fs, 125 C, 1.62 V and 1.98 V, and no figure at fs, 125 C, 1.98 V (the same bench on the sizes of commit 98fb799 without the equalizer, in a copy). The equalizer's junctions on g2p and g2n took 2.0 deg of phase margin (69.1 deg before) and added up to 0.08 ns of settling (14.51 ns before at ss, 125 C, 1.98 V). The settling row is met at the 29 points where the mdac bench gives a figure, at most 14.59 ns at ss, 125 C, 1.98 V and 14.36 ns at ss, 125 C, 1.62 V. At fs, 125 C, 1.98 V it gives none: from the schematic's CMFB state the output moves 0.1056 mV over the last 10 ns of the hold, where the bench allows 0.1 mV. The row therefore stays in signoff/pending, and with it input_pair_quarter_width, which signoff cannot plant while the row fails without it. On a copy with that fault the mdac bench gave 15.80 ns at ss, 125 C, 1.62 V and no figure at six of nine points at 1.62 V (`signoff sim ... mdac --corner ss,tt,ff --at temp=-40,27,125 --at vdd=1.62`, commit 235edc5). The swing row has no bench yet, so the verdict is SIGNOFF OPEN. At tt, 27 C, 1.8 V, which is not a sign-off point, the mdac bench gives 11.32 ns (doc/sizing.md). At fs and ss, -40 C, 1.62 V the step runs from -0.4977 to +0.4998 V and from -0.4980 to +0.4998 V, within 3 mV of 1 V. The sizer's settling is 1.5 to 17 % short of the extracted figure at the seven points of doc/sizing.md and a listed miss at five; the prediction also misses the schematic at sf and fs, -40 C, 1.62 V, and the sizer's loop crossover is 16 to 19 % above the probed loop's, which the refinement loop is to correct (unbuilt:optimiser:sizing). The model is therefore no longer long, as it was for the layout of the supply change. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), and the output common mode of its operating point is within 1.72 mV of vocm. The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Every operating point of the 125 extracted runs started from the schematic's and took 7 to 10 Newton iterations. supply_current now averages the first clock period from the operating point, where it averaged the second (0.993 to 1.013 mA in the two-core CI run of commit 97969a3). The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
 
-The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
+The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and before the equalizer, and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-CI on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) took 2203 s (36.7 minutes) at commit 4de14b0, of which 277 s for the sizer, 1152 s for the spec rows and 633 s for the fault phase. Review runs used the other cores of the machine at the same time, so these times are on the high side; at commit 235edc5, with fewer of them beside it, the same CI took 1982 s (1034 s spec, 460 s faults), and at commit 97969a3, before the mdac bench, 1430 s. The cost table (`make review-cost`, doc/review/cost.md, two runs at once at tt and ss, 27 C, 1.62 V, on the sized layout, with the machine otherwise idle) gives an extracted mdac run 15.2 CPU s, of which 1.4 s for its control script and 13.6 s for the 56.5 ns of extracted transient, against the plan's 20 s. An ac run with its 40 ns clocked transient at 1.8 V costs 18.9 s (plan 20 s, 39.8 s with the 80 ns transient before this change), a cmfb run 21.8 s (plan 40 s), a loopgain run 6.3 s and an ac run 4.2 s. An mdac run with input_pair_quarter_width planted costs 13.1 s. The table measured under the load of a CI run beside it gave mdac 34.6 s and the clocked ac run 30.4 s, so CPU times on this shared machine move by half between runs. The cmfb bench stays as it was: at 21.8 s it is well inside its 40 s, so no tolerance, step or edge of it was changed. The table projects today's configuration at 25.4 minutes on two cores against the 36.7 measured beside the review runs, and the whole sign-off, with the swing and offset benches charged as ac runs, at 33.8 minutes, within the aim of 50 and the 60-minute limit. Its fault phase is 6.6 minutes, the settling fault's 30 mdac runs on one core, against the 10.6 minutes of the loaded CI run, in which signoff did not plant the settling fault because the row fails without it. On KLU the cmfb run stays 4.6 to 5.0 times faster than on Sparse, with cm_error_mv within 0.08 mV (doc/review/cost.md).
+The machine of the equalizer change runs every bench about 1.6 to 1.9 times slower than the machine of the cost table before it: `make review-cost` (doc/review/cost.md, run on the working tree of this change before the cmfb bench moved to the trapezoidal rule at 1 ns) gives an extracted ac run 7.9 CPU s (4.2 before), loopgain 11.7 s (6.3), mdac 24.8 s (15.2), DRC, LVS and extraction 13.6 s (7.7), and the cmfb bench, with its alternating case and gear integration at 0.5 ns, 126.0 s (21.8 s for the two constant cases on the old machine). It projects the whole sign-off at 79.7 minutes on two cores, past the limit of 60; the cmfb bench is 31.5 of them, and the swing and offset benches (4.6) and the settling fault's phase (18.8, not planted while the settling row is open) are not run today. The trapezoidal rule at 1 ns took one cmfb run at tt, 27 C, 1.62 V from 104 to 80 CPU s (next to two other runs), and the 30 points of the committed bench averaged 90.8 CPU s a run with eight runs at once. The two-core CI of this change is the measure of what CI takes today (see below). The table was not made again after the move to the trapezoidal rule. The Sparse reruns of the cmfb deck were stopped after 300 s this time, so the table gives no KLU comparison.
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.

@@ -6,64 +6,64 @@ The sign-off that CI runs must finish within 60 minutes on a machine with two co
 
 The ac, cmfb, loopgain and mdac benches run through their control script, which first solves the operating point of each DC state on the schematic and then runs the deck on the extracted netlist from that start. A run of these benches therefore costs its control script (the schematic start and the Python script, as the script prints them) and the extracted ngspice run, and the rest of its CPU time is signoff's own work in the call.
 
-The runs were made on the working tree at commit 4de14b0 with its uncommitted changes. The figures of earlier designs are kept in the git history of this report.
+The runs were made on the working tree at commit 98fb799 with its uncommitted changes. The figures of earlier designs are kept in the git history of this report.
 
 ## Measured figures
 
 | figure | unit | value |
 |---|---|---|
-| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 4.2 |
-| ac, of which the control script (schematic start and Python) | s | 0.5 |
-| ac, of which the extracted ngspice run | s | 3.6 |
+| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 7.9 |
+| ac, of which the control script (schematic start and Python) | s | 0.9 |
+| ac, of which the extracted ngspice run | s | 6.8 |
 | ac, most iterations of one operating point of the extracted run |  | 9 |
-| ac, wall time of the call (extraction, then two runs at once) | s | 7.6 |
-| ac_clocked at 1.8 V, operating point, AC sweep and 40 ns clocked transient, CPU per run | s | 18.9 |
-| ac_clocked, of which the control script (schematic start and Python) | s | 0.4 |
-| ac_clocked, of which the extracted ngspice run | s | 18.5 |
+| ac, wall time of the call (extraction, then two runs at once) | s | 14.2 |
+| ac_clocked at 1.8 V, operating point, AC sweep and 40 ns clocked transient, CPU per run | s | 36.3 |
+| ac_clocked, of which the control script (schematic start and Python) | s | 0.7 |
+| ac_clocked, of which the extracted ngspice run | s | 35.6 |
 | ac_clocked, most iterations of one operating point of the extracted run |  | 10 |
-| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 22.3 |
-| cmfb at 1.62 V, CPU per run | s | 21.8 |
-| cmfb, of which the control script (schematic start and Python) | s | 0.8 |
-| cmfb, of which the extracted ngspice run | s | 20.7 |
-| cmfb, most iterations of one operating point of the extracted run |  | 9 |
-| cmfb, wall time of the call (extraction, then two runs at once) | s | 26.9 |
-| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | 2.8 |
-| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | 6.4 |
-| fault_input_pair_quarter_width at 1.62 V, CPU per run | s | 13.1 |
-| fault_input_pair_quarter_width, wall time of the call (extraction, then two runs at once) | s | 16.9 |
-| fault_miller_cap_tenth at 1.62 V, loopgain bench with the fault planted, CPU per run | s | 5.4 |
-| fault_miller_cap_tenth, wall time of the call (extraction, then two runs at once) | s | 8.5 |
-| headroom at 1.62 V, on the schematic, CPU per run | s | 0.9 |
-| headroom, wall time of the call (two runs at once) | s | 0.7 |
-| levels at 1.62 V, on the schematic, CPU per run | s | 0.8 |
-| levels, wall time of the call (two runs at once) | s | 0.7 |
-| loopgain at 1.62 V, operating point and two AC sweeps, CPU per run | s | 6.3 |
-| loopgain, of which the control script (schematic start and Python) | s | 0.5 |
-| loopgain, of which the extracted ngspice run | s | 5.7 |
+| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 44.9 |
+| cmfb at 1.62 V, CPU per run | s | 126.0 |
+| cmfb, of which the control script (schematic start and Python) | s | 7.3 |
+| cmfb, of which the extracted ngspice run | s | 117.7 |
+| cmfb, most iterations of one operating point of the extracted run |  | 8 |
+| cmfb, wall time of the call (extraction, then two runs at once) | s | 133.7 |
+| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | 19.2 |
+| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | 27.8 |
+| fault_input_pair_quarter_width at 1.62 V, CPU per run | s | 37.4 |
+| fault_input_pair_quarter_width, wall time of the call (extraction, then two runs at once) | s | 45.1 |
+| fault_miller_cap_tenth at 1.62 V, loopgain bench with the fault planted, CPU per run | s | 15.3 |
+| fault_miller_cap_tenth, wall time of the call (extraction, then two runs at once) | s | 23.2 |
+| headroom at 1.62 V, on the schematic, CPU per run | s | 1.4 |
+| headroom, wall time of the call (two runs at once) | s | 1.4 |
+| levels at 1.62 V, on the schematic, CPU per run | s | 1.6 |
+| levels, wall time of the call (two runs at once) | s | 1.6 |
+| loopgain at 1.62 V, operating point and two AC sweeps, CPU per run | s | 11.7 |
+| loopgain, of which the control script (schematic start and Python) | s | 0.8 |
+| loopgain, of which the extracted ngspice run | s | 11.0 |
 | loopgain, most iterations of one operating point of the extracted run |  | 9 |
-| loopgain, wall time of the call (extraction, then two runs at once) | s | 10.1 |
-| mdac at 1.62 V, CPU per run | s | 15.2 |
-| mdac, of which the control script (schematic start and Python) | s | 1.4 |
-| mdac, of which the extracted ngspice run | s | 13.6 |
+| loopgain, wall time of the call (extraction, then two runs at once) | s | 17.8 |
+| mdac at 1.62 V, CPU per run | s | 24.8 |
+| mdac, of which the control script (schematic start and Python) | s | 2.0 |
+| mdac, of which the extracted ngspice run | s | 22.5 |
 | mdac, most iterations of one operating point of the extracted run |  | 8 |
-| mdac, wall time of the call (extraction, then two runs at once) | s | 18.6 |
-| switch_track at 1.62 V, CPU per run | s | over 297 (stopped) |
+| mdac, wall time of the call (extraction, then two runs at once) | s | 30.7 |
+| switch_track at 1.62 V, CPU per run | s | over 294 (stopped) |
 | switch_track, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) |
-| switches at 1.62 V, CPU per run | s | over 297 (stopped) |
+| switches at 1.62 V, CPU per run | s | over 294 (stopped) |
 | switches, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) |
-| extraction before each signoff sim, CPU | s | 3.6 |
-| extraction before each signoff sim, wall | s | 3.1 |
-| DRC as signoff reports it | s | 2.8 |
-| LVS as signoff reports it | s | 1.1 |
-| extraction as signoff reports it | s | 3.9 |
-| DRC, LVS and extraction in one signoff run, CPU | s | 7.7 |
-| DRC, LVS and extraction in one signoff run, wall | s | 4.2 |
-| netlist build, CPU | s | 1.3 |
-| GDS build, CPU | s | 0.2 |
-| resistors in the extracted netlist |  | 14995 |
-| capacitors in the extracted netlist |  | 2612 |
-| devices in the extracted netlist |  | 568 |
-| load average of the machine before each call, mean |  | 1.4 |
+| extraction before each signoff sim, CPU | s | 6.4 |
+| extraction before each signoff sim, wall | s | 5.9 |
+| DRC as signoff reports it | s | 4.9 |
+| LVS as signoff reports it | s | 2.0 |
+| extraction as signoff reports it | s | 7.1 |
+| DRC, LVS and extraction in one signoff run, CPU | s | 13.6 |
+| DRC, LVS and extraction in one signoff run, wall | s | 7.9 |
+| netlist build, CPU | s | 1.5 |
+| GDS build, CPU | s | 0.4 |
+| resistors in the extracted netlist |  | 15107 |
+| capacitors in the extracted netlist |  | 2607 |
+| devices in the extracted netlist |  | 571 |
+| load average of the machine before each call, mean |  | 1.8 |
 
 ## Runs against the plan
 
@@ -71,22 +71,19 @@ The plan allows each bench a CPU time for one run on the extracted netlist, meas
 
 | bench | CPU s per run | plan, CPU s | within the plan |
 |---|---|---|---|
-| ac | 4.2 | 12 | yes |
-| ac_clocked | 18.9 | 20 | yes |
-| cmfb | 21.8 | 40 | yes |
-| loopgain | 6.3 | 12 | yes |
-| mdac | 15.2 | 20 | yes |
+| ac | 7.9 | 12 | yes |
+| ac_clocked | 36.3 | 20 | no |
+| cmfb | 126.0 | 40 | no |
+| loopgain | 11.7 | 12 | yes |
+| mdac | 24.8 | 20 | no |
+
+Over the plan: ac_clocked, cmfb and mdac.
 
 ## The cmfb bench on KLU and on Sparse
 
 The cmfb bench runs on ngspice's KLU solver. To compare, the composed deck of each extracted run above (which includes its start) was run again with the word klu taken out of its `.option` line, so that ngspice uses its default Sparse solver. The two reruns ran at once, as the measured runs did. The schematic start was not run again, and its CPU time is the same for both.
 
-| corner | extracted run on KLU, CPU s | on Sparse, CPU s | Sparse / KLU | cm_error_mv on KLU | cm_error_mv on Sparse |
-|---|---|---|---|---|---|
-| tt | 22.7 | 105.1 | 4.63 | 5.9911 | 5.9914 |
-| ss | 18.7 | 92.8 | 4.95 | 4.9020 | 4.8218 |
-
-The two solvers give cm_error_mv within 0.0801 mV of each other. The two reruns took 105.3 s of wall time.
+The Sparse reruns were stopped after 300 s, so they give no CPU time and no figure.
 
 ## Projection
 
@@ -95,23 +92,23 @@ The two solvers give cm_error_mv within 0.0801 mV of each other. The two reruns 
 | venvs from the registry | - | - | - | 3.0 |
 | unit tests | - | - | - | 3.0 |
 | sizing with the refinement loop | - | - | - | 6.0 |
-| netlist and GDS build | 1 | 1.5 | 0.0 | 0.0 |
-| DRC, LVS and extraction | 1 | 7.7 | 0.1 | 0.1 |
-| ac | 30 | 4.2 | 2.1 | 1.1 |
-| ac_clocked | 5 | 18.9 | 1.6 | 0.8 |
-| loopgain | 30 | 6.3 | 3.2 | 1.6 |
-| mdac | 30 | 15.2 | 7.6 | 3.8 |
+| netlist and GDS build | 1 | 1.9 | 0.0 | 0.0 |
+| DRC, LVS and extraction | 1 | 13.6 | 0.2 | 0.1 |
+| ac | 30 | 7.9 | 3.9 | 2.0 |
+| ac_clocked | 5 | 36.3 | 3.0 | 1.5 |
+| loopgain | 30 | 11.7 | 5.9 | 2.9 |
+| mdac | 30 | 24.8 | 12.4 | 6.2 |
 | switches (no row, not run) | 0 | - | 0.0 | 0.0 |
 | switch_track (no row, not run) | 0 | - | 0.0 | 0.0 |
 | headroom (no row, not run) | 0 | - | 0.0 | 0.0 |
 | levels (no row, not run) | 0 | - | 0.0 | 0.0 |
-| cmfb | 30 | 21.8 | 10.9 | 5.5 |
-| swing (as ac) | 30 | 4.2 | 2.1 | 1.1 |
-| offset (as ac) | 40 | 4.2 | 2.8 | 1.4 |
-| faults (the later of the two cores) | - | - | - | 6.6 |
-| total | | | | 33.8 |
+| cmfb | 30 | 126.0 | 63.0 | 31.5 |
+| swing (as ac) | 30 | 7.9 | 3.9 | 2.0 |
+| offset (as ac) | 40 | 7.9 | 5.3 | 2.6 |
+| faults (the later of the two cores) | - | - | - | 18.8 |
+| total | | | | 79.7 |
 
-The projected sign-off takes 33.8 minutes on two cores, within the aim of 50 minutes and the CI limit of 60. The costliest step is faults (the later of the two cores), at 6.6 minutes.
+The projected sign-off takes 79.7 minutes on two cores, which is past the CI limit of 60 minutes by 19.7 minutes and past the aim of 50 by 29.7. It does not fit. The costliest step is cmfb, at 31.5 minutes.
 
 Each bench still to come is charged as a run of today's bench that simulates the same kind of circuit, at that bench's measured cost.
 
@@ -128,13 +125,13 @@ Signoff plants the faults in the order listed, 2 copies at a time with 1 of the 
 
 | fault | runs | CPU s per run | minutes on its core | core | ends, minutes into the phase |
 |---|---|---|---|---|---|
-| fault input_pair_quarter_width (spec:settling) | 30 | 13.1 | 6.6 | 1 | 6.6 |
-| fault cmfb_sense_inverted (spec:cm_error) | 30 | 2.8 | 1.5 | 2 | 1.5 |
-| fault miller_cap_tenth (spec:phase_margin) | 30 | 5.4 | 2.8 | 2 | 4.2 |
-| fault compensation_node_short (lvs) | 0 | - | 0.1 | 2 | 4.3 |
-| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 4.7 |
+| fault input_pair_quarter_width (spec:settling) | 30 | 37.4 | 18.8 | 1 | 18.8 |
+| fault cmfb_sense_inverted (spec:cm_error) | 30 | 19.2 | 9.7 | 2 | 9.7 |
+| fault miller_cap_tenth (spec:phase_margin) | 30 | 15.3 | 7.8 | 2 | 17.5 |
+| fault compensation_node_short (lvs) | 0 | - | 0.1 | 2 | 17.6 |
+| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 18.0 |
 
-The cores end at 6.6 minutes (core 1) and 4.7 minutes (core 2), so the fault phase takes 6.6 minutes, the chain of core 1.
+The cores end at 18.8 minutes (core 1) and 18.0 minutes (core 2), so the fault phase takes 18.8 minutes, the chain of core 1.
 
 ## CI on two cores
 
@@ -142,9 +139,9 @@ The log doc/review/ci_two_cores.txt holds the output of `taskset -c 0,1 bash .ci
 
 | figure | projection, whole sign-off | projection, today's configuration | CI run on two cores |
 |---|---|---|---|
-| total wall time, minutes | 33.8 | 25.4 | 36.7 |
-| benches (spec check), minutes | 15.1 | 12.7 | 19.2 |
-| fault phase (faults check), minutes | 6.6 | 6.6 | 10.6 |
+| total wall time, minutes | 79.7 | 69.1 | 36.7 |
+| benches (spec check), minutes | 48.7 | 44.1 | 19.2 |
+| fault phase (faults check), minutes | 18.8 | 18.8 | 10.6 |
 
 Each step of the CI run and each check of its sign-off took the wall time below.
 
@@ -173,28 +170,28 @@ One run takes one core, so its CPU time is at most the wall time of the call les
 
 | kind of run | CPU s per run | wall s less extraction | ratio |
 |---|---|---|---|
-| ac | 4.2 | 4.5 | 0.94 |
-| ac_clocked | 18.9 | 19.2 | 0.99 |
-| cmfb | 21.8 | 23.9 | 0.91 |
-| fault_cmfb_sense_inverted | 2.8 | 3.3 | 0.84 |
-| fault_input_pair_quarter_width | 13.1 | 13.9 | 0.94 |
-| fault_miller_cap_tenth | 5.4 | 5.4 | 0.99 |
-| headroom | 0.9 | 0.7 | 1.20 |
-| levels | 0.8 | 0.7 | 1.19 |
-| loopgain | 6.3 | 7.0 | 0.90 |
-| mdac | 15.2 | 15.6 | 0.97 |
+| ac | 7.9 | 8.3 | 0.95 |
+| ac_clocked | 36.3 | 39.0 | 0.93 |
+| cmfb | 126.0 | 127.8 | 0.99 |
+| fault_cmfb_sense_inverted | 19.2 | 21.9 | 0.88 |
+| fault_input_pair_quarter_width | 37.4 | 39.2 | 0.95 |
+| fault_miller_cap_tenth | 15.3 | 17.3 | 0.88 |
+| headroom | 1.4 | 1.4 | 0.96 |
+| levels | 1.6 | 1.6 | 0.96 |
+| loopgain | 11.7 | 11.9 | 0.99 |
+| mdac | 24.8 | 24.8 | 1.00 |
 
 The control script prints the CPU time of its schematic start, of its extracted run and of itself. Their sum is part of the run's share of the call, so a sum above 1.1 of that share fails the table. Every run of these benches printed a start of more than zero CPU seconds, so none ran without it.
 
 | kind of run | CPU s per run | control script | extracted run | rest | printed / per run |
 |---|---|---|---|---|---|
-| ac | 4.2 | 0.5 | 3.6 | 0.1 | 0.97 |
-| ac_clocked | 18.9 | 0.4 | 18.5 | 0.1 | 0.99 |
-| cmfb | 21.8 | 0.8 | 20.7 | 0.3 | 0.99 |
-| loopgain | 6.3 | 0.5 | 5.7 | 0.1 | 0.98 |
-| mdac | 15.2 | 1.4 | 13.6 | 0.2 | 0.99 |
+| ac | 7.9 | 0.9 | 6.8 | 0.2 | 0.98 |
+| ac_clocked | 36.3 | 0.7 | 35.6 | 0.0 | 1.00 |
+| cmfb | 126.0 | 7.3 | 117.7 | 1.0 | 0.99 |
+| loopgain | 11.7 | 0.8 | 11.0 | -0.1 | 1.01 |
+| mdac | 24.8 | 2.0 | 22.5 | 0.3 | 0.99 |
 
-The DRC, LVS and extraction that signoff reports add up to 7.8 s, against 7.7 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 1.5 CPU s in 1.0 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
+The DRC, LVS and extraction that signoff reports add up to 14.0 s, against 13.6 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 1.9 CPU s in 1.3 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
 
 ## Runs
 
