@@ -679,7 +679,7 @@ where each stands now.
      - Alternating residues at fs, 125 C, 1.98 V: -27.6 mV, still growing.
      - high
      - Short g2p to g2n while sampling.
-     - Fixed: the alternating cmfb run reads at most 17.5 mV at 30 extracted points.
+     - Fixed: the alternating cmfb run reads at most 17.2 mV at 30 extracted points.
 
 Random fault from the review of the first block
 -----------------------------------------------
