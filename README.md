@@ -250,6 +250,6 @@ DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The planted
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and before the equalizer, and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-The machine of the equalizer change runs every bench about 1.6 to 1.9 times slower than the machine of the cost table before it: `make review-cost` (doc/review/cost.md, run on the working tree of this change before the cmfb bench moved to the trapezoidal rule at 1 ns) gives an extracted ac run 7.9 CPU s (4.2 before), loopgain 11.7 s (6.3), mdac 24.8 s (15.2), DRC, LVS and extraction 13.6 s (7.7), and the cmfb bench, with its alternating case and gear integration at 0.5 ns, 126.0 s (21.8 s for the two constant cases on the old machine). It projects the whole sign-off at 79.7 minutes on two cores, past the limit of 60; the cmfb bench is 31.5 of them, and the swing and offset benches (4.6) and the settling fault's phase (18.8, not planted while the settling row is open) are not run today. The trapezoidal rule at 1 ns took one cmfb run at tt, 27 C, 1.62 V from 104 to 80 CPU s (next to two other runs), and the 30 points of the committed bench averaged 90.8 CPU s a run with eight runs at once, and 80.4 s in the six-core CI run of commit 6aab228 (ac 13.1 s, loopgain 12.0 s, mdac 28.2 s there). The two-core CI of this change is the measure of what CI takes today (see below). The table was not made again after the move to the trapezoidal rule. The Sparse reruns of the cmfb deck were stopped after 300 s this time, so the table gives no KLU comparison.
+The machine of the equalizer change runs every bench about 1.6 to 1.9 times slower than the machine of the cost table before it: `make review-cost` (doc/review/cost.md, run on the working tree of this change before the cmfb bench moved to the trapezoidal rule at 1 ns) gives an extracted ac run 7.9 CPU s (4.2 before), loopgain 11.7 s (6.3), mdac 24.8 s (15.2), DRC, LVS and extraction 13.6 s (7.7), and the cmfb bench, with its alternating case and gear integration at 0.5 ns, 126.0 s (21.8 s for the two constant cases on the old machine). It projects the whole sign-off at 79.7 minutes on two cores, past the limit of 60; the cmfb bench is 31.5 of them, and the swing and offset benches (4.6) and the settling fault's phase (18.8, not planted while the settling row is open) are not run today. The trapezoidal rule at 1 ns took one cmfb run at tt, 27 C, 1.62 V from 104 to 80 CPU s (next to two other runs), and the 30 points of the committed bench averaged 90.8 CPU s a run with eight runs at once, and 80.4 s in the six-core CI run of commit 6aab228 (ac 13.1 s, loopgain 12.0 s, mdac 28.2 s there). The two-core CI of commit 6aab228 (a clean clone, `taskset -c 0,1 bash .ci/run`, beside the six-core run on the other cores) took 729 s for the sizer, 268 s for the unit tests and 2089 s for the spec rows, and was in its fault phase at 53 minutes, so CI on two cores now takes more than the 60 minutes it is allowed; that run had not ended when this was written. The table was not made again after the move to the trapezoidal rule. The Sparse reruns of the cmfb deck were stopped after 300 s this time, so the table gives no KLU comparison.
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
