@@ -1,10 +1,13 @@
 * mdac_ota output common-mode error in the clocked flip-around MDAC
 
 * Options
-* The trapezoidal rule with steps of at most 1 ns, for cost: on the extracted netlist at tt, 27 C, 1.62 V one run took
-* 104 CPU s with gear at 0.5 ns, 87 s with trap at 0.5 ns and 80 s with trap at 1 ns, and cm_error_mv read 3.69,
-* 3.70 and 3.90 mV.
-.option method=trap reltol=1e-4 klu
+* The trapezoidal rule with steps of at most 1 ns and reltol 3e-4, for cost. On the extracted netlist at tt, 27 C,
+* 1.62 V one run took 104 CPU s with gear at 0.5 ns, 87 s with trap at 0.5 ns and 80 s with trap at 1 ns, and
+* cm_error_mv read 3.69, 3.70 and 3.90 mV, all at reltol 1e-4. At ff, 27 C, 1.98 V and fs, 125 C, 1.98 V, reltol 3e-4
+* against 1e-4 took 71 and 59 CPU s against 110 and 92, and cm_error_mv read 17.44 and 15.19 mV against 18.33 and
+* 12.94 mV. The second point's figure comes from the sampling phase of the alternating run, which 24 periods at 1e-4
+* take to 14.1 mV, so both tolerances miss it by about 1 mV there.
+.option method=trap reltol=3e-4 klu
 
 * Stage of the specification
 .include build/stage/mdac_stage.inc

@@ -7,6 +7,11 @@
 .include benches/boot_switch.inc
 .include benches/middlebrook.inc
 
+* Options
+* ngspice's KLU solver, for cost. At the 30 points on the extracted netlist it gave pm_deg, gain_margin_db and
+* ugf_loop_mhz within 0.001 of the default solver's, and the runs took 193 CPU s in all against 473.
+.option klu
+
 * Parameters
 .param switch_w=10
 .param reset_w=4

@@ -372,3 +372,24 @@ def test_review_report_names_the_largest_error_in_either_order():
         assert "2 points were compared and 1 lie outside their table." in text
     with pytest.raises(TableError, match="no point"):
         table_review.report([outside], finger)
+
+
+# Values kept by a table
+
+def test_a_kept_value_equals_a_fresh_tables_and_survives_the_memory_limit(monkeypatch):
+    monkeypatch.setattr(tables, "VALUE_MEMORY", 3)
+    kept, fresh = Tables(GMID).table(*NFET), Table(GMID / Tables(GMID).table(*NFET).path.name)
+    points = [("id_w", 14.2, 0.45), ("gm_gds", 9.7, 1.1), ("vgs", 20.3, 0.07), ("cgg_w", 5.1, 0.3)]
+    first = [kept.value(*point) for point in points]
+    assert len(kept.values) <= 3
+    again = [kept.value(*point) for point in reversed(points)][::-1]
+    assert first == again == [fresh.interpolate(*point) for point in points]
+    assert kept.value("id_w", 14.2, 0.45) != kept.value("id_w", 14.2, 0.46)
+
+
+def test_a_point_outside_is_refused_each_time_and_never_kept():
+    table = Tables(GMID).table(*NFET)
+    for _ in range(2):
+        with pytest.raises(TableError, match="outside"):
+            table.value("gm_gds", 25.01, 0.5)
+    assert ("gm_gds", 25.01, 0.5) not in table.values

@@ -26,7 +26,7 @@ make
 make test
 ```
 
-`make` runs the main job on specs/mdac_stage.yaml. It runs the sizer (build/sizing/mdac_ota.params.json) and writes the netlist (build/netlist/mdac_ota.spice) and the GDS (build/gds/mdac_ota.gds) from the committed sizes. `make test` runs the unit tests and then `signoff run signoff/mdac_ota.toml`.
+`make` runs the main job on specs/mdac_stage.yaml. It runs the sizer (build/sizing/mdac_ota.params.json) and writes the netlist (build/netlist/mdac_ota.spice) and the GDS (build/gds/mdac_ota.gds) from the committed sizes. `make test` runs the unit tests and then `signoff run signoff/mdac_ota.toml`. The unit tests run on the netlist and GDS of the committed sizes, and `make unit` runs them again only when a file under skimdacsizer, tests, benches, design or specs, or the Makefile, has changed since they last passed (build/unit.passed).
 
 ## The spec
 
@@ -231,7 +231,7 @@ signoff/pending lists what is not met or not built yet, one row per item. Sign-o
 | tests/faults | fault patches that sign-off and the review runs plant in copies to show that their checks fail |
 | doc | design review, budget, datasheet and results |
 
-CI runs .ci/run from a fresh clone. It checks the tools, creates both Python environments, runs the sizer as a step of its own and then `make` and `make test`.
+CI runs .ci/run from a fresh clone. It checks the tools, creates both Python environments and builds the netlist and GDS of the committed sizes. It then runs the sizer and the unit tests at once (`make -j 2 -O`), because the sizer's pool of two workers leaves part of two cores idle, and then `make` and `make test`, which finds the unit tests passed and runs the sign-off.
 
 ## Results
 
