@@ -37,13 +37,8 @@ gds: build/gds/mdac_ota.gds $(STAGE)
 build/gds/mdac_ota.gds: .venv/.done $(PARAMS) $(wildcard skimdacsizer/circuits/*.py) $(wildcard skimdacsizer/layout/*.py)
 	$(PYTHON) -m skimdacsizer.layout --params $(PARAMS) --out $@
 
-# Unit tests on the netlist and GDS of the committed sizes, run again only when an input has changed since they passed
-UNIT_INPUTS := $(shell find skimdacsizer tests benches design specs -type f ! -path '*/__pycache__/*') pytest.ini requirements.txt Makefile
-unit: build/unit.passed
-
-build/unit.passed: .venv/.done build/netlist/mdac_ota.spice build/gds/mdac_ota.gds $(STAGE) $(UNIT_INPUTS)
+unit: .venv/.done
 	$(PYTHON) -m pytest -q tests
-	touch $@
 
 test: unit
 	signoff run signoff/mdac_ota.toml

@@ -6,7 +6,9 @@
 * cm_error_mv read 3.69, 3.70 and 3.90 mV, all at reltol 1e-4. At ff, 27 C, 1.98 V and fs, 125 C, 1.98 V, reltol 3e-4
 * against 1e-4 took 71 and 59 CPU s against 110 and 92, and cm_error_mv read 17.44 and 15.19 mV against 18.33 and
 * 12.94 mV. The second point's figure comes from the sampling phase of the alternating run, which 24 periods at 1e-4
-* take to 14.1 mV, so both tolerances miss it by about 1 mV there.
+* take to 14.1 mV, so both tolerances miss it by about 1 mV there. At 3e-4 the first point read 16.90 mV on the
+* extracted netlist of the two-core CI run of commit b058a80, which lists the same devices in another order: the
+* geometric extrapolation of a few small steps moves by about 1 mV with the last digits of the run.
 .option method=trap reltol=3e-4 klu
 
 * Stage of the specification
