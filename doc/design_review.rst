@@ -414,7 +414,7 @@ schematic's (README, section Start from the schematic's operating point), and on
      - The fault phase is projected as the longer of the two cores' chains, with the settling fault first, and the benches
        still to come are charged at the cost of today's benches of the same kind.
      - ``make review-cost`` (doc/review/cost.md) projects the fault phase this way and reads the log of a CI run pinned to
-       two cores (doc/review/ci_two_cores.txt). In its run of this change, on the sized layout, the whole sign-off projects
+       two cores (doc/review/ci_two_cores.txt, where it is committed). In its run of this change, on the sized layout, the whole sign-off projects
        to 44.5 minutes on two cores with a fault phase of 11.3 minutes, and the CI run of commit 1d694b2 took 11.8
        minutes. With the loopgain bench and miller_cap_tenth (commit 97969a3) the whole sign-off projects to 47.0 minutes
        with a fault phase of 13.1 minutes, and the CI run pinned to two cores took 23.8 minutes (spec 740 s, faults
@@ -679,7 +679,7 @@ where each stands now.
      - Alternating residues at fs, 125 C, 1.98 V: -27.6 mV, still growing.
      - high
      - Short g2p to g2n while sampling.
-     - Fixed: the alternating cmfb run reads at most 17.2 mV at 30 extracted points.
+     - Fixed: the alternating cmfb run reads at most 16.7 mV at 30 extracted points.
 
 Random fault from the review of the first block
 -----------------------------------------------

@@ -378,7 +378,8 @@ def test_review_report_names_the_largest_error_in_either_order():
 
 def test_a_kept_value_equals_a_fresh_tables_and_survives_the_memory_limit(monkeypatch):
     monkeypatch.setattr(tables, "VALUE_MEMORY", 3)
-    kept, fresh = Tables(GMID).table(*NFET), Table(GMID / Tables(GMID).table(*NFET).path.name)
+    kept = Tables(GMID).table(*NFET)
+    fresh = Table(kept.path)
     points = [("id_w", 14.2, 0.45), ("gm_gds", 9.7, 1.1), ("vgs", 20.3, 0.07), ("cgg_w", 5.1, 0.3)]
     first = [kept.value(*point) for point in points]
     assert len(kept.values) <= 3

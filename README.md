@@ -235,21 +235,21 @@ CI runs .ci/run from a fresh clone. It checks the tools, creates both Python env
 
 ## Results
 
-The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the committed sizes with the first-stage equalizer, with signoff 1.6c, in the CI run of a clean clone of commit 6aab228 on six cores (`taskset -c 2-7 bash .ci/run`). In that run [[rebuilt]] fails, as it does on this machine for commit 98fb799 (see Sizing).
+The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the committed sizes with the first-stage equalizer, with signoff 1.6c, in the CI run of a clean clone of commit 55c2104 pinned to two cores (`taskset -c 0,1 bash .ci/run`, alone on the machine). In that run [[rebuilt]] fails, as it does on this machine for commit 98fb799 (see Sizing).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | dc_gain | at least 70 dB | 82.4 dB (30 points, up to 87.4 dB) | ff, 125 C, 1.98 V |
 | phase_margin | at least 60 deg | 67.1 deg (30 points, up to 79.5 deg) | ff, -40 C, 1.62 V |
-| settling | at most 15 ns | 14.59 ns (29 points, from 9.70 ns), no figure at fs, 125 C, 1.98 V | ss, 125 C, 1.98 V |
+| settling | at most 15 ns | 14.59 ns (29 points, from 9.71 ns), no figure at fs, 125 C, 1.98 V | ss, 125 C, 1.98 V |
 | supply_current | at most 2 mA | 1.001 mA (5 corners, from 0.985 mA) | fs, 27 C, 1.8 V |
-| cm_error | at most 25 mV | 18.3 mV (30 points, from 3.4 mV) | ff, 27 C, 1.98 V |
+| cm_error | at most 25 mV | 17.1 mV (30 points, from 3.3 mV) | ff, 125 C, 1.98 V |
 | area (stretch) | at most 20000 um2 | 20828 um2 (333.8 x 62.4 um), missed | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The planted faults cmfb_sense_inverted and miller_cap_tenth are caught, by cm_error and phase_margin. cm_error includes the cmfb bench's alternating case, whose largest figure is 17.2 mV (ff, 27 C, 1.98 V); the constant residues give 18.3 mV there, and at fs, 125 C, 1.98 V the alternating case gives 13.3 mV. Before the equalizer the alternating case read 52.1 to 99.7 mV at ff and fs, 125 C, 1.62 V and 1.98 V, and no figure at fs, 125 C, 1.98 V (the same bench on the sizes of commit 98fb799 without the equalizer, in a copy). The equalizer's junctions on g2p and g2n took 2.0 deg of phase margin (69.1 deg before) and added up to 0.08 ns of settling (14.51 ns before at ss, 125 C, 1.98 V). The settling row is met at the 29 points where the mdac bench gives a figure, at most 14.59 ns at ss, 125 C, 1.98 V and 14.36 ns at ss, 125 C, 1.62 V. At fs, 125 C, 1.98 V it gives none: from the schematic's CMFB state the output moves 0.1056 mV over the last 10 ns of the hold, where the bench allows 0.1 mV. The row therefore stays in signoff/pending, and with it input_pair_quarter_width, which signoff cannot plant while the row fails without it. On a copy with that fault the mdac bench gave 15.80 ns at ss, 125 C, 1.62 V and no figure at six of nine points at 1.62 V (`signoff sim ... mdac --corner ss,tt,ff --at temp=-40,27,125 --at vdd=1.62`, commit 235edc5). The swing row has no bench yet, so the verdict is SIGNOFF OPEN. At tt, 27 C, 1.8 V, which is not a sign-off point, the mdac bench gives 11.32 ns (doc/sizing.md). At fs and ss, -40 C, 1.62 V the step runs from -0.4977 to +0.4998 V and from -0.4980 to +0.4998 V, within 3 mV of 1 V. The sizer's settling is 1.5 to 17 % short of the extracted figure at the seven points of doc/sizing.md and a listed miss at five; the prediction also misses the schematic at sf and fs, -40 C, 1.62 V, and the sizer's loop crossover is 16 to 19 % above the probed loop's, which the refinement loop is to correct (unbuilt:optimiser:sizing). The model is therefore no longer long, as it was for the layout of the supply change. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 161.1 MHz with a gain margin of 11.0 dB. Over the 30 points the loop crosses at 91.1 to 167.7 MHz, its gain margin is 10.7 dB or more (ff, -40 C, 1.98 V), and the output common mode of its operating point is within 1.72 mV of vocm. The open-loop phase margin at unity feedback, pm_open_deg, is 15.4 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Every operating point of the 125 extracted runs started from the schematic's and took 7 to 10 Newton iterations. supply_current now averages the first clock period from the operating point, where it averaged the second (0.993 to 1.013 mA in the two-core CI run of commit 97969a3). The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
+DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The planted faults cmfb_sense_inverted and miller_cap_tenth are caught, by cm_error and phase_margin. cm_error includes the cmfb bench's alternating case, whose largest figure is 16.7 mV (ff, -40 C, 1.98 V); the constant residues give 17.1 mV at ff, 125 C, 1.98 V, and at fs, 125 C, 1.98 V the alternating case gives 12.5 mV. The alternating figures move with the last digits of a run: in the two-core CI run of commit b058a80, whose extracted netlist lists the same devices in another order, the end of the hold at fs, 27 C, 1.98 V extrapolated to 4.2 mV with a ratio of 0.75 a step, and here to 0.6 mV with 0.88, near the 0.9 past which the bench gives no figure. Before the equalizer the alternating case read 52.1 to 99.7 mV at ff and fs, 125 C, 1.62 V and 1.98 V, and no figure at fs, 125 C, 1.98 V (the same bench on the sizes of commit 98fb799 without the equalizer, in a copy). The equalizer's junctions on g2p and g2n took 2.0 deg of phase margin (69.1 deg before) and added up to 0.08 ns of settling (14.51 ns before at ss, 125 C, 1.98 V). The settling row is met at the 29 points where the mdac bench gives a figure, at most 14.59 ns at ss, 125 C, 1.98 V and 14.36 ns at ss, 125 C, 1.62 V. At fs, 125 C, 1.98 V it gives none: from the schematic's CMFB state the output moves 0.1056 mV over the last 10 ns of the hold, where the bench allows 0.1 mV. The row therefore stays in signoff/pending, and with it input_pair_quarter_width, which signoff cannot plant while the row fails without it. On a copy with that fault the mdac bench gave 15.80 ns at ss, 125 C, 1.62 V and no figure at six of nine points at 1.62 V (`signoff sim ... mdac --corner ss,tt,ff --at temp=-40,27,125 --at vdd=1.62`, commit 235edc5). The swing row has no bench yet, so the verdict is SIGNOFF OPEN. At tt, 27 C, 1.8 V, which is not a sign-off point, the mdac bench gives 11.32 ns (doc/sizing.md). At fs and ss, -40 C, 1.62 V the step runs from -0.4977 to +0.4998 V and from -0.4980 to +0.4998 V, within 3 mV of 1 V. The sizer's settling is 1.5 to 17 % short of the extracted figure at the seven points of doc/sizing.md and a listed miss at five; the prediction also misses the schematic at sf and fs, -40 C, 1.62 V, and the sizer's loop crossover is 16 to 19 % above the probed loop's, which the refinement loop is to correct (unbuilt:optimiser:sizing). The model is therefore no longer long, as it was for the layout of the supply change. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 159.5 MHz with a gain margin of 11.2 dB. Over the 30 points the loop crosses at 90.9 to 166.2 MHz, its gain margin is 11.0 dB or more (ff, -40 C, 1.98 V), and the output common mode of its operating point is within 1.72 mV of vocm. The open-loop phase margin at unity feedback, pm_open_deg, is 15.6 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Every operating point of the 125 extracted runs started from the schematic's and took 7 to 12 Newton iterations, but the first of the cmfb bench at ff, 27 C, 1.98 V, which took 79. supply_current now averages the first clock period from the operating point, where it averaged the second (0.993 to 1.013 mA in the two-core CI run of commit 97969a3). The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and before the equalizer, and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-The machine of the equalizer change runs every bench about 1.6 to 1.9 times slower than the machine of the cost table before it: `make review-cost` (doc/review/cost.md, run on the working tree of this change before the cmfb bench moved to the trapezoidal rule at 1 ns) gives an extracted ac run 7.9 CPU s (4.2 before), loopgain 11.7 s (6.3), mdac 24.8 s (15.2), DRC, LVS and extraction 13.6 s (7.7), and the cmfb bench, with its alternating case and gear integration at 0.5 ns, 126.0 s (21.8 s for the two constant cases on the old machine). It projects the whole sign-off at 79.7 minutes on two cores, past the limit of 60; the cmfb bench is 31.5 of them, and the swing and offset benches (4.6) and the settling fault's phase (18.8, not planted while the settling row is open) are not run today. The trapezoidal rule at 1 ns took one cmfb run at tt, 27 C, 1.62 V from 104 to 80 CPU s (next to two other runs), and the 30 points of the committed bench averaged 90.8 CPU s a run with eight runs at once, and 80.4 s in the six-core CI run of commit 6aab228 (ac 13.1 s, loopgain 12.0 s, mdac 28.2 s there). The two-core CI of commit 6aab228 (a clean clone, `taskset -c 0,1 bash .ci/run`, beside the six-core run on the other cores) took 729 s for the sizer, 268 s for the unit tests and 2089 s for the spec rows, and was in its fault phase at 53 minutes, so CI on two cores now takes more than the 60 minutes it is allowed; that run had not ended when this was written. The table was not made again after the move to the trapezoidal rule. The Sparse reruns of the cmfb deck were stopped after 300 s this time, so the table gives no KLU comparison.
+On the machine of the equalizer change (AMD EPYC, eight cores, no AVX-512) the two-core CI of commit 55c2104 (a clean clone, `taskset -c 0,1 bash .ci/run`, alone on the machine) took 3174 s: 41 s for the virtual environments, 474 s for the sizer, 173 s for the unit tests, 1729 s for the spec rows and 753 s for the faults. That is within the 60 minutes that CI may take and past the cost table's aim of 50. There a run cost 64.1 CPU s for the cmfb bench, 26.7 s for mdac, 13.4 s for ac and 6.2 s for loopgain. In the fault phase input_pair_quarter_width reruns the mdac bench at all 30 points (738 CPU s) before signoff finds that it can catch nothing while the settling row fails without it; the other two faults share the second core (297 and 172 CPU s). `make review-cost` (doc/review/cost.md, run alone on two cores on the working tree of commit 55c2104) projects today's configuration at 51.2 minutes. It projects the whole sign-off at 62.1 minutes, past the limit, with the swing and offset benches still to come charged as ac runs and the plan's minutes for the fixed steps. Its section on a CI run is empty: it reads only the log of a run whose steps passed, and on this machine CI fails on [[rebuilt]]. The cmfb bench runs at reltol 3e-4 and the loop-gain bench on KLU, and each deck names its comparison. The mdac and ac benches stay on ngspice's default solver: on KLU the mdac bench's schematic start took 11 to 38 Newton iterations a time point, and one operating point of the ac bench took 731.
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.

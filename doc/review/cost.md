@@ -6,64 +6,64 @@ The sign-off that CI runs must finish within 60 minutes on a machine with two co
 
 The ac, cmfb, loopgain and mdac benches run through their control script, which first solves the operating point of each DC state on the schematic and then runs the deck on the extracted netlist from that start. A run of these benches therefore costs its control script (the schematic start and the Python script, as the script prints them) and the extracted ngspice run, and the rest of its CPU time is signoff's own work in the call.
 
-The runs were made on the working tree at commit 98fb799 with its uncommitted changes. The figures of earlier designs are kept in the git history of this report.
+The runs were made on the working tree at commit 55c2104 with its uncommitted changes. The figures of earlier designs are kept in the git history of this report.
 
 ## Measured figures
 
 | figure | unit | value |
 |---|---|---|
-| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 7.9 |
-| ac, of which the control script (schematic start and Python) | s | 0.9 |
-| ac, of which the extracted ngspice run | s | 6.8 |
+| ac at 1.62 V, operating point and AC sweep, CPU per run | s | 8.5 |
+| ac, of which the control script (schematic start and Python) | s | 1.1 |
+| ac, of which the extracted ngspice run | s | 7.5 |
 | ac, most iterations of one operating point of the extracted run |  | 9 |
-| ac, wall time of the call (extraction, then two runs at once) | s | 14.2 |
-| ac_clocked at 1.8 V, operating point, AC sweep and 40 ns clocked transient, CPU per run | s | 36.3 |
-| ac_clocked, of which the control script (schematic start and Python) | s | 0.7 |
-| ac_clocked, of which the extracted ngspice run | s | 35.6 |
+| ac, wall time of the call (extraction, then two runs at once) | s | 14.9 |
+| ac_clocked at 1.8 V, operating point, AC sweep and 40 ns clocked transient, CPU per run | s | 44.4 |
+| ac_clocked, of which the control script (schematic start and Python) | s | 1.0 |
+| ac_clocked, of which the extracted ngspice run | s | 42.5 |
 | ac_clocked, most iterations of one operating point of the extracted run |  | 10 |
-| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 44.9 |
-| cmfb at 1.62 V, CPU per run | s | 126.0 |
-| cmfb, of which the control script (schematic start and Python) | s | 7.3 |
-| cmfb, of which the extracted ngspice run | s | 117.7 |
+| ac_clocked, wall time of the call (extraction, then two runs at once) | s | 51.6 |
+| cmfb at 1.62 V, CPU per run | s | 66.2 |
+| cmfb, of which the control script (schematic start and Python) | s | 5.3 |
+| cmfb, of which the extracted ngspice run | s | 60.5 |
 | cmfb, most iterations of one operating point of the extracted run |  | 8 |
-| cmfb, wall time of the call (extraction, then two runs at once) | s | 133.7 |
-| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | 19.2 |
-| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | 27.8 |
-| fault_input_pair_quarter_width at 1.62 V, CPU per run | s | 37.4 |
-| fault_input_pair_quarter_width, wall time of the call (extraction, then two runs at once) | s | 45.1 |
-| fault_miller_cap_tenth at 1.62 V, loopgain bench with the fault planted, CPU per run | s | 15.3 |
-| fault_miller_cap_tenth, wall time of the call (extraction, then two runs at once) | s | 23.2 |
-| headroom at 1.62 V, on the schematic, CPU per run | s | 1.4 |
+| cmfb, wall time of the call (extraction, then two runs at once) | s | 73.4 |
+| fault_cmfb_sense_inverted at 1.62 V, cmfb bench with the fault planted, CPU per run | s | 11.7 |
+| fault_cmfb_sense_inverted, wall time of the call (extraction, then two runs at once) | s | 19.9 |
+| fault_input_pair_quarter_width at 1.62 V, CPU per run | s | 28.7 |
+| fault_input_pair_quarter_width, wall time of the call (extraction, then two runs at once) | s | 36.7 |
+| fault_miller_cap_tenth at 1.62 V, loopgain bench with the fault planted, CPU per run | s | 8.0 |
+| fault_miller_cap_tenth, wall time of the call (extraction, then two runs at once) | s | 15.4 |
+| headroom at 1.62 V, on the schematic, CPU per run | s | 1.0 |
 | headroom, wall time of the call (two runs at once) | s | 1.4 |
-| levels at 1.62 V, on the schematic, CPU per run | s | 1.6 |
-| levels, wall time of the call (two runs at once) | s | 1.6 |
-| loopgain at 1.62 V, operating point and two AC sweeps, CPU per run | s | 11.7 |
+| levels at 1.62 V, on the schematic, CPU per run | s | 1.2 |
+| levels, wall time of the call (two runs at once) | s | 1.7 |
+| loopgain at 1.62 V, operating point and two AC sweeps, CPU per run | s | 6.7 |
 | loopgain, of which the control script (schematic start and Python) | s | 0.8 |
-| loopgain, of which the extracted ngspice run | s | 11.0 |
-| loopgain, most iterations of one operating point of the extracted run |  | 9 |
-| loopgain, wall time of the call (extraction, then two runs at once) | s | 17.8 |
-| mdac at 1.62 V, CPU per run | s | 24.8 |
-| mdac, of which the control script (schematic start and Python) | s | 2.0 |
-| mdac, of which the extracted ngspice run | s | 22.5 |
+| loopgain, of which the extracted ngspice run | s | 5.3 |
+| loopgain, most iterations of one operating point of the extracted run |  | 8 |
+| loopgain, wall time of the call (extraction, then two runs at once) | s | 13.6 |
+| mdac at 1.62 V, CPU per run | s | 33.6 |
+| mdac, of which the control script (schematic start and Python) | s | 2.3 |
+| mdac, of which the extracted ngspice run | s | 30.7 |
 | mdac, most iterations of one operating point of the extracted run |  | 8 |
-| mdac, wall time of the call (extraction, then two runs at once) | s | 30.7 |
+| mdac, wall time of the call (extraction, then two runs at once) | s | 42.3 |
 | switch_track at 1.62 V, CPU per run | s | over 294 (stopped) |
 | switch_track, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) |
 | switches at 1.62 V, CPU per run | s | over 294 (stopped) |
 | switches, wall time of the call (extraction, then two runs at once) | s | over 300 (stopped) |
-| extraction before each signoff sim, CPU | s | 6.4 |
-| extraction before each signoff sim, wall | s | 5.9 |
-| DRC as signoff reports it | s | 4.9 |
-| LVS as signoff reports it | s | 2.0 |
-| extraction as signoff reports it | s | 7.1 |
-| DRC, LVS and extraction in one signoff run, CPU | s | 13.6 |
-| DRC, LVS and extraction in one signoff run, wall | s | 7.9 |
-| netlist build, CPU | s | 1.5 |
+| extraction before each signoff sim, CPU | s | 6.3 |
+| extraction before each signoff sim, wall | s | 6.3 |
+| DRC as signoff reports it | s | 7.0 |
+| LVS as signoff reports it | s | 2.5 |
+| extraction as signoff reports it | s | 6.5 |
+| DRC, LVS and extraction in one signoff run, CPU | s | 13.5 |
+| DRC, LVS and extraction in one signoff run, wall | s | 7.7 |
+| netlist build, CPU | s | 1.2 |
 | GDS build, CPU | s | 0.4 |
 | resistors in the extracted netlist |  | 15107 |
 | capacitors in the extracted netlist |  | 2607 |
 | devices in the extracted netlist |  | 571 |
-| load average of the machine before each call, mean |  | 1.8 |
+| load average of the machine before each call, mean |  | 1.5 |
 
 ## Runs against the plan
 
@@ -71,11 +71,11 @@ The plan allows each bench a CPU time for one run on the extracted netlist, meas
 
 | bench | CPU s per run | plan, CPU s | within the plan |
 |---|---|---|---|
-| ac | 7.9 | 12 | yes |
-| ac_clocked | 36.3 | 20 | no |
-| cmfb | 126.0 | 40 | no |
-| loopgain | 11.7 | 12 | yes |
-| mdac | 24.8 | 20 | no |
+| ac | 8.5 | 12 | yes |
+| ac_clocked | 44.4 | 20 | no |
+| cmfb | 66.2 | 40 | no |
+| loopgain | 6.7 | 12 | yes |
+| mdac | 33.6 | 20 | no |
 
 Over the plan: ac_clocked, cmfb and mdac.
 
@@ -83,7 +83,12 @@ Over the plan: ac_clocked, cmfb and mdac.
 
 The cmfb bench runs on ngspice's KLU solver. To compare, the composed deck of each extracted run above (which includes its start) was run again with the word klu taken out of its `.option` line, so that ngspice uses its default Sparse solver. The two reruns ran at once, as the measured runs did. The schematic start was not run again, and its CPU time is the same for both.
 
-The Sparse reruns were stopped after 300 s, so they give no CPU time and no figure.
+| corner | extracted run on KLU, CPU s | on Sparse, CPU s | Sparse / KLU | cm_error_mv on KLU | cm_error_mv on Sparse |
+|---|---|---|---|---|---|
+| tt | 60.8 | 281.9 | 4.63 | 3.9796 | 3.4673 |
+| ss | 60.1 | 276.2 | 4.59 | 3.9864 | 4.0045 |
+
+The two solvers give cm_error_mv within 0.5123 mV of each other. The two reruns took 282.2 s of wall time.
 
 ## Projection
 
@@ -92,23 +97,23 @@ The Sparse reruns were stopped after 300 s, so they give no CPU time and no figu
 | venvs from the registry | - | - | - | 3.0 |
 | unit tests | - | - | - | 3.0 |
 | sizing with the refinement loop | - | - | - | 6.0 |
-| netlist and GDS build | 1 | 1.9 | 0.0 | 0.0 |
-| DRC, LVS and extraction | 1 | 13.6 | 0.2 | 0.1 |
-| ac | 30 | 7.9 | 3.9 | 2.0 |
-| ac_clocked | 5 | 36.3 | 3.0 | 1.5 |
-| loopgain | 30 | 11.7 | 5.9 | 2.9 |
-| mdac | 30 | 24.8 | 12.4 | 6.2 |
+| netlist and GDS build | 1 | 1.6 | 0.0 | 0.0 |
+| DRC, LVS and extraction | 1 | 13.5 | 0.2 | 0.1 |
+| ac | 30 | 8.5 | 4.2 | 2.1 |
+| ac_clocked | 5 | 44.4 | 3.7 | 1.9 |
+| loopgain | 30 | 6.7 | 3.3 | 1.7 |
+| mdac | 30 | 33.6 | 16.8 | 8.4 |
 | switches (no row, not run) | 0 | - | 0.0 | 0.0 |
 | switch_track (no row, not run) | 0 | - | 0.0 | 0.0 |
 | headroom (no row, not run) | 0 | - | 0.0 | 0.0 |
 | levels (no row, not run) | 0 | - | 0.0 | 0.0 |
-| cmfb | 30 | 126.0 | 63.0 | 31.5 |
-| swing (as ac) | 30 | 7.9 | 3.9 | 2.0 |
-| offset (as ac) | 40 | 7.9 | 5.3 | 2.6 |
-| faults (the later of the two cores) | - | - | - | 18.8 |
-| total | | | | 79.7 |
+| cmfb | 30 | 66.2 | 33.1 | 16.5 |
+| swing (as ac) | 30 | 8.5 | 4.2 | 2.1 |
+| offset (as ac) | 40 | 8.5 | 5.6 | 2.8 |
+| faults (the later of the two cores) | - | - | - | 14.5 |
+| total | | | | 62.1 |
 
-The projected sign-off takes 79.7 minutes on two cores, which is past the CI limit of 60 minutes by 19.7 minutes and past the aim of 50 by 29.7. It does not fit. The costliest step is cmfb, at 31.5 minutes.
+The projected sign-off takes 62.1 minutes on two cores, which is past the CI limit of 60 minutes by 2.1 minutes and past the aim of 50 by 12.1. It does not fit. The costliest step is cmfb, at 16.5 minutes.
 
 Each bench still to come is charged as a run of today's bench that simulates the same kind of circuit, at that bench's measured cost.
 
@@ -125,44 +130,17 @@ Signoff plants the faults in the order listed, 2 copies at a time with 1 of the 
 
 | fault | runs | CPU s per run | minutes on its core | core | ends, minutes into the phase |
 |---|---|---|---|---|---|
-| fault input_pair_quarter_width (spec:settling) | 30 | 37.4 | 18.8 | 1 | 18.8 |
-| fault cmfb_sense_inverted (spec:cm_error) | 30 | 19.2 | 9.7 | 2 | 9.7 |
-| fault miller_cap_tenth (spec:phase_margin) | 30 | 15.3 | 7.8 | 2 | 17.5 |
-| fault compensation_node_short (lvs) | 0 | - | 0.1 | 2 | 17.6 |
-| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 18.0 |
+| fault input_pair_quarter_width (spec:settling) | 30 | 28.7 | 14.5 | 1 | 14.5 |
+| fault cmfb_sense_inverted (spec:cm_error) | 30 | 11.7 | 6.0 | 2 | 6.0 |
+| fault miller_cap_tenth (spec:phase_margin) | 30 | 8.0 | 4.1 | 2 | 10.1 |
+| fault compensation_node_short (lvs) | 0 | - | 0.1 | 2 | 10.2 |
+| fault guard_ring_deleted (check-layout) | 1 | 20.0 | 0.3 | 2 | 10.6 |
 
-The cores end at 18.8 minutes (core 1) and 18.0 minutes (core 2), so the fault phase takes 18.8 minutes, the chain of core 1.
+The cores end at 14.5 minutes (core 1) and 10.6 minutes (core 2), so the fault phase takes 14.5 minutes, the chain of core 1.
 
 ## CI on two cores
 
-The log doc/review/ci_two_cores.txt holds the output of `taskset -c 0,1 bash .ci/run`, which ended SIGNOFF OPEN. The projection of today's configuration charges the same measured costs, but only for the benches, faults and fixed steps that the configuration and the pending list have today.
-
-| figure | projection, whole sign-off | projection, today's configuration | CI run on two cores |
-|---|---|---|---|
-| total wall time, minutes | 79.7 | 69.1 | 36.7 |
-| benches (spec check), minutes | 48.7 | 44.1 | 19.2 |
-| fault phase (faults check), minutes | 18.8 | 18.8 | 10.6 |
-
-Each step of the CI run and each check of its sign-off took the wall time below.
-
-| step or check | wall s |
-|---|---|
-| tools on PATH | 0 |
-| Debian packages | 0 |
-| virtual environments | 30 |
-| sizing (make build/sizing/mdac_ota.params.json) | 277 |
-| main flow (make) | 1 |
-| unit tests and sign-off (make test) | 1895 |
-| open items (signoff/pending) | 0 |
-| lock check (pass) | 0 |
-| rebuilt check (pass) | 0 |
-| lvs check (pass) | 1 |
-| drc check (pass) | 5 |
-| pex check (pass) | 5 |
-| spec check (open) | 1152 |
-| faults check (open) | 633 |
-
-The checks lef and goals had nothing to judge.
+No two-core CI run was read: there is no log doc/review/ci_two_cores.txt. Such a log is the output of `taskset -c 0,1 bash .ci/run`, and this table reads it when it is there. The projection of today's configuration, which charges the same measured costs for only the benches, faults and fixed steps that the configuration and the pending list have today, gives 51.2 minutes in all, 30.6 minutes of benches and 14.5 minutes of faults.
 
 ## Cross-checks
 
@@ -170,28 +148,28 @@ One run takes one core, so its CPU time is at most the wall time of the call les
 
 | kind of run | CPU s per run | wall s less extraction | ratio |
 |---|---|---|---|
-| ac | 7.9 | 8.3 | 0.95 |
-| ac_clocked | 36.3 | 39.0 | 0.93 |
-| cmfb | 126.0 | 127.8 | 0.99 |
-| fault_cmfb_sense_inverted | 19.2 | 21.9 | 0.88 |
-| fault_input_pair_quarter_width | 37.4 | 39.2 | 0.95 |
-| fault_miller_cap_tenth | 15.3 | 17.3 | 0.88 |
-| headroom | 1.4 | 1.4 | 0.96 |
-| levels | 1.6 | 1.6 | 0.96 |
-| loopgain | 11.7 | 11.9 | 0.99 |
-| mdac | 24.8 | 24.8 | 1.00 |
+| ac | 8.5 | 8.7 | 0.98 |
+| ac_clocked | 44.4 | 45.4 | 0.98 |
+| cmfb | 66.2 | 67.1 | 0.99 |
+| fault_cmfb_sense_inverted | 11.7 | 13.6 | 0.86 |
+| fault_input_pair_quarter_width | 28.7 | 30.5 | 0.94 |
+| fault_miller_cap_tenth | 8.0 | 9.2 | 0.87 |
+| headroom | 1.0 | 1.4 | 0.73 |
+| levels | 1.2 | 1.7 | 0.71 |
+| loopgain | 6.7 | 7.3 | 0.91 |
+| mdac | 33.6 | 36.1 | 0.93 |
 
 The control script prints the CPU time of its schematic start, of its extracted run and of itself. Their sum is part of the run's share of the call, so a sum above 1.1 of that share fails the table. Every run of these benches printed a start of more than zero CPU seconds, so none ran without it.
 
 | kind of run | CPU s per run | control script | extracted run | rest | printed / per run |
 |---|---|---|---|---|---|
-| ac | 7.9 | 0.9 | 6.8 | 0.2 | 0.98 |
-| ac_clocked | 36.3 | 0.7 | 35.6 | 0.0 | 1.00 |
-| cmfb | 126.0 | 7.3 | 117.7 | 1.0 | 0.99 |
-| loopgain | 11.7 | 0.8 | 11.0 | -0.1 | 1.01 |
-| mdac | 24.8 | 2.0 | 22.5 | 0.3 | 0.99 |
+| ac | 8.5 | 1.1 | 7.5 | -0.1 | 1.01 |
+| ac_clocked | 44.4 | 1.0 | 42.5 | 0.9 | 0.98 |
+| cmfb | 66.2 | 5.3 | 60.5 | 0.4 | 0.99 |
+| loopgain | 6.7 | 0.8 | 5.3 | 0.5 | 0.92 |
+| mdac | 33.6 | 2.3 | 30.7 | 0.6 | 0.98 |
 
-The DRC, LVS and extraction that signoff reports add up to 14.0 s, against 13.6 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 1.9 CPU s in 1.3 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
+The DRC, LVS and extraction that signoff reports add up to 16.0 s, against 13.5 CPU s measured for the whole call. The netlist and GDS builds, each one process, took 1.6 CPU s in 1.7 s of wall time. The resistors counted in the extracted netlist equal the number that signoff states for it.
 
 ## Runs
 
