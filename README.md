@@ -250,6 +250,6 @@ DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The planted
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and before the equalizer, and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-On the machine of the equalizer change (AMD EPYC, eight cores, no AVX-512) the two-core CI of commit 55c2104 (a clean clone, `taskset -c 0,1 bash .ci/run`, alone on the machine) took 3174 s: 41 s for the virtual environments, 474 s for the sizer, 173 s for the unit tests, 1729 s for the spec rows and 753 s for the faults. That is within the 60 minutes that CI may take and past the cost table's aim of 50. There a run cost 64.1 CPU s for the cmfb bench, 26.7 s for mdac, 13.4 s for ac and 6.2 s for loopgain. In the fault phase input_pair_quarter_width reruns the mdac bench at all 30 points (738 CPU s) before signoff finds that it can catch nothing while the settling row fails without it; the other two faults share the second core (297 and 172 CPU s). `make review-cost` (doc/review/cost.md, run alone on two cores on the working tree of commit 55c2104) projects today's configuration at 51.2 minutes. It projects the whole sign-off at 62.1 minutes, past the limit, with the swing and offset benches still to come charged as ac runs and the plan's minutes for the fixed steps. Its section on a CI run is empty: it reads only the log of a run whose steps passed, and on this machine CI fails on [[rebuilt]]. The cmfb bench runs at reltol 3e-4 and the loop-gain bench on KLU, and each deck names its comparison. The mdac and ac benches stay on ngspice's default solver: on KLU the mdac bench's schematic start took 11 to 38 Newton iterations a time point, and one operating point of the ac bench took 731.
+On the machine of the equalizer change (AMD EPYC, eight cores, no AVX-512) the two-core CI of commit 55c2104 (a clean clone, `taskset -c 0,1 bash .ci/run`, alone on the machine) took 3174 s: 41 s for the virtual environments, 474 s for the sizer, 173 s for the unit tests, 1729 s for the spec rows and 753 s for the faults. That is within the 60 minutes that CI may take and past the cost table's aim of 50. The same run of commit 262d0c3, which changes only documents and one test, took 3727 s (sizer 561 s, unit tests 197 s, spec rows 1828 s, faults 1087 s, where input_pair_quarter_width cost 1072 CPU s against 738), past the 60 minutes: the speed of this machine moves by a third between runs, so CI on two cores of it does not end within 60 minutes every time. There a run cost 64.1 CPU s for the cmfb bench, 26.7 s for mdac, 13.4 s for ac and 6.2 s for loopgain. In the fault phase input_pair_quarter_width reruns the mdac bench at all 30 points (738 CPU s) before signoff finds that it can catch nothing while the settling row fails without it; the other two faults share the second core (297 and 172 CPU s). `make review-cost` (doc/review/cost.md, run alone on two cores on the working tree of commit 55c2104) projects today's configuration at 51.2 minutes. It projects the whole sign-off at 62.1 minutes, past the limit, with the swing and offset benches still to come charged as ac runs and the plan's minutes for the fixed steps. Its section on a CI run is empty: it reads only the log of a run whose steps passed, and on this machine CI fails on [[rebuilt]]. The cmfb bench runs at reltol 3e-4 and the loop-gain bench on KLU, and each deck names its comparison. The mdac and ac benches stay on ngspice's default solver: on KLU the mdac bench's schematic start took 11 to 38 Newton iterations a time point, and one operating point of the ac bench took 731.
 
 The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
