@@ -739,8 +739,9 @@ tt, 27 C, 1.62 V, with the waveforms written by ``wrdata``. These runs and copie
   sub-ADC's threshold (vref/4 with vref = 1 V), where the decision alternates between 1 and 0 and the residue between
   -0.5 and +0.5 V, so that the bottom plates move the summing nodes in common mode only and the precharge moves no
   output. The precharge switches are 100 um wide: at 10 um the precharge read 17.6 mV short, at 50 um 3.3 to 5.1 mV,
-  and at 100 um 1.7 to 2.7 mV over the 30 points of the schematic. A precharge buffer of the next release that drives
-  the OTA's outputs directly meets the same second stage.
+  and at 100 um 1.7 to 2.7 mV over the 30 points of the schematic. Since the first-stage equalizer shorts g2p and g2n
+  in sampling, an output equalizing switch or a 1 V precharge no longer saturates the first stage (schematic runs in
+  the README, section MDAC settling).
 - **Gear integration shortens the settling tail.** At the bench's largest step of 0.5 ns, Gear's second order damps a
   decaying mode: a single 1.5 ns pole read 9.96 ns against tau ln(1000) = 10.36 ns, and the extracted MDAC at tt, 27 C,
   1.62 V 11.97 ns against 12.40 ns with steps of at most 0.1 ns (12.36 ns at 0.2 ns). The trapezoidal rule at 0.5 ns

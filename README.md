@@ -2,7 +2,7 @@
 
 skimdacsizer turns the settling budget of a 1.5-bit pipelined-ADC MDAC stage into a sized, laid-out, fully differential OTA (cell mdac_ota) on the SKY130 1.8 V devices. You describe the stage in a YAML spec, and the tool writes a SPICE netlist and a GDS of the OTA, which `signoff` then checks after extraction over the five process corners, -40 to 125 C and 1.62 to 1.98 V. The OTA has a pfet-input telescopic-cascode first stage, a pfet common-source second stage, current-buffer Miller compensation and a switched-capacitor CMFB on each stage. While phi1 is high, when the MDAC samples and the OTA runs open-loop, a complementary switch shorts the first-stage outputs g2p and g2n, so that the kick that a changed input gives the summing nodes at each sample does not drive the outputs to the rails. The second stage then has no differential drive, and its outputs decay from the last residue towards each other through their own conductance (to about half of it by the end of sampling: 0.33 and 0.36 V of 0.7 V on the schematic at ff and tt, 125 C, 1.98 V).
 
-Each CMFB has two pairs of refresh capacitors that take turns, one pair across the sense capacitors in phi1 and the other in phi2, so that the common mode is held alike at the end of either phase. The second-stage CMFB refers its refresh capacitors to vocm and to vlr, the gate of a replica load that sinks the current of two replica drivers on g2p and g2n. vlr is therefore the gate voltage that the output loads need at the present first-stage output. The switches that join a refresh plate to outp or outn are complementary, an nfet in parallel with a pfet in its own n-well tied to that output, with phi1b and phi2b made by clock inverters inside the cell, so that they pass every output level of the specified swing.
+Each CMFB has two pairs of refresh capacitors that take turns, one pair across the sense capacitors in phi1 and the other in phi2, so that the common mode is held alike at the end of either phase. The second-stage CMFB refers its refresh capacitors to vocm and to vlr, the gate of a replica load that sinks the current of two replica drivers on g2p and g2n. vlr is therefore the gate voltage that the output loads need at the present first-stage output. The switches that join a refresh plate to outp or outn are complementary, an nfet in parallel with a pfet in its own n-well tied to that output, with phi1b and phi2b made by clock inverters inside the cell, so that they pass every output level of the specified swing. Drive vocm at 0.6 V. The output stage and the second-stage CMFB switches are sized for that level, and with vocm at 0.9 V the OTA does not start at ss, -40 C and 1.62 V.
 
 The sizes in design/mdac_ota.params.json are the sizer's: it reads the spec, the gm/ID and switch tables, the budget layer and the wiring of the last extraction, and writes every size on its grid (see Sizing). The hand first cut that the sizer starts from is kept in design/mdac_ota.first_cut.json. The refinement loop that will correct the sizer with extracted runs at the worst points is not built yet (see signoff/pending).
 
@@ -187,7 +187,7 @@ The probe (benches/middlebrook.inc) lies between each summing node and its OTA i
 
 benches/mdac.sp is the MDAC of the stage around the OTA, with the specified capacitors as ideal bench elements. Every switch that carries the signal, a reference or the precharge is an nfet whose gate is held at vdd above its lower terminal (benches/boot_switch.inc), standing for a bootstrapped switch, and the top-plate reset to vcmi is a plain 4 um nfet that opens one clock edge (0.5 ns) before the bottom-plate switches. Each period of the 25 MHz clock starts in a 1 ns gap, samples for 18 ns and holds for 18 ns. The measured period samples once and then holds for 40 ns.
 
-The stage's input sits at the sub-ADC's threshold, vref/4 with vref = 1 V differential, where the decision D changes between 1 and 0 and the residue 2 vin - D vref between -0.5 V and +0.5 V. The periods before the measured one alternate the two decisions, and the measured one holds with D = 0, so its output steps from -0.5 V to +0.5 V. During sampling, switches of 100 um hold the outputs at the precharge level, which stands for the next release's precharge buffer and is the level where the hold before left them. Both choices keep the OTA out of its rails: during sampling the OTA has no feedback, and a precharge that moved the outputs by 1 V, or an input that changed between periods, drove its first-stage outputs to the rails through Cc or the summing nodes, after which its second stage held the outputs 0.1 to 0.25 V from the precharge level against 10 um switches (doc/design_review.rst, section Building the MDAC bench).
+The stage's input sits at the sub-ADC's threshold, vref/4 with vref = 1 V differential, where the decision D changes between 1 and 0 and the residue 2 vin - D vref between -0.5 V and +0.5 V. The periods before the measured one alternate the two decisions, and the measured one holds with D = 0, so its output steps from -0.5 V to +0.5 V. During sampling, switches of 100 um hold the outputs at the precharge level, which stands for the next release's precharge buffer and is the level where the hold before left them. You can leave outp and outn free during sampling, short them with an equalizing switch or precharge them. The first-stage equalizer holds g2p and g2n together while phi1 is high, so a switch that moves the outputs no longer drives the open-loop first stage to its rails, as it did before the equalizer (Design review findings, section Building the MDAC bench). In copies of the cmfb bench on the schematic, a 10 um equalizing switch across the outputs with the alternating input, or 10 um switches that moved each output by 0.5 V to a precharge level with a constant +0.7 V residue, kept the supply current at 0.92 to 1.06 mA and every node at least 0.14 V from a rail. These runs covered the five corners at 27 C and 1.8 V and ss, -40 C, 1.62 V, ff, 125 C, 1.98 V and fs, 125 C, 1.98 V. The bench's cm_error then reached 20.1 mV with the equalizing switch and 17.7 mV with the precharge, both at ff, 125 C, 1.98 V. These runs used the schematic only, so an output switch or a precharge buffer must still be checked on the extracted netlist. The copies are not committed.
 
 settle_ns is the time from the start of phase 2's rising edge until the output difference stays within 1 mV of its final value, the mean of the hold's last 2 ns, read as the last downward crossing of the 1 mV error band (benches/settling.inc). final_error_pct is the final value's distance from +0.5 V in percent of the step, and step_low_v and step_high_v are the two ends of the step. The bench prints no figure when the output difference moves by more than 0.1 mV over the last 10 ns of the hold, when an output at either end of the step lies more than 0.35 V from vocm, when the precharged difference at the end of sampling is more than 5 mV from -0.5 V, or when the step is more than 20 mV from 1 V. The transient uses the trapezoidal rule: Gear integration at the bench's largest step of 0.5 ns read a 1.5 ns pole's settling 3.9 % short and the extracted MDAC at tt, 27 C, 1.62 V 0.43 ns short of the figure with 0.1 ns steps, where the trapezoidal rule read them 0.6 % and 0.01 ns short. tests/test_mdac.py runs the measurement on made-up steps (tests/cases/mdac/step.inc): a single pole gives tau ln(1000) within 1 %, a ringing series RLC the time of its last exit from the band, and each no-figure limit is tried just inside and just past, in both directions. `--at step=-1` and `--at offset_uv=...` set the step and the offset of the short form's run, which the control script used to overwrite with +1 and 0. `--at long=1` adds the opposite step and an input offset moved by plus and minus 3 mV in series with inp, which stands for three sigma of the pair until the offset bench measures it. It prints settle_run1_ns to settle_run3_ns, each only for a run whose set-up is right, and settle_worst_ns when all four are. With -3 mV the open-loop OTA drives its offset against the precharge switches, and the precharge reads 6.4 to 6.8 mV short at fs, -40 C, 1.62 V and ff, 125 C, 1.98 V (doc/design_review.rst, finding 7).
 
