@@ -769,3 +769,31 @@ tt, 27 C, 1.62 V, with the waveforms written by ``wrdata``. These runs and copie
   operating point reads 0.988 and 1.003 mA at the same cost, and the bench now averages that period instead of taking
   the start (its second period from the operating point, which it used to average over an 80 ns run, read 0.996 and
   1.016 mA).
+
+Sizes that depend on the host
+-----------------------------
+
+The sizer's file depends on the host's CPU, so [[rebuilt]] passes or fails with the machine that CI runs on. numpy
+picks its SIMD paths and OpenBLAS its kernels by the CPU, and SLSQP on forward differences carries a change in the last
+bit of one evaluation into other sizes. The sizer of this change was run twice more with both libraries pinned before
+numpy loads (NPY_DISABLE_CPU_FEATURES and OPENBLAS_CORETYPE), and each file was laid out, extracted and run through the
+spec benches in a copy of the project. The pins were not committed, because neither file meets the specification after
+extraction, and a pin would make [[rebuilt]] fail on every host until one does. These runs and copies are not
+committed.
+
+- **Pinned to X86_V3 and Haswell**, the paths of the machine of this change, where the file equals the unpinned one:
+  1.196 mA at tt, 27 C, 1.8 V and 23559 um2. The cmfb bench gave no cm_error figure at ss, -40 C, 1.62 V, where the
+  common mode moved about 1.9 mV a period over the three periods of the short form. Twelve periods read 23.3 mV there,
+  against 2.6 mV on the schematic and 12.7 mV for the committed sizes after extraction, and setting every supply
+  resistor to 1 uOhm left 22.5 mV, so the supply network is not the cause. The loopgain bench's operating point with
+  KLU fell back to gmin stepping at ff, -40 C, 1.98 V, and seven more runs at -40 and 27 C had taken 10 to 12 CPU
+  minutes when they were stopped. Without KLU that point solved in 10 iterations and the run took 33 s.
+- **Pinned to numpy's baseline and Sandybridge**: 0.774 mA and 18692 um2. The phase margin was 65.99 deg or more, the
+  gain 83.50 dB or more and settling at most 13.52 ns (ss, 125 C, 1.98 V) where the mdac bench gave a figure. It gave
+  none at ff and sf, -40 and 27 C, 1.98 V and at sf, -40 C, 1.62 V, where an output lay 0.96 to 1.04 V above vss, more
+  than 0.35 V from vocm. The cmfb bench gave no cm_error figure at eleven points, eight of them at -40 C, and up to
+  23.8 mV at the rest.
+
+Both misses are of the kind that the refinement loop is to correct, with extracted runs at the worst points, and the
+committed sizes stay until it exists. The sizer now prints the numpy paths and OpenBLAS kernels it ran with, so a CI
+log tells on which kind of host it ran.

@@ -479,3 +479,17 @@ def test_the_objective_leaves_out_the_equalizer_and_the_reported_area_counts_it(
     assert equalizer == pytest.approx(4.0 * 2 * 0.15 + 4.0 * 1 * 0.15)
     assert sizing.area(context, sizes_now) - sizing.area(context, sizes_now, sizing.OUTSIDE_MODEL) == \
         pytest.approx(equalizer)
+
+
+def test_the_numerical_paths_line_follows_the_libraries_that_run():
+    import os
+    import subprocess
+    import sys
+
+    environment = dict(os.environ, NPY_DISABLE_CPU_FEATURES="X86_V3 X86_V4 AVX512_ICL AVX512_SPR",
+                       OPENBLAS_CORETYPE="Sandybridge")
+    code = "from skimdacsizer import sizing; print(sizing.numerical_paths())"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, env=environment)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == ("numpy paths baseline; libscipy_openblas64_ Sandybridge, "
+                                     "libscipy_openblas Sandybridge")

@@ -70,6 +70,37 @@ class SizingError(RuntimeError):
     pass
 
 
+def numerical_paths():
+    """Return numpy's SIMD dispatch targets in use and the kernel core of each OpenBLAS loaded, as one line
+
+    The sizes depend on these: SLSQP on forward differences carries a change in the last bit of one evaluation into
+    other sizes, and numpy's paths and OpenBLAS's kernels are picked by the host's CPU.
+    """
+    import ctypes
+
+    import scipy.linalg  # noqa: F401  (loads scipy's OpenBLAS)
+    from numpy._core import _multiarray_umath as umath
+
+    targets = [name for name in umath.__cpu_dispatch__ if umath.__cpu_features__.get(name)]
+    libraries = set()
+    with open("/proc/self/maps") as maps:
+        for line in maps:
+            path = Path(line.split()[-1])
+            if "openblas" in path.name and ".so" in path.name:
+                libraries.add(path)
+    cores = []
+    for path in sorted(libraries):
+        library = ctypes.CDLL(str(path))
+        getter = (getattr(library, "scipy_openblas_get_corename64_", None)
+                  or getattr(library, "scipy_openblas_get_corename", None))
+        core = "unknown"
+        if getter is not None:
+            getter.restype = ctypes.c_char_p
+            core = getter().decode()
+        cores.append(f"{path.name.split('-')[0]} {core}")
+    return f"numpy paths {' '.join(targets) or 'baseline'}; {', '.join(cores) or 'no OpenBLAS'}"
+
+
 @dataclass(frozen=True)
 class Choice:
     """What the optimiser picks: branch currents, Cc, the gm/ID of each group and shifter at the typical point, lengths"""

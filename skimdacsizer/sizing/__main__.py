@@ -129,6 +129,8 @@ def main(argv=None):
     shutil.rmtree(work, ignore_errors=True)
     order = list(start)
 
+    say(sizing.numerical_paths())
+
     # Rounds of operating points and optimisation, until the sizes on the grid stop changing
     sizes_now, choice = start, None
     typical = limits.typical

@@ -146,7 +146,7 @@ The aims of 73 dB, 70 deg and 10 dB are the plan's, and the limits of the specif
 
 Each figure comes from the budget's small-signal half circuit with the devices' gm, gds and capacitances from the gm/ID tables, and every MIM capacitor scaled to the point's capacitor corner. The outputs, the first-stage outputs and the compensation nodes carry the wiring of the last extraction from design/mdac_ota.wiring.json, scaled by the square root of the change of the width of the devices on each net. `make wiring` writes that file from the extracted netlist of the committed sizes. The levels come from the schematic: each round builds the round's netlist, runs the levels bench at the 30 points and at tt, 27 C, 1.8 V, and takes each device's current ratio and each node level from it. Between rounds a level of the stack moves by the change of the gate-source voltages beneath it, read from the tables. The first round starts from the hand first cut of design/mdac_ota.first_cut.json and tries the table lengths next to each group's. A round that gives the sizes on the grid that it started from ends the sizer, and after four rounds the last sizes are checked once more at their own operating points.
 
-SciPy's SLSQP minimises the supply current at tt, 27 C, 1.8 V plus 2e-5 mA per um2 of gate and plate area. It works at the points where a constraint is within 0.15 of its least margin and adds any point that the result misses. A start that misses a constraint is first moved to where the least margin is greatest. The gradient is taken by forward differences of 0.005 in scaled units, each step in a worker of its own with `-j`. Every numerical library runs on one thread and nothing is drawn at random, so two runs give the same file on any number of cores. Each gm/ID table keeps up to 20,000 of the values it has interpolated and gives a value read again from that store; on the machine of the equalizer change the sizer then wrote the same file in 512 s against 893 s (`-j 2`). The file still depends on the machine and on the last digits of the levels runs. On the machine of this change the sizer of commit 98fb799 wrote other sizes than that commit holds (1.196 mA at tt, 27 C, 1.8 V), so [[rebuilt]] fails there for that commit and for this one, whose committed sizes are that commit's with the first cut's equalizer. The first-stage equalizer is off in the hold phase, where the sizer reads every figure, and the sizer models the OTA without it: its rounds' netlists leave it out (`skimdacsizer.netlist --leave-out`), and so does the objective's area (OUTSIDE_MODEL in skimdacsizer/sizing). With it in the levels netlists, its off-state leakage moved MT's current at tt, 125 C, 1.62 V in the sixth digit and the optimiser ended at other sizes, which held the alternating common mode of the cmfb bench at +70 and -36 mV at ff, 27 C, 1.98 V after 30 periods on the extracted netlist. A device that the wiring file has no size for is left out of the wiring scaling.
+SciPy's SLSQP minimises the supply current at tt, 27 C, 1.8 V plus 2e-5 mA per um2 of gate and plate area. It works at the points where a constraint is within 0.15 of its least margin and adds any point that the result misses. A start that misses a constraint is first moved to where the least margin is greatest. The gradient is taken by forward differences of 0.005 in scaled units, each step in a worker of its own with `-j`. Every numerical library runs on one thread and nothing is drawn at random, so two runs give the same file on any number of cores. Each gm/ID table keeps up to 20,000 of the values it has interpolated and gives a value read again from that store; on the machine of the equalizer change the sizer then wrote the same file in 512 s against 893 s (`-j 2`). The file still depends on the host's CPU, because numpy picks its SIMD paths and OpenBLAS its kernels by the CPU, and a change in the last bit of one evaluation moves SLSQP to other sizes. The sizer prints both at its start. On the machine of this change (numpy paths X86_V3, OpenBLAS Haswell) the sizer writes 1.196 mA at tt, 27 C, 1.8 V, while the committed sizes (0.982 mA) were written on a host of another kind, so [[rebuilt]] passes only when CI runs on such a host. Pinning both libraries gives one file on every host, but both pinned files tried for this change missed cm_error after extraction (Design review findings, section Sizes that depend on the host), so the committed sizes stay until the refinement loop checks the sizer's output on the extracted netlist. The first-stage equalizer is off in the hold phase, where the sizer reads every figure, and the sizer models the OTA without it: its rounds' netlists leave it out (`skimdacsizer.netlist --leave-out`), and so does the objective's area (OUTSIDE_MODEL in skimdacsizer/sizing). With it in the levels netlists, its off-state leakage moved MT's current at tt, 125 C, 1.62 V in the sixth digit and the optimiser ended at other sizes, which held the alternating common mode of the cmfb bench at +70 and -36 mV at ff, 27 C, 1.98 V after 30 periods on the extracted netlist. A device that the wiring file has no size for is left out of the wiring scaling.
 
 While it runs the sizer prints each round, every hundredth evaluation with its worst constraint, point and margin, and each length tried. A spec that no sizes meet ends with the constraint that binds and its point (at 250 MS/s: settling at tt, 27 C, 1.8 V), and nothing is written. A spec key that is missing or out of range, a missing table folder or a garbled wiring file stops it before the first round.
 
