@@ -28,6 +28,9 @@
 .param const_periods=3
 .param alt_warm=8
 .param alt_periods=10
+.param slow_ratio=0.9
+.param settled_v=1m
+.param rerun_factor=4
 .param cmfb1_shift=0
 .param cmfb2_shift=0
 .param vin_level=0.6
@@ -45,6 +48,13 @@
 * 0.85 a period, and from the DC balance alone the common mode at the end of the hold still moved by 0.5 mV a period
 * after six periods on the extracted netlist at tt, 27 C, 1.62 V.
 .include benches/start.inc
+
+* Slow runs
+* Three periods extrapolate the common mode geometrically only once a single mode is left. From the schematic's CMFB
+* state the extracted netlist of other sizes moved 1.4 and then 1.6 mV a period at ss, -40 C, 1.62 V, a ratio above 1,
+* and twelve periods read a ratio of 0.74 there. A run whose ratio is slow_ratio or more is therefore run once more with
+* rerun_factor times its periods, an even factor that keeps the alternating run's last residue, and gives no figure
+* if it is still slow then.
 
 * Time line
 * The sources are written on a line that begins 2 ns before the top-plate reset opens, late in a sampling phase. Each
@@ -66,6 +76,9 @@
 .csparam residue={residue}
 .csparam run_periods={run_periods}
 .csparam const_periods={const_periods}
+.csparam slow_ratio={slow_ratio}
+.csparam settled_v={settled_v}
+.csparam rerun_factor={rerun_factor}
 .csparam long={long}
 .csparam trace={trace}
 .csparam vocm_now={vocm_level}
@@ -148,7 +161,7 @@ optran 1 1 1 0 1u 0
 
 let period = tclk
 let window = 2n
-let settled = 1m
+let settled = settled_v
 let worst_mv = 0
 let worst_ratio = 0
 let kick_mv = 0
@@ -197,6 +210,7 @@ stop when v(outp) < $&lower
 stop when v(outn) < $&lower
 
 let run = 0
+let attempt = 0
 while run < runs
   let code_now = codes[run]
   let alt_now = alternates[run]
@@ -216,6 +230,14 @@ while run < runs
   * last three periods of each residue, two periods apart; the hold of the DC solution holds +residue, and each hold
   * after it the opposite residue of the one before.
   let periods = run_periods
+  if attempt > 0.5
+    let periods = rerun_factor*run_periods
+    echo "bench: run $&run was slow, run again with $&periods periods"
+  end
+  let slow = 0
+  let run_worst_mv = 0
+  let run_worst_ratio = 0
+  let run_kick_mv = 0
   let stride = 1
   let first_target = code_now*residue
   let last_target = code_now*residue
@@ -378,8 +400,8 @@ while run < runs
       if abs(d2) > settled
         let ratio = d3/d2
         let shift = d3*ratio/(1 - ratio)
-        if abs(ratio) >= 0.9
-          let bad = 1
+        if abs(ratio) >= slow_ratio
+          let slow = 1
         end
       else
         * Steps under 1 mV give no ratio, so the figure takes the drift that the slowest ratio allowed, 0.9, would add
@@ -393,14 +415,14 @@ while run < runs
       let end_mv = 1000*(e3 + shift)
       echo "bench: code $&code_now, alternate $&alt_now, phase $&phase, sequence $&sequence: end $&end_mv mV, ratio $&ratio, last 2 ns from $&low_mv to $&high_mv mV"
       if abs(code_now) + alt_now > 0.5
-        if high_mv > worst_mv
-          let worst_mv = high_mv
+        if high_mv > run_worst_mv
+          let run_worst_mv = high_mv
         end
-        if low_mv > worst_mv
-          let worst_mv = low_mv
+        if low_mv > run_worst_mv
+          let run_worst_mv = low_mv
         end
-        if abs(ratio) > worst_ratio
-          let worst_ratio = abs(ratio)
+        if abs(ratio) > run_worst_ratio
+          let run_worst_ratio = abs(ratio)
         end
       end
       let sequence = sequence + 1
@@ -414,8 +436,8 @@ while run < runs
     meas tran kick_low min cm from=$&k0 to=$&k1
     let kick_now = 1000*max(abs(kick_high - kick_base), abs(kick_low - kick_base))
     echo "bench: code $&code_now, alternate $&alt_now, phase $&phase: kick $&kick_now mV"
-    if kick_now > kick_mv
-      let kick_mv = kick_now
+    if kick_now > run_kick_mv
+      let run_kick_mv = kick_now
     end
     let phase = phase + 1
   end
@@ -427,9 +449,6 @@ while run < runs
   meas tran x_high max cm from=$&x0 to=$&tstop
   meas tran x_low min cm from=$&x0 to=$&tstop
   let excursion_now = max(abs(x_high), abs(x_low))
-  if excursion_now > excursion
-    let excursion = excursion_now
-  end
 
   * Trace form: the last hold of the first residue at ten instants
   if trace > 0.5
@@ -462,6 +481,32 @@ while run < runs
     end
   end
   destroy all
+
+  * A slow run is run once more, longer; the figures take each run's last attempt
+  if slow > 0.5
+    if attempt < 0.5
+      if bad < 0.5
+        let attempt = 1
+        continue
+      end
+    else
+      echo "bench: run $&run is still slow after $&periods periods"
+    end
+    let bad = 1
+  end
+  if run_worst_mv > worst_mv
+    let worst_mv = run_worst_mv
+  end
+  if run_worst_ratio > worst_ratio
+    let worst_ratio = run_worst_ratio
+  end
+  if run_kick_mv > kick_mv
+    let kick_mv = run_kick_mv
+  end
+  if excursion_now > excursion
+    let excursion = excursion_now
+  end
+  let attempt = 0
   let run = run + 1
   if bad > 0.5
     let run = runs

@@ -7,10 +7,12 @@
 .include benches/boot_switch.inc
 .include benches/middlebrook.inc
 
-* Options
-* ngspice's KLU solver, for cost. At the 30 points on the extracted netlist it gave pm_deg, gain_margin_db and
-* ugf_loop_mhz within 0.001 of the default solver's, and the runs took 193 CPU s in all against 473.
-.option klu
+* Solver
+* ngspice's default sparse solver. KLU gave the same figures within 0.001 at the 30 points on the extracted netlist
+* of the sizes of commit 55c2104 in 193 CPU s against 473, but on the extracted netlist of the pinned sizer's sizes its
+* Newton iteration from the schematic's operating point failed at ff, -40 C, 1.98 V and fell into gmin stepping, and
+* seven more runs at -40 and 27 C had taken 10 to 12 CPU minutes each when they were stopped. The default solver
+* reached every point of those sizes in 9 to 11 iterations.
 
 * Parameters
 .param switch_w=10

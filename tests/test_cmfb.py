@@ -1,4 +1,4 @@
-"""cmfb bench: the alternating run against a longer run of itself, and its no-figure limits"""
+"""cmfb bench: the alternating run against a longer run of itself, its rerun of a slow run and its no-figure limits"""
 
 import re
 import subprocess
@@ -52,3 +52,24 @@ def test_odd_warm_up_gives_no_figure(tmp_path):
     figures, log = cmfb(tmp_path / "warm", "--at", "alt_warm=7")
     assert "cm_error_mv" not in figures
     assert "alt_warm is odd" in log
+
+
+def test_a_run_is_run_again_longer_just_past_the_slow_ratio_and_not_just_under_it(tmp_path):
+    # settled_v=0 gives every step a ratio; the worst ratio of a first run sets the limit on either side of it
+    figures, _ = cmfb(tmp_path / "ratios", "--at", "settled_v=0", "--at", "slow_ratio=1000")
+    worst = figures["cm_ratio"]
+    assert worst > 0
+    under, under_log = cmfb(tmp_path / "under", "--at", "settled_v=0", "--at", f"slow_ratio={worst * 1.01:.6g}")
+    assert "was slow" not in under_log
+    assert under["cm_error_mv"] == pytest.approx(figures["cm_error_mv"], rel=1e-6)
+    _, past_log = cmfb(tmp_path / "past", "--at", "settled_v=0", "--at", f"slow_ratio={worst * 0.99:.6g}")
+    # The worst ratio may fall in a constant run (3 periods) or in the alternating one (10)
+    assert re.search(r"run \d was slow, run again with (12|40) periods", past_log)
+
+
+def test_a_run_still_slow_after_the_longer_run_gives_no_figure(tmp_path):
+    # slow_ratio=0 makes every run slow, the longer one too
+    figures, log = cmfb(tmp_path / "slow", "--at", "slow_ratio=0", "--at", "settled_v=0")
+    assert "run 0 was slow, run again with 12 periods" in log
+    assert "run 0 is still slow after 12 periods" in log
+    assert "cm_error_mv" not in figures
