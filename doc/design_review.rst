@@ -773,27 +773,46 @@ tt, 27 C, 1.62 V, with the waveforms written by ``wrdata``. These runs and copie
 Sizes that depend on the host
 -----------------------------
 
-The sizer's file depends on the host's CPU, so [[rebuilt]] passes or fails with the machine that CI runs on. numpy
-picks its SIMD paths and OpenBLAS its kernels by the CPU, and SLSQP on forward differences carries a change in the last
-bit of one evaluation into other sizes. The sizer of this change was run twice more with both libraries pinned before
-numpy loads (NPY_DISABLE_CPU_FEATURES and OPENBLAS_CORETYPE), and each file was laid out, extracted and run through the
-spec benches in a copy of the project. The pins were not committed, because neither file meets the specification after
-extraction, and a pin would make [[rebuilt]] fail on every host until one does. These runs and copies are not
-committed.
+The unpinned sizer's file depended on the host's CPU: numpy picks its SIMD paths and OpenBLAS its kernels by the CPU,
+and SLSQP on forward differences carries a change in the last bit of one evaluation into other sizes. The sizes of the
+supply change (0.982 mA at tt, 27 C, 1.8 V) were written on one kind of host, the machine of the equalizer change and
+the machine of the pinning change wrote 1.196 mA, and the last two CI runs on record before the pinning failed on
+[[rebuilt]] alone. The sizer now pins numpy to its X86_V3 paths and OpenBLAS to its Haswell kernels before numpy loads, and
+stops when other paths run. With numpy's baseline and OpenBLAS's Sandybridge kernels forced it wrote 0.774 mA and
+18692 um2, which gave no settling figure at five points and no cm_error figure at eleven after extraction, so the
+AVX2 pin was kept: Intel hosts since Haswell (2013) and AMD hosts since 2015 have AVX2, and its file is the one that
+the machine of the pinning change writes unpinned.
 
-- **Pinned to X86_V3 and Haswell**, the paths of the machine of this change, where the file equals the unpinned one:
-  1.196 mA at tt, 27 C, 1.8 V and 23559 um2. The cmfb bench gave no cm_error figure at ss, -40 C, 1.62 V, where the
-  common mode moved about 1.9 mV a period over the three periods of the short form. Twelve periods read 23.3 mV there,
-  against 2.6 mV on the schematic and 12.7 mV for the committed sizes after extraction, and setting every supply
-  resistor to 1 uOhm left 22.5 mV, so the supply network is not the cause. The loopgain bench's operating point with
-  KLU fell back to gmin stepping at ff, -40 C, 1.98 V, and seven more runs at -40 and 27 C had taken 10 to 12 CPU
-  minutes when they were stopped. Without KLU that point solved in 10 iterations and the run took 33 s.
-- **Pinned to numpy's baseline and Sandybridge**: 0.774 mA and 18692 um2. The phase margin was 65.99 deg or more, the
-  gain 83.50 dB or more and settling at most 13.52 ns (ss, 125 C, 1.98 V) where the mdac bench gave a figure. It gave
-  none at ff and sf, -40 and 27 C, 1.98 V and at sf, -40 C, 1.62 V, where an output lay 0.96 to 1.04 V above vss, more
-  than 0.35 V from vocm. The cmfb bench gave no cm_error figure at eleven points, eight of them at -40 C, and up to
-  23.8 mV at the rest.
+The pinned sizes were laid out, extracted and run through the spec benches and the faults in copies of the project on
+the eight cores of the machine of the pinning change (``signoff run ... --only drc,lvs,pex,spec`` and ``--only
+faults``). Three benches had to change for them, and each change is of the bench, not of the limits:
 
-Both misses are of the kind that the refinement loop is to correct, with extracted runs at the worst points, and the
-committed sizes stay until it exists. The sizer now prints the numpy paths and OpenBLAS kernels it ran with, so a CI
-log tells on which kind of host it ran.
+- **Loop gain on the default solver.** With KLU the extracted operating point at ff, -40 C, 1.98 V fell from Newton
+  into gmin stepping, and seven more runs at -40 and 27 C had taken 10 to 12 CPU minutes each when they were stopped.
+  On the default solver every operating point of the 30 extracted runs took 9 to 11 iterations, and a run 27 to 39
+  CPU s with eight at once (20 to 22 s at three points run side by side).
+- **A slow cmfb run is run again, four times as long.** At ss, -40 C, 1.62 V the extracted common mode moved 1.4 and
+  then 1.6 mV a period from the schematic's CMFB state, a ratio above 1, so three periods could not be extrapolated.
+  Twelve periods read a ratio of 0.74 and 23.27 mV. The bench now reruns a run whose ratio is 0.9 or more with four
+  times its periods, once, and gives no figure if it is still slow. Over the 30 points it reran that case and the
+  alternating case at fs, 125 C, 1.98 V (ratio 0.92, 10.67 mV after 40 periods), at 296 and 398 CPU s.
+- **Fault patches.** miller_cap_tenth and input_pair_quarter_width edit the parameter file and were written again for
+  the pinned sizes' Cc (19.8 um) and pair (34 fingers).
+
+What the pinned sizes give after extraction, against the sizes they replace:
+
+- cm_error is met at all 30 points, at most 23.27 mV at ss, -40 C, 1.62 V against 17.1 mV before; phase margin
+  67.30 deg or more against 67.1; supply current 1.213 mA against 1.001.
+- The mdac bench gives no settling figure at ten points, nine of them at 1.98 V, against one before. At nine the
+  output moves 0.105 to 0.187 mV over the hold's last 10 ns, and at four an output ends 0.95 to 0.98 V above vss, more
+  than 0.35 V from vocm. Both come from the start: at ff, -40 C, 1.98 V the extracted run from the schematic's CMFB
+  state ends the hold with its common mode 135 mV above vocm, the schematic 47 mV, and one period more on the extracted
+  netlist 50 mV, with 10.06 ns (9.99 ns from two). One more extracted period costs 88 against 46 CPU s a run at tt,
+  27 C, 1.62 V, at every point and again in the input_pair_quarter_width fault; with the extracted netlist larger than
+  before (18388 resistors against 15107, and a cmfb run of 136 against 95 CPU s at that point), the 1260 CPU s more
+  in the spec rows and as much in the fault phase do not fit two cores within the 60 minutes of CI, so the bench keeps
+  its start and the row stays in signoff/pending.
+- The bounding box is 23559 um2 against 20828, and the stretch row of 20000 um2 is missed by more.
+
+The refinement loop, with extracted runs at the worst points, is what is to bring the sizer's output back within the
+rows that these sizes miss (unbuilt:optimiser:sizing).

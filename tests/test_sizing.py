@@ -481,15 +481,59 @@ def test_the_objective_leaves_out_the_equalizer_and_the_reported_area_counts_it(
         pytest.approx(equalizer)
 
 
-def test_the_numerical_paths_line_follows_the_libraries_that_run():
+# Numerical paths of the sizer
+
+PINNED_LINE = "numpy paths X86_V3; libscipy_openblas64_ Haswell, libscipy_openblas Haswell"
+
+
+def paths_in_a_process(first):
+    """Run first and then the sizer's numerical_paths in a fresh process that asks for the baseline and Sandybridge"""
     import os
     import subprocess
     import sys
 
     environment = dict(os.environ, NPY_DISABLE_CPU_FEATURES="X86_V3 X86_V4 AVX512_ICL AVX512_SPR",
                        OPENBLAS_CORETYPE="Sandybridge")
-    code = "from skimdacsizer import sizing; print(sizing.numerical_paths())"
+    code = f"{first}; from skimdacsizer import sizing; print(sizing.numerical_paths())"
     result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, env=environment)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == ("numpy paths baseline; libscipy_openblas64_ Sandybridge, "
-                                     "libscipy_openblas Sandybridge")
+    return result.stdout.strip()
+
+
+def test_the_sizer_replaces_the_paths_asked_for_outside_with_the_pinned_ones():
+    line = paths_in_a_process("import sys")
+    assert line == PINNED_LINE
+    sizing.check_pinned(line)
+
+
+def test_numpy_loaded_before_the_sizer_runs_other_paths_and_stops_it():
+    line = paths_in_a_process("import numpy, scipy.linalg")
+    assert line == "numpy paths baseline; libscipy_openblas64_ Sandybridge, libscipy_openblas Sandybridge"
+    with pytest.raises(sizing.SizingError, match="numpy runs its baseline paths where X86_V3 is pinned"):
+        sizing.check_pinned(line)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("numpy paths X86_V3 X86_V4; libscipy_openblas64_ Haswell", "numpy runs its X86_V3 X86_V4 paths"),
+    ("numpy paths X86_V4; libscipy_openblas64_ Haswell", "numpy runs its X86_V4 paths"),
+    ("numpy paths X86_V3; libscipy_openblas64_ Haswell, libscipy_openblas SkylakeX", "OpenBLAS runs"),
+    ("numpy paths X86_V3; libscipy_openblas64_ Zen, libscipy_openblas Haswell", "OpenBLAS runs"),
+    ("numpy paths X86_V3; libscipy_openblas64_ unknown", "OpenBLAS runs"),
+    ("numpy paths X86_V3; no OpenBLAS", "OpenBLAS runs no OpenBLAS"),
+    ("numpy paths X86_V3", "cannot read"),
+    ("X86_V3; libscipy_openblas64_ Haswell", "cannot read"),
+    ("", "cannot read"),
+])
+def test_paths_other_than_the_pinned_ones_stop_the_sizer(line, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check_pinned(line)
+
+
+def test_a_sizer_run_on_unpinned_paths_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sizing, "numerical_paths", lambda: "numpy paths X86_V4; libscipy_openblas64_ SkylakeX")
+    out = tmp_path / "params.json"
+    status = sizer.main(["--out", str(out), "--predictions", str(tmp_path / "predictions.json"),
+                         "--work", str(tmp_path / "rounds")])
+    assert status == 2
+    assert not out.exists()
+    assert "stopped, nothing written: numpy runs its X86_V4 paths" in capsys.readouterr().out

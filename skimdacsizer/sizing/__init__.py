@@ -6,6 +6,12 @@ import os
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
 
+# Hold numpy's SIMD paths to AVX2 and OpenBLAS to its Haswell kernels before numpy loads, so that the sizes do not
+# depend on the host's CPU. SLSQP on forward differences carries a change in the last bit of one evaluation into other
+# sizes, and numpy's AVX-512 paths and OpenBLAS's per-core kernels round otherwise. A setting from outside is replaced.
+PINNED = {"NPY_DISABLE_CPU_FEATURES": "X86_V4 AVX512_ICL AVX512_SPR", "OPENBLAS_CORETYPE": "Haswell"}
+os.environ.update(PINNED)
+
 import json
 import math
 import multiprocessing
@@ -70,11 +76,16 @@ class SizingError(RuntimeError):
     pass
 
 
+# numpy's dispatch targets and the OpenBLAS core of a pinned run
+PINNED_TARGETS = ("X86_V3",)
+PINNED_CORE = "Haswell"
+
+
 def numerical_paths():
     """Return numpy's SIMD dispatch targets in use and the kernel core of each OpenBLAS loaded, as one line
 
     The sizes depend on these: SLSQP on forward differences carries a change in the last bit of one evaluation into
-    other sizes, and numpy's paths and OpenBLAS's kernels are picked by the host's CPU.
+    other sizes, and numpy's paths and OpenBLAS's kernels are picked by the host's CPU unless pinned.
     """
     import ctypes
 
@@ -99,6 +110,21 @@ def numerical_paths():
             core = getter().decode()
         cores.append(f"{path.name.split('-')[0]} {core}")
     return f"numpy paths {' '.join(targets) or 'baseline'}; {', '.join(cores) or 'no OpenBLAS'}"
+
+
+def check_pinned(line):
+    """Raise SizingError unless the line of numerical_paths names the pinned paths and kernels alone"""
+    head, _, tail = line.partition("; ")
+    if not head.startswith("numpy paths ") or not tail:
+        raise SizingError(f"cannot read the numerical paths from {line!r}")
+    targets = head[len("numpy paths "):].split()
+    if targets != list(PINNED_TARGETS):
+        raise SizingError(f"numpy runs its {' '.join(targets)} paths where {' '.join(PINNED_TARGETS)} is pinned, so "
+                          "the sizes would differ from a pinned run (numpy loaded before the sizer, or a host "
+                          "without AVX2)")
+    cores = [entry.rpartition(" ")[2] for entry in tail.split(", ")]
+    if tail == "no OpenBLAS" or any(core != PINNED_CORE for core in cores):
+        raise SizingError(f"OpenBLAS runs {tail} where {PINNED_CORE} kernels are pinned")
 
 
 @dataclass(frozen=True)

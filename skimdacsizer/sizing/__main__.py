@@ -117,6 +117,9 @@ def main(argv=None):
         start = load_params(args.start)
         circuit = load("mdac_ota", args.start)
         wiring, wiring_sizes = sizing.read_wiring(args.wiring)
+        paths = sizing.numerical_paths()
+        say(paths)
+        sizing.check_pinned(paths)
     except (SpecError, BudgetError, TableError, CircuitError, sizing.SizingError, OSError, ValueError) as error:
         say(f"stopped, nothing written: {error}")
         return 2
@@ -128,8 +131,6 @@ def main(argv=None):
     work = Path(args.work)
     shutil.rmtree(work, ignore_errors=True)
     order = list(start)
-
-    say(sizing.numerical_paths())
 
     # Rounds of operating points and optimisation, until the sizes on the grid stop changing
     sizes_now, choice = start, None

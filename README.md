@@ -120,7 +120,7 @@ The first cut is judged with a small-signal model of one half of the OTA. Its no
 
 The tables carry no plateau of gm/gds: it keeps rising with the drain voltage through channel-length modulation and DIBL. The flat value is therefore taken at the knee, the lowest drain voltage at which gm/gds rises no faster than the drain voltage itself (d ln(gm/gds) / d ln(VDS) at most 1, on a 5 mV scan). The output devices are also judged with the output at vocm plus and minus 0.35 V. The level shifters MB5 and MB9 run in triode on purpose and are not judged, and a device below the tables' 50 mV drain grid fails as triode. Every switch is read at its own finger width and its net's level, and a complementary output switch at its worst level over the swing.
 
-In the budget run of this change (doc/budget.md, on the committed sizes that the sizer wrote), the budget at tt, 27 C, 1.8 V is beta = 0.401, Ceff = 1.96 pF and a DC gain of 74.2 dB, and the OTA needs a unity-gain frequency of 141 to 187 MHz for a phase margin of 75 to 70 deg. The plan's first cut assumed Cin = 0.15 pF and Ceff = 1.43 pF, and the sized pair has 0.247 pF. The model puts the committed sizes' settling at 7.9 to 13.2 ns (the longest at ss, 125 C, 1.62 V), with a phase margin of at least 73.2 deg (ff, -40 C, 1.62 V), a gain margin of at least 12.3 dB and a DC gain of at least 85.5 dB (fs, 125 C, 1.98 V). Every device holds its headroom at every point except MB11, the sink of the cascode level shifter, which runs in triode at 26 points (see Sizing), and every switch meets a tenth of the phase. The sign-off benches, not the budget, decide the specification's rows. The budget reads the wiring of doc/review/parasitics.md, the first cut's extraction, where the sizer reads the later extraction of design/mdac_ota.wiring.json, so at ff, -40 C, 1.62 V its phase margin is 2.4 deg above the sizer's 70.8 deg.
+In the budget run that doc/budget.md records (on the sizes committed before the pinning; it was not made again for the pinned sizes), the budget at tt, 27 C, 1.8 V is beta = 0.401, Ceff = 1.96 pF and a DC gain of 74.2 dB, and the OTA needs a unity-gain frequency of 141 to 187 MHz for a phase margin of 75 to 70 deg. The plan's first cut assumed Cin = 0.15 pF and Ceff = 1.43 pF, and the sized pair has 0.247 pF. The model puts the committed sizes' settling at 7.9 to 13.2 ns (the longest at ss, 125 C, 1.62 V), with a phase margin of at least 73.2 deg (ff, -40 C, 1.62 V), a gain margin of at least 12.3 dB and a DC gain of at least 85.5 dB (fs, 125 C, 1.98 V). Every device holds its headroom at every point except MB11, the sink of the cascode level shifter, which runs in triode at 26 points (see Sizing), and every switch meets a tenth of the phase. The sign-off benches, not the budget, decide the specification's rows. The budget reads the wiring of doc/review/parasitics.md, the first cut's extraction, where the sizer reads the later extraction of design/mdac_ota.wiring.json, so at ff, -40 C, 1.62 V its phase margin is 2.4 deg above the sizer's 70.8 deg.
 
 Set up like the ac bench (open loop, 1.25 pF on each output, no wiring), the model gives 92.28 dB, 485.3 MHz and 27.1 deg of open-loop phase margin at tt, 27 C, 1.8 V, against the bench's 92.59 dB, 463.1 MHz and 33.7 deg on the schematic. The model's phase margin is counted from the phase at DC, as the bench counts it from 10 Hz. An earlier version counted it from the phase at the sweep's first point, 1 kHz, which already lay some degrees past the first-stage pole.
 
@@ -146,11 +146,11 @@ The aims of 73 dB, 70 deg and 10 dB are the plan's, and the limits of the specif
 
 Each figure comes from the budget's small-signal half circuit with the devices' gm, gds and capacitances from the gm/ID tables, and every MIM capacitor scaled to the point's capacitor corner. The outputs, the first-stage outputs and the compensation nodes carry the wiring of the last extraction from design/mdac_ota.wiring.json, scaled by the square root of the change of the width of the devices on each net. `make wiring` writes that file from the extracted netlist of the committed sizes. The levels come from the schematic: each round builds the round's netlist, runs the levels bench at the 30 points and at tt, 27 C, 1.8 V, and takes each device's current ratio and each node level from it. Between rounds a level of the stack moves by the change of the gate-source voltages beneath it, read from the tables. The first round starts from the hand first cut of design/mdac_ota.first_cut.json and tries the table lengths next to each group's. A round that gives the sizes on the grid that it started from ends the sizer, and after four rounds the last sizes are checked once more at their own operating points.
 
-SciPy's SLSQP minimises the supply current at tt, 27 C, 1.8 V plus 2e-5 mA per um2 of gate and plate area. It works at the points where a constraint is within 0.15 of its least margin and adds any point that the result misses. A start that misses a constraint is first moved to where the least margin is greatest. The gradient is taken by forward differences of 0.005 in scaled units, each step in a worker of its own with `-j`. Every numerical library runs on one thread and nothing is drawn at random, so two runs give the same file on any number of cores. Each gm/ID table keeps up to 20,000 of the values it has interpolated and gives a value read again from that store; on the machine of the equalizer change the sizer then wrote the same file in 512 s against 893 s (`-j 2`). The file still depends on the host's CPU, because numpy picks its SIMD paths and OpenBLAS its kernels by the CPU, and a change in the last bit of one evaluation moves SLSQP to other sizes. The sizer prints both at its start. On the machine of this change (numpy paths X86_V3, OpenBLAS Haswell) the sizer writes 1.196 mA at tt, 27 C, 1.8 V, while the committed sizes (0.982 mA) were written on a host of another kind, so [[rebuilt]] passes only when CI runs on such a host. Pinning both libraries gives one file on every host, but both pinned files tried for this change missed cm_error after extraction (Design review findings, section Sizes that depend on the host), so the committed sizes stay until the refinement loop checks the sizer's output on the extracted netlist. The first-stage equalizer is off in the hold phase, where the sizer reads every figure, and the sizer models the OTA without it: its rounds' netlists leave it out (`skimdacsizer.netlist --leave-out`), and so does the objective's area (OUTSIDE_MODEL in skimdacsizer/sizing). With it in the levels netlists, its off-state leakage moved MT's current at tt, 125 C, 1.62 V in the sixth digit and the optimiser ended at other sizes, which held the alternating common mode of the cmfb bench at +70 and -36 mV at ff, 27 C, 1.98 V after 30 periods on the extracted netlist. A device that the wiring file has no size for is left out of the wiring scaling.
+SciPy's SLSQP minimises the supply current at tt, 27 C, 1.8 V plus 2e-5 mA per um2 of gate and plate area. It works at the points where a constraint is within 0.15 of its least margin and adds any point that the result misses. A start that misses a constraint is first moved to where the least margin is greatest. The gradient is taken by forward differences of 0.005 in scaled units, each step in a worker of its own with `-j`. Every numerical library runs on one thread and nothing is drawn at random, so two runs give the same file on any number of cores. Each gm/ID table keeps up to 20,000 of the values it has interpolated and gives a value read again from that store; on the machine of the equalizer change the sizer then wrote the same file in 512 s against 893 s (`-j 2`). The file would still depend on the host's CPU, because numpy picks its SIMD paths and OpenBLAS its kernels by the CPU, and a change in the last bit of one evaluation moves SLSQP to other sizes: on one machine the unpinned sizer wrote 0.982 mA at tt, 27 C, 1.8 V and on another 1.196 mA. The sizer therefore pins both before numpy loads, numpy to its X86_V3 (AVX2) paths with NPY_DISABLE_CPU_FEATURES and OpenBLAS to its Haswell kernels with OPENBLAS_CORETYPE, and replaces any setting of these from outside. It prints the paths and kernels it runs with and stops, writing nothing, when they are not the pinned ones: when numpy was loaded before the sizer, or on a host without AVX2. The first-stage equalizer is off in the hold phase, where the sizer reads every figure, and the sizer models the OTA without it: its rounds' netlists leave it out (`skimdacsizer.netlist --leave-out`), and so does the objective's area (OUTSIDE_MODEL in skimdacsizer/sizing). With it in the levels netlists, its off-state leakage moved MT's current at tt, 125 C, 1.62 V in the sixth digit and the optimiser ended at other sizes, which held the alternating common mode of the cmfb bench at +70 and -36 mV at ff, 27 C, 1.98 V after 30 periods on the extracted netlist. A device that the wiring file has no size for is left out of the wiring scaling.
 
 While it runs the sizer prints each round, every hundredth evaluation with its worst constraint, point and margin, and each length tried. A spec that no sizes meet ends with the constraint that binds and its point (at 250 MS/s: settling at tt, 27 C, 1.8 V), and nothing is written. A spec key that is missing or out of range, a missing table folder or a garbled wiring file stops it before the first round.
 
-The committed sizes come from the sizing run of the supply change on the machine of that change (three rounds, 0.982 mA at tt, 27 C, 1.8 V, against 0.994 mA predicted for the first cut, 2030 um2 of gate and plate area), with the first cut's equalizer added. On the machine of the equalizer change the sizer, with the equalizer left out as above, writes exactly the sizes that commit 98fb799's sizer writes there (1.196 mA, 2259 um2 with the equalizer), so the change moves no size. doc/sizing.md lists the sizes beside the first cut and the predictions beside the simulations; it was made for commit 98fb799 and not made again, since `make size` on this machine would report on the sizes that this machine writes.
+The committed sizes are the pinned sizer's file, written on the machine of the pinning change (four rounds and the final check, 1.196 mA at tt, 27 C, 1.8 V, 2259 um2 of gate and plate area with the equalizer, 704 s with `-j 4`), and the same as the unpinned sizer writes there. The sizes that they replace, 0.982 mA, were written unpinned on a host of another kind, and no host that CI has run on since wrote them again. Against those sizes the pinned ones have wider second-stage devices (driver 44 fingers of 1.645 um, load2 88 of 4.015 um), a cascode_p of 34 fingers against 19 and a switch1 of 0.75 um against 1 um, and they meet the specification worse after extraction (see Results). design/mdac_ota.wiring.json was written from the extraction of the sizes that it lists, those of commit 1d694b2, and was not written again, since a new wiring file moves the sizer's output. doc/sizing.md was made again for these sizes.
 
 ## Netlist and layout
 
@@ -173,7 +173,7 @@ Every bench is a plain ngspice deck in benches/ that instantiates mdac_ota and p
 
 The stage's capacitors, load and clock come from specs/mdac_stage.yaml through build/stage/mdac_stage.inc, which `make netlist` writes (python -m skimdacsizer.stage), so a bench never types them. The benches share their harness: benches/harness.inc holds the supplies, the hold-phase clocks, the CMFB servos and the instance of mdac_ota, benches/hold_servo.inc adds the open-loop inputs with their differential servo and the hold-phase load (CL plus Cs in series with Cf), and benches/op_checks.inc solves the operating point and runs the checks below, which the ac and loopgain benches both apply.
 
-The cmfb bench runs three cases: a residue of +0.7 V and of -0.7 V set by the reference code with a constant input, and a residue that alternates between them, set by a differential input of -0.35 and +0.35 V that changes in the middle of each hold, with the reference code at zero, so that each sample moves the bottom plates by 0.7 V as a busy input does. Each case starts late in a hold, 2.5 ns before phase 2 falls, from a DC solution: a differential servo on the summing nodes sets the residue and servos drive each CMFB control node to the DC charge balance of its loop (where its sense capacitors carry the refresh voltage), all released after 10 ps. The clocked MDAC's CMFB loops converge by about 0.85 a period, and the periodic state of either loop lies millivolts from that DC balance, so the start form of the bench also runs the schematic for eight periods from the same DC solution and measures how far each control node lies from the balance late in the last hold (cmfb1_shift and cmfb2_shift). The run on the extracted netlist starts with its servos moved by those shifts. The constant cases run three periods and the alternating case ten, with the trapezoidal rule at steps of at most 1 ns. The common mode at the end of each phase is extrapolated geometrically from the last three periods of a constant case, and from the last three holds (and sampling phases) of each residue of the alternating case, two periods apart. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. The pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the ratio of any sequence is 0.9 or more, when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from one read period to the next, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run at +0.7 V (cm_long_check_mv, the distance between its end and the extrapolation of the short form), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
+The cmfb bench runs three cases: a residue of +0.7 V and of -0.7 V set by the reference code with a constant input, and a residue that alternates between them, set by a differential input of -0.35 and +0.35 V that changes in the middle of each hold, with the reference code at zero, so that each sample moves the bottom plates by 0.7 V as a busy input does. Each case starts late in a hold, 2.5 ns before phase 2 falls, from a DC solution: a differential servo on the summing nodes sets the residue and servos drive each CMFB control node to the DC charge balance of its loop (where its sense capacitors carry the refresh voltage), all released after 10 ps. The clocked MDAC's CMFB loops converge by about 0.85 a period, and the periodic state of either loop lies millivolts from that DC balance, so the start form of the bench also runs the schematic for eight periods from the same DC solution and measures how far each control node lies from the balance late in the last hold (cmfb1_shift and cmfb2_shift). The run on the extracted netlist starts with its servos moved by those shifts. The constant cases run three periods and the alternating case ten, with the trapezoidal rule at steps of at most 1 ns. The common mode at the end of each phase is extrapolated geometrically from the last three periods of a constant case, and from the last three holds (and sampling phases) of each residue of the alternating case, two periods apart. cm_error_mv is the largest distance between the output common mode and vocm over the last 2 ns of either phase, with that extrapolation added. The pseudo-transient fallback of ngspice's operating point is deselected, so the start is always a DC solution. The residue servo is held within 0.3 V, since unbounded it gave a second DC solution with the inputs far below vss. The bench prints no figure when an operating point fails or a start is more than 50 mV off its residue, 100 mV off vocm, or has its inputs more than 10 mV apart or 10 mV from vcmi (then it runs no transient), when the ratio of any sequence is still 0.9 or more after one rerun of its case with four times its periods (slow_ratio and rerun_factor; the rerun's figures stand for the case), when the residue at the end of the last hold is more than 50 mV off, or when an output leaves the swing by 0.3 V. When the end-of-phase common mode moves by less than 1 mV from one read period to the next, no ratio can be read, and the figure then includes the drift that a ratio of 0.9 would still add. cm_kick_mv is the largest step of the common mode over the first 4 ns of a phase. With `--at long=1` the bench adds zero residue, a 100 mV step on vocm (cm_step_ratio) and a 4 us run at +0.7 V (cm_long_check_mv, the distance between its end and the extrapolation of the short form), which `make cmfb-long` runs on the extracted netlist at tt, 27 C, 1.8 V. With `--at trace=1` it traces the last hold, which `make review-hold` reads.
 
 The ac and loopgain benches give no figure when, at their operating point, the outputs are more than 10 mV apart, the output common mode is more than 10 mV from vocm, vcmi lies outside 0.1 V to vdd - 0.8 V, or the tail's VSD lies outside 0.15 to 0.45 V. Over the 30 points the schematic puts vcmi between 0.19 and 1.02 V and the tail's VSD between 0.19 and 0.29 V.
 
@@ -235,21 +235,21 @@ CI runs .ci/run from a fresh clone. It checks the tools, creates both Python env
 
 ## Results
 
-The figures below come from `signoff run signoff/mdac_ota.toml` on the extracted netlist (parasitics "rc") of the committed sizes with the first-stage equalizer, with signoff 1.6c, in the CI run of a clean clone of commit 55c2104 pinned to two cores (`taskset -c 0,1 bash .ci/run`, alone on the machine). In that run [[rebuilt]] fails, as it does on this machine for commit 98fb799 (see Sizing).
+The figures below come from `signoff run signoff/mdac_ota.toml --only drc,lvs,pex,spec` on the extracted netlist (parasitics "rc") of the committed sizes, those of the pinned sizer, with signoff 1.6c, run in a copy of the working tree of the pinning change on the eight cores of its machine. The faults come from `--only faults` in another such copy.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| dc_gain | at least 70 dB | 82.4 dB (30 points, up to 87.4 dB) | ff, 125 C, 1.98 V |
-| phase_margin | at least 60 deg | 67.1 deg (30 points, up to 79.5 deg) | ff, -40 C, 1.62 V |
-| settling | at most 15 ns | 14.59 ns (29 points, from 9.71 ns), no figure at fs, 125 C, 1.98 V | ss, 125 C, 1.98 V |
-| supply_current | at most 2 mA | 1.001 mA (5 corners, from 0.985 mA) | fs, 27 C, 1.8 V |
-| cm_error | at most 25 mV | 17.1 mV (30 points, from 3.3 mV) | ff, 125 C, 1.98 V |
-| area (stretch) | at most 20000 um2 | 20828 um2 (333.8 x 62.4 um), missed | bounding box |
+| dc_gain | at least 70 dB | 80.2 dB (30 points, up to 85.2 dB) | sf, -40 C, 1.62 V |
+| phase_margin | at least 60 deg | 67.3 deg (30 points, up to 79.9 deg) | ff, -40 C, 1.62 V |
+| settling | at most 15 ns | 14.75 ns (20 points, from 9.48 ns), no figure at 10 points | ss, 125 C, 1.62 V |
+| supply_current | at most 2 mA | 1.213 mA (5 corners, from 1.192 mA) | fs, 27 C, 1.8 V |
+| cm_error | at most 25 mV | 23.27 mV (30 points, from 10.34 mV) | ss, -40 C, 1.62 V |
+| area (stretch) | at most 20000 um2 | 23559 um2 (375.1 x 62.8 um), missed | bounding box |
 
-DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The planted faults cmfb_sense_inverted and miller_cap_tenth are caught, by cm_error and phase_margin. cm_error includes the cmfb bench's alternating case, whose largest figure is 16.7 mV (ff, -40 C, 1.98 V); the constant residues give 17.1 mV at ff, 125 C, 1.98 V, and at fs, 125 C, 1.98 V the alternating case gives 12.5 mV. The alternating figures move with the last digits of a run: in the two-core CI run of commit b058a80, whose extracted netlist lists the same devices in another order, the end of the hold at fs, 27 C, 1.98 V extrapolated to 4.2 mV with a ratio of 0.75 a step, and here to 0.6 mV with 0.88, near the 0.9 past which the bench gives no figure. Before the equalizer the alternating case read 52.1 to 99.7 mV at ff and fs, 125 C, 1.62 V and 1.98 V, and no figure at fs, 125 C, 1.98 V (the same bench on the sizes of commit 98fb799 without the equalizer, in a copy). The equalizer's junctions on g2p and g2n took 2.0 deg of phase margin (69.1 deg before) and added up to 0.08 ns of settling (14.51 ns before at ss, 125 C, 1.98 V). The settling row is met at the 29 points where the mdac bench gives a figure, at most 14.59 ns at ss, 125 C, 1.98 V and 14.36 ns at ss, 125 C, 1.62 V. At fs, 125 C, 1.98 V it gives none: from the schematic's CMFB state the output moves 0.1056 mV over the last 10 ns of the hold, where the bench allows 0.1 mV. The row therefore stays in signoff/pending, and with it input_pair_quarter_width, which signoff cannot plant while the row fails without it. On a copy with that fault the mdac bench gave 15.80 ns at ss, 125 C, 1.62 V and no figure at six of nine points at 1.62 V (`signoff sim ... mdac --corner ss,tt,ff --at temp=-40,27,125 --at vdd=1.62`, commit 235edc5). The swing row has no bench yet, so the verdict is SIGNOFF OPEN. At tt, 27 C, 1.8 V, which is not a sign-off point, the mdac bench gives 11.32 ns (doc/sizing.md). At fs and ss, -40 C, 1.62 V the step runs from -0.4977 to +0.4998 V and from -0.4980 to +0.4998 V, within 3 mV of 1 V. The sizer's settling is 1.5 to 17 % short of the extracted figure at the seven points of doc/sizing.md and a listed miss at five; the prediction also misses the schematic at sf and fs, -40 C, 1.62 V, and the sizer's loop crossover is 16 to 19 % above the probed loop's, which the refinement loop is to correct (unbuilt:optimiser:sizing). The model is therefore no longer long, as it was for the layout of the supply change. At the worst point of phase_margin, ff, -40 C, 1.62 V, the probed loop crosses unity at 159.5 MHz with a gain margin of 11.2 dB. Over the 30 points the loop crosses at 90.9 to 166.2 MHz, its gain margin is 11.0 dB or more (ff, -40 C, 1.98 V), and the output common mode of its operating point is within 1.72 mV of vocm. The open-loop phase margin at unity feedback, pm_open_deg, is 15.6 to 34.0 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Every operating point of the 125 extracted runs started from the schematic's and took 7 to 12 Newton iterations, but the first of the cmfb bench at ff, 27 C, 1.98 V, which took 79. supply_current now averages the first clock period from the operating point, where it averaged the second (0.993 to 1.013 mA in the two-core CI run of commit 97969a3). The sizer's DC gain is 3.4 to 6.6 dB above the extracted figure at the seven points of doc/sizing.md. At tt, 27 C, 1.8 V this was traced to the extracted vss network, which feeds the output loads' signal current back into the first stage (doc/design_review.rst, section Gain lost on the extracted netlist of the sized OTA).
+DRC (KLayout deck and Magic full rules), LVS and RC extraction pass. The planted faults cmfb_sense_inverted and miller_cap_tenth are caught by cm_error and phase_margin: with the first the cmfb bench gives no figure at any of the 30 points (at sf, -40 C, 1.98 V the start's common mode lies 1.38 V from vocm), and with the second the phase margin is -7.6 to -0.6 deg. The settling row is met at the 20 points where the mdac bench gives a figure. It gives none at nine points at 1.98 V and at fs, 125 C, 1.62 V: at nine of them the output moves 0.105 to 0.187 mV over the last 10 ns of the hold, where the bench allows 0.1 mV, and at ff, -40 C, 1.98 V and three of the nine an output ends 0.95 to 0.98 V above vss, more than 0.35 V from vocm. Both come from the schematic's CMFB state, from which the extracted run starts: at ff, -40 C, 1.98 V one more period on the extracted netlist ends the hold 50 mV from vocm and gives 10.06 ns (`signoff sim ... mdac --at extracted_periods=1`, with the parameter added in a copy), but it doubles the bench's cost (Design review findings, section Sizes that depend on the host). The row therefore stays in signoff/pending, and with it input_pair_quarter_width, which signoff cannot plant while the row fails without it. The swing row has no bench yet, so the verdict is SIGNOFF OPEN. The cmfb bench ran one case again, four times as long, at two points: the constant +0.7 V residue at ss, -40 C, 1.62 V, whose common mode moved 1.4 and then 1.6 mV a period from the schematic's CMFB state (23.27 mV after twelve periods), and the alternating case at fs, 125 C, 1.98 V, whose ratio was 0.92 (10.67 mV after 40 periods); those two runs cost 296 and 398 CPU s, against 5117 CPU s for the 30. Over the 30 points the probed loop crosses unity at 90.1 to 165.1 MHz, its gain margin is 10.2 dB or more (ff, -40 C, 1.98 V), and the output common mode of its operating point is within 2.1 mV of vocm; at the worst point of phase_margin it crosses at 158.7 MHz with a gain margin of 10.4 dB. The open-loop phase margin at unity feedback, pm_open_deg, is 11.3 to 29.9 degrees over the 30 points, because the sizer compensates the OTA for the stage's beta of about 0.4 and not for unity feedback. Every operating point of the 125 extracted runs started from the schematic's and took 7 to 12 Newton iterations, but two of the cmfb bench at ff, 27 C, 1.98 V, which took 79 each.
 
 The long form of the cmfb bench at tt, 27 C, 1.8 V (`make cmfb-long`, doc/review/cmfb_long.md, run before the start and before the equalizer, and not run again) ends its 4 us run -5.0 mV (end of sampling) and +2.6 mV (end of hold) from vocm, where the three-period extrapolation of the +0.7 V residue gives +1.2 and +9.9 mV. The 1 mV check of the long form is therefore a listed miss (7.3 mV). The short-form figure at that point, 9.8 mV, is larger than either end of the long run. The common mode settles by about 0.8 a period, so three periods see only the start of that slow mode (doc/design_review.rst, finding 17).
 
-On the machine of the equalizer change (AMD EPYC, eight cores, no AVX-512) the two-core CI of commit 55c2104 (a clean clone, `taskset -c 0,1 bash .ci/run`, alone on the machine) took 3174 s: 41 s for the virtual environments, 474 s for the sizer, 173 s for the unit tests, 1729 s for the spec rows and 753 s for the faults. That is within the 60 minutes that CI may take and past the cost table's aim of 50. The same run of commit 262d0c3, which changes only documents and one test, took 3727 s (sizer 561 s, unit tests 197 s, spec rows 1828 s, faults 1087 s, where input_pair_quarter_width cost 1072 CPU s against 738), past the 60 minutes: the speed of this machine moves by a third between runs, so CI on two cores of it does not end within 60 minutes every time. There a run cost 64.1 CPU s for the cmfb bench, 26.7 s for mdac, 13.4 s for ac and 6.2 s for loopgain. In the fault phase input_pair_quarter_width reruns the mdac bench at all 30 points (738 CPU s) before signoff finds that it can catch nothing while the settling row fails without it; the other two faults share the second core (297 and 172 CPU s). `make review-cost` (doc/review/cost.md, run alone on two cores on the working tree of commit 55c2104) projects today's configuration at 51.2 minutes. It projects the whole sign-off at 62.1 minutes, past the limit, with the swing and offset benches still to come charged as ac runs and the plan's minutes for the fixed steps. Its section on a CI run is empty: it reads only the log of a run whose steps passed, and on this machine CI fails on [[rebuilt]]. The cmfb bench runs at reltol 3e-4 and the loop-gain bench on KLU, and each deck names its comparison. The mdac and ac benches stay on ngspice's default solver: on KLU the mdac bench's schematic start took 11 to 38 Newton iterations a time point, and one operating point of the ac bench took 731.
+On the machine of the equalizer change (AMD EPYC, eight cores, no AVX-512) the two-core CI of commit 55c2104 (a clean clone, `taskset -c 0,1 bash .ci/run`, alone on the machine) took 3174 s: 41 s for the virtual environments, 474 s for the sizer, 173 s for the unit tests, 1729 s for the spec rows and 753 s for the faults. That is within the 60 minutes that CI may take and past the cost table's aim of 50. The same run of commit 262d0c3, which changes only documents and one test, took 3727 s (sizer 561 s, unit tests 197 s, spec rows 1828 s, faults 1087 s, where input_pair_quarter_width cost 1072 CPU s against 738), past the 60 minutes: the speed of this machine moves by a third between runs, so CI on two cores of it does not end within 60 minutes every time. There a run cost 64.1 CPU s for the cmfb bench, 26.7 s for mdac, 13.4 s for ac and 6.2 s for loopgain. In the fault phase input_pair_quarter_width reruns the mdac bench at all 30 points (738 CPU s) before signoff finds that it can catch nothing while the settling row fails without it; the other two faults share the second core (297 and 172 CPU s). `make review-cost` (doc/review/cost.md, run alone on two cores on the working tree of commit 55c2104) projects today's configuration at 51.2 minutes. It projects the whole sign-off at 62.1 minutes, past the limit, with the swing and offset benches still to come charged as ac runs and the plan's minutes for the fixed steps. Its section on a CI run is empty: it reads only the log of a run whose steps passed, and CI failed on [[rebuilt]] when it was made. The pinned sizes' extracted netlist is larger and their runs cost more (Design review findings, section Sizes that depend on the host); the cost table was not made again for them. The cmfb bench runs at reltol 3e-4 on KLU, and its deck names its comparison. The loop-gain bench ran on KLU until the pinned sizes, whose extracted operating point KLU's Newton iteration did not reach at ff, -40 C, 1.98 V, and it now runs on the default solver at 20 to 22 CPU s a run (cpu_run_s at three points of those sizes, run side by side on the eight cores of the machine of the pinning change). The mdac and ac benches stay on ngspice's default solver: on KLU the mdac bench's schematic start took 11 to 38 Newton iterations a time point, and one operating point of the ac bench took 731.
 
-The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there.
+The runs that the design review asked for are in doc/review, each made by its make target (`make review` runs the five on the schematic, and `make cmfb-long`, `make review-parasitics`, `make review-start` and `make review-cost` run on the extracted netlist), and doc/design_review.rst lists every finding with the test or run that covers it. The known misses are listed there. The five schematic reviews and doc/sizing.md were made again for the pinned sizes; doc/review/start.md, doc/review/cost.md, doc/review/cmfb_long.md and doc/review/parasitics.md were made on the sizes before them and not made again. `make review-parasitics` fails on the present benches: it looks for the kit's model files and the DUT in the ac bench's run deck, which now includes both from signoff's header and the bench harness.

@@ -8,38 +8,40 @@ The sizer turns the stage spec into the sizes of build/sizing/mdac_ota.params.js
 
 | figure | first cut | sized |
 |---|---|---|
-| supply current at tt, 27 C, 1.8 V, predicted (mA) | 0.994 | 0.982 |
-| drawn gate and plate area (um2) | 1558 | 2030 |
+| supply current at tt, 27 C, 1.8 V, predicted (mA) | 0.994 | 1.196 |
+| drawn gate and plate area (um2) | 1560 | 2259 |
 
 The currents follow from the mirror ratios of the 10 uA reference. Widths are finger width / length x fingers in um, and capacitors are plate sides in um.
 
 | size | first cut | sized |
 |---|---|---|
-| tail | 4 / 0.5 x 16 | 7.435 / 0.5 x 42 |
-| pair | 5 / 0.3 x 8 | 4.88 / 0.3 x 32 |
-| cascode_p | 5 / 0.3 x 4 | 4.9 / 0.3 x 19 |
-| cascode_n | 4 / 0.3 x 2 | 4.71 / 0.3 x 15 |
-| load1 | 4 / 1 x 4 | 1.945 / 1 x 42 |
-| driver | 4 / 0.3 x 40 | 2.5 / 0.3 x 34 |
-| driver_unit | 4 / 0.3 x 1 | 2.5 / 0.3 x 1 |
-| load2 | 4 / 1 x 80 | 4.62 / 0.5 x 68 |
-| load2_replica | 4 / 1 x 4 | 4.62 / 0.5 x 4 |
-| switch1 | 0.75 / 0.15 x 1 | 1 / 0.15 x 1 |
+| tail | 4 / 0.5 x 16 | 7.37 / 0.5 x 46 |
+| pair | 5 / 0.3 x 8 | 4.985 / 0.3 x 34 |
+| cascode_p | 5 / 0.3 x 4 | 4.865 / 0.3 x 34 |
+| cascode_n | 4 / 0.3 x 2 | 4.785 / 0.3 x 16 |
+| load1 | 4 / 1 x 4 | 2.34 / 1 x 46 |
+| driver | 4 / 0.3 x 40 | 1.645 / 0.3 x 44 |
+| driver_unit | 4 / 0.3 x 1 | 1.645 / 0.3 x 1 |
+| load2 | 4 / 1 x 80 | 4.015 / 0.5 x 88 |
+| load2_replica | 4 / 1 x 4 | 4.015 / 0.5 x 4 |
+| switch1 | 0.75 / 0.15 x 1 | 0.75 / 0.15 x 1 |
 | switch2 | 2 / 0.15 x 1 | 2 / 0.15 x 1 |
 | switch2_p | 14 / 0.15 x 1 | 4 / 0.15 x 4 |
 | clock_inverter_n | 0.5 / 0.15 x 1 | 0.5 / 0.15 x 1 |
 | clock_inverter_p | 1 / 0.15 x 1 | 1 / 0.15 x 1 |
-| bias_diode | 4 / 1 x 1 | 1.945 / 1 x 4 |
-| bias_mirror | 4 / 1 x 1 | 1.945 / 1 x 4 |
-| casn_diode | 0.5 / 2 x 1 | 0.455 / 2 x 1 |
-| tail_diode | 4 / 0.5 x 2 | 7.435 / 0.5 x 2 |
-| driver_replica | 4 / 0.3 x 1 | 2.5 / 0.3 x 1 |
+| equalizer_n | 4 / 0.15 x 2 | 4 / 0.15 x 2 |
+| equalizer_p | 4 / 0.15 x 1 | 4 / 0.15 x 1 |
+| bias_diode | 4 / 1 x 1 | 2.34 / 1 x 4 |
+| bias_mirror | 4 / 1 x 1 | 2.34 / 1 x 4 |
+| casn_diode | 0.5 / 2 x 1 | 0.465 / 2 x 1 |
+| tail_diode | 4 / 0.5 x 2 | 7.37 / 0.5 x 2 |
+| driver_replica | 4 / 0.3 x 1 | 1.645 / 0.3 x 1 |
 | level_resistor | 0.6 / 0.3 x 1 | 0.6 / 0.3 x 1 |
-| cascode_replica | 0.42 / 0.3 x 1 | 0.45 / 0.3 x 1 |
-| casn_source | 4 / 0.5 x 1 | 7.435 / 0.5 x 1 |
-| pair_replica | 5 / 0.3 x 2 | 7.435 / 0.3 x 2 |
+| cascode_replica | 0.42 / 0.3 x 1 | 0.69 / 0.3 x 1 |
+| casn_source | 4 / 0.5 x 1 | 7.37 / 0.5 x 1 |
+| pair_replica | 5 / 0.3 x 2 | 7.37 / 0.3 x 2 |
 | cascode_setter | 5 / 0.3 x 3 | 5 / 0.3 x 3 |
-| cc | 12.2 x 12.2 | 18.9 x 18.9 |
+| cc | 12.2 x 12.2 | 19.8 x 19.8 |
 | sense1 | 5 x 5 | 5 x 5 |
 | refresh1 | 3 x 3 | 3 x 3 |
 | sense2 | 10 x 10 | 10 x 10 |
@@ -51,13 +53,13 @@ Each cell holds four figures: the prediction without wiring, `signoff sim` on th
 
 | point | gain (dB) | ugf at beta (MHz) | pm at beta (deg) | supply (mA) | cm_error on the extracted netlist (mV) |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 92.30 / 92.59 / 92.30 / 85.75 | 141.23 / 138.97 / 143.64 / 127.08 | 86.34 / 82.11 / 78.64 / 75.73 | 0.98 / 0.98 / 0.98 / 0.99 | 7.1 |
-| ff, -40 C, 1.62 V | 89.95 / 90.45 / 89.95 / 83.86 | 188.84 / 184.05 / 189.15 / 162.21 | 81.71 / 76.74 / 71.42 / 69.79 | 0.92 / 0.92 / 0.92 / 0.94 | 8.0 |
-| sf, -40 C, 1.62 V | 87.10 / 87.56 / 87.10 / 82.42 | 156.59 / 151.24 / 158.65 / 139.51 | 85.27 / 80.48 / 77.60 / 73.06 | 0.94 / 0.94 / 0.94 / 0.93 | 6.1 |
-| fs, -40 C, 1.62 V | 91.92 / 92.16 / 91.92 / 85.33 | 170.45 / 162.02 / 171.98 / 146.91 | 84.22 / 79.99 / 75.17 / 74.04 | 0.91 / 0.91 / 0.91 / 0.95 | 7.1 |
-| ss, 125 C, 1.62 V | 88.85 / 89.21 / 88.85 / 84.75 | 104.12 / 100.25 / 106.08 / 92.66 | 88.82 / 85.22 / 82.67 / 80.45 | 0.98 / 0.98 / 0.98 / 0.98 | 4.2 |
-| ff, 125 C, 1.62 V | 86.88 / 87.60 / 86.88 / 82.76 | 131.55 / 130.68 / 132.71 / 116.24 | 83.80 / 79.72 / 74.80 / 73.66 | 0.97 / 0.97 / 0.97 / 0.99 | 6.1 |
-| ff, 125 C, 1.98 V | 85.79 / 86.60 / 85.79 / 82.39 | 133.22 / 132.11 / 135.18 / 118.12 | 84.61 / 80.72 / 75.89 / 74.89 | 1.02 / 1.02 / 1.02 / 1.05 | 11.1 |
+| tt, 27 C, 1.8 V | 91.41 / 91.70 / 91.41 / 83.67 | 137.51 / 136.53 / 140.14 / 120.13 | 85.82 / 81.92 / 78.59 / 74.92 | 1.20 / 1.20 / 1.20 / 1.22 | 11.9 |
+| ff, -40 C, 1.62 V | 88.81 / 89.32 / 88.81 / 81.88 | 184.02 / 180.49 / 185.60 / 154.43 | 81.56 / 76.80 / 71.63 / 68.85 | 1.11 / 1.11 / 1.11 / 1.16 | 19.6 |
+| sf, -40 C, 1.62 V | 85.46 / 85.88 / 85.46 / 80.17 | 153.72 / 149.72 / 155.82 / 133.16 | 84.58 / 79.78 / 77.27 / 71.22 | 1.17 / 1.17 / 1.17 / 1.14 | 16.8 |
+| fs, -40 C, 1.62 V | 90.93 / 91.17 / 90.93 / 83.25 | 166.06 / 158.12 / 168.26 / 141.00 | 84.04 / 79.91 / 75.27 / 72.88 | 1.08 / 1.08 / 1.08 / 1.16 | 15.1 |
+| ss, 125 C, 1.62 V | 87.84 / 88.19 / 87.84 / 82.75 | 101.43 / 98.68 / 103.28 / 90.28 | 88.11 / 84.87 / 82.41 / 79.11 | 1.20 / 1.20 / 1.20 / 1.20 | 13.8 |
+| ff, 125 C, 1.62 V | 86.49 / 87.19 / 86.49 / 81.30 | 128.17 / 128.69 / 129.92 / 110.20 | 83.41 / 79.94 / 75.04 / 73.26 | 1.18 / 1.18 / 1.18 / 1.22 | 13.1 |
+| ff, 125 C, 1.98 V | 87.84 / 88.52 / 87.84 / 81.87 | 129.68 / 130.16 / 132.29 / 106.29 | 84.41 / 81.16 / 76.34 / 75.56 | 1.25 / 1.25 / 1.25 / 1.29 | 18.8 |
 
 ## Loop gain
 
@@ -65,13 +67,13 @@ The loopgain bench probes the loop of the MDAC in its hold phase with Middlebroo
 
 | point | loop crossover (MHz) | phase margin (deg) | gain margin (dB) |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 143.64 / 127.08 / 135.52 / 123.55 | 78.64 / 75.73 / 81.29 / 74.94 | 12.0 |
-| ff, -40 C, 1.62 V | 189.15 / 162.21 / 179.26 / 161.07 | 71.42 / 69.79 / 75.94 / 69.09 | 11.0 |
-| sf, -40 C, 1.62 V | 158.65 / 139.51 / 149.31 / 136.33 | 77.60 / 73.06 / 79.74 / 72.34 | 11.7 |
-| fs, -40 C, 1.62 V | 171.98 / 146.91 / 160.67 / 144.31 | 75.17 / 74.04 / 79.12 / 73.17 | 11.5 |
-| ss, 125 C, 1.62 V | 106.08 / 92.66 / 99.92 / 91.13 | 82.67 / 80.45 / 84.45 / 79.65 | 12.1 |
-| ff, 125 C, 1.62 V | 132.71 / 116.24 / 126.82 / 113.36 | 74.80 / 73.66 / 78.82 / 72.81 | 11.7 |
-| ff, 125 C, 1.98 V | 135.18 / 118.12 / 128.33 / 115.12 | 75.89 / 74.89 / 79.89 / 74.12 | 11.6 |
+| tt, 27 C, 1.8 V | 140.14 / 120.13 / 133.00 / 121.80 | 78.59 / 74.92 / 81.12 / 73.33 | 11.3 |
+| ff, -40 C, 1.62 V | 185.60 / 154.43 / 176.22 / 158.72 | 71.63 / 68.85 / 76.01 / 67.30 | 10.4 |
+| sf, -40 C, 1.62 V | 155.82 / 133.16 / 147.57 / 134.72 | 77.27 / 71.22 / 79.04 / 69.64 | 11.4 |
+| fs, -40 C, 1.62 V | 168.26 / 141.00 / 157.55 / 142.43 | 75.27 / 72.88 / 79.02 / 71.41 | 10.9 |
+| ss, 125 C, 1.62 V | 103.28 / 90.28 / 98.13 / 90.09 | 82.41 / 79.11 / 84.09 / 78.14 | 11.8 |
+| ff, 125 C, 1.62 V | 129.92 / 110.20 / 124.92 / 112.21 | 75.04 / 73.26 / 79.05 / 71.51 | 11.0 |
+| ff, 125 C, 1.98 V | 132.29 / 106.29 / 126.45 / 114.24 | 76.34 / 75.56 / 80.33 / 72.94 | 10.6 |
 
 ## Settling
 
@@ -79,13 +81,13 @@ The mdac bench steps the MDAC's output from -0.5 V to +0.5 V differential and re
 
 | point | predicted (ns) | schematic (ns) | extracted (ns) | extracted / predicted |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 11.15 (3.43) | 10.52 | 11.32 | 1.015 |
-| ff, -40 C, 1.62 V | 8.81 (3.85) | 7.93 | 9.44 | 1.072 |
-| sf, -40 C, 1.62 V | 8.88 (3.56) | 10.03 | 10.39 | 1.171 |
-| fs, -40 C, 1.62 V | 9.21 (4.04) | 9.71 | 10.41 | 1.130 |
-| ss, 125 C, 1.62 V | 13.54 (3.41) | 13.47 | 14.47 | 1.069 |
-| ff, 125 C, 1.62 V | 10.12 (3.40) | 10.61 | 10.61 | 1.049 |
-| ff, 125 C, 1.98 V | 9.69 (3.14) | 10.53 | 10.42 | 1.076 |
+| tt, 27 C, 1.8 V | 11.10 (3.34) | 10.69 | 11.96 | 1.077 |
+| ff, -40 C, 1.62 V | 9.07 (3.33) | 8.11 | 10.25 | 1.130 |
+| sf, -40 C, 1.62 V | 8.78 (3.54) | 9.97 | 9.48 | 1.081 |
+| fs, -40 C, 1.62 V | 8.67 (3.55) | 9.58 | 11.28 | 1.300 |
+| ss, 125 C, 1.62 V | 13.45 (3.39) | 13.56 | 14.76 | 1.097 |
+| ff, 125 C, 1.62 V | 9.53 (2.93) | 10.66 | 11.10 | 1.164 |
+| ff, 125 C, 1.98 V | 11.56 (2.91) | 10.57 | - | - |
 
 ## Misses
 
@@ -93,74 +95,84 @@ A prediction misses when it is more than 1 dB, 2 degrees or 5 % from the extract
 
 | point | figure | predicted | extracted | cause |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | gain_db | 92.30 | 85.75 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| tt, 27 C, 1.8 V | ugf_beta_mhz | 143.64 | 127.08 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| tt, 27 C, 1.8 V | pm_beta_deg | 78.64 | 75.73 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| ff, -40 C, 1.62 V | gain_db | 89.95 | 83.86 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| ff, -40 C, 1.62 V | ugf_beta_mhz | 189.15 | 162.21 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| sf, -40 C, 1.62 V | gain_db | 87.10 | 82.42 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| sf, -40 C, 1.62 V | ugf_beta_mhz | 158.65 | 139.51 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| sf, -40 C, 1.62 V | pm_beta_deg | 77.60 | 73.06 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| fs, -40 C, 1.62 V | gain_db | 91.92 | 85.33 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| fs, -40 C, 1.62 V | ugf_beta_mhz | 171.98 | 146.91 | the half circuit against the schematic: its capacitances and gm from the tables |
-| ss, 125 C, 1.62 V | gain_db | 88.85 | 84.75 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| ss, 125 C, 1.62 V | ugf_beta_mhz | 106.08 | 92.66 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| ss, 125 C, 1.62 V | pm_beta_deg | 82.67 | 80.45 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| ff, 125 C, 1.62 V | gain_db | 86.88 | 82.76 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| ff, 125 C, 1.62 V | ugf_beta_mhz | 132.71 | 116.24 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| ff, 125 C, 1.98 V | gain_db | 85.79 | 82.39 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
-| ff, 125 C, 1.98 V | ugf_beta_mhz | 135.18 | 118.12 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| tt, 27 C, 1.8 V | ugf_loop_mhz | 143.64 | 123.55 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| tt, 27 C, 1.8 V | pm_deg | 78.64 | 74.94 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| ff, -40 C, 1.62 V | ugf_loop_mhz | 189.15 | 161.07 | the half circuit against the schematic: its capacitances and gm from the tables |
-| ff, -40 C, 1.62 V | pm_deg | 71.42 | 69.09 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| sf, -40 C, 1.62 V | ugf_loop_mhz | 158.65 | 136.33 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| sf, -40 C, 1.62 V | pm_deg | 77.60 | 72.34 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| fs, -40 C, 1.62 V | ugf_loop_mhz | 171.98 | 144.31 | the half circuit against the schematic: its capacitances and gm from the tables |
-| ss, 125 C, 1.62 V | ugf_loop_mhz | 106.08 | 91.13 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| ss, 125 C, 1.62 V | pm_deg | 82.67 | 79.65 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
-| ff, 125 C, 1.62 V | ugf_loop_mhz | 132.71 | 113.36 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| ff, 125 C, 1.98 V | ugf_loop_mhz | 135.18 | 115.12 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
-| ff, -40 C, 1.62 V | settle_ns | 8.81 | 9.44 | the half circuit's step response against the schematic's; the predicted loop crossover is +17 % from the probed loop's on the extracted netlist |
-| sf, -40 C, 1.62 V | settle_ns | 8.88 | 10.39 | the half circuit's step response against the schematic's; the predicted loop crossover is +16 % from the probed loop's on the extracted netlist |
-| fs, -40 C, 1.62 V | settle_ns | 9.21 | 10.41 | the half circuit's step response against the schematic's; the predicted loop crossover is +19 % from the probed loop's on the extracted netlist |
-| ss, 125 C, 1.62 V | settle_ns | 13.54 | 14.47 | what extraction adds to the schematic, which the prediction meets within 5 %; the predicted loop crossover is +16 % from the probed loop's on the extracted netlist |
-| ff, 125 C, 1.98 V | settle_ns | 9.69 | 10.42 | the half circuit's step response against the schematic's; the predicted loop crossover is +17 % from the probed loop's on the extracted netlist |
+| tt, 27 C, 1.8 V | gain_db | 91.41 | 83.67 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
+| tt, 27 C, 1.8 V | ugf_beta_mhz | 140.14 | 120.13 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| tt, 27 C, 1.8 V | pm_beta_deg | 78.59 | 74.92 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ff, -40 C, 1.62 V | gain_db | 88.81 | 81.88 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
+| ff, -40 C, 1.62 V | ugf_beta_mhz | 185.60 | 154.43 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, -40 C, 1.62 V | pm_beta_deg | 71.63 | 68.85 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| sf, -40 C, 1.62 V | gain_db | 85.46 | 80.17 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
+| sf, -40 C, 1.62 V | ugf_beta_mhz | 155.82 | 133.16 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| sf, -40 C, 1.62 V | pm_beta_deg | 77.27 | 71.22 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| fs, -40 C, 1.62 V | gain_db | 90.93 | 83.25 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
+| fs, -40 C, 1.62 V | ugf_beta_mhz | 168.26 | 141.00 | the half circuit against the schematic: its capacitances and gm from the tables |
+| fs, -40 C, 1.62 V | pm_beta_deg | 75.27 | 72.88 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| fs, -40 C, 1.62 V | idd_servo_ma | 1.08 | 1.16 | the extracted netlist's operating point |
+| ss, 125 C, 1.62 V | gain_db | 87.84 | 82.75 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
+| ss, 125 C, 1.62 V | ugf_beta_mhz | 103.28 | 90.28 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ss, 125 C, 1.62 V | pm_beta_deg | 82.41 | 79.11 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ff, 125 C, 1.62 V | gain_db | 86.49 | 81.30 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
+| ff, 125 C, 1.62 V | ugf_beta_mhz | 129.92 | 110.20 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, 125 C, 1.98 V | gain_db | 87.84 | 81.87 | the extracted vss network, which returns the output loads' signal current past the first-stage loads (traced at tt, 27 C, 1.8 V, doc/design_review.rst) |
+| ff, 125 C, 1.98 V | ugf_beta_mhz | 132.29 | 106.29 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| tt, 27 C, 1.8 V | ugf_loop_mhz | 140.14 | 121.80 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| tt, 27 C, 1.8 V | pm_deg | 78.59 | 73.33 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ff, -40 C, 1.62 V | ugf_loop_mhz | 185.60 | 158.72 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, -40 C, 1.62 V | pm_deg | 71.63 | 67.30 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| sf, -40 C, 1.62 V | ugf_loop_mhz | 155.82 | 134.72 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| sf, -40 C, 1.62 V | pm_deg | 77.27 | 69.64 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| fs, -40 C, 1.62 V | ugf_loop_mhz | 168.26 | 142.43 | the half circuit against the schematic: its capacitances and gm from the tables |
+| fs, -40 C, 1.62 V | pm_deg | 75.27 | 71.41 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ss, 125 C, 1.62 V | ugf_loop_mhz | 103.28 | 90.09 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ss, 125 C, 1.62 V | pm_deg | 82.41 | 78.14 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ff, 125 C, 1.62 V | ugf_loop_mhz | 129.92 | 112.21 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, 125 C, 1.62 V | pm_deg | 75.04 | 71.51 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ff, 125 C, 1.98 V | ugf_loop_mhz | 132.29 | 114.24 | capacitance that extraction adds beyond the wiring of g2p, cp and outp that the sizer carries |
+| ff, 125 C, 1.98 V | ugf_beta_mhz (ac bench) | 106.29 | 114.24 | the ac bench's loop is the open loop with 1.25 pF on each output times a beta that is real at every frequency, where the probed loop holds the feedback network with its switches |
+| ff, 125 C, 1.98 V | pm_deg | 76.34 | 72.94 | poles that the five-node half circuit does not hold, such as the tail and the CMFB's loading of the outputs, already on the schematic |
+| ff, 125 C, 1.98 V | pm_beta_deg (ac bench) | 75.56 | 72.94 | the ac bench's loop is the open loop with 1.25 pF on each output times a beta that is real at every frequency, where the probed loop holds the feedback network with its switches |
+| tt, 27 C, 1.8 V | settle_ns | 11.10 | 11.96 | what extraction adds to the schematic, which the prediction meets within 5 %; the predicted loop crossover is +15 % from the probed loop's on the extracted netlist |
+| ff, -40 C, 1.62 V | settle_ns | 9.07 | 10.25 | the half circuit's step response against the schematic's; the predicted loop crossover is +17 % from the probed loop's on the extracted netlist |
+| sf, -40 C, 1.62 V | settle_ns | 8.78 | 9.48 | the half circuit's step response against the schematic's; the predicted loop crossover is +16 % from the probed loop's on the extracted netlist |
+| fs, -40 C, 1.62 V | settle_ns | 8.67 | 11.28 | the half circuit's step response against the schematic's; the predicted loop crossover is +18 % from the probed loop's on the extracted netlist |
+| ss, 125 C, 1.62 V | settle_ns | 13.45 | 14.76 | what extraction adds to the schematic, which the prediction meets within 5 %; the predicted loop crossover is +15 % from the probed loop's on the extracted netlist |
+| ff, 125 C, 1.62 V | settle_ns | 9.53 | 11.10 | the half circuit's step response against the schematic's; the predicted loop crossover is +16 % from the probed loop's on the extracted netlist |
+| ff, 125 C, 1.98 V | settle_ns | 11.56 | - | the extracted run printed no figure |
 
 ## Runs
 
-- `signoff sim signoff/mdac_ota.toml ac --schematic -j 8 --out build/sizing/report/ac_schematic_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac --schematic -j 8 --out build/sizing/report/ac_schematic_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac --schematic -j 8 --out build/sizing/report/ac_schematic_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac --schematic -j 8 --out build/sizing/report/ac_schematic_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac --schematic -j 8 --out build/sizing/report/ac_schematic_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac -j 8 --out build/sizing/report/ac_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac -j 8 --out build/sizing/report/ac_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac -j 8 --out build/sizing/report/ac_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac -j 8 --out build/sizing/report/ac_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml ac -j 8 --out build/sizing/report/ac_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml cmfb -j 8 --out build/sizing/report/cmfb_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml cmfb -j 8 --out build/sizing/report/cmfb_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml cmfb -j 8 --out build/sizing/report/cmfb_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml cmfb -j 8 --out build/sizing/report/cmfb_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml cmfb -j 8 --out build/sizing/report/cmfb_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 8 --out build/sizing/report/loopgain_schematic_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 8 --out build/sizing/report/loopgain_schematic_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 8 --out build/sizing/report/loopgain_schematic_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 8 --out build/sizing/report/loopgain_schematic_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 8 --out build/sizing/report/loopgain_schematic_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml loopgain -j 8 --out build/sizing/report/loopgain_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 8 --out build/sizing/report/mdac_schematic_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
-- `signoff sim signoff/mdac_ota.toml mdac -j 8 --out build/sizing/report/mdac_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/sizing/report/ac_schematic_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/sizing/report/ac_schematic_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/sizing/report/ac_schematic_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/sizing/report/ac_schematic_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/sizing/report/ac_schematic_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac -j 4 --out build/sizing/report/ac_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac -j 4 --out build/sizing/report/ac_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac -j 4 --out build/sizing/report/ac_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac -j 4 --out build/sizing/report/ac_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml ac -j 4 --out build/sizing/report/ac_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml cmfb -j 4 --out build/sizing/report/cmfb_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml cmfb -j 4 --out build/sizing/report/cmfb_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml cmfb -j 4 --out build/sizing/report/cmfb_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml cmfb -j 4 --out build/sizing/report/cmfb_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml cmfb -j 4 --out build/sizing/report/cmfb_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 4 --out build/sizing/report/loopgain_schematic_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 4 --out build/sizing/report/loopgain_schematic_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 4 --out build/sizing/report/loopgain_schematic_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 4 --out build/sizing/report/loopgain_schematic_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain --schematic -j 4 --out build/sizing/report/loopgain_schematic_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain -j 4 --out build/sizing/report/loopgain_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain -j 4 --out build/sizing/report/loopgain_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain -j 4 --out build/sizing/report/loopgain_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain -j 4 --out build/sizing/report/loopgain_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml loopgain -j 4 --out build/sizing/report/loopgain_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 4 --out build/sizing/report/mdac_schematic_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 4 --out build/sizing/report/mdac_schematic_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 4 --out build/sizing/report/mdac_schematic_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 4 --out build/sizing/report/mdac_schematic_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac --schematic -j 4 --out build/sizing/report/mdac_schematic_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 4 --out build/sizing/report/mdac_extracted_tt --corner tt --at temp=27 --at vdd=1.8 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 4 --out build/sizing/report/mdac_extracted_ff --corner ff --at temp=-40,125 --at vdd=1.62,1.98 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 4 --out build/sizing/report/mdac_extracted_sf --corner sf --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 4 --out build/sizing/report/mdac_extracted_fs --corner fs --at temp=-40 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`
+- `signoff sim signoff/mdac_ota.toml mdac -j 4 --out build/sizing/report/mdac_extracted_ss --corner ss --at temp=125 --at vdd=1.62 -D netlist=build/sizing/report/netlist -D gds=build/sizing/report/gds`

@@ -6,7 +6,7 @@ Run: `signoff sim signoff/mdac_ota.toml headroom --schematic -j 4 --out build/re
 
 | point | vcmi (V) | pair drain (V) | pair VSD (V) | pair VDSsat (V) | pair gm/gds | cascode VSD (V) | cascode gm/gds |
 |---|---|---|---|---|---|---|---|
-| ff, 125.0 C, 1.62 V | 0.590 | 1.087 | 0.277 | 0.123 | 28.1 | 0.317 | 26.7 |
-| ff, 125.0 C, 1.98 V | 0.994 | 1.460 | 0.307 | 0.123 | 30.0 | 0.334 | 27.7 |
+| ff, 125.0 C, 1.62 V | 0.613 | 0.993 | 0.362 | 0.108 | 33.9 | 0.314 | 31.8 |
+| ff, 125.0 C, 1.98 V | 1.017 | 1.293 | 0.463 | 0.108 | 37.5 | 0.258 | 28.1 |
 
 gm/gds is printed, not judged, until the gm/ID tables give each device's flat value.

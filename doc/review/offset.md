@@ -8,7 +8,7 @@ Second run: `signoff sim signoff/mdac_ota.toml ac --schematic -j 4 --out build/r
 
 | offset in series with inp | gain_db | op_vod_mv |
 |---|---|---|
-| 0 uV | 91.228 | 0 |
-| 100 uV | 91.229 | 0.0001 |
+| 0 uV | 91.696 | -3.553e-12 |
+| 100 uV | 91.696 | 0.0001 |
 
-The gain moved by 0.0010 dB against a limit of 0.1 dB: pass.
+The gain moved by 0.0000 dB against a limit of 0.1 dB: pass.
